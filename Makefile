@@ -1,0 +1,36 @@
+# Enaros: ro_steal5 on SKY130
+
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+BLOCK := blocks/ro_steal5
+NETLIST := $(BLOCK)/netlist/schematic/ro_steal5.sky130.spice
+BUILD := build/ro_steal5
+
+.PHONY: all netlist benches layout signoff test clean
+
+all: signoff
+
+netlist: $(NETLIST)
+
+benches: benches/startup.spice
+
+benches/startup.spice: benches/startup.tcl $(NETLIST)
+	tclsh benches/startup.tcl $(NETLIST) $@
+
+$(NETLIST): enaros/render.tcl kits/sky130.tcl styles/stealing.tcl $(BLOCK)/sizes.sky130.tcl
+	tclsh enaros/render.tcl sky130 stealing ro_steal5 $@
+
+layout: $(BUILD)/ro_steal5.gds
+
+$(BUILD)/ro_steal5.gds: $(BLOCK)/layout.tcl $(NETLIST)
+	mkdir -p $(BUILD)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $(BLOCK)/layout.tcl < /dev/null
+
+signoff: benches layout
+	signoff run signoff/ro_steal5_sky130.toml
+
+test:
+	tests/run.sh
+
+clean:
+	rm -rf build

@@ -1,0 +1,7 @@
+kind = "analog"
+kit = "nokit"
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 27

@@ -1,0 +1,63 @@
+package require tcltest
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root enaros ngspice.tcl]
+source [file join $root enaros disabled.tcl]
+set cases [file join $root tests cases disabled]
+
+proc quiet {level stop off_current stop_current} {
+    dict create off_level_pct $level stop_level_pct $stop idd_off_ua $off_current idd_stop_ua $stop_current
+}
+
+test level-just-inside {a node 4.99 % from its rail passes} {
+    disabled::judge tt [quiet 4.99 0.0 8.0 8.0] 8.0
+} {}
+
+test level-just-past {a node 5.01 % from its rail fails} {
+    llength [disabled::judge tt [quiet 5.01 0.0 8.0 8.0] 8.0]
+} 1
+
+test stop-level-just-past {a node off its rail after stopping fails} {
+    llength [disabled::judge tt [quiet 0.0 5.01 8.0 8.0] 8.0]
+} 1
+
+test current-just-inside {1.099 times the bias current passes} {
+    disabled::judge tt [quiet 0.0 0.0 8.792 8.0] 8.0
+} {}
+
+test current-just-past {1.101 times the bias current fails} {
+    llength [disabled::judge tt [quiet 0.0 0.0 8.808 8.0] 8.0]
+} 1
+
+test stop-current-just-past {a stopped ring drawing 1.101 times the bias current fails} {
+    llength [disabled::judge tt [quiet 0.0 0.0 8.0 8.808] 8.0]
+} 1
+
+test both-orders {either figure over its limit is reported, whichever comes first} {
+    list [llength [disabled::judge tt [quiet 6.0 0.0 8.0 8.0] 8.0]] \
+        [llength [disabled::judge tt [quiet 0.0 6.0 8.0 8.0] 8.0]] \
+        [llength [disabled::judge tt [quiet 6.0 7.0 9.0 9.0] 8.0]]
+} {1 1 4}
+
+test no-bias {a zero or missing bias current is an error} {
+    list [catch {disabled::judge tt [quiet 0 0 1 1] 0}] [catch {disabled::judge tt [quiet 0 0 1 1] ""}]
+} {1 1}
+
+test log-read {the figures of a startup log are read} {
+    dict get [disabled::figures [file join $cases good run.log]] idd_stop_ua
+} 8.7818
+
+test log-garbled {a garbled value fails} -body {
+    disabled::figures [file join $cases garbled run.log]
+} -returnCodes error -match glob -result "*idd_off_ua*"
+
+test log-missing-figure {a log without the stopped figures fails} -body {
+    disabled::figures [file join $cases missing_stop run.log]
+} -returnCodes error -match glob -result "*prints no idd_stop_ua*"
+
+test log-missing {a missing log fails} -body {
+    disabled::figures [file join $cases nothing run.log]
+} -returnCodes error -match glob -result "*no startup run log*"
+
+cleanupTests

@@ -1,0 +1,49 @@
+#!/usr/bin/env bash
+# make test: unit tests, freshness of generated files, layout, sign-off and the disabled state
+set -uo pipefail
+cd "$(dirname "$0")/.."
+mkdir -p build/tests
+times=build/tests/times.txt
+: > "$times"
+passed=0
+failed=0
+
+step() {
+    local name=$1
+    shift
+    local start=$SECONDS
+    echo "== $name"
+    if "$@"; then
+        passed=$((passed + 1))
+        echo "== $name: pass ($((SECONDS - start)) s)"
+    else
+        failed=$((failed + 1))
+        echo "== $name: FAIL ($((SECONDS - start)) s)"
+    fi
+    echo "$name $((SECONDS - start))" >> "$times"
+}
+
+fresh() {
+    local committed=$1 built=$2
+    if cmp -s "$committed" "$built"; then
+        return 0
+    fi
+    echo "$committed differs from a fresh build; run make and commit it"
+    diff "$committed" "$built" | head -20
+    return 1
+}
+
+netlist=blocks/ro_steal5/netlist/schematic/ro_steal5.sky130.spice
+
+step unit tclsh tests/all.tcl
+step netlist-fresh sh -c "tclsh enaros/render.tcl sky130 stealing ro_steal5 build/tests/ro_steal5.sky130.spice && cmp $netlist build/tests/ro_steal5.sky130.spice"
+step startup-fresh sh -c "tclsh benches/startup.tcl $netlist build/tests/startup.spice && cmp benches/startup.spice build/tests/startup.spice"
+step layout make layout
+step signoff signoff run signoff/ro_steal5_sky130.toml
+step disabled tclsh enaros/check_disabled.tcl signoff/ro_steal5_sky130.toml $netlist \
+    build/signoff/ro_steal5_sky130/spec/startup build/tests/disabled
+
+echo
+cat "$times"
+echo "make test: $passed passed, $failed failed"
+[ "$failed" -eq 0 ]
