@@ -2,19 +2,19 @@
 set sizes {
     l_min        0.15
     l_starve     0.5
-    w_starve     1.68
+    w_starve     3.2
     p_ratio      1.5
     w_main_n     0.5
     w_main_p     1.0
     w_switch     0.42
-    steal_ratio  0.45
-    ctl_ratio    1.0
+    steal_ratio  0.3
+    ctl_ratio    2.0
     l_ctl        0.15
     w_logic_n    0.42
     w_logic_p    0.42
     r_length     34
-    w_bias_n     2.0
-    w_bias_p     4.0
+    w_bias_n     1.0
+    w_bias_p     2.0
     w_buf2_n     0.42
     w_buf2_p     2.1
     w_buf3_n     0.84

@@ -1,0 +1,99 @@
+Design review
+=============
+
+Findings against the plan, first from the review of the architecture (R1 to R13), then from a second reading of the plan (S1 to S3) and from building the first cut (B1 onwards). Each row names the case that fails, how serious it is, what was done, and the test or run that covers it. A row whose test comes with a later part names that part, and the part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 10 28 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - A starving_w8 fault that widens only the starving PMOS speeds up the rising edges alone, so the patched ring stays inside the frequency window and the fault is missed.
+     - serious
+     - Both starving devices of every stage take their width from ``w_starve`` (the PMOS at ``p_ratio`` times it); no bias device uses it. The limiter and control starving device are ratios of it too, so the whole stage scales.
+     - The starving_w8 fault (part: planted faults, pending).
+   * - R2
+     - Negating the slew changes nothing because I_net enters squared, and negating the whole term makes the variance negative and the command crash, which is no catch.
+     - serious
+     - The slew_flip patch will invert the slew term, and the model will report a negative variance as an error.
+     - The slew_flip fault and its tcltest (part: jitter model, pending).
+   * - R3
+     - With the generator's default ``guard 1`` every device has its own ring, so a check still passes with the row ring deleted, and also on an empty GDS.
+     - serious
+     - Every device is drawn with ``guard 0``; the rings are drawn by their own procedures in ``layout.tcl``.
+     - The guard-ring check and the no_guard_ring fault (part: guard-ring check, pending).
+   * - R4
+     - The kit's flicker noise makes ``.noise`` integrate several times the white trnoise in the static case, and reading S_i low in frequency inflates the prediction.
+     - serious
+     - S_i will be the white floor, and the static case will use a small load and the same band-pass above the flicker corner.
+     - The static noise case (part: trnoise sizing, pending).
+   * - R5
+     - The reference signed off as a variant of the block's configuration doubles the sign-off time and inherits a fault that patches a file it never reads.
+     - serious
+     - The reference gets its own configuration without faults, run from ``make studies``.
+     - Part: hand-sized reference, pending.
+   * - R6
+     - The plan's simulations cost 70 to 106 minutes on two cores against a 60-minute CI.
+     - serious
+     - osc runs 20 periods after 0.2 us with a 100 ps step cap, and the CI budget is kept in the README from measured times.
+     - The timed ``.ci/run`` in the README.
+   * - R7
+     - A search with no passing point walks its whole grid, 45 minutes for one style.
+     - serious
+     - The search will screen from one batched ``.op`` and stop at 40 simulated candidates.
+     - Part: sizing search, pending.
+   * - R8
+     - The jitter command addresses stage nodes by schematic names that the flat extracted netlist does not have, so its sources land on floating nodes.
+     - moderate
+     - The command will look each node up in the netlist it is given. The ring nodes are top-level nets ``ring1`` to ``ring5`` of ``ro_steal5``, which keep their names after extraction.
+     - Part: jitter bench, pending.
+   * - R9
+     - The Verilog-A model has no period jitter, because OpenVAF refuses the random functions and ``white_noise`` makes no transient noise.
+     - moderate
+     - The model will take a jitter input driven by a seeded ``trrandom`` source.
+     - Part: Verilog-A model, pending.
+   * - R10
+     - Two styles 10 % apart in jitter per area swap order in about one 150-period run in nine.
+     - moderate
+     - The rank study will lengthen close pairs or report them as tied.
+     - Part: ranking study, pending.
+   * - R11
+     - Pulling the bias down on disable freezes the ring with nodes near threshold and the control inverters in shoot-through.
+     - moderate
+     - The bias runs while en is low and the NAND alone stops the ring, so every node settles at a rail.
+     - The startup bench at every corner; ``enaros/check_disabled.tcl`` in ``make test``.
+   * - R12
+     - A bias resistor of a few hundred kilo-ohms in ``res_high_po`` takes about 650 um2 and breaks the area row.
+     - moderate
+     - The bias resistor is ``res_xhigh_po`` of 0.35 by 34 um.
+     - The area row on the layout.
+   * - R13
+     - The CI corners barely move the xhigh resistor and never reach the peak supply current.
+     - moderate
+     - The crossings run outside CI will take both resistor extremes and fast and hot at high supply. The corner ff_cold_rhigh already runs in CI (S1).
+     - Part: corner crossings, pending.
+   * - S1
+     - The stolen current is set by the switch alone and does not track the resistor-set charging current, so fast devices at -40 C with high resistance steal more than the charging current and the ring stalls, at a corner the rows never run. Held for the plan by hand estimate; not simulated on the plan's topology.
+     - serious
+     - The switch ``xmsw`` is in series with ``xmlim``, an NMOS mirrored from the bias, so the stolen current is a fixed share (about 60 %) of the charging current. The project's configuration adds the corner ff_cold_rhigh (ff, 1.98 V, -40 C, high passives).
+     - Every row of ``signoff/ro_steal5_sky130.toml`` at ff_cold_rhigh on the extracted layout.
+   * - S2
+     - The search's frequency screen assumes equal halves of each edge, so a strongly stealing cell is estimated far above its real frequency and never simulated, and the search returns a larger, weakly stealing cell.
+     - moderate
+     - Not built yet. The rule (add the plateau's time, from its voltage span and net current, to the stealing style's estimate) is written into the sizing search's pending row.
+     - Part: sizing search, pending, with a test that keeps a strongly stealing cell on target.
+   * - S3
+     - Nothing fails when the disabled state is wrong, since no row limits the disabled figures and the startup bench never stops a running ring.
+     - serious
+     - The startup bench also stops a running ring and prints ``idd_stop_ua`` and ``stop_level_pct``. The rows disabled_level and stopped_level (at most 5 % of vdd) are in the project's configuration, and ``make test`` fails where either disabled current exceeds 1.1 times the bias current probed on the schematic at that corner.
+     - The two rows in ``signoff run``; ``enaros/check_disabled.tcl`` and ``tests/disabled.test``.
+   * - B1
+     - The window inverter's input. With the plan's input (the previous stage's input) the window stays open for the whole high phase, so each stage steals for half a period (worked by hand). With the next stage's output, a simulation showed the stage ahead of the NAND stealing at rest, because the NAND forces its next stage high too.
+     - serious
+     - The window inverter takes the next stage's first control node ``a``, which falls just after this stage crosses the threshold and is low whenever this stage rests high. A transmission gate passes ``vcp`` so that ``vc`` never floats. This changes the architecture and is reviewed below.
+     - The startup bench's disabled figures at every corner.

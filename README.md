@@ -1,0 +1,42 @@
+# Enaros
+
+Enaros sizes the slow, jittery ring oscillator of a ring-oscillator TRNG on SKY130 and IHP SG13G2, and proves each answer on an oscillator that is laid out, extracted and signed off. The first block is `ro_steal5`.
+
+## ro_steal5
+
+`ro_steal5` is a five-stage current-stealing ring oscillator on SKY130 1.8 V devices. Each stage is a main inverter starved on both sides from one resistor-referenced bias. Just before a rising output reaches the next stage's threshold, a stealing switch takes about 60 % of the charging current away, so the output crosses the threshold with a low slew and fast edges elsewhere. The stolen current passes through a device mirrored from the same bias, so the share holds at every corner. Stage 1 has a NAND in place of its main inverter for the enable, and the buffer's first inverter is a copy of a stage's main inverter, so it switches where the ring does. `doc/first_cut.md` explains the stage and its sizes.
+
+| Port | Direction | Description |
+|---|---|---|
+| en | input | Enable, active high. Low stops the ring with every stage node at a rail, drawing only the bias current. |
+| out | output | Buffered output, full swing into 20 fF |
+| vdd | supply | 1.8 V |
+| vss | supply | Ground, guard ring and substrate tie |
+
+The limits and corners are the specification's, in `signoff/ro_steal5_sky130.limits.toml` (locked, never edited). The project's configuration `signoff/ro_steal5_sky130.toml` adds the corner ff_cold_rhigh and two rows on the disabled state.
+
+FIGURES
+
+## Set-up and use
+
+Two commands do everything on a fresh machine:
+
+    make        # renders the netlist and the startup bench, draws the layout, runs the sign-off
+    make test   # the test command: unit tests, generated files, layout, sign-off, disabled state
+
+The project needs `signoff`, the sign-off command on the machine's PATH (see `signoff help`). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which `.ci/run` prints. The other tools are Magic, Netgen, KLayout, ngspice, Tcl 8.6 with tcllib and Python 3.11 or newer, with the SKY130 kit under `$PDK_ROOT`. `.ci/run` installs the Debian packages it needs and runs `make test` with an empty HOME.
+
+## Repository
+
+| Path | Contents |
+|---|---|
+| `kits/sky130.tcl` | device names, units, grid, supply and model lines per corner |
+| `styles/stealing.tcl` | the stage template, the ring, the bias and the buffer |
+| `blocks/ro_steal5/` | sizes, `layout.tcl` (Magic), the rendered netlist and the LEF |
+| `enaros/` | the Tcl package: netlist rendering, limits reader, ngspice runs, disabled-state check |
+| `benches/` | the osc bench and the generated startup bench |
+| `signoff/` | configuration, locked limits, pending list |
+| `tests/` | tcltest files, `cases/` (our own inputs), `run.sh` (the body of `make test`) |
+| `doc/` | first cut, design review |
+
+BUDGET
