@@ -87,7 +87,7 @@ let idd_off_ua = -1e6 * i(vdd)
 print idd_off_ua off_level_pct
 
 * enabled at 20 ns, stopped at 620 ns
-tran 100p 720n
+tran 200p 720n
 let supply = v(vdd)\[0\]
 let half = supply / 2
 meas tran t_end when v(out)=\$&half rise=25 td=20n

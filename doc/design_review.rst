@@ -97,3 +97,30 @@ Findings against the plan, first from the review of the architecture (R1 to R13)
      - serious
      - The window inverter takes the next stage's first control node ``a``, which falls just after this stage crosses the threshold and is low whenever this stage rests high. A transmission gate passes ``vcp`` so that ``vc`` never floats. This changes the architecture and is reviewed below.
      - The startup bench's disabled figures at every corner.
+   * - V1
+     - The window closes when the output reaches the next stage's control-inverter threshold, which sits below the main threshold at 13 of 15 corners (0.683 against 0.740 V at sf). At sf four of five stages close the window 6 to 23 mV before the crossing, and the fast turn-off of ``vc`` kicks the output back by 50 to 105 mV through the switch's gate-drain capacitance, so the output crosses the threshold twice on every rising edge and the plateau misses the crossing.
+     - serious
+     - Open. Needs a closing detector held above the main threshold at every corner and a gentler turn-off of ``vc``; it goes with the resize in the sizing search.
+     - Reviewer's simulation on the schematic at the first sizes; no CI row sees it (listed in ``signoff/pending`` as enaros:stage_window).
+   * - V2
+     - The control starving device at L = 0.15 um carries 8 to 13 times the main charging current, so the window opens after a fixed gate delay rather than a bias-tracked time. At sf, -40 C, 1.62 V with low passives two stages open 19 and 59 mV after the crossing and cross at full slew.
+     - moderate
+     - Open, with V1. The resize raised the control starving width to 2.0 times ``w_starve`` to open the window on the extracted layout, which makes this worse.
+     - Reviewer's simulation; enaros:stage_window in ``signoff/pending``.
+   * - V3
+     - Mismatch at typical: 20 samples gave frequency sigma over mean of 16 % against the stretch row's 5 %, and two samples at 61.9 and 61.6 % duty, above the binding duty row, which CI ran without samples.
+     - serious
+     - The project's configuration adds duty_mismatch, the duty row over the same 20 samples. The spread comes from the single bias mirror; larger bias and starving devices are left to the sizing search.
+     - The rows duty_mismatch and frequency_spread in ``signoff run``.
+   * - V4
+     - The stolen share of the charging current is 0.44 to 0.66 across corners in the running ring, not a fixed share, because the limiter and the starving PMOS sit behind different mirrors at different drain voltages. The per-edge noise term moves about 2.7 times.
+     - minor
+     - Open. No stall was found at any of 19 corners and crossings; the model must read the share per corner.
+     - Reviewer's simulation; part: jitter model, pending.
+   * - V5
+     - The buffered duty cycle is 52.6 to 56.8 % over 22 corners and crossings, outside the 47 to 53 % target, and the skewed second buffer inverter is a fixed offset that tracks no corner.
+     - minor
+     - Open. The cure is closer rise and fall times in the ring, left to the sizing search.
+     - The duty row at every corner in ``signoff run``.
+
+The rows V1 to V5 come from one reviewer who had no part in the stage changes of B1 and S1. The reviewer simulated the first sizes (``w_starve`` 1.68 um, bias devices 2 and 4 um, control starving device at 1.0 times ``w_starve``). The sizes were raised afterwards, when the extracted layout ran at 18 MHz, so the figures of V1, V2, V4 and V5 are of the schematic at those first sizes, and V3's of mismatch samples at those sizes.
