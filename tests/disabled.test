@@ -45,19 +45,19 @@ test no-bias {a zero or missing bias current is an error} {
 } {1 1}
 
 test log-read {the figures of a startup log are read} {
-    dict get [disabled::figures [file join $cases good run.log]] idd_stop_ua
+    dict get [disabled::figures [file join $cases good.txt]] idd_stop_ua
 } 8.7818
 
 test log-garbled {a garbled value fails} -body {
-    disabled::figures [file join $cases garbled run.log]
+    disabled::figures [file join $cases garbled.txt]
 } -returnCodes error -match glob -result "*idd_off_ua*"
 
 test log-missing-figure {a log without the stopped figures fails} -body {
-    disabled::figures [file join $cases missing_stop run.log]
+    disabled::figures [file join $cases missing_stop.txt]
 } -returnCodes error -match glob -result "*prints no idd_stop_ua*"
 
 test log-missing {a missing log fails} -body {
-    disabled::figures [file join $cases nothing run.log]
+    disabled::figures [file join $cases nothing.txt]
 } -returnCodes error -match glob -result "*no startup run log*"
 
 cleanupTests

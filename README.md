@@ -15,7 +15,22 @@ Enaros sizes the slow, jittery ring oscillator of a ring-oscillator TRNG on SKY1
 
 The limits and corners are the specification's, in `signoff/ro_steal5_sky130.limits.toml` (locked, never edited). The project's configuration `signoff/ro_steal5_sky130.toml` adds the corner ff_cold_rhigh and two rows on the disabled state.
 
-FIGURES
+## Figures
+
+From `signoff run signoff/ro_steal5_sky130.toml` (signoff 1.6c) on the extracted layout with RC parasitics, on 2026-12-23. The verdict was SIGNOFF OPEN: lock, drc, lvs, pex, lef and rebuilt passed, and the spec rows that failed are the two jitter rows, whose bench is not built yet and which stand in `signoff/pending`.
+
+| Corner | freq_mhz | duty_pct | idd_ua | idd_off_ua | cycles |
+|---|---|---|---|---|---|
+| tt | 55.7 | 54.3 | 54.9 | 8.31 | 1 |
+| ss_hot | 45.5 | 54.3 | 40.3 | 6.25 | 1 |
+| ff_cold | 67.7 | 54.5 | 80.2 | 11.2 | 1 |
+| sf | 57.9 | 54.7 | 55.6 | 8.59 | 1 |
+| fs | 53.1 | 54.1 | 54.2 | 8.03 | 1 |
+| ff_cold_rhigh | 49.8 | 55.0 | 62.2 | 8.48 | 1 |
+
+The bounding box is 1098.9 um2, guard rings included. Every stage node sat within 0.009 % of vdd of a rail with en low and 100 ns after a running ring was stopped, and the disabled current equalled the bias current probed on the schematic within 0.4 % at every corner (`enaros/check_disabled.tcl`). Over 20 mismatch samples at typical the duty cycle ran from 47.0 to 59.4 %, and the frequency spread (sigma over mean) was 11.4 %, which misses the stretch row's 5 %.
+
+Against the design targets, the typical frequency of 55.7 MHz is inside 55 to 70 MHz, but the typical supply current of 54.9 uA misses the 40 uA target, the typical duty of 54.3 % misses 47 to 53 %, and the area misses the 1000 um2 aim. The wiring and junction capacitance of the layout roughly triples each node's capacitance against the schematic, so the stage currents had to rise (`doc/first_cut.md`).
 
 ## Set-up and use
 
