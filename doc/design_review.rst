@@ -40,7 +40,7 @@ Findings against the plan, first from the review of the architecture (R1 to R13)
    * - R6
      - The plan's simulations cost 70 to 106 minutes on two cores against a 60-minute CI.
      - serious
-     - osc runs 20 periods after 0.2 us with a 100 ps step cap, and the CI budget is kept in the README from measured times.
+     - osc runs 20 periods after 0.2 us with a 200 ps step cap and stops at 0.8 us, and the CI budget is kept in the README from measured times (33 min 26 s for the whole ``.ci/run`` on two cores).
      - The timed ``.ci/run`` in the README.
    * - R7
      - A search with no passing point walks its whole grid, 45 minutes for one style.
