@@ -45,5 +45,5 @@ step disabled tclsh enaros/check_disabled.tcl signoff/ro_steal5_sky130.toml $net
 
 echo
 cat "$times"
-echo "make test: $passed passed, $failed failed"
+echo "make test: $passed passed, $failed failed" | tee build/tests/summary.txt
 [ "$failed" -eq 0 ]
