@@ -4,7 +4,7 @@ Enaros sizes the slow, jittery ring oscillator of a ring-oscillator TRNG on SKY1
 
 ## ro_steal5
 
-`ro_steal5` is a five-stage current-stealing ring oscillator on SKY130 1.8 V devices. Each stage is a main inverter starved on both sides from one resistor-referenced bias. Just before a rising output reaches the next stage's threshold, a stealing switch takes about 60 % of the charging current away, so the output crosses the threshold with a low slew and fast edges elsewhere. The stolen current passes through a device mirrored from the same bias, so the share holds at every corner. Stage 1 has a NAND in place of its main inverter for the enable, and the buffer's first inverter is a copy of a stage's main inverter, so it switches where the ring does. `doc/first_cut.md` explains the stage and its sizes.
+`ro_steal5` is a five-stage current-stealing ring oscillator on SKY130 1.8 V devices. Each stage is a main inverter starved on both sides from one resistor-referenced bias. Just before a rising output reaches the next stage's threshold, a stealing switch takes part of the charging current away (0.4 of it by the mirror ratios), so the output crosses the threshold with a low slew and fast edges elsewhere. The stolen current passes through a device mirrored from the same bias, so it follows the charging current over the corners instead of being set by the switch alone. Stage 1 has a NAND in place of its main inverter for the enable, and the buffer's first inverter is a copy of a stage's main inverter, so it switches where the ring does. `doc/first_cut.md` explains the stage and its sizes.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -13,7 +13,7 @@ Enaros sizes the slow, jittery ring oscillator of a ring-oscillator TRNG on SKY1
 | vdd | supply | 1.8 V |
 | vss | supply | Ground, guard ring and substrate tie |
 
-The limits and corners are the specification's, in `signoff/ro_steal5_sky130.limits.toml` (locked, never edited). The project's configuration `signoff/ro_steal5_sky130.toml` adds the corner ff_cold_rhigh and two rows on the disabled state.
+The limits and corners are the specification's, in `signoff/ro_steal5_sky130.limits.toml` (locked, never edited). The project's configuration `signoff/ro_steal5_sky130.toml` adds the corner ff_cold_rhigh, two rows on the disabled state and the duty row over the mismatch samples.
 
 ## Figures
 
@@ -70,6 +70,6 @@ The project needs `signoff`, the sign-off command on the machine's PATH (see `si
 | margin | | 14 min |
 | whole `.ci/run` | 33 min 26 s | 60 min |
 
-One osc run on the extracted cell at typical takes 127 s on one core, one startup run 106 s. Of the 26 osc runs, 20 are the mismatch samples of the frequency_spread and duty_mismatch rows. The whole signoff run took 9 min 32 s on eight cores (70 CPU minutes).
+One osc run on the extracted cell at typical takes 127 s on one core, one startup run 106 s. Of the 26 osc runs, 20 are the mismatch samples of the frequency_spread and duty_mismatch rows. The whole signoff run took 9 min 32 s on eight cores (70 CPU minutes), and the whole `.ci/run` on a fresh clone with all eight cores 8 min 56 s.
 
 The jitter bench and the SG13G2 sign-off are not in this budget yet. They must fit in the margin, or the mismatch runs must get cheaper.
