@@ -318,6 +318,45 @@ proc pad_sides {record} {
     return [list $bottom $top]
 }
 
+# How far a row reaches from the far edge of its diffusions to its channel side
+proc channel_reach {records} {
+    global comb_gap jog_bar
+    set reach 0
+    foreach record $records {
+        set geometry [dict get $record geometry]
+        lassign [dict get $geometry diff] diff_x0 diff_y0 diff_x1 diff_y1
+        set comb [expr {[llength [dict get $record comb]] > 0}]
+        if {[dict get $record kind] eq "n"} {
+            set edge [expr {max([lindex [dict get $geometry poly] 3], [lindex [dict get $geometry m1] 3])}]
+            if {$comb} { set edge [expr {max($edge, $diff_y1 + $comb_gap + $jog_bar)}] }
+            set extent [expr {$edge - $diff_y0}]
+        } else {
+            set edge [expr {min([lindex [dict get $geometry poly] 1], [lindex [dict get $geometry m1] 1])}]
+            if {$comb} { set edge [expr {min($edge, $diff_y0 - $comb_gap - $jog_bar)}] }
+            set extent [expr {$diff_y1 - $edge}]
+        }
+        set reach [expr {max($reach, $extent)}]
+    }
+    return $reach
+}
+
+# How far the far-side pads of a row reach past its diffusions
+proc far_overhang {records} {
+    set overhang 0
+    foreach record $records {
+        lassign [pad_sides $record] channel_pad far_pad
+        if {$far_pad eq ""} continue
+        set diff [dict get $record geometry diff]
+        if {[dict get $record kind] eq "n"} {
+            set reach [expr {[lindex $diff 1] - [lindex $far_pad 1]}]
+        } else {
+            set reach [expr {[lindex $far_pad 3] - [lindex $diff 3]}]
+        }
+        set overhang [expr {max($overhang, $reach)}]
+    }
+    return $overhang
+}
+
 # Column of a diffusion stub: on the stripe, or pushed out past the gate pad on that side
 proc stub_column {record side pad} {
     global m1_space m1_stub
@@ -938,52 +977,19 @@ lassign [assign_tracks $spans $above $track_gap] tracks track_count
 set res_y [expr {$ring_width + $res_gap + $res_half_width}]
 set line_n_y0 [expr {$res_y + $res_half_width + $res_line_gap}]
 set line_n_y1 [expr {$line_n_y0 + $line_width}]
-set lift 0
-foreach record [dict get $rows n] {
-    lassign [pad_sides $record] channel_pad far_pad
-    if {$far_pad ne ""} {
-        set diff_y0 [lindex [dict get $record geometry diff] 1]
-        set lift [expr {max($lift, $diff_y0 - [lindex $far_pad 1])}]
-    }
-}
+set lift [far_overhang [dict get $rows n]]
 set nmos_y [expr {$line_n_y1 - 10 + $lift}]
-set nmos_top 0
-foreach record [dict get $rows n] {
-    set geometry [dict get $record geometry]
-    set diff_y0 [lindex [dict get $geometry diff] 1]
-    set top [expr {max([lindex [dict get $geometry poly] 3], [lindex [dict get $geometry m1] 3])}]
-    if {[llength [dict get $record comb]] > 0} {
-        set top [expr {max($top, [lindex [dict get $geometry diff] 3] + $comb_gap + $jog_bar)}]
-    }
-    set nmos_top [expr {max($nmos_top, $nmos_y + $top - $diff_y0)}]
-}
+set nmos_top [expr {$nmos_y + [channel_reach [dict get $rows n]]}]
 set nmos_ring_y1 [expr {$nmos_top + $ring_gap + $ring_width}]
 set track_y0 [expr {$nmos_top + $via / 2 + $via_end + $m1_space}]
 set track_last [expr {$track_y0 + ($track_count - 1) * $track_pitch}]
 set pmos_ring_y0 [expr {$nmos_ring_y1 + $ring_gap + $well_margin}]
-set drop 0
-set pmos_height 0
-foreach record [dict get $rows p] {
-    set geometry [dict get $record geometry]
-    set diff_y1 [lindex [dict get $geometry diff] 3]
-    set bottom [expr {min([lindex [dict get $geometry poly] 1], [lindex [dict get $geometry m1] 1])}]
-    if {[llength [dict get $record comb]] > 0} {
-        set bottom [expr {min($bottom, [lindex [dict get $geometry diff] 1] - $comb_gap - $jog_bar)}]
-    }
-    set pmos_height [expr {max($pmos_height, $diff_y1 - $bottom)}]
-}
+set pmos_height [channel_reach [dict get $rows p]]
 set pmos_bottom [expr {max($pmos_ring_y0 + $ring_width + $ring_gap,
                            $track_last + $via / 2 + $via_end + $m1_space)}]
 set pmos_ring_y0 [expr {$pmos_bottom - $ring_gap - $ring_width}]
 set pmos_y [expr {$pmos_bottom + $pmos_height}]
-set lift 0
-foreach record [dict get $rows p] {
-    lassign [pad_sides $record] channel_pad far_pad
-    if {$far_pad ne ""} {
-        set diff_y1 [lindex [dict get $record geometry diff] 3]
-        set lift [expr {max($lift, [lindex $far_pad 3] - $diff_y1)}]
-    }
-}
+set lift [far_overhang [dict get $rows p]]
 set line_p_y0 [expr {$pmos_y + $lift - 10}]
 set line_p_y1 [expr {$line_p_y0 + $line_width}]
 set pmos_top $line_p_y1
