@@ -40,8 +40,8 @@ Findings against the plan, first from the review of the architecture (R1 to R13)
    * - R6
      - The plan's simulations cost 70 to 106 minutes on two cores against a 60-minute CI.
      - serious
-     - osc runs 20 periods after 0.2 us with a 200 ps step cap and stops at 0.8 us, and the CI budget is kept in the README from measured times (33 min 26 s for the whole ``.ci/run`` on two cores).
-     - The timed ``.ci/run`` in the README.
+     - Every transient and operating-point deck runs on KLU and saves only what it measures. osc skips two periods after enable and measures ten, running in 50 ns steps until it has them (1.5 us at most), so the ring at typical stops near 250 ns instead of 0.8 us. One osc run at typical went from 94 to 6 s on one core, one startup run from 81 to 12 s. The CI budget is kept in the README from timed runs.
+     - The timed ``.ci/run`` in the README; ``enaros/check_solver.tcl`` on every bench run in ``make test``; ``tests/osc.test`` (rings at 21 and 19 MHz).
    * - R7
      - A search with no passing point walks its whole grid, 45 minutes for one style.
      - serious
@@ -97,6 +97,16 @@ Findings against the plan, first from the review of the architecture (R1 to R13)
      - serious
      - The window inverter takes the next stage's first control node ``a``, which falls just after this stage crosses the threshold and is low whenever this stage rests high. A transmission gate passes ``vcp`` so that ``vc`` never floats. This changes the architecture and is reviewed below.
      - The startup bench's disabled figures at every corner.
+   * - B2
+     - ngspice runs two OpenMP threads a run unless ``num_threads`` is set, and signoff's run folders carry no ``.spiceinit``. Two parallel runs on a two-core CI then ask for four threads. A run at typical took 13.0 s of CPU for 7.0 s of wall time.
+     - minor
+     - Every bench sets ``num_threads=1`` in its control block, and ``enaros`` writes it into each run folder's ``.spiceinit``.
+     - Not covered by a test. Seen in a timing run on a copy of the osc deck (7.1 s of CPU with the setting).
+   * - B3
+     - A bench loop that waits for edges never ends when its vectors are missing. Vectors made by ``let`` after ``op`` belong to the operating-point plot and are not seen once ``tran`` opens its own, so every step of a ``while`` loop failed and the run went on for 10 minutes before it was stopped.
+     - moderate
+     - The benches step with ``repeat`` and ``break``, with a fixed count of 50 ns steps up to 1.5 us, and make their loop vectors after ``tran``.
+     - ``tests/osc.test`` runs both benches on test rings; the osc and startup runs in ``signoff run``.
    * - V1
      - The window closes when the output reaches the next stage's control-inverter threshold, which sits below the main threshold at 13 of 15 corners (0.683 against 0.740 V at sf). At sf four of five stages close the window 6 to 23 mV before the crossing, and the fast turn-off of ``vc`` kicks the output back by 50 to 105 mV through the switch's gate-drain capacitance, so the output crosses the threshold twice on every rising edge and the plateau misses the crossing.
      - serious

@@ -10,12 +10,10 @@ namespace eval disabled {
 # Operating point with en low on the schematic, where the bias devices can be probed
 proc disabled::bias_deck {models corner netlist cell} {
     set lines [list "* disabled operating point of $cell"]
-    lappend lines {*}$models
-    lappend lines ".temp [dict get $corner temp]" ".param vdd=[dict get $corner vdd]"
-    lappend lines ".include \"[file normalize $netlist]\""
-    lappend lines "xdut en out vdd 0 $cell" "vdd vdd 0 {vdd}" "ven en 0 0" "cload out 0 20f"
+    lappend lines {*}[ngspice::header $models $corner $netlist]
+    lappend lines "xdut en out vdd 0 $cell" "vdd vdd 0 {vdd}" "ven en 0 0" "cload out 0 20f" ".option klu"
     set device {@m.xdut.%s.msky130_fd_pr__nfet_01v8[id]}
-    lappend lines ".control" "op"
+    lappend lines ".control" "save i(vdd) v(xdut.vbn)" "op"
     lappend lines "let ibias_ua = 1e6 * ([format $device xmbd] + [format $device xmbm])"
     lappend lines "let idd_ua = -1e6 * i(vdd)"
     lappend lines "let vbn = v(xdut.vbn)"

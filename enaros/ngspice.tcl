@@ -2,7 +2,9 @@
 
 namespace eval ngspice {}
 
-proc ngspice::run {folder deck} {
+# Transient and operating-point decks must run on KLU; noise decks pass SPARSE,
+# because ngspice 45 refuses .noise under KLU.
+proc ngspice::run {folder deck {solver KLU}} {
     file mkdir $folder
     set path [file join $folder run.sp]
     set file [open $path w]
@@ -22,7 +24,47 @@ proc ngspice::run {folder deck} {
     if {$status} {
         error "ngspice failed in $folder: $message"
     }
+    set used [ngspice::solver $text]
+    if {$used ne $solver} {
+        error "ngspice: $folder ran on $used, not $solver"
+    }
     return [ngspice::figures $text]
+}
+
+# The linear solver named in a log; every analysis of the run must name the same one
+proc ngspice::solver {text} {
+    set names {}
+    foreach {line name} [regexp -all -inline -line {^Using (\S+).* as Direct Linear Solver} $text] {
+        lappend names $name
+    }
+    set names [lsort -unique $names]
+    if {[llength $names] == 0} {
+        error "ngspice: the log names no linear solver"
+    }
+    if {[llength $names] > 1} {
+        error "ngspice: the log names several solvers: [join $names {, }]"
+    }
+    return [lindex $names 0]
+}
+
+# Lines ahead of a bench's own: models, temperature, supply and the netlist under test
+proc ngspice::header {models corner netlist} {
+    set lines $models
+    lappend lines ".temp [dict get $corner temp]" ".param vdd=[dict get $corner vdd]"
+    lappend lines ".include \"[file normalize $netlist]\""
+    return $lines
+}
+
+# A bench file made runnable outside signoff, its title line kept first
+proc ngspice::bench {path models corner netlist} {
+    if {![file exists $path]} {
+        error "ngspice: no bench $path"
+    }
+    set lines [split [ngspice::slurp $path] \n]
+    if {![string match {\**} [lindex $lines 0]]} {
+        error "ngspice: $path has no title line"
+    }
+    return [join [concat [lrange $lines 0 0] [ngspice::header $models $corner $netlist] [lrange $lines 1 end]] \n]
 }
 
 proc ngspice::slurp {path} {

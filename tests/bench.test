@@ -9,7 +9,7 @@ set work [file join $root build tests bench]
 
 # Two fixed nodes at 0.3 V and 1.6 V on a 1.8 V supply: the worse is 0.3 V from its rail
 proc worst_of {first second} {
-    set deck "* worst node\nvdd vdd 0 1.8\nva na 0 $first\nvb nb 0 $second\nra na 0 1k\nrb nb 0 1k\n"
+    set deck "* worst node\nvdd vdd 0 1.8\nva na 0 $first\nvb nb 0 $second\nra na 0 1k\nrb nb 0 1k\n.option klu\n"
     append deck ".control\nop\nlet supply = v(vdd)\nlet half = supply / 2\n"
     append deck [startup::worst {na nb} op]
     append deck "print worst\n.endc\n.end\n"
@@ -43,11 +43,11 @@ test probes-no-file {a missing netlist fails} -body {
 } -returnCodes error -match glob -result "*no such file*"
 
 test ngspice-error {an ngspice error fails the run} -body {
-    ngspice::run [file join $work broken] "* broken\nv1 a 0 1\nx1 a b nosuchcell\n.control\nop\n.endc\n.end\n"
+    ngspice::run [file join $work broken] "* broken\nv1 a 0 1\nx1 a b nosuchcell\n.option klu\n.control\nop\n.endc\n.end\n"
 } -returnCodes error -match glob -result "*ngspice failed*"
 
 test ngspice-failed-measure {a measure that finds nothing fails the run} -body {
-    ngspice::run [file join $work measure] "* measure\nv1 a 0 1\nr1 a 0 1k\n.control\ntran 1n 10n\nmeas tran t1 when v(a)=2 rise=1\n.endc\n.end\n"
+    ngspice::run [file join $work measure] "* measure\nv1 a 0 1\nr1 a 0 1k\n.option klu\n.control\ntran 1n 10n\nmeas tran t1 when v(a)=2 rise=1\n.endc\n.end\n"
 } -returnCodes error -match glob -result "*ngspice failed*"
 
 cleanupTests

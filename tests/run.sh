@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# make test: unit tests, freshness of generated files, layout, sign-off and the disabled state
+# make test: unit tests, freshness of generated files, layout, sign-off, the bench solver and the disabled state
 set -uo pipefail
 cd "$(dirname "$0")/.."
 mkdir -p build/tests
@@ -40,6 +40,7 @@ step netlist-fresh sh -c "tclsh enaros/render.tcl sky130 stealing ro_steal5 buil
 step startup-fresh sh -c "tclsh benches/startup.tcl $netlist build/tests/startup.spice && cmp benches/startup.spice build/tests/startup.spice"
 step layout make layout
 step signoff signoff run signoff/ro_steal5_sky130.toml
+step solver tclsh enaros/check_solver.tcl build/signoff/ro_steal5_sky130/spec osc startup
 step disabled tclsh enaros/check_disabled.tcl signoff/ro_steal5_sky130.toml $netlist \
     build/signoff/ro_steal5_sky130/spec/startup build/tests/disabled
 

@@ -1,0 +1,79 @@
+package require tcltest
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root enaros ngspice.tcl]
+source [file join $root kits sky130.tcl]
+source [file join $root benches startup.tcl]
+set cases [file join $root tests cases osc]
+set work [file join $root build tests osc]
+set typical {name tt process tt vdd 1.8 temp 27}
+
+# The osc bench on the pulse stand-in, whose figures are known exactly
+proc pulse {period} {
+    set deck [ngspice::bench [file join $::root benches osc.spice] [list ".param period=$period"] \
+        $::typical [file join $::cases pulse.spice]]
+    ngspice::run [file join $::work pulse_$period] $deck
+}
+
+# The osc bench on a plain transistor ring slowed by cring on each node
+proc ring {bench cring} {
+    set deck [ngspice::bench $bench [concat [kit_models $::typical] [list ".param cring=$cring"]] \
+        $::typical [file join $::cases ring.spice]]
+    set figures [ngspice::run [file join $::work [file rootname [file tail $bench]]_$cring] $deck]
+    if {[dict exists $figures freq_mhz]} {
+        puts "[file tail $bench] on the ring with $cring a node: freq_mhz = [dict get $figures freq_mhz]"
+    }
+    return $figures
+}
+
+proc near {figures name value tolerance} {
+    expr {abs([dict get $figures $name] - $value) <= $tolerance}
+}
+
+# 1 / 47.619 ns; a mean duty of (30 + 50) / 2 % over 10 periods, where one period alone
+# gives 30 %; 1.8 V over 36 kOhm
+test pulse-21mhz {a 21 MHz stand-in gives its frequency, mean duty and current} {
+    set figures [pulse 47.6190476n]
+    list [near $figures freq_mhz 21.0 0.001] [near $figures duty_pct 40.0 0.001] \
+        [near $figures idd_ua 50.0 0.001] [dict get $figures periods]
+} {1 1 1 1.000000e+01}
+
+test pulse-19mhz {a 19 MHz stand-in, below the window, still gets 10 periods} {
+    set figures [pulse 52.6315789n]
+    list [near $figures freq_mhz 19.0 0.001] [near $figures duty_pct 40.0 0.001] [dict get $figures periods]
+} {1 1 1.000000e+01}
+
+# rises at 0, 250 ns ... 1.25 us: two to settle, three periods left, duties 30, 50 and 30 %
+test pulse-4mhz {a 4 MHz stand-in is measured over the periods that fit in 1.5 us} {
+    set figures [pulse 250n]
+    list [near $figures freq_mhz 4.0 0.001] [near $figures duty_pct 36.6667 0.001] [dict get $figures periods]
+} {1 1 3.000000e+00}
+
+test pulse-2mhz {a 2 MHz stand-in has no period after settling and prints no frequency} {
+    set figures [pulse 500n]
+    set log [ngspice::slurp [file join $work pulse_500n run.log]]
+    list [dict exists $figures freq_mhz] [dict exists $figures duty_pct] [string match "*too few to measure*" $log]
+} {0 0 1}
+
+test ring-21mhz {a ring just inside the frequency window} {
+    set figures [ring [file join $root benches osc.spice] 0.302p]
+    list [expr {[dict get $figures freq_mhz] > 20.0 && [dict get $figures freq_mhz] < 22.0}] [dict get $figures periods]
+} {1 1.000000e+01}
+
+test ring-19mhz {a ring just below the frequency window} {
+    set figures [ring [file join $root benches osc.spice] 0.335p]
+    list [expr {[dict get $figures freq_mhz] > 18.0 && [dict get $figures freq_mhz] < 20.0}] [dict get $figures periods]
+} {1 1.000000e+01}
+
+test startup-19mhz {the startup bench counts the cycles of a ring below the window and stops it} {
+    set bench [file join $work startup_ring.spice]
+    set file [open $bench w]
+    puts -nonewline $file [startup::deck [startup::probes_of [file join $cases ring.spice] ro_steal5 {}]]
+    close $file
+    set figures [ring $bench 0.335p]
+    list [dict exists $figures cycles] [expr {[dict get $figures stop_level_pct] < 1}] \
+        [expr {[dict get $figures off_level_pct] < 1}]
+} {1 1 1}
+
+cleanupTests

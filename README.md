@@ -17,27 +17,31 @@ The limits and corners are the specification's, in `signoff/ro_steal5_sky130.lim
 
 ## Figures
 
-From `signoff run signoff/ro_steal5_sky130.toml` (signoff 1.6c) on the extracted layout with RC parasitics, on 2026-12-23. The verdict was SIGNOFF OPEN: lock, drc, lvs, pex, lef and rebuilt passed, and the spec rows that failed are the two jitter rows, whose bench is not built yet and which stand in `signoff/pending`.
+From `signoff run signoff/ro_steal5_sky130.toml` (signoff 1.6c) on the extracted layout with RC parasitics, on 2026-12-24. The verdict was SIGNOFF OPEN: lock, drc, lvs, pex, lef and rebuilt passed, and the spec rows that failed are the two jitter rows, whose bench is not built yet and which stand in `signoff/pending`.
 
 | Corner | freq_mhz | duty_pct | idd_ua | idd_off_ua | cycles |
 |---|---|---|---|---|---|
 | tt | 55.7 | 54.3 | 54.9 | 8.31 | 1 |
 | ss_hot | 45.5 | 54.3 | 40.3 | 6.25 | 1 |
-| ff_cold | 67.7 | 54.5 | 80.2 | 11.2 | 1 |
-| sf | 57.9 | 54.7 | 55.6 | 8.59 | 1 |
-| fs | 53.1 | 54.1 | 54.2 | 8.03 | 1 |
-| ff_cold_rhigh | 49.8 | 55.0 | 62.2 | 8.48 | 1 |
+| ff_cold | 67.6 | 54.5 | 80.1 | 11.2 | 1 |
+| sf | 57.9 | 54.7 | 55.5 | 8.59 | 1 |
+| fs | 53.1 | 54.0 | 54.1 | 8.03 | 1 |
+| ff_cold_rhigh | 49.8 | 55.0 | 62.1 | 8.48 | 1 |
 
-The bounding box is 1098.9 um2, guard rings included. Every stage node sat within 0.009 % of vdd of a rail with en low and 100 ns after a running ring was stopped, and the disabled current equalled the bias current probed on the schematic within 0.4 % at every corner (`enaros/check_disabled.tcl`). Over 20 mismatch samples at typical the duty cycle ran from 47.0 to 59.4 %, and the frequency spread (sigma over mean) was 11.4 %, which misses the stretch row's 5 %.
+The bounding box is 1098.9 um2, guard rings included. Every stage node sat within 0.009 % of vdd of a rail with en low and 100 ns after a running ring was stopped, and the disabled current equalled the bias current probed on the schematic within 0.4 % at every corner (`enaros/check_disabled.tcl`). Over 20 mismatch samples at typical the duty cycle ran from 47.0 to 59.5 %, and the frequency spread (sigma over mean) was 11.3 %, which misses the stretch row's 5 %. With the mismatch draw `--seed 2412` three samples exceed the 60 % duty limit (48.98 to 60.56 %), which stands in `signoff/pending`.
 
 Against the design targets, the typical frequency of 55.7 MHz is inside 55 to 70 MHz, but the typical supply current of 54.9 uA misses the 40 uA target, the typical duty of 54.3 % misses 47 to 53 %, and the area misses the 1000 um2 aim. The wiring and junction capacitance of the layout roughly triples each node's capacitance against the schematic, so the stage currents had to rise (`doc/first_cut.md`).
+
+## Benches
+
+Both benches run on KLU, save only the vectors that they measure and run ngspice on one thread. The osc bench enables the ring at 1 ns and simulates in 50 ns steps until `out` has risen 13 times. It skips the first two periods and reports the mean frequency, the mean of the ten periods' duty cycles, and the mean supply current over them. On the extracted cell the first period after enable ran 0.2 to 1.2 % short, and every later one lay within 0.33 % of the final period at all six corners (a copy of each corner's osc deck from the sign-off run, run for 0.8 us and listing all 30 periods, on 2026-12-24). A ring too slow for 13 rises stops at 1.5 us and is measured over the periods it has, down to about 2 MHz, so a slow ring fails the frequency row on its value. The startup bench runs until `out` has risen 25 times (at most 1.5 us), then pulls en low and measures the stopped ring 80 to 100 ns later.
 
 ## Set-up and use
 
 Two commands do everything on a fresh machine:
 
     make        # renders the netlist and the startup bench, draws the layout, runs the sign-off
-    make test   # the test command: unit tests, generated files, layout, sign-off, disabled state
+    make test   # the test command: unit tests, generated files, layout, sign-off, bench solver, disabled state
 
 The project needs `signoff`, the sign-off command on the machine's PATH (see `signoff help`). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which `.ci/run` prints. The other tools are Magic, Netgen, KLayout, ngspice, Tcl 8.6 with tcllib and Python 3.11 or newer, with the SKY130 kit under `$PDK_ROOT`. `.ci/run` installs the Debian packages it needs and runs `make test` with an empty HOME.
 
