@@ -76,4 +76,12 @@ test startup-19mhz {the startup bench counts the cycles of a ring below the wind
         [expr {[dict get $figures off_level_pct] < 1}]
 } {1 1 1}
 
+test bench-missing {a missing bench file fails} -body {
+    ngspice::bench [file join $work none.spice] {} $typical [file join $cases pulse.spice]
+} -returnCodes error -match glob -result "*no bench*"
+
+test bench-no-title {a bench whose first line is no title fails} -body {
+    ngspice::bench [file join $cases no_title.spice] {} $typical [file join $cases pulse.spice]
+} -returnCodes error -match glob -result "*has no title line*"
+
 cleanupTests
