@@ -60,20 +60,18 @@ The project needs `signoff`, the sign-off command on the machine's PATH (see `si
 
 ## CI budget
 
-`.ci/run` must end within 60 minutes on two cores. The times below were measured on 2026-12-23, on an 8-core machine with `.ci/run` pinned to two cores (`taskset -c 6,7 env CI=true bash .ci/run` on a fresh clone), and for single runs on one core.
+`.ci/run` must end within 60 minutes on two cores. The times below were measured on 2026-12-24, on an 8-core machine with `.ci/run` pinned to two cores (`taskset -c 6,7 env CI=true bash .ci/run` on a fresh clone), and for single runs on one core.
 
 | Step | Measured | Budget on two cores |
 |---|---|---|
 | Debian packages, where missing | none were missing | 3 min |
-| unit tests (tcltest) | 6 s | 1 min |
+| unit tests (tcltest) | 18 s | 1 min |
 | generated netlist and startup bench | under 1 s | 1 min |
 | layout (Magic) | 2 s | 1 min |
-| signoff run: drc, lvs, pex, lef, rebuilt | 10 s | 1 min |
-| signoff run: spec, 26 osc and 6 startup runs | 33 min | 38 min |
-| disabled-state check | 11 s | 1 min |
-| margin | | 14 min |
-| whole `.ci/run` | 33 min 26 s | 60 min |
+| signoff run: spec (26 osc and 6 startup runs), with drc, lvs, pex, lef and rebuilt alongside | 2 min 18 s | 5 min |
+| bench solver check | 1 s | 1 min |
+| disabled-state check | 12 s | 1 min |
+| margin for the jitter bench, the planted faults and SG13G2 | | 47 min |
+| whole `.ci/run` | 2 min 51 s | 60 min |
 
-One osc run on the extracted cell at typical takes 127 s on one core, one startup run 106 s. Of the 26 osc runs, 20 are the mismatch samples of the frequency_spread and duty_mismatch rows. The whole signoff run took 9 min 32 s on eight cores (70 CPU minutes), and the whole `.ci/run` on a fresh clone with all eight cores 8 min 56 s.
-
-The jitter bench and the SG13G2 sign-off are not in this budget yet. They must fit in the margin, or the mismatch runs must get cheaper.
+One osc run on the extracted cell at typical takes 6.1 s on one core and one startup run 12.5 s. The benches before KLU, the stepped window and the saved vectors took 94 s and 81 s, run side by side on the same machine. Of the 26 osc runs, 20 are the mismatch samples of the frequency_spread and duty_mismatch rows. With all eight cores, `make` (netlist, layout and the whole sign-off) took 42 s.
