@@ -19,10 +19,8 @@ foreach bench $benches {
     foreach log $logs {
         incr count
         set run [file tail [file dirname $log]]
-        if {[catch {ngspice::solver [ngspice::slurp $log]} solver]} {
-            lappend misses "$bench $run: $solver"
-        } elseif {$solver ne "KLU"} {
-            lappend misses "$bench $run: ran on $solver, not KLU"
+        if {[catch {ngspice::require_solver [ngspice::slurp $log] KLU} message]} {
+            lappend misses "$bench $run: $message"
         }
     }
 }

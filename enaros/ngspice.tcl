@@ -24,11 +24,17 @@ proc ngspice::run {folder deck {solver KLU}} {
     if {$status} {
         error "ngspice failed in $folder: $message"
     }
-    set used [ngspice::solver $text]
-    if {$used ne $solver} {
-        error "ngspice: $folder ran on $used, not $solver"
+    if {[catch {ngspice::require_solver $text $solver} message]} {
+        error "$message in $folder"
     }
     return [ngspice::figures $text]
+}
+
+proc ngspice::require_solver {text solver} {
+    set used [ngspice::solver $text]
+    if {$used ne $solver} {
+        error "ngspice: ran on $used, not $solver"
+    }
 }
 
 # The linear solver named in a log; every analysis of the run must name the same one
