@@ -40,7 +40,7 @@ step netlist-fresh sh -c "tclsh enaros/render.tcl sky130 stealing ro_steal5 buil
 step startup-fresh sh -c "tclsh benches/startup.tcl $netlist build/tests/startup.spice && cmp benches/startup.spice build/tests/startup.spice"
 step layout make layout
 step signoff signoff run signoff/ro_steal5_sky130.toml
-step solver tclsh enaros/check_solver.tcl build/signoff/ro_steal5_sky130/spec osc startup
+step solver tclsh enaros/check_solver.tcl build/signoff/ro_steal5_sky130/spec osc startup window
 step disabled tclsh enaros/check_disabled.tcl signoff/ro_steal5_sky130.toml $netlist \
     build/signoff/ro_steal5_sky130/spec/startup build/tests/disabled
 
