@@ -6,7 +6,7 @@ BLOCK := blocks/ro_steal5
 NETLIST := $(BLOCK)/netlist/schematic/ro_steal5.sky130.spice
 BUILD := build/ro_steal5
 
-.PHONY: all netlist benches layout signoff test clean
+.PHONY: all netlist benches layout signoff test study-window clean
 
 all: signoff
 
@@ -31,6 +31,10 @@ signoff: benches layout
 
 test:
 	tests/run.sh
+
+# the window bench over 20 mismatch samples at typical; too long for CI
+study-window: benches layout
+	signoff sim signoff/study_window_mismatch.toml window --corner tt
 
 clean:
 	rm -rf build

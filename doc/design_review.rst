@@ -95,8 +95,8 @@ Findings against the plan, first from the review of the architecture (R1 to R13)
    * - B1
      - The window inverter's input. With the plan's input (the previous stage's input) the window stays open for the whole high phase, so each stage steals for half a period (worked by hand). With the next stage's output, a simulation showed the stage ahead of the NAND stealing at rest, because the NAND forces its next stage high too.
      - serious
-     - The window inverter takes the next stage's first control node ``a``, which falls just after this stage crosses the threshold and is low whenever this stage rests high. A transmission gate passes ``vcp`` so that ``vc`` never floats. This changes the architecture and is reviewed below.
-     - The startup bench's disabled figures at every corner.
+     - First mended by taking the next stage's first control node ``a``, which V1 then showed to close too early. The window now closes on the stage's own output through a detector whose threshold lies above the next stage's (V1). The stage's own output is high whenever it rests high, so the window is shut at rest, enabled or not, and a transmission gate and a pull-down keep ``vc`` driven.
+     - The startup bench's disabled figures at every corner; the window bench at every corner.
    * - B2
      - ngspice runs two OpenMP threads a run unless ``num_threads`` is set, and signoff's run folders carry no ``.spiceinit``. Two parallel runs on a two-core CI then ask for four threads. A run at typical took 13.0 s of CPU for 7.0 s of wall time.
      - minor
@@ -107,16 +107,31 @@ Findings against the plan, first from the review of the architecture (R1 to R13)
      - moderate
      - The benches step with ``repeat`` and ``break``, with a fixed count of 50 ns steps up to 1.5 us, and make their loop vectors after ``tran``.
      - ``tests/osc.test`` runs both benches on test rings; the osc and startup runs in ``signoff run``.
+   * - B4
+     - The layout generator's placement search ran without end when every position of a device pair closed a cycle of channel constraints. Pairing the closing detector's PMOS with its long NMOS did that, since their gate and drain columns no longer line up.
+     - moderate
+     - The detector's PMOS is placed unpaired. The search now stops with an error naming the devices after 20 search windows without a legal position.
+     - Not covered by a test. Seen once, when ``make layout`` ran for 12 minutes before it was stopped.
+   * - B5
+     - A threshold sweep that forces a ring node can pass through a second switching event at the same input. With the first cut's control path free, a stage and the next one's control node formed a latch (five crossings at tt on the extracted layout). With en high, the NAND's current into a forced ring1 flipped by about 27 uA at stage 2's threshold, and the drop on the extracted rails moved ``vbn`` by 0.4 mV, enough for three crossings.
+     - moderate
+     - The window bench holds every ``vc`` low through 1 Ohm during the sweeps and sweeps stages 2 to 5 with en low, so the NAND holds ring1 high. Stage 1 is swept with en high and ring5 alone forced.
+     - Every window run in ``signoff run`` fails on a sweep with more than one crossing; ``tests/window.test`` (cases several-crossings, no-crossing).
+   * - B6
+     - A probe on a node that the netlist lacks makes a new node held at 0 V in ngspice instead of an error, so a window bench on a netlist without ``vc`` would measure a window that never opens.
+     - moderate
+     - ``enaros/window.tcl`` fails a stage whose ``vc`` moves by less than 1 % of vdd over the run and names the node.
+     - ``tests/window.test`` (deck-missing-node, idle-window).
    * - V1
      - The window closes when the output reaches the next stage's control-inverter threshold, which sits below the main threshold at 13 of 15 corners (0.683 against 0.740 V at sf). At sf four of five stages close the window 6 to 23 mV before the crossing, and the fast turn-off of ``vc`` kicks the output back by 50 to 105 mV through the switch's gate-drain capacitance, so the output crosses the threshold twice on every rising edge and the plateau misses the crossing.
      - serious
-     - Open. Needs a closing detector held above the main threshold at every corner and a gentler turn-off of ``vc``; it goes with the resize in the sizing search.
-     - Reviewer's simulation on the schematic at the first sizes; no CI row sees it (listed in ``signoff/pending`` as enaros:stage_window).
+     - The window now closes on the stage's own output, through an inverter with a strong PMOS and a weak, long NMOS (``xmhp``/``xmhn``). The starved main inverter switches a little below vdd minus the PMOS threshold, so both thresholds follow the PMOS, and the detector's sits 30 mV above the main one at sf_cold_low and 98 to 201 mV above at the other corners (DC sweeps on the schematic). ``vc`` falls through a long pull-down (``xmpd``, L = 0.5 um). The rows window_close (at least 100 mV, about four times the 25.7 mV sigma of a stage threshold over 20 mismatch samples at tt, from ``make study-window``) and recrossings (at most 0) hold at every corner.
+     - The window bench at every corner in ``signoff run``; ``tests/window.test``.
    * - V2
      - The control starving device at L = 0.15 um carries 8 to 13 times the main charging current, so the window opens after a fixed gate delay rather than a bias-tracked time. At sf, -40 C, 1.62 V with low passives two stages open 19 and 59 mV after the crossing and cross at full slew.
      - moderate
-     - Open, with V1. The resize raised the control starving width to 2.0 times ``w_starve`` to open the window on the extracted layout, which makes this worse.
-     - Reviewer's simulation; enaros:stage_window in ``signoff/pending``.
+     - The opening inverter is starved by a mirror device (``xmcs``, L = 0.5 um, 1.5 times ``w_starve``, the main starving PMOS's current), and its PMOS is as wide as the main PMOS, so ``a`` starts rising with the output and reaches mid-supply on a few femtofarads while the output still has most of its way to go. The crossing is the corner sf_cold_low of the project's configuration, and the row window_open (at least 100 mV) holds there and at every other corner. Before the change, on the extracted layout at the first cut's sizes, stage 1's window never reached vdd/2 at tt, ss_hot, sf and sf_cold_low, and the least open margin elsewhere was -215 mV.
+     - The window bench at every corner in ``signoff run``, the corner sf_cold_low included.
    * - V3
      - Mismatch at typical: 20 samples gave frequency sigma over mean of 16 % against the stretch row's 5 %, and two samples at 61.9 and 61.6 % duty, above the binding duty row, which CI ran without samples.
      - serious

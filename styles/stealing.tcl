@@ -5,7 +5,7 @@ namespace eval stealing {}
 # One stage. The enable stage swaps the main inverter for a NAND, whose
 # enable device sits at the output so that the inner node rests at vss when disabled.
 set stealing::stage {
-.subckt ${cell}_stage${suffix} in ${enport}out a nxt vbp vbn vdd vss
+.subckt ${cell}_stage${suffix} in ${enport}out vbp vbn vdd vss
 * main path, starved on both edges
 xmps p1 vbp vdd vdd $pmos w=${w_starve_p} l=${l_starve}
 ${main}xmns n1 vbn vss vss $nmos w=${w_starve} l=${l_starve}
@@ -14,21 +14,22 @@ ${main}xmns n1 vbn vss vss $nmos w=${w_starve} l=${l_starve}
 xmsw out vc st vss $nmos w=${w_switch} l=${l_min}
 xmlim st vbn vss vss $nmos w=${w_limit} l=${l_starve}
 
-* rising-edge control: starved inverter and two inverters
-xmcs p2 vbp vdd vdd $pmos w=${w_ctl_starve} l=${l_ctl}
-xmcp a in p2 vdd $pmos w=${w_logic_p} l=${l_min}
+* opening: a starved inverter of in, so the window opens a bias-tracked time into the edge
+xmcs p2 vbp vdd vdd $pmos w=${w_ctl_starve} l=${l_starve}
+xmcp a in p2 vdd $pmos w=${w_ctl_p} l=${l_min}
 xmcn a in vss vss $nmos w=${w_logic_n} l=${l_min}
-xmbp b a vdd vdd $pmos w=${w_logic_p} l=${l_min}
-xmbn b a vss vss $nmos w=${w_logic_n} l=${l_min}
-xmvp vcp b vdd vdd $pmos w=${w_logic_p} l=${l_min}
-xmvn vcp b vss vss $nmos w=${w_logic_n} l=${l_min}
 
-* falling-edge control: the next stage's first control node closes the window
-xmgp vg nxt vdd vdd $pmos w=${w_logic_p} l=${l_min}
-xmgn vg nxt vss vss $nmos w=${w_logic_n} l=${l_min}
-xmtp vc vg vcp vdd $pmos w=${w_logic_p} l=${l_min}
-xmtn vc nxt vcp vss $nmos w=${w_logic_n} l=${l_min}
-xmpd vc vg vss vss $nmos w=${w_logic_n} l=${l_min}
+* closing: an inverter on out whose threshold sits above the next stage's
+xmhp high out vdd vdd $pmos w=${w_detect_p} l=${l_min}
+xmhn high out vss vss $nmos w=${w_detect_n} l=${l_detect_n}
+xmgp vg high vdd vdd $pmos w=${w_logic_p} l=${l_min}
+xmgn vg high vss vss $nmos w=${w_logic_n} l=${l_min}
+
+* a reaches vc through the gate while out is below the detector's threshold. The
+* pull-down is long so that vc falls slowly and kicks out back only a little.
+xmtp vc vg a vdd $pmos w=${w_logic_p} l=${l_min}
+xmtn vc high a vss $nmos w=${w_logic_n} l=${l_min}
+xmpd vc vg vss vss $nmos w=${w_logic_n} l=${l_release}
 .ends
 }
 
@@ -45,11 +46,11 @@ xmn ne in n1 vss $nmos w=${w_main_n} l=${l_min}
 # The ring. The bias runs while en is low, so the NAND's fixed output settles every node at a rail.
 set stealing::ring {
 .subckt ${cell} en out vdd vss
-xstage1 ring5 en ring1 a1 a2 vbp vbn vdd vss ${cell}_stage_en
-xstage2 ring1 ring2 a2 a3 vbp vbn vdd vss ${cell}_stage
-xstage3 ring2 ring3 a3 a4 vbp vbn vdd vss ${cell}_stage
-xstage4 ring3 ring4 a4 a5 vbp vbn vdd vss ${cell}_stage
-xstage5 ring4 ring5 a5 a1 vbp vbn vdd vss ${cell}_stage
+xstage1 ring5 en ring1 vbp vbn vdd vss ${cell}_stage_en
+xstage2 ring1 ring2 vbp vbn vdd vss ${cell}_stage
+xstage3 ring2 ring3 vbp vbn vdd vss ${cell}_stage
+xstage4 ring3 ring4 vbp vbn vdd vss ${cell}_stage
+xstage5 ring4 ring5 vbp vbn vdd vss ${cell}_stage
 
 * bias: xhigh resistor into a diode NMOS, mirrored to the PMOS side
 xrbias vdd vbn vss $resistor l=${r_length}

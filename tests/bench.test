@@ -28,11 +28,13 @@ test worst-high-side {a node near vdd counts from vdd} {
     format %.4f [worst_of 1.4 0.1]
 } 0.4000
 
+# 8 inner nets a stage (p1 n1 st vc p2 a high vg), ne in stage 1, ring1 to ring5 and the
+# buffer's o1 buf1 o2 buf2, and out: 40 + 1 + 5 + 4 + 1
 test probes-found {every stage node of the netlist is probed, the bias lines are not} {
     set probes [startup::probes_of $netlist ro_steal5 {vbn vbp}]
     list [expr {"xdut.ring3" in $probes}] [expr {"xdut.xstage4.vc" in $probes}] \
         [expr {"xdut.xstage1.ne" in $probes}] [expr {"xdut.vbn" in $probes}] [llength $probes]
-} {1 1 1 0 56}
+} {1 1 1 0 51}
 
 test probes-no-cell {a netlist without the cell fails} -body {
     startup::probes_of $netlist nocell {vbn vbp}

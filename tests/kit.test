@@ -14,13 +14,13 @@ test spec-corners {the locked limits name the five CI corners} {
     set names
 } {tt ss_hot ff_cold sf fs}
 
-test spec-configuration {the configuration adds its own corner after the locked five} {
+test spec-configuration {the configuration adds its own corners after the locked five} {
     set names {}
     foreach corner [dict get [spec::configuration [file join $root signoff ro_steal5_sky130.toml]] corner] {
         lappend names [dict get $corner name]
     }
     set names
-} {tt ss_hot ff_cold sf fs ff_cold_rhigh}
+} {tt ss_hot ff_cold sf fs ff_cold_rhigh sf_cold_low}
 
 test spec-missing {a missing limits file fails} -body {
     spec::read [file join $cases none.limits.toml]

@@ -8,13 +8,13 @@ set build_dir build/ro_steal5
 # Devices left to right, stage by stage. A PMOS entry may name the NMOS device it
 # lines up with, so that the gates and outputs of an inverter share columns. Diffusions are turned
 # so that neighbours on a common net face each other.
-set stage_nmos {xmns xmn xmsw xmlim xmcn xmbn xmvn xmtn xmpd xmgn}
-set stage_en_nmos {xmns xmn xmne xmsw xmlim xmcn xmbn xmvn xmtn xmpd xmgn}
+set stage_nmos {xmns xmn xmsw xmlim xmcn xmtn xmpd xmgn xmhn}
+set stage_en_nmos {xmns xmn xmne xmsw xmlim xmcn xmtn xmpd xmgn xmhn}
 set stage_pmos {
-    xmp {}  xmps {}  xmcs {}  xmcp xmcn  xmbp xmbn  xmvp xmvn  xmtp xmpd  xmgp xmgn
+    xmp {}  xmps {}  xmcs {}  xmcp xmcn  xmtp xmtn  xmgp xmgn  xmhp {}
 }
 set stage_en_pmos {
-    xmp {}  xmpe {}  xmps {}  xmcs {}  xmcp xmcn  xmbp xmbn  xmvp xmvn  xmtp xmpd  xmgp xmgn
+    xmp {}  xmpe {}  xmps {}  xmcs {}  xmcp xmcn  xmtp xmtn  xmgp xmgn  xmhp {}
 }
 set tail_nmos {xmos2 xmo1n xmo2n xmo3n xmbd xmbm}
 set tail_pmos {xmos1 {}  xmo1p xmo1n  xmo2p xmo2n  xmo3p xmo3n  xmbp xmbm}
@@ -760,6 +760,10 @@ proc place_rows {rows_name starts blocked} {
                 if {$added == 0} break
             }
             incr x $search_step
+            if {[llength $best] == 0 && $x > $start + 20 * $search_window} {
+                set names [lmap {kind index} $members {dict get [lindex [dict get $rows $kind] $index] name}]
+                error "no place for [join $names { and }] without a cycle of channel constraints"
+            }
         }
         lassign $best cost x above
         set longest [longest_path $above]

@@ -2,16 +2,20 @@
 set sizes {
     l_min        0.15
     l_starve     0.5
-    w_starve     3.2
+    w_starve     3.6
     p_ratio      1.5
     w_main_n     0.5
     w_main_p     1.0
     w_switch     0.42
     steal_ratio  0.3
-    ctl_ratio    2.0
-    l_ctl        0.15
+    ctl_ratio    1.5
+    w_ctl_p      1.0
     w_logic_n    0.42
     w_logic_p    0.42
+    w_detect_p   1.0
+    w_detect_n   0.42
+    l_detect_n   1.0
+    l_release    0.5
     r_length     34
     w_bias_n     1.0
     w_bias_p     2.0

@@ -4,7 +4,7 @@ Enaros sizes the slow, jittery ring oscillator of a ring-oscillator TRNG on SKY1
 
 ## ro_steal5
 
-`ro_steal5` is a five-stage current-stealing ring oscillator on SKY130 1.8 V devices. Each stage is a main inverter starved on both sides from one resistor-referenced bias. Just before a rising output reaches the next stage's threshold, a stealing switch takes part of the charging current away (0.4 of it by the mirror ratios), so the output crosses the threshold with a low slew and fast edges elsewhere. The stolen current passes through a device mirrored from the same bias, so it follows the charging current over the corners instead of being set by the switch alone. Stage 1 has a NAND in place of its main inverter for the enable, and the buffer's first inverter is a copy of a stage's main inverter, so it switches where the ring does. `doc/first_cut.md` explains the stage and its sizes.
+`ro_steal5` is a five-stage current-stealing ring oscillator on SKY130 1.8 V devices. Each stage is a main inverter starved on both sides from one resistor-referenced bias. While a rising output passes the next stage's threshold, a stealing switch takes part of the charging current away (0.4 of it by the mirror ratios), so the output crosses the threshold with a low slew. The switch turns on a bias-tracked time into the edge and off once the output has passed a detector whose threshold lies above the next stage's, so the window brackets the crossing at every corner. The stolen current passes through a device mirrored from the same bias, so it follows the charging current over the corners instead of being set by the switch alone. Stage 1 has a NAND in place of its main inverter for the enable, and the buffer's first inverter is a copy of a stage's main inverter, so it switches where the ring does. `doc/first_cut.md` explains the stage and its sizes.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -13,28 +13,40 @@ Enaros sizes the slow, jittery ring oscillator of a ring-oscillator TRNG on SKY1
 | vdd | supply | 1.8 V |
 | vss | supply | Ground, guard ring and substrate tie |
 
-The limits and corners are the specification's, in `signoff/ro_steal5_sky130.limits.toml` (locked, never edited). The project's configuration `signoff/ro_steal5_sky130.toml` adds the corner ff_cold_rhigh, two rows on the disabled state and the duty row over the mismatch samples.
+The limits and corners are the specification's, in `signoff/ro_steal5_sky130.limits.toml` (locked, never edited). The project's configuration `signoff/ro_steal5_sky130.toml` adds the corners ff_cold_rhigh and sf_cold_low, two rows on the disabled state, the duty row over the mismatch samples and three rows on the steal window.
 
 ## Figures
 
-From `signoff run signoff/ro_steal5_sky130.toml` (signoff 1.6c) on the extracted layout with RC parasitics, on 2026-12-24. The verdict was SIGNOFF OPEN: lock, drc, lvs, pex, lef and rebuilt passed, and the spec rows that failed are the two jitter rows, whose bench is not built yet and which stand in `signoff/pending`.
+From `signoff run signoff/ro_steal5_sky130.toml` (signoff 1.6c) on the extracted layout with RC parasitics, on 2026-12-24, after the steal-window repair. The verdict was SIGNOFF OPEN: lock, drc, lvs, pex, lef and rebuilt passed, and the spec rows that failed are the two jitter rows, whose bench is not built yet and which stand in `signoff/pending`.
 
-| Corner | freq_mhz | duty_pct | idd_ua | idd_off_ua | cycles |
-|---|---|---|---|---|---|
-| tt | 55.7 | 54.3 | 54.9 | 8.31 | 1 |
-| ss_hot | 45.5 | 54.3 | 40.3 | 6.25 | 1 |
-| ff_cold | 67.6 | 54.5 | 80.1 | 11.2 | 1 |
-| sf | 57.9 | 54.7 | 55.5 | 8.59 | 1 |
-| fs | 53.1 | 54.0 | 54.1 | 8.03 | 1 |
-| ff_cold_rhigh | 49.8 | 55.0 | 62.1 | 8.48 | 1 |
+| Corner | freq_mhz | duty_pct | idd_ua | idd_off_ua | cycles | open_margin_mv | close_margin_mv | recrossings |
+|---|---|---|---|---|---|---|---|---|
+| tt | 48.8 | 53.4 | 51.4 | 8.31 | 1 | 302.4 | 322.2 | 0 |
+| ss_hot | 38.5 | 53.8 | 37.2 | 6.28 | 1 | 314.8 | 320.3 | 0 |
+| ff_cold | 61.1 | 52.6 | 77.9 | 11.2 | 1 | 287.7 | 334.8 | 0 |
+| sf | 51.4 | 52.3 | 53.0 | 8.59 | 1 | 243.5 | 367.8 | 0 |
+| fs | 45.8 | 54.3 | 49.4 | 8.04 | 1 | 377.0 | 281.4 | 0 |
+| ff_cold_rhigh | 45.9 | 52.6 | 62.7 | 8.48 | 1 | 275.0 | 302.0 | 0 |
+| sf_cold_low | 45.4 | 51.9 | 36.0 | 7.95 | 1 | 182.5 | 402.1 | 0 |
 
-The bounding box is 1098.9 um2, guard rings included. Every stage node sat within 0.009 % of vdd of a rail with en low and 100 ns after a running ring was stopped, and the disabled current equalled the bias current probed on the schematic within 0.4 % at every corner (`enaros/check_disabled.tcl`). Over 20 mismatch samples at typical the duty cycle ran from 47.0 to 59.5 %, and the frequency spread (sigma over mean) was 11.3 %, which misses the stretch row's 5 %. With the mismatch draw `--seed 2412` three samples exceed the 60 % duty limit (48.98 to 60.56 %), which stands in `signoff/pending`.
+The bounding box is 1115 um2, guard rings included. Every stage node sat within 0.013 % of vdd of a rail with en low and 100 ns after a running ring was stopped (`enaros/check_disabled.tcl` compares the disabled current with the bias current probed on the schematic). Over 20 mismatch samples at typical the duty cycle ran from 48.6 to 56.7 %, and the frequency spread (sigma over mean) was 16.0 %, which misses the stretch row's 5 %. With the review's mismatch draw (`--only spec --seed 2412`) the duty cycle ran from 49.4 to 59.2 % and the spread was 11.2 %; that draw stands in `signoff/pending` until the bias and mirrors are sized for matching.
 
-Against the design targets, the typical frequency of 55.7 MHz is inside 55 to 70 MHz, but the typical supply current of 54.9 uA misses the 40 uA target, the typical duty of 54.3 % misses 47 to 53 %, and the area misses the 1000 um2 aim. The wiring and junction capacitance of the layout roughly triples each node's capacitance against the schematic, so the stage currents had to rise (`doc/first_cut.md`).
+Against the design targets, the typical frequency of 48.8 MHz misses 55 to 70 MHz, because the repaired window steals over a longer part of each rising edge. The typical supply current of 51.4 uA misses the 40 uA target, the duty of 51.9 to 54.3 % misses 47 to 53 % at three corners, and the area misses the 1000 um2 aim. The wiring and junction capacitance of the layout roughly triples each node's capacitance against the schematic, so the stage currents had to rise (`doc/first_cut.md`).
 
 ## Benches
 
-Both benches run on KLU, save only the vectors that they measure and run ngspice on one thread. The osc bench enables the ring at 1 ns and simulates in 50 ns steps until `out` has risen 13 times. It skips the first two periods and reports the mean frequency, the mean of the ten periods' duty cycles, and the mean supply current over them. On the extracted cell the first period after enable ran 0.2 to 1.2 % short, and every later one lay within 0.33 % of the final period at all six corners (a copy of each corner's osc deck from the sign-off run, run for 0.8 us and listing all 30 periods, on 2026-12-24). A ring too slow for 13 rises stops at 1.5 us and is measured over the periods it has, down to about 2 MHz, so a slow ring fails the frequency row on its value. The startup bench runs until `out` has risen 25 times (at most 1.5 us), then pulls en low and measures the stopped ring 80 to 100 ns later.
+The benches run on KLU, save only the vectors that they measure and run ngspice on one thread. The osc bench enables the ring at 1 ns and simulates in 50 ns steps until `out` has risen 13 times. It skips the first two periods and reports the mean frequency, the mean of the ten periods' duty cycles, and the mean supply current over them. On the extracted cell the first period after enable ran 0.2 to 1.2 % short, and every later one lay within 0.33 % of the final period at all six corners (a copy of each corner's osc deck from the sign-off run, run for 0.8 us and listing all 30 periods, on 2026-12-24). A ring too slow for 13 rises stops at 1.5 us and is measured over the periods it has, down to about 2 MHz, so a slow ring fails the frequency row on its value. The startup bench runs until `out` has risen 25 times (at most 1.5 us), then pulls en low and measures the stopped ring 80 to 100 ns later.
+
+The window bench checks where each stage's stealing switch acts on the rising output, against the threshold of the stage that the output drives. It runs the ring with the time step held to 20 ps until `ring1` has risen 8 times and writes the ring nodes `ring1` to `ring5` and the switch gates `xstage1.vc` to `xstage5.vc`. Then it takes every stage's threshold from a DC sweep of the stage's input node, forced through 1 Ohm from 0 to vdd in 5 mV steps, as the input voltage where the output equals it. Every `vc` is held low through 1 Ohm during the sweeps, as a stage's own switch is while its output falls through the threshold being measured. Stages 2 to 5 are swept with en low, so the NAND holds ring1 high and no driver fights a forced node with a current that flips at the threshold. Stage 1 is swept with en high and ring5 alone forced (design review, B5). `enaros/window.tcl` reads the tables from the run folder and judges every edge after ring1's third rise.
+
+| Figure | Meaning |
+|---|---|
+| open_margin_mv | threshold minus the output when `vc` rises through vdd/2, least over all stages and rising edges |
+| close_margin_mv | output minus threshold when `vc` falls through vdd/2, least over all stages and rising edges |
+| recrossings | most threshold crossings in the edge's own direction on one rising or falling edge, minus 1 |
+| threshold1_mv to threshold5_mv | each stage's own threshold |
+
+A window that never reaches vdd/2 within its cycle, opens twice or is still open when the output falls again fails the run without figures, as does a sweep with no crossing or several. A ring that has not risen 8 times by 1.5 us writes no transient, so its run fails too.
 
 ## Set-up and use
 
@@ -52,8 +64,8 @@ The project needs `signoff`, the sign-off command on the machine's PATH (see `si
 | `kits/sky130.tcl` | device names, units, grid, supply and model lines per corner |
 | `styles/stealing.tcl` | the stage template, the ring, the bias and the buffer |
 | `blocks/ro_steal5/` | sizes, `layout.tcl` (Magic), the rendered netlist and the LEF |
-| `enaros/` | the Tcl package: netlist rendering, limits reader, ngspice runs, disabled-state check |
-| `benches/` | the osc bench and the generated startup bench |
+| `enaros/` | the Tcl package: netlist rendering, limits reader, ngspice runs, disabled-state check, window measurement |
+| `benches/` | the osc bench, the generated startup bench and the window bench |
 | `signoff/` | configuration, locked limits, pending list |
 | `tests/` | tcltest files, `cases/` (our own inputs), `run.sh` (the body of `make test`) |
 | `doc/` | first cut, design review |
@@ -74,4 +86,4 @@ The project needs `signoff`, the sign-off command on the machine's PATH (see `si
 | margin for the jitter bench, the planted faults and SG13G2 | | 47 min |
 | whole `.ci/run` | 2 min 51 s | 60 min |
 
-One osc run on the extracted cell at typical takes 6.1 s on one core and one startup run 12.5 s. The benches before KLU, the stepped window and the saved vectors took 94 s and 81 s, run side by side on the same machine. Of the 26 osc runs, 20 are the mismatch samples of the frequency_spread and duty_mismatch rows. With all eight cores, `make` (netlist, layout and the whole sign-off) took 42 s.
+One osc run on the extracted cell at typical takes 6.1 s on one core and one startup run 12.5 s. One window run takes 58 s, about half of it in the three sweeps, and is not in the sign-off time above. The benches before KLU, the stepped window and the saved vectors took 94 s and 81 s, run side by side on the same machine. Of the 26 osc runs, 20 are the mismatch samples of the frequency_spread and duty_mismatch rows. With all eight cores, `make` (netlist, layout and the whole sign-off) took 42 s.

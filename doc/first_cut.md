@@ -6,19 +6,24 @@ The first `ro_steal5` is sized by hand. It is the starting point of the sizing s
 
 Each stage is a main inverter starved on both sides. The starving PMOS (`xmps`) sets the charging current of the rising edge and the starving NMOS (`xmns`) that of the falling edge. Both mirror the bias branch and both take their width from `w_starve` (the PMOS at `p_ratio` times it), so the frequency follows that one size.
 
-On a rising edge the stealing switch `xmsw` turns on shortly before the output reaches the next stage's threshold and takes part of the charging current away. The stolen current flows through `xmlim`, an NMOS mirrored from the bias like the starving devices, so it follows the charging current over corners and temperature. By the mirror ratios the share is (0.3 / 1.0) / (1.5 / 2.0) = 0.4; the reviewer measured 0.44 to 0.66 in the running ring at the first sizes (design review V4). The output crosses the threshold at a fraction of its normal slew, which is where the jitter comes from.
+On a rising edge the stealing switch `xmsw` turns on well before the output reaches the next stage's threshold, takes part of the charging current away, and turns off well after the crossing. The stolen current flows through `xmlim`, an NMOS mirrored from the bias like the starving devices, so it follows the charging current over corners and temperature. By the mirror ratios the share is (0.3 / 1.0) / (1.5 / 2.0) = 0.4; the reviewer measured 0.44 to 0.66 in the running ring at the first sizes (design review V4). The output crosses the threshold at a fraction of its normal slew, which is where the jitter comes from.
 
-The rising-edge control path times the start of that plateau. A starved inverter (`xmcs`, `xmcp`, `xmcn`) followed by two inverters gives `vcp`, a copy of the stage's intended output that rises a little before the output itself. The falling-edge control path ends the plateau. It inverts the next stage's first control node `a` (which falls as soon as this stage's output crosses the next stage's control threshold) into `vg`, and `vg` closes the transmission gate `xmtp`/`xmtn` and pulls `vc` low through `xmpd`.
+Two control paths set the window in which `vc` is high. The opening path is an inverter of the stage input (`xmcp`, `xmcn`) whose pull-up is starved by `xmcs`, a mirror device of the same width and length as the main starving PMOS. Its output `a` starts to rise when the input falls, together with the stage output, but it drives a few femtofarads against the ring node's 40 or so, so it reaches mid-supply while the output is still well below the threshold. Both follow the same mirrored current, so the opening tracks the edge over corners and temperature instead of being a fixed gate delay.
+
+The closing path watches the stage's own output. `xmhp`/`xmhn` form an inverter with a strong PMOS and a weak, long NMOS, so its threshold sits above the next stage's. Note that the starved main inverter switches where its PMOS can no longer supply the starving NMOS's current, a little below vdd minus the PMOS threshold, so both thresholds follow the PMOS over corners. When the output passes the detector's threshold, `high` falls and `vg` rises, which opens the transmission gate `xmtp`/`xmtn` between `a` and `vc` and turns on the pull-down `xmpd`. That pull-down is long (0.5 um), so `vc` falls slowly and kicks the output back only a little, which keeps the output rising through the end of the window.
+
+Every control node is driven by an inverter or the transmission gate, so with en low each of them rests at a rail. The stage has no connection to its neighbours' control nodes.
 
 | Device | Role | W / L (um) |
 |---|---|---|
-| xmps, xmns | starving PMOS and NMOS | 4.8 / 0.5, 3.2 / 0.5 |
+| xmps, xmns | starving PMOS and NMOS | 5.4 / 0.5, 3.6 / 0.5 |
 | xmp, xmn | main inverter | 1.0 / 0.15, 0.5 / 0.15 |
-| xmsw, xmlim | stealing switch and its limiter | 0.42 / 0.15, 0.96 / 0.5 |
-| xmcs, xmcp, xmcn | starved control inverter | 6.4 / 0.15, 0.42 / 0.15, 0.42 / 0.15 |
-| xmbp/xmbn, xmvp/xmvn | two control inverters | 0.42 / 0.15 each |
-| xmgp/xmgn | window inverter | 0.42 / 0.15 |
-| xmtp, xmtn, xmpd | transmission gate and pull-down of `vc` | 0.42 / 0.15 each |
+| xmsw, xmlim | stealing switch and its limiter | 0.42 / 0.15, 1.08 / 0.5 |
+| xmcs, xmcp, xmcn | starved opening inverter | 5.4 / 0.5, 1.0 / 0.15, 0.42 / 0.15 |
+| xmhp, xmhn | closing detector | 1.0 / 0.15, 0.42 / 1.0 |
+| xmgp/xmgn | inverter after the detector | 0.42 / 0.15 |
+| xmtp, xmtn | transmission gate from `a` to `vc` | 0.42 / 0.15 each |
+| xmpd | pull-down of `vc` | 0.42 / 0.5 |
 | xrbias | bias resistor, res_xhigh_po | 0.35 / 34 |
 | xmbd, xmbm, xmbp | bias diode, mirror, PMOS diode | 1.0 / 0.5, 1.0 / 0.5, 2.0 / 0.5 |
 
@@ -26,12 +31,22 @@ The rising-edge control path times the start of that plateau. A starved inverter
 
 The bias is a 0.35 by 34 um xhigh resistor (about 250 kOhm) into a diode NMOS of 1 / 0.5 um, mirrored to a diode PMOS of 2 / 0.5 um: 4.2 uA in each branch at typical, 8.3 uA in all, which is also the disabled supply current. The starving devices use L = 0.5 um so that their current follows the mirror ratio.
 
-The first sizes (`w_starve` 1.68 um, bias devices 2 and 4 um, control starving device 1.0 times `w_starve`) gave 68 MHz on the schematic but only 18 MHz on the extracted layout. The junction capacitance of the drawn diffusions (the schematic netlist has no diffusion areas) and about 8 fF of wiring on each ring node triple the node capacitance. The bias devices were halved, which doubles every mirror ratio, and `w_starve` went to 3.2 um, for about 3.5 times the stage currents. At that current the control path opened the window only after the crossing, so the control starving device went to 2.0 times `w_starve`, and the steal share came down to 0.4 of the mirror ratio so that the plateau keeps enough net current. These last choices were made from runs on the extracted layout at typical, with `signoff extract` and a copy of the osc deck.
+The first sizes (`w_starve` 1.68 um, bias devices 2 and 4 um, control starving device 1.0 times `w_starve`) gave 68 MHz on the schematic but only 18 MHz on the extracted layout. The junction capacitance of the drawn diffusions (the schematic netlist has no diffusion areas) and about 8 fF of wiring on each ring node triple the node capacitance. The bias devices were halved, which doubles every mirror ratio, and `w_starve` went to 3.2 um, for about 3.5 times the stage currents. At that current the first control path opened the window only after the crossing, so its control starving device went to 2.0 times `w_starve`, and the steal share came down to 0.4 of the mirror ratio so that the plateau keeps enough net current. These choices were made from runs on the extracted layout at typical, with `signoff extract` and a copy of the osc deck.
 
-The window inverter's input took two tries. The plan's input, the previous stage's input, keeps the window open through the whole high phase of the output (worked by hand, not simulated), so every stage would draw its stolen current for half a period. A first simulation with the next stage's output as the input showed the stage ahead of the NAND stealing at rest, with `vc` at vdd and en low, because the NAND forces that next stage high as well. Taking the next stage's first control node `a` closes the window right after the crossing, and `a` is low whenever this stage rests high, enabled or not. With a PMOS pass device alone `vc` floated slightly below ground after each window, so the pass device is a transmission gate.
+That first control path was replaced when the window bench showed it failing on the extracted layout at every corner (design review, V1 and V2). Stage 1's window never reached vdd/2 at tt, ss_hot, sf and sf_cold_low, and elsewhere the window opened up to 215 mV after the crossing. The present path took three tries, each measured as the window bench does:
+
+| Try | Opening inverter and sizes | Least open margin | Least close margin |
+|---|---|---|---|
+| 1 | `xmcs` 1.5 times `w_starve`, `xmcp` 0.42 um, `w_starve` 3.2 um | -48 mV at sf_cold_low, extracted | 266 mV at fs, extracted |
+| 2 | `xmcp` widened to 1.0 um, as wide as the main PMOS | about 170 mV at sf_cold_low, schematic with estimated wiring, not laid out | about 263 mV |
+| 3 | as 2, with `w_starve` 3.6 um | 182 mV at sf_cold_low, extracted | 281 mV at fs, extracted |
+
+The narrow `xmcp` turned on later than the main PMOS at the slow, cold corner, because the input must fall further before it conducts the same current. At the same width both start together. The longer window costs frequency (about 8 % at typical), and `w_starve` went from 3.2 to 3.6 um to win part of it back, so the ring runs at 48.8 MHz at typical, below the 55 to 70 MHz design target.
+
+The closing detector's sizes come from DC sweeps of candidate inverters on a forced ring node at all seven corners, on the schematic (exploration decks, not kept). With a 1.0 / 0.15 um PMOS and a 0.42 / 1.0 um NMOS its threshold lay 30 mV above the main inverter's at sf_cold_low and 98 to 201 mV above at the others. A 2.0 um PMOS gained only 7 mV there, and a plain 1.0 / 0.42 um inverter lay only 4 mV above. In the ring the detector and the inverter after it add their delay at the reduced slew, so the window closes 281 to 402 mV above the threshold. The margins of 100 mV in the rows window_open and window_close are about four times the 25.7 mV sigma of a stage threshold over 20 mismatch samples at typical (`make study-window`). In that study the least open margin was 171 mV and the least close margin 244 mV, against 302 and 322 mV without mismatch.
 
 The main inverter is kept small (1.0 and 0.5 um) because its gates load the previous stage. The buffer starts with a copy of a stage's starved main inverter, so it switches where the ring does. Its second inverter is skewed (2.1 / 0.42 um) to pull the buffered duty cycle down by about 2 points, and the third drives the 20 fF load.
 
 ## Known weaknesses
 
-The review of these changes (rows V1 to V5 of `doc/design_review.rst`) found that the window is not tied to the next stage's threshold: at sf it closes just before the crossing and the turn-off kicks the output back, and at a slow cold crossing it opens after the crossing. The frequency and duty also spread widely under mismatch, from the single bias mirror. A layout-only change also moved the frequency: a buffer size of 1.26 instead of 2.1 um for `w_buf2_p`, which changed the placement, took the extracted ring at typical from 55.6 to 37.4 MHz. The cause was not isolated. All of these go to the resize in the sizing search.
+The window now opens early in the rising edge and closes late, so the switch steals over most of it. At sf the output crosses the threshold at 0.21 V/ns against 0.57 V/ns before the window opens, but the window lasts 3.1 ns of a 4.8 ns edge. Stealing only near the threshold would save current, and that is left to the sizing search. The frequency and duty also spread widely under mismatch, from the single bias mirror (16 % frequency spread over 20 samples at typical). A layout-only change also moved the frequency: a buffer size of 1.26 instead of 2.1 um for `w_buf2_p`, which changed the placement, took the extracted ring at typical from 55.6 to 37.4 MHz. The cause was not isolated. These go to the layout and matching repair and to the sizing search.
