@@ -7,7 +7,9 @@ set build_dir build/ro_steal5
 # Row orders
 # Devices left to right, stage by stage. A PMOS entry may name the NMOS device it
 # lines up with, so that the gates and outputs of an inverter share columns. Diffusions are turned
-# so that neighbours on a common net face each other.
+# so that neighbours on a common net face each other. The closing detector's PMOS stands alone,
+# because its long NMOS puts the gate and drain columns out of line and the pair closed a cycle
+# of channel constraints.
 set stage_nmos {xmns xmn xmsw xmlim xmcn xmtn xmpd xmgn xmhn}
 set stage_en_nmos {xmns xmn xmne xmsw xmlim xmcn xmtn xmpd xmgn xmhn}
 set stage_pmos {

@@ -72,18 +72,18 @@ The project needs `signoff`, the sign-off command on the machine's PATH (see `si
 
 ## CI budget
 
-`.ci/run` must end within 60 minutes on two cores. The times below were measured on 2026-12-24, on an 8-core machine with `.ci/run` pinned to two cores (`taskset -c 6,7 env CI=true bash .ci/run` on a fresh clone), and for single runs on one core.
+`.ci/run` must end within 60 minutes on two cores. The times below were measured on 2026-12-24 after the steal-window repair, on an 8-core machine with `.ci/run` pinned to two cores (`taskset -c 6,7 env CI=true bash .ci/run` on a fresh clone), and for single runs on one core.
 
 | Step | Measured | Budget on two cores |
 |---|---|---|
 | Debian packages, where missing | none were missing | 3 min |
-| unit tests (tcltest) | 18 s | 1 min |
+| unit tests (tcltest) | 67 s | 3 min |
 | generated netlist and startup bench | under 1 s | 1 min |
-| layout (Magic) | 2 s | 1 min |
-| signoff run: spec (26 osc and 6 startup runs), with drc, lvs, pex, lef and rebuilt alongside | 2 min 18 s | 5 min |
-| bench solver check | 1 s | 1 min |
-| disabled-state check | 12 s | 1 min |
-| margin for the jitter bench, the planted faults and SG13G2 | | 47 min |
-| whole `.ci/run` | 2 min 51 s | 60 min |
+| layout (Magic) | 3 s | 1 min |
+| signoff run: spec (26 osc, 7 startup and 7 window runs), with drc, lvs, pex, lef and rebuilt alongside | 7 min 51 s | 15 min |
+| bench solver check | under 1 s | 1 min |
+| disabled-state check | 22 s | 1 min |
+| margin for the jitter bench, the planted faults and SG13G2 | | 35 min |
+| whole `.ci/run` | 9 min 23 s | 60 min |
 
-One osc run on the extracted cell at typical takes 6.1 s on one core and one startup run 12.5 s. One window run takes 58 s, about half of it in the three sweeps, and is not in the sign-off time above. The benches before KLU, the stepped window and the saved vectors took 94 s and 81 s, run side by side on the same machine. Of the 26 osc runs, 20 are the mismatch samples of the frequency_spread and duty_mismatch rows. With all eight cores, `make` (netlist, layout and the whole sign-off) took 42 s.
+One osc run on the extracted cell at typical takes 6.1 s on one core and one startup run 12.5 s. One window run takes 31 s at tt and 26 s at ff_cold (copies of the CI run's folders, `taskset -c N ngspice -b run.sp`). The benches before KLU, the stepped window and the saved vectors took 94 s and 81 s, run side by side on the same machine. Of the 26 osc runs, 20 are the mismatch samples of the frequency_spread and duty_mismatch rows. With all eight cores, `make` (netlist, layout and the whole sign-off) took 42 s.
