@@ -125,7 +125,7 @@ Findings against the plan, first from the review of the architecture (R1 to R13)
    * - V1
      - The window closes when the output reaches the next stage's control-inverter threshold, which sits below the main threshold at 13 of 15 corners (0.683 against 0.740 V at sf). At sf four of five stages close the window 6 to 23 mV before the crossing, and the fast turn-off of ``vc`` kicks the output back by 50 to 105 mV through the switch's gate-drain capacitance, so the output crosses the threshold twice on every rising edge and the plateau misses the crossing.
      - serious
-     - The window now closes on the stage's own output, through an inverter with a strong PMOS and a weak, long NMOS (``xmhp``/``xmhn``). The starved main inverter switches a little below vdd minus the PMOS threshold, so both thresholds follow the PMOS, and the detector's sits 30 mV above the main one at sf_cold_low and 98 to 201 mV above at the other corners (DC sweeps on the schematic). ``vc`` falls through a long pull-down (``xmpd``, L = 0.5 um). The rows window_close (at least 100 mV, about four times the 25.7 mV sigma of a stage threshold over 20 mismatch samples at tt, from ``make study-window``) and recrossings (at most 0) hold at every corner.
+     - The window now closes on the stage's own output, through an inverter with a strong PMOS and a weak, long NMOS (``xmhp``/``xmhn``, 2.0 / 0.15 and 0.42 / 2.0 um). The starved main inverter switches a little below vdd minus the PMOS threshold, so both thresholds follow the PMOS, and the detector's sits 60 to 269 mV above the main one at the seven corners and 6 and 11 mV above at ss and fs at -40 C and 1.62 V (DC sweeps on the schematic). The pull-down of ``vc`` is weak (``xmpd``, L = 0.5 um) and the kick on the output stays under 10 mV. The rows window_close (at least 100 mV, about four times the 25.6 mV sigma of a stage threshold over 20 mismatch samples at tt, from ``make study-window``) and recrossings (at most 0) hold at every corner.
      - The window bench at every corner in ``signoff run``; ``tests/window.test``.
    * - V2
      - The control starving device at L = 0.15 um carries 8 to 13 times the main charging current, so the window opens after a fixed gate delay rather than a bias-tracked time. At sf, -40 C, 1.62 V with low passives two stages open 19 and 59 mV after the crossing and cross at full slew.
@@ -135,7 +135,7 @@ Findings against the plan, first from the review of the architecture (R1 to R13)
    * - V3
      - Mismatch at typical: 20 samples gave frequency sigma over mean of 16 % against the stretch row's 5 %, and two samples at 61.9 and 61.6 % duty, above the binding duty row, which CI ran without samples.
      - serious
-     - The project's configuration adds duty_mismatch, the duty row over the same 20 samples. The spread comes from the single bias mirror; larger bias and starving devices are left to the sizing search.
+     - The project's configuration adds duty_mismatch, the duty row over the same 20 samples. The spread comes from the single bias mirror, and larger bias and starving devices are left to the sizing search. After the window repair the duty cycle runs from 47.8 to 58.0 % with the configuration's draw and from 49.9 to 54.6 % with the review's (``--seed 2412``, three samples above 60 % before), and the frequency spread is 9.0 and 13.0 %.
      - The rows duty_mismatch and frequency_spread in ``signoff run``.
    * - V4
      - The stolen share of the charging current is 0.44 to 0.66 across corners in the running ring, not a fixed share, because the limiter and the starving PMOS sit behind different mirrors at different drain voltages. The per-edge noise term moves about 2.7 times.
@@ -147,5 +147,40 @@ Findings against the plan, first from the review of the architecture (R1 to R13)
      - minor
      - Open. The cure is closer rise and fall times in the ring, left to the sizing search.
      - The duty row at every corner in ``signoff run``.
+   * - W1
+     - Supply current at ff, 125 C, 1.98 V with low passives: 112.4 uA on the extracted layout of the window repair's third try (102.8 uA on the schematic), over the 100 uA limit. The control, detector and gate inverters conduct through while their inputs pass mid-rail on the slow edges, 43 uA of it on the schematic. The first cut drew 104.7 uA there.
+     - serious
+     - Partly. The larger detector of the fourth try brought it to 101.9 uA (the same extracted deck), still over. Adding the crossing as a corner and meeting the row is part of the layout and matching repair.
+     - The reviewer's deck on the extracted netlist; enaros:crossings in ``signoff/pending``.
+   * - W2
+     - Frequency below 20 MHz under mismatch at ss, -40 C, 1.62 V: 15.2 and 17.1 MHz in 2 of 10 samples with high passives (31.5 MHz without mismatch), 17.7 and 19.6 MHz with nominal ones. The frequency follows the bias line ``vbp``, so the bias mirror sets the spread, and the wide window lets the stolen current act on most of the edge. This extends V3.
+     - serious
+     - Not fixed here. The fourth try lowered the nominal frequency there to 28.1 MHz, but the spread at tt fell from 16.0 to 9.0 % over the sign-off's 20 samples. Sizing the bias and mirrors for matching is part of the layout and matching repair.
+     - The reviewer's mismatch decks; enaros:review:mismatch_frequency_cold in ``signoff/pending``.
+   * - W3
+     - Open margin under mismatch at -40 C, 1.62 V: 42 mV least over 10 samples at ss with nominal passives (mean 104, sigma 40 mV, judged on the switch current), 59 mV at sf_cold_low.
+     - moderate
+     - The fourth try opens earlier against the slower output: without mismatch the open margin went from 182 to 288 mV at sf_cold_low and to 319 mV at ss, -40 C, 1.62 V. Mismatch at the cold crossings was not run again.
+     - window_open at sf_cold_low in ``signoff run``; the mismatch at the cold crossings is in enaros:crossings.
+   * - W4
+     - The third try's detector sat 16 and 4 mV below the next stage's threshold by DC at ss and fs at -40 C, 1.62 V, so its close margin came from the delay of the detector chain alone. With 60 fF more on a stage output the close margin fell to 27 mV, and with 200 fF to 6 mV.
+     - moderate
+     - The detector is now 2.0 / 0.15 and 0.42 / 2.0 um and lies 6 to 269 mV above the main threshold at every corner and cold crossing run (V1). The larger detector costs 11 % of the frequency at typical.
+     - window_close at every corner in ``signoff run``.
+   * - W5
+     - The bench's definitions can hide a broken window. The opening is taken where ``vc`` passes vdd/2, which at -40 C and 1.62 V comes before the switch conducts (54 mV of margin overstated without mismatch, 134 mV in one sample) and after it at hot, fast corners. A threshold taken with the stage's own switch free reads up to 16 mV low. A scratch script left edges with other than one opening out of its worst figure.
+     - minor
+     - The bench holds every ``vc`` low during the sweeps, so the threshold is taken with the switch off, and ``enaros/window.tcl`` fails an edge with no opening, two openings or no closing. The opening stays at ``vc`` = vdd/2, because a switch current needs a probe in the block or a device current, which signoff renumbers in the extracted netlist. The 100 mV margin covers the offset without mismatch.
+     - ``tests/window.test`` (never-opens, opens-twice, never-closes); the offset of the opening definition is not tested.
+   * - W6
+     - The window is wide. On stage 3 it runs from about 0.45 to 0.66 V up to 1.07 to 1.54 V and steals over 57 to 76 % of the 10 to 90 % rise, so the rise is 38 to 48 % longer and the ring 22 to 25 % slower than without stealing. The slew at the crossing is still 0.40 to 0.58 of the slew without stealing. Late in the window the net slew falls to 0.05 V/ns on stage 5 at sf_cold_low, so a higher detector would stall the ring.
+     - minor
+     - Kept, because a narrower window trades against W3. The README and the first cut describe the window as built, and the jitter model must take the window as built, not the plan's.
+     - The sf waveform in the closing note of the repair; enaros:jitter_model in ``signoff/pending``.
+   * - W7
+     - The template said the long pull-down makes ``vc`` fall slowly. ``vc`` falls from 1.87 to 0.01 V in about 0.25 ns at tt and overshoots vdd by 70 mV at the close. The kick on the output is at most 9.3 mV (13 mV under mismatch).
+     - minor
+     - The comment and the first cut now say what it does.
+     - Reading; the reviewer's waveform at tt.
 
-The rows V1 to V5 come from one reviewer who had no part in the stage changes of B1 and S1. The reviewer simulated the first sizes (``w_starve`` 1.68 um, bias devices 2 and 4 um, control starving device at 1.0 times ``w_starve``). The sizes were raised afterwards, when the extracted layout ran at 18 MHz, so the figures of V1, V2, V4 and V5 are of the schematic at those first sizes, and V3's of mismatch samples at those sizes.
+The rows V1 to V5 come from one reviewer who had no part in the stage changes of B1 and S1, and the rows W1 to W7 from one reviewer who had no part in the window repair. The second reviewer ran 21 corners and crossings, 44 mismatch runs, the disabled and stopped states and startup on the third try's extracted netlist, and found the window opening once and closing once on every edge, with one threshold crossing each way. The reviewer simulated the first sizes (``w_starve`` 1.68 um, bias devices 2 and 4 um, control starving device at 1.0 times ``w_starve``). The sizes were raised afterwards, when the extracted layout ran at 18 MHz, so the figures of V1, V2, V4 and V5 are of the schematic at those first sizes, and V3's of mismatch samples at those sizes.

@@ -230,7 +230,8 @@ test deck-schematic {the bench and its post on the schematic netlist at tt print
 } {0 0 {close_margin_mv open_margin_mv recrossings threshold1_mv threshold2_mv threshold3_mv threshold4_mv threshold5_mv}}
 
 # Stage 3's threshold from the block's sweep against one stage swept on its own, biased
-# from a disabled block; both are DC on the same devices, so they must agree within 5 mV
+# from a disabled block, each with the switch held off; both are DC on the same devices, so
+# they must agree within 5 mV. With its switch free the lone stage read 15 mV lower.
 test deck-one-stage {the bench's stage 3 threshold matches a DC sweep of one stage at tt} {
     set netlist [file join $root blocks ro_steal5 netlist schematic ro_steal5.sky130.spice]
     set deck [ngspice::bench [file join $cases stage.spice] [kit_models $typical] $typical $netlist]

@@ -12,9 +12,9 @@ set sizes {
     w_ctl_p      1.0
     w_logic_n    0.42
     w_logic_p    0.42
-    w_detect_p   1.0
+    w_detect_p   2.0
     w_detect_n   0.42
-    l_detect_n   1.0
+    l_detect_n   2.0
     l_release    0.5
     r_length     34
     w_bias_n     1.0

@@ -5,6 +5,8 @@ ven en 0 0
 cload out 0 20f
 vin in 0 0
 xone in one xbias.vbp xbias.vbn vdd 0 ro_steal5_stage
+* the switch held off, as the window bench holds it
+rclamp xone.vc 0 1
 .option klu
 .control
 set num_threads=1

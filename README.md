@@ -21,17 +21,17 @@ From `signoff run signoff/ro_steal5_sky130.toml` (signoff 1.6c) on the extracted
 
 | Corner | freq_mhz | duty_pct | idd_ua | idd_off_ua | cycles | open_margin_mv | close_margin_mv | recrossings |
 |---|---|---|---|---|---|---|---|---|
-| tt | 48.8 | 53.4 | 51.4 | 8.31 | 1 | 302.4 | 322.2 | 0 |
-| ss_hot | 38.5 | 53.8 | 37.2 | 6.28 | 1 | 314.8 | 320.3 | 0 |
-| ff_cold | 61.1 | 52.6 | 77.9 | 11.2 | 1 | 287.7 | 334.8 | 0 |
-| sf | 51.4 | 52.3 | 53.0 | 8.59 | 1 | 243.5 | 367.8 | 0 |
-| fs | 45.8 | 54.3 | 49.4 | 8.04 | 1 | 377.0 | 281.4 | 0 |
-| ff_cold_rhigh | 45.9 | 52.6 | 62.7 | 8.48 | 1 | 275.0 | 302.0 | 0 |
-| sf_cold_low | 45.4 | 51.9 | 36.0 | 7.95 | 1 | 182.5 | 402.1 | 0 |
+| tt | 43.3 | 52.8 | 45.9 | 8.31 | 1 | 425.5 | 445.8 | 0 |
+| ss_hot | 34.1 | 53.3 | 33.6 | 6.28 | 1 | 436.8 | 473.6 | 0 |
+| ff_cold | 54.5 | 51.9 | 69.0 | 11.2 | 1 | 400.7 | 443.4 | 0 |
+| sf | 45.6 | 51.5 | 47.7 | 8.59 | 1 | 360.7 | 492.9 | 0 |
+| fs | 40.6 | 53.7 | 43.9 | 8.04 | 1 | 504.6 | 398.7 | 0 |
+| ff_cold_rhigh | 41.2 | 51.9 | 55.4 | 8.48 | 1 | 384.2 | 403.2 | 0 |
+| sf_cold_low | 40.3 | 51.3 | 32.9 | 7.95 | 1 | 288.4 | 498.6 | 0 |
 
-The bounding box is 1115 um2, guard rings included. Every stage node sat within 0.013 % of vdd of a rail with en low and 100 ns after a running ring was stopped (`enaros/check_disabled.tcl` compares the disabled current with the bias current probed on the schematic). Over 20 mismatch samples at typical the duty cycle ran from 48.6 to 56.7 %, and the frequency spread (sigma over mean) was 16.0 %, which misses the stretch row's 5 %. With the review's mismatch draw (`--only spec --seed 2412`) the duty cycle ran from 49.4 to 59.2 % and the spread was 11.2 %; that draw stands in `signoff/pending` until the bias and mirrors are sized for matching.
+The bounding box is 883 um2, guard rings included. Every stage node sat within 0.02 % of vdd of a rail with en low and 100 ns after a running ring was stopped (`enaros/check_disabled.tcl` compares the disabled current with the bias current probed on the schematic). Over 20 mismatch samples at typical the duty cycle ran from 47.8 to 58.0 %, and the frequency spread (sigma over mean) was 9.0 %, which misses the stretch row's 5 %. With the review's mismatch draw (`--only spec --seed 2412`), which put three samples above 60 % before the window repair, the duty cycle ran from 49.9 to 54.6 % and the spread was 13.0 %.
 
-Against the design targets, the typical frequency of 48.8 MHz misses 55 to 70 MHz, because the repaired window steals over a longer part of each rising edge. The typical supply current of 51.4 uA misses the 40 uA target, the duty of 51.9 to 54.3 % misses 47 to 53 % at three corners, and the area misses the 1000 um2 aim. The wiring and junction capacitance of the layout roughly triples each node's capacitance against the schematic, so the stage currents had to rise (`doc/first_cut.md`).
+Against the design targets, the typical frequency of 43.3 MHz misses 55 to 70 MHz, because the repaired window steals over most of each rising edge and its detector loads every ring node. The typical supply current of 45.9 uA misses the 40 uA target, and the duty of 51.3 to 53.7 % misses 47 to 53 % at two corners. The area meets the 1000 um2 aim. The wiring and junction capacitance of the layout roughly triples each node's capacitance against the schematic, so the stage currents had to rise (`doc/first_cut.md`).
 
 ## Benches
 

@@ -10,7 +10,7 @@ On a rising edge the stealing switch `xmsw` turns on well before the output reac
 
 Two control paths set the window in which `vc` is high. The opening path is an inverter of the stage input (`xmcp`, `xmcn`) whose pull-up is starved by `xmcs`, a mirror device of the same width and length as the main starving PMOS. Its output `a` starts to rise when the input falls, together with the stage output, but it drives a few femtofarads against the ring node's 40 or so, so it reaches mid-supply while the output is still well below the threshold. Both follow the same mirrored current, so the opening tracks the edge over corners and temperature instead of being a fixed gate delay.
 
-The closing path watches the stage's own output. `xmhp`/`xmhn` form an inverter with a strong PMOS and a weak, long NMOS, so its threshold sits above the next stage's. Note that the starved main inverter switches where its PMOS can no longer supply the starving NMOS's current, a little below vdd minus the PMOS threshold, so both thresholds follow the PMOS over corners. When the output passes the detector's threshold, `high` falls and `vg` rises, which opens the transmission gate `xmtp`/`xmtn` between `a` and `vc` and turns on the pull-down `xmpd`. That pull-down is long (0.5 um), so `vc` falls slowly and kicks the output back only a little, which keeps the output rising through the end of the window.
+The closing path watches the stage's own output. `xmhp`/`xmhn` form an inverter with a strong PMOS and a weak, long NMOS, so its threshold sits above the next stage's. Note that the starved main inverter switches where its PMOS can no longer supply the starving NMOS's current, a little below vdd minus the PMOS threshold, so both thresholds follow the PMOS over corners. When the output passes the detector's threshold, `high` falls and `vg` rises, which opens the transmission gate `xmtp`/`xmtn` between `a` and `vc` and turns on the pull-down `xmpd`. That pull-down is long (0.5 um) to keep it weak. `vc` still falls in about 0.25 ns, but its kick on the output stays under 10 mV (design review, W7), so the output keeps rising through the end of the window.
 
 Every control node is driven by an inverter or the transmission gate, so with en low each of them rests at a rail. The stage has no connection to its neighbours' control nodes.
 
@@ -20,7 +20,7 @@ Every control node is driven by an inverter or the transmission gate, so with en
 | xmp, xmn | main inverter | 1.0 / 0.15, 0.5 / 0.15 |
 | xmsw, xmlim | stealing switch and its limiter | 0.42 / 0.15, 1.08 / 0.5 |
 | xmcs, xmcp, xmcn | starved opening inverter | 5.4 / 0.5, 1.0 / 0.15, 0.42 / 0.15 |
-| xmhp, xmhn | closing detector | 1.0 / 0.15, 0.42 / 1.0 |
+| xmhp, xmhn | closing detector | 2.0 / 0.15, 0.42 / 2.0 |
 | xmgp/xmgn | inverter after the detector | 0.42 / 0.15 |
 | xmtp, xmtn | transmission gate from `a` to `vc` | 0.42 / 0.15 each |
 | xmpd | pull-down of `vc` | 0.42 / 0.5 |
@@ -33,20 +33,23 @@ The bias is a 0.35 by 34 um xhigh resistor (about 250 kOhm) into a diode NMOS of
 
 The first sizes (`w_starve` 1.68 um, bias devices 2 and 4 um, control starving device 1.0 times `w_starve`) gave 68 MHz on the schematic but only 18 MHz on the extracted layout. The junction capacitance of the drawn diffusions (the schematic netlist has no diffusion areas) and about 8 fF of wiring on each ring node triple the node capacitance. The bias devices were halved, which doubles every mirror ratio, and `w_starve` went to 3.2 um, for about 3.5 times the stage currents. At that current the first control path opened the window only after the crossing, so its control starving device went to 2.0 times `w_starve`, and the steal share came down to 0.4 of the mirror ratio so that the plateau keeps enough net current. These choices were made from runs on the extracted layout at typical, with `signoff extract` and a copy of the osc deck.
 
-That first control path was replaced when the window bench showed it failing on the extracted layout at every corner (design review, V1 and V2). Stage 1's window never reached vdd/2 at tt, ss_hot, sf and sf_cold_low, and elsewhere the window opened up to 215 mV after the crossing. The present path took three tries, each measured as the window bench does:
+That first control path was replaced when the window bench showed it failing on the extracted layout at every corner (design review, V1 and V2). Stage 1's window never reached vdd/2 at tt, ss_hot, sf and sf_cold_low, and elsewhere the window opened up to 215 mV after the crossing. The present path took four tries, each measured as the window bench does:
 
 | Try | Opening inverter and sizes | Least open margin | Least close margin |
 |---|---|---|---|
 | 1 | `xmcs` 1.5 times `w_starve`, `xmcp` 0.42 um, `w_starve` 3.2 um | -48 mV at sf_cold_low, extracted | 266 mV at fs, extracted |
 | 2 | `xmcp` widened to 1.0 um, as wide as the main PMOS | about 170 mV at sf_cold_low, schematic with estimated wiring, not laid out | about 263 mV |
 | 3 | as 2, with `w_starve` 3.6 um | 182 mV at sf_cold_low, extracted | 281 mV at fs, extracted |
+| 4 | as 3, with the closing detector at 2.0 / 0.15 and 0.42 / 2.0 um | 288 mV at sf_cold_low, extracted | 399 mV at fs, extracted |
 
-The narrow `xmcp` turned on later than the main PMOS at the slow, cold corner, because the input must fall further before it conducts the same current. At the same width both start together. The longer window costs frequency (about 8 % at typical), and `w_starve` went from 3.2 to 3.6 um to win part of it back, so the ring runs at 48.8 MHz at typical, below the 55 to 70 MHz design target.
+The narrow `xmcp` turned on later than the main PMOS at the slow, cold corner, because the input must fall further before it conducts the same current. At the same width both start together. The longer window costs frequency (about 8 % at typical), and `w_starve` went from 3.2 to 3.6 um to win part of it back. The fourth try came from the review of this change (design review, W4), which found the third try's detector 16 and 4 mV below the next stage's threshold by DC at two cold, low-supply crossings outside the CI corners. The larger detector loads each ring node more, so the ring runs at 43.3 MHz at typical, below the 55 to 70 MHz design target, and the window opens earlier against the slower output.
 
-The closing detector's sizes come from DC sweeps of candidate inverters on a forced ring node at all seven corners, on the schematic (exploration decks, not kept). With a 1.0 / 0.15 um PMOS and a 0.42 / 1.0 um NMOS its threshold lay 30 mV above the main inverter's at sf_cold_low and 98 to 201 mV above at the others. A 2.0 um PMOS gained only 7 mV there, and a plain 1.0 / 0.42 um inverter lay only 4 mV above. In the ring the detector and the inverter after it add their delay at the reduced slew, so the window closes 281 to 402 mV above the threshold. The margins of 100 mV in the rows window_open and window_close are about four times the 25.7 mV sigma of a stage threshold over 20 mismatch samples at typical (`make study-window`). In that study the least open margin was 171 mV and the least close margin 244 mV, against 302 and 322 mV without mismatch.
+The closing detector's sizes come from DC sweeps of candidate inverters on a forced ring node, with the stage's switch held off, at the seven corners and at sf, ss and fs at -40 C and 1.62 V, on the schematic (exploration decks, not kept). With a 1.0 / 0.15 um PMOS and a 0.42 / 1.0 um NMOS its threshold lay 8 and 13 mV below the main inverter's at fs and ss at -40 C and 1.62 V. With 2.0 / 0.15 and 0.42 / 2.0 um it lies 6 mV above at ss, -40 C, 1.62 V, 11 mV above at fs there, and 60 to 269 mV above at the seven corners. An NMOS of 4 um length would add only 20 to 25 mV at the cold crossings. In the ring the detector and the inverter after it add their delay at the reduced slew, so the window closes 399 to 499 mV above the threshold. The margins of 100 mV in the rows window_open and window_close are about four times the 25.6 mV sigma of a stage threshold over 20 mismatch samples at typical (`make study-window`). In that study the least open margin was 292 mV and the least close margin 356 mV, against 426 and 446 mV without mismatch.
 
 The main inverter is kept small (1.0 and 0.5 um) because its gates load the previous stage. The buffer starts with a copy of a stage's starved main inverter, so it switches where the ring does. Its second inverter is skewed (2.1 / 0.42 um) to pull the buffered duty cycle down by about 2 points, and the third drives the 20 fF load.
 
 ## Known weaknesses
 
-The window now opens early in the rising edge and closes late, so the switch steals over most of it. At sf the output crosses the threshold at 0.21 V/ns against 0.57 V/ns before the window opens, but the window lasts 3.1 ns of a 4.8 ns edge. Stealing only near the threshold would save current, and that is left to the sizing search. The frequency and duty also spread widely under mismatch, from the single bias mirror (16 % frequency spread over 20 samples at typical). A layout-only change also moved the frequency: a buffer size of 1.26 instead of 2.1 um for `w_buf2_p`, which changed the placement, took the extracted ring at typical from 55.6 to 37.4 MHz. The cause was not isolated. These go to the layout and matching repair and to the sizing search.
+The window opens early in the rising edge and closes late, so the switch steals over most of it. At sf the output crosses the threshold at 0.20 V/ns against 0.64 V/ns before the window opens, but the window lasts 4.0 ns of a 5.5 ns edge. Late in the window the charging current falls as the output nears vdd while the stolen current stays, so the net slew there drops to 0.05 V/ns on stage 5 at sf_cold_low (the least with `vc` fully on, over all stages and corners of the sign-off run). A detector threshold above that point would stall the ring, so the detector cannot go much higher. Stealing only near the threshold would save current and keep this margin, and it is left to the sizing search.
+
+The frequency and duty also spread under mismatch, from the single bias mirror (9.0 % frequency spread over 20 samples at typical). At ss, -40 C, 1.62 V two of ten samples ran below 20 MHz in the review of this change (design review, W2). The supply current at ff, 125 C, 1.98 V with low passives exceeds 100 uA (W1). A layout-only change also moved the frequency: a buffer size of 1.26 instead of 2.1 um for `w_buf2_p`, which changed the placement, took the extracted ring at typical from 55.6 to 37.4 MHz. The cause was not isolated. These go to the layout and matching repair and to the sizing search.
