@@ -77,13 +77,13 @@ The project needs `signoff`, the sign-off command on the machine's PATH (see `si
 | Step | Measured | Budget on two cores |
 |---|---|---|
 | Debian packages, where missing | none were missing | 3 min |
-| unit tests (tcltest) | 67 s | 3 min |
+| unit tests (tcltest) | 59 s | 3 min |
 | generated netlist and startup bench | under 1 s | 1 min |
 | layout (Magic) | 3 s | 1 min |
-| signoff run: spec (26 osc, 7 startup and 7 window runs), with drc, lvs, pex, lef and rebuilt alongside | 7 min 51 s | 15 min |
+| signoff run: spec (26 osc, 7 startup and 7 window runs), with drc, lvs, pex, lef and rebuilt alongside | 14 min 3 s | 20 min |
 | bench solver check | under 1 s | 1 min |
-| disabled-state check | 22 s | 1 min |
-| margin for the jitter bench, the planted faults and SG13G2 | | 35 min |
-| whole `.ci/run` | 9 min 23 s | 60 min |
+| disabled-state check | 19 s | 1 min |
+| margin for the jitter bench, the planted faults and SG13G2 | | 30 min |
+| whole `.ci/run` | 15 min 24 s | 60 min |
 
-One osc run on the extracted cell at typical takes 6.1 s on one core and one startup run 12.5 s. One window run takes 31 s at tt and 26 s at ff_cold (copies of the CI run's folders, `taskset -c N ngspice -b run.sp`). The benches before KLU, the stepped window and the saved vectors took 94 s and 81 s, run side by side on the same machine. Of the 26 osc runs, 20 are the mismatch samples of the frequency_spread and duty_mismatch rows. With all eight cores, `make` (netlist, layout and the whole sign-off) took 42 s.
+One run on the extracted cell at typical takes 9.4 s for osc, 17.9 s for startup and 45 s for window on one core, and a window run at ff_cold 33 s (copies of the CI run's folders, `taskset -c N ngspice -b run.sp`, four side by side). The slower ring of the window repair lengthens every bench. The benches before KLU, the stepped window and the saved vectors took 94 s and 81 s, run side by side on the same machine. Of the 26 osc runs, 20 are the mismatch samples of the frequency_spread and duty_mismatch rows. With all eight cores, the whole sign-off took 4 min 55 s while other simulations shared the machine.
