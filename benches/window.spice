@@ -67,6 +67,7 @@ end
 * to give three crossings. Stage 1 needs en high. The supply goes into a shell variable because
 * each sweep opens a plot of its own.
 set rail = "$&supply"
+save v(xdut.ring1) v(xdut.ring2) v(xdut.ring3) v(xdut.ring4) v(xdut.ring5)
 alter @ven[pwl] = [ 0 0 1n 0 ]
 alter rclamp1 = 1
 alter rclamp2 = 1

@@ -110,8 +110,8 @@ Findings against the plan, first from the review of the architecture (R1 to R13)
    * - B4
      - The layout generator's placement search ran without end when every position of a device pair closed a cycle of channel constraints. Pairing the closing detector's PMOS with its long NMOS did that, since their gate and drain columns no longer line up.
      - moderate
-     - The detector's PMOS is placed unpaired. The search now stops with an error naming the devices after 20 search windows without a legal position.
-     - Not covered by a test. Seen once, when ``make layout`` ran for 12 minutes before it was stopped.
+     - The detector's PMOS is placed unpaired. The search now stops with an error naming the devices after 20 search windows without a legal position, whether it got there by shifts or by steps.
+     - Not covered by a test. Seen once, when ``make layout`` ran for 12 minutes before it was stopped. With the pair restored on the third try's sizes, the search stopped in 3 s with "no place for xstage1/xmhn and xstage1/xmhp" (a copy of the script, run by hand).
    * - B5
      - A threshold sweep that forces a ring node can pass through a second switching event at the same input. With the first cut's control path free, a stage and the next one's control node formed a latch (five crossings at tt on the extracted layout). With en high, the NAND's current into a forced ring1 flipped by about 27 uA at stage 2's threshold, and the drop on the extracted rails moved ``vbn`` by 0.4 mV, enough for three crossings.
      - moderate

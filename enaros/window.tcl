@@ -2,6 +2,8 @@
 # Steal window of every ro_steal5 stage against the next stage's threshold, from the window bench's tables
 # usage: tclsh enaros/window.tcl [FOLDER]   (default $SIGNOFF_DIR)
 
+source [file join [file dirname [file normalize [info script]]] ngspice.tcl]
+
 namespace eval window {
     variable stages 5
     variable settle 3
@@ -22,9 +24,7 @@ proc window::table {path} {
     if {![file exists $path]} {
         error "no data file $name in [file dirname $path]"
     }
-    set file [open $path]
-    set text [read $file]
-    close $file
+    set text [ngspice::slurp $path]
 
     set names {}
     set columns {}

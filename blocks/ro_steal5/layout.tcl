@@ -725,6 +725,11 @@ proc place_rows {rows_name starts blocked} {
         set x $start
         set best {}
         while {$x <= $start + $search_window || [llength $best] == 0} {
+            # bounded on both the shift and the search step
+            if {[llength $best] == 0 && $x > $start + 20 * $search_window} {
+                set names [lmap {kind index} $members {dict get [lindex [dict get $rows $kind] $index] name}]
+                error "no place for [join $names { and }] without a cycle of channel constraints"
+            }
             set new(n) {}
             set new(p) {}
             foreach {kind index} $members {
@@ -762,10 +767,6 @@ proc place_rows {rows_name starts blocked} {
                 if {$added == 0} break
             }
             incr x $search_step
-            if {[llength $best] == 0 && $x > $start + 20 * $search_window} {
-                set names [lmap {kind index} $members {dict get [lindex [dict get $rows $kind] $index] name}]
-                error "no place for [join $names { and }] without a cycle of channel constraints"
-            }
         }
         lassign $best cost x above
         set longest [longest_path $above]
