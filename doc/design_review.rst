@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings against the plan, first from the review of the architecture (R1 to R13), then from a second reading of the plan (S1 to S3) and from building the first cut (B1 onwards). Each row names the case that fails, how serious it is, what was done, and the test or run that covers it. A row whose test comes with a later part names that part, and the part stands in ``signoff/pending``.
+Findings against the plan, first from the review of the architecture (R1 to R13) and of its later changes (N1 to N3), then from a second reading of the plan (S1 to S3), from building the first cut (B1 onwards), and from the reviews of the stage repair (V), the window repair (W) and the jitter model as built (M). Each row names the case that fails, how serious it is, what was done, and the test or run that covers it. A row whose test comes with a later part names that part, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -20,8 +20,8 @@ Findings against the plan, first from the review of the architecture (R1 to R13)
    * - R2
      - Negating the slew changes nothing because I_net enters squared, and negating the whole term makes the variance negative and the command crash, which is no catch.
      - serious
-     - The slew_flip patch will invert the slew term, and the model will report a negative variance as an error.
-     - The slew_flip fault and its tcltest (part: jitter model, pending).
+     - The slew_flip patch inverts the slew term, so the squared current multiplies the density, and the model reports a negative variance as an error.
+     - The slew_flip fault in ``signoff run``; ``tests/jitter.test`` (model-slew-flip moves the prediction more than a factor of 2 on the committed edges, model-negative).
    * - R3
      - With the generator's default ``guard 1`` every device has its own ring, so a check still passes with the row ring deleted, and also on an empty GDS.
      - serious
@@ -30,8 +30,8 @@ Findings against the plan, first from the review of the architecture (R1 to R13)
    * - R4
      - The kit's flicker noise makes ``.noise`` integrate several times the white trnoise in the static case, and reading S_i low in frequency inflates the prediction.
      - serious
-     - S_i will be the white floor, and the static case will use a small load and the same band-pass above the flicker corner.
-     - The static noise case (part: trnoise sizing, pending).
+     - S_i is the white part of the fixture's density, the total less every device's flicker generator, read over the lowest decade flat within 5 %. The static case has a 5 fF load and one band-pass in both runs. Its flicker corner lies near 59 MHz, not 4 MHz, so no band fits between a decade above it and 1/(20 T), and the ``.noise`` side drops the flicker generators too (M2).
+     - The static noise case in ``make test``; ``tests/noise.test`` (floor, static case, amplitude_no2 patch).
    * - R5
      - The reference signed off as a variant of the block's configuration doubles the sign-off time and inherits a fault that patches a file it never reads.
      - serious
@@ -50,8 +50,8 @@ Findings against the plan, first from the review of the architecture (R1 to R13)
    * - R8
      - The jitter command addresses stage nodes by schematic names that the flat extracted netlist does not have, so its sources land on floating nodes.
      - moderate
-     - The command will look each node up in the netlist it is given. The ring nodes are top-level nets ``ring1`` to ``ring5`` of ``ro_steal5``, which keep their names after extraction.
-     - Part: jitter bench, pending.
+     - The command looks each node up in the netlist it is given and fails naming every missing one. The sources go inside a copy of the cell on the nets ``ring1`` to ``ring5``, which keep their names after extraction.
+     - ``tests/jitter.test`` (nodes-flat, nodes-hierarchical, nodes-missing); the jitter bench with and without ``--schematic``.
    * - R9
      - The Verilog-A model has no period jitter, because OpenVAF refuses the random functions and ``white_noise`` makes no transient noise.
      - moderate
@@ -182,5 +182,45 @@ Findings against the plan, first from the review of the architecture (R1 to R13)
      - minor
      - The comment and the first cut now say what it does.
      - Reading; the reviewer's waveform at tt.
+   * - N1
+     - Applied to the fixture and static-case decks, "every deck uses KLU" stops each ``.noise`` run, since ngspice 45 refuses noise analysis under KLU and writes no noise plot. The model gets no S_i, model_agreement has no figure and slew_flip can catch nothing.
+     - serious
+     - Transient, DC and ``.op`` decks run on KLU. The fixture and static ``.noise`` decks pass SPARSE to ``ngspice::run``, which fails a run whose log names another solver than the one asked for.
+     - The static case in ``make test`` and the jitter bench in ``signoff run``; ``tests/solver.test``.
+   * - N2
+     - A floor run without the noise sources also loses their breakpoints. At the osc bench's 200 ps cap the ring showed 12.1 ps of period spread over 50 periods, and at 80 ps it ran on a grid 4.4 times coarser than the noisy run's, so the floor would not be the noisy run's floor.
+     - serious
+     - The floor run keeps every source at the same T with zero amplitude. At 138 ps its spread is 1.2 ps on the extracted block, against 28.2 ps with noise, and the command fails when the floor reaches a tenth of the noisy figure.
+     - ``noiseless_jitter_ps`` from the jitter bench; ``tests/jitter.test`` (floor-inside, floor-past).
+   * - N3
+     - trnoise interpolates linearly, so its density is 2 A^2 T sinc^4(pi f T). With one RC pole at 1/(10 T) the transient reads 13 % below ``.noise`` with a correct source and fails the 10 % static case.
+     - serious
+     - The static band has two poles at 1/(20 T) on top (and two at a tenth of that below), which costs about 1 % of the band's power. The RC convention test takes the sinc^4 loss into its expected figure.
+     - The static case in ``make test`` (0.2 to 2.1 % over six runs at 130 ps); ``tests/noise.test`` (the RC test and the amplitude_no2 patch, 38 to 41 %).
+   * - M1
+     - The plan's model, with theta from the input's threshold crossing to the output's, predicted 44.4 ps on the extracted block at tt against 28.3 ps from trnoise (57 %, over the 40 % of model_agreement), while it held within 1.2 % on the schematic. A charge put on a rising output at any point of the edge moved the crossing by 1/(6.1 to 7.1 uA) per coulomb against the fixture's 1/(4.1 uA). With the extracted coupling capacitors grounded the model still missed by 57 %, and with no diffusion areas by 74 %, so neither is the cause, and the cause is not known.
+     - serious
+     - A change to the plan. The bench measures the phase step of a small charge at 1/8, 3/8, 5/8 and 7/8 of every edge in four noiseless runs, and theta_eff = theta I_net^2 mean(h^2) takes theta's place. The extracted block now reads 22.87 against 22.56 ps (1.4 %) and the schematic 30.66 against 34.14 ps (10.2 %). Noise before the input's crossing and after the output's is not counted, which likely leaves the schematic low.
+     - model_agreement in ``signoff run``; ``tests/jitter.test`` (sensitivity-value, sensitivity-wrong-way, sensitivity-lost, sensitivity-deck, effective-theta, model-hand-example).
+   * - M2
+     - The static case's stage, self-biased at its threshold, has its flicker corner near 59 MHz, not 4 MHz. A band a decade above it and below 1/(20 T) does not exist, and against the total ``.noise`` with flicker the transient would read about 18 % low.
+     - moderate
+     - The band runs from 1/(200 T) to 1/(20 T) with two poles each side, and its ``.noise`` side leaves out every flicker generator, as S_i does. The total with flicker (32 % of the band's power at 138 ps) is printed.
+     - The static case in ``make test``; ``tests/noise.test``.
+   * - M3
+     - The trnoise cache key hashed only our own included files, so a change to a model file, to ngspice or to the period measurement would have reused an old draw without a word, and every scratch run of the command filled the sign-off's cache.
+     - moderate
+     - The key follows every ``.include`` and ``.lib`` from the header, and takes in ``ngspice -v`` and ``jitter.tcl``. Only the sign-off bench passes ``--cache``, and each reuse is printed.
+     - ``tests/jitter.test`` (key-paths, key-pdk-file, key-missing-include, cache-hit, cache-count, cache-garbled); the slew_flip fault reads the runs back.
+   * - M4
+     - One source per ring node carried the plain mean of the rise and fall densities, 4.6 to 5.0e-24 A2/Hz, while the rising edges that carry 95 % of the variance make 3.4e-24. Model and transient were both inflated by about 16 % (44.43 against 38.16 ps from each edge's own density).
+     - moderate
+     - Each stage's density is the mean of its edges' densities weighted by theta_eff / (2 I_net^2), so the ring's predicted variance is what each edge's own density gives, and the source carries the same value.
+     - ``tests/noise.test`` and ``tests/jitter.test`` (weighted-mean, weighted-mean-zero, model-committed-edges).
+   * - M5
+     - The fixture's extracted capacitors sit across the forcing source or on inner nodes, so they change neither I_net nor S_i, which is read at 1 to 10 kHz. Without them the stage 3 rising fixture gave the same figures to 12 digits.
+     - minor
+     - Kept, as the plan asks. The model document says that they do nothing here.
+     - The reviewer's fixture deck without the capacitors.
 
 The rows V1 to V5 come from one reviewer who had no part in the stage changes of B1 and S1, and the rows W1 to W7 from one reviewer who had no part in the window repair. The second reviewer ran 21 corners and crossings, 44 mismatch runs, the disabled and stopped states and startup on the third try's extracted netlist, and found the window opening once and closing once on every edge, with one threshold crossing each way. The reviewer simulated the first sizes (``w_starve`` 1.68 um, bias devices 2 and 4 um, control starving device at 1.0 times ``w_starve``). The sizes were raised afterwards, when the extracted layout ran at 18 MHz, so the figures of V1, V2, V4 and V5 are of the schematic at those first sizes, and V3's of mismatch samples at those sizes.

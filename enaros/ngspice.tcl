@@ -5,16 +5,47 @@ namespace eval ngspice {}
 # Transient and operating-point decks must run on KLU; noise decks pass SPARSE,
 # because ngspice 45 refuses .noise under KLU.
 proc ngspice::run {folder deck {solver KLU}} {
+    ngspice::prepare $folder $deck
+    set status [catch {exec sh -c "cd '$folder' && ngspice -b run.sp > run.log 2>&1"} message]
+    return [ngspice::check $folder $solver $status $message]
+}
+
+# Several decks at once, at most jobs of them running: a list of folder and deck pairs.
+# Returns the figures of each run in the same order.
+proc ngspice::run_all {runs jobs {solver KLU}} {
+    set folders {}
+    foreach {folder deck} $runs {
+        ngspice::prepare $folder $deck
+        lappend folders [file normalize $folder]
+    }
+    set list [file join [file dirname [lindex $folders 0]] runs.txt]
+    set file [open $list w]
+    puts $file [join $folders \n]
+    close $file
+    catch {exec sh -c "xargs -P $jobs -I@ sh -c 'cd \"@\" && ngspice -b run.sp > run.log 2>&1; echo \$? > status' < '$list'"}
+    set results {}
+    foreach folder $folders {
+        set code [string trim [ngspice::slurp [file join $folder status]]]
+        lappend results [ngspice::check $folder $solver [expr {$code ne "0"}] "ngspice exited with $code"]
+    }
+    return $results
+}
+
+proc ngspice::prepare {folder deck} {
     file mkdir $folder
-    set path [file join $folder run.sp]
-    set file [open $path w]
+    set file [open [file join $folder run.sp] w]
     puts $file $deck
     close $file
     set init [open [file join $folder .spiceinit] w]
     puts $init "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
     close $init
+}
+
+proc ngspice::check {folder solver status message} {
     set log [file join $folder run.log]
-    set status [catch {exec sh -c "cd '$folder' && ngspice -b run.sp" > $log 2>@1} message]
+    if {![file exists $log]} {
+        error "ngspice: no log in $folder: $message"
+    }
     set text [ngspice::slurp $log]
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*(error|.*fatal)} $line] || [string match "*failed!*" $line]} {

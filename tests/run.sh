@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# make test: unit tests, freshness of generated files, layout, sign-off, the bench solver and the disabled state
+# make test: unit tests, freshness of generated files, layout, sign-off, the bench solver, the static noise case and the disabled state
 set -uo pipefail
 cd "$(dirname "$0")/.."
 mkdir -p build/tests
@@ -41,6 +41,10 @@ step startup-fresh sh -c "tclsh benches/startup.tcl $netlist build/tests/startup
 step layout make layout
 step signoff signoff run signoff/ro_steal5_sky130.toml
 step solver tclsh enaros/check_solver.tcl build/signoff/ro_steal5_sky130/spec osc startup window
+# the static noise case at the noise step that the jitter bench used at tt
+jitter=build/signoff/ro_steal5_sky130/spec/jitter/tt
+step noise-static sh -c "step=\$(sed -n 's/^noise_step_ps = //p' $jitter/command.log) && test -n \"\$step\" && \
+    bin/enaros noise-static --header $jitter/header.spice --schematic $netlist --cell ro_steal5 --step-ps \$step --dir build/tests/noise_static"
 step disabled tclsh enaros/check_disabled.tcl signoff/ro_steal5_sky130.toml $netlist \
     build/signoff/ro_steal5_sky130/spec/startup build/tests/disabled
 

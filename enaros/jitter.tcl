@@ -1,0 +1,741 @@
+# The jitter bench: the model on the netlist under test, then trnoise transients of the ring
+
+package require sha256
+
+namespace eval jitter {
+    variable source [file normalize [info script]]
+    variable stages 5
+    variable defaults {
+        --netlist "" --header "" --cell "" --schematic "" --dir ""
+        --periods 160 --runs 3 --floor-periods 50 --skip 10 --jobs 2 --cache "" --fractions 4
+    }
+}
+
+proc jitter::options {argv} {
+    variable defaults
+    set options $defaults
+    if {[llength $argv] % 2} {
+        error "jitter: options come in pairs: $argv"
+    }
+    foreach {name value} $argv {
+        if {![dict exists $defaults $name]} {
+            error "jitter: unknown option $name"
+        }
+        dict set options $name $value
+    }
+    foreach name {--netlist --header --cell --schematic --dir} {
+        if {[dict get $options $name] eq ""} {
+            error "jitter: $name is missing"
+        }
+    }
+    foreach name {--netlist --header --schematic} {
+        if {![file exists [dict get $options $name]]} {
+            error "jitter: no file [dict get $options $name] for $name"
+        }
+    }
+    foreach name {--periods --runs --floor-periods --skip --jobs --fractions} {
+        set value [dict get $options $name]
+        if {![string is integer -strict $value] || $value < 1} {
+            error "jitter: $name wants a positive count, not '$value'"
+        }
+    }
+    return $options
+}
+
+# The probes of the ring and each stage's switch gate, as the netlist names them. A flat
+# (extracted) netlist names a stage's inner net xstage1_vc, a hierarchical one xstage1.vc.
+proc jitter::nodes {text cell} {
+    variable stages
+    set found [fixture::nodes $text $cell]
+    set missing {}
+    set nodes [dict create]
+    for {set k 1} {$k <= $stages} {incr k} {
+        if {"ring$k" ni $found} {
+            lappend missing ring$k
+        }
+        dict set nodes ring$k xdut.ring$k
+    }
+    if {[llength $missing]} {
+        error "jitter: the netlist of $cell has no node [join $missing {, }]"
+    }
+    foreach bias {vbp vbn} {
+        if {$bias ni $found} {
+            error "jitter: the netlist of $cell has no node $bias"
+        }
+        dict set nodes $bias xdut.$bias
+    }
+    set instances [jitter::instances $text $cell]
+    for {set k 1} {$k <= $stages} {incr k} {
+        if {"xstage${k}_vc" in $found} {
+            dict set nodes vc$k xdut.xstage${k}_vc
+        } elseif {[dict exists $instances xstage$k]
+                  && "vc" in [fixture::nodes $text [dict get $instances xstage$k]]} {
+            dict set nodes vc$k xdut.xstage$k.vc
+        } else {
+            error "jitter: the netlist of $cell has no switch gate for stage $k (xstage${k}_vc or xstage$k.vc)"
+        }
+    }
+    dict set nodes flat [expr {"xstage1_vc" in $found}]
+    return $nodes
+}
+
+# Subcircuit instances of a cell: name and the subcircuit it calls
+proc jitter::instances {text cell} {
+    set instances [dict create]
+    foreach line [fixture::body $text $cell] {
+        if {[string equal -nocase [string index $line 0] x]} {
+            set words {}
+            foreach word $line {
+                if {[string first = $word] >= 0} { break }
+                lappend words $word
+            }
+            dict set instances [string tolower [lindex $words 0]] [lindex $words end]
+        }
+    }
+    return $instances
+}
+
+proc jitter::supply {header} {
+    if {![regexp -line {^\.param\s+vdd\s*=\s*([0-9.eE+-]+)} [ngspice::slurp $header] -> vdd]} {
+        error "jitter: $header sets no .param vdd"
+    }
+    return $vdd
+}
+
+# Times where a waveform passes level in one direction, linearly interpolated
+proc jitter::crossings {times values level direction} {
+    if {[llength $times] != [llength $values]} {
+        error "jitter: [llength $times] times against [llength $values] values"
+    }
+    set found {}
+    set previous_t ""
+    foreach t $times v $values {
+        if {$previous_t ne ""} {
+            set up [expr {$previous_v < $level && $v >= $level}]
+            set down [expr {$previous_v > $level && $v <= $level}]
+            if {($direction eq "rise" && $up) || ($direction eq "fall" && $down)} {
+                lappend found [expr {$previous_t + ($level - $previous_v) / ($v - $previous_v) * ($t - $previous_t)}]
+            }
+        }
+        set previous_t $t
+        set previous_v $v
+    }
+    return $found
+}
+
+# A waveform's value at a time, linearly interpolated
+proc jitter::value_at {times values time} {
+    set low 0
+    set high [expr {[llength $times] - 1}]
+    if {$time < [lindex $times 0] || $time > [lindex $times $high]} {
+        error "jitter: time $time lies outside the run"
+    }
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $time} { set low $middle } else { set high $middle }
+    }
+    set t0 [lindex $times $low]
+    set t1 [lindex $times $high]
+    set v0 [lindex $values $low]
+    set v1 [lindex $values $high]
+    if {$t1 == $t0} { return $v0 }
+    return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+}
+
+# The last whole 10 to 90 % edge of a waveform in one direction, after a time
+proc jitter::edge_time {times values vdd direction after} {
+    set low [expr {0.1 * $vdd}]
+    set high [expr {0.9 * $vdd}]
+    if {$direction eq "rise"} {
+        set starts [jitter::crossings $times $values $low rise]
+        set ends [jitter::crossings $times $values $high rise]
+    } else {
+        set starts [jitter::crossings $times $values $high fall]
+        set ends [jitter::crossings $times $values $low fall]
+    }
+    set best ""
+    foreach start $starts {
+        if {$start < $after} { continue }
+        foreach end $ends {
+            if {$end > $start} {
+                set best [expr {$end - $start}]
+                break
+            }
+        }
+    }
+    if {$best eq ""} {
+        error "jitter: no whole $direction edge after [format %.3g $after] s"
+    }
+    return $best
+}
+
+# Columns of a wrdata file written with wr_singlescale and wr_vecnames, by name
+proc jitter::read_table {path} {
+    if {![file exists $path]} {
+        error "jitter: no table $path"
+    }
+    set lines [split [string trim [ngspice::slurp $path]] \n]
+    set names [lindex $lines 0]
+    if {[llength $names] < 2} {
+        error "jitter: $path has no column names"
+    }
+    set columns [dict create]
+    foreach name $names { dict set columns $name {} }
+    foreach line [lrange $lines 1 end] {
+        if {[llength $line] != [llength $names]} {
+            error "jitter: $path has a line of [llength $line] columns, not [llength $names]"
+        }
+        foreach name $names value $line {
+            if {![string is double -strict $value]} {
+                error "jitter: unreadable value '$value' in $path"
+            }
+            dict lappend columns $name $value
+        }
+    }
+    if {[llength [dict get $columns [lindex $names 0]]] < 2} {
+        error "jitter: $path holds no points"
+    }
+    return $columns
+}
+
+# The ring as every bench drives it: enabled at 1 ns, 20 fF on out
+proc jitter::ring_lines {header netlist cell} {
+    return [list ".include \"[file normalize $header]\"" ".include \"[file normalize $netlist]\"" \
+        "xdut en out vdd 0 $cell" "vdd vdd 0 {vdd}" "ven en 0 pwl(0 0 1n 0 1.1n {vdd})" "cload out 0 20f" ".option klu"]
+}
+
+# Noiseless transient with every probe the fixtures need, run longer until ring1 has risen
+# often enough for the settling periods and the sensitivity periods
+proc jitter::noiseless {folder header netlist cell nodes vdd needed} {
+    set probes [jitter::probes $nodes]
+    set stop 160e-9
+    while 1 {
+        set lines [list "* jitter: noiseless ring for the fixtures"]
+        lappend lines {*}[jitter::ring_lines $header $netlist $cell]
+        lappend lines ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
+            "save [join $probes]" "tran 20p $stop 0 20p" "wrdata tran.txt [join $probes]" ".endc" ".end"
+        ngspice::run $folder [join $lines \n]
+        set table [jitter::read_table [file join $folder tran.txt]]
+        set rises [jitter::crossings [dict get $table time] [dict get $table v([dict get $nodes ring1])] [expr {$vdd / 2}] rise]
+        if {[llength $rises] >= $needed} {
+            return [list $table $stop]
+        }
+        if {$stop >= 1.5e-6} {
+            error "jitter: ring1 rose [llength $rises] times in [format %.3g $stop] s, fewer than $needed"
+        }
+        set stop [expr {min(1.5e-6, $stop * max(1.5, 1.2 * $needed / max(1, [llength $rises])))}]
+    }
+}
+
+proc jitter::probes {nodes} {
+    set probes {}
+    dict for {name node} $nodes {
+        if {$name ne "flat"} { lappend probes "v($node)" }
+    }
+    return $probes
+}
+
+# Every settled edge of one stage in one direction, as {input crossing, output crossing}
+# pairs: the output through the next stage's threshold, the input through this stage's
+proc jitter::pairs {table nodes stage direction thresholds settled} {
+    variable stages
+    set times [dict get $table time]
+    set previous [expr {$stage == 1 ? $stages : $stage - 1}]
+    set next [expr {$stage == $stages ? 1 : $stage + 1}]
+    set out [dict get $table v([dict get $nodes ring$stage])]
+    set in [dict get $table v([dict get $nodes ring$previous])]
+    set opposite [expr {$direction eq "rise" ? "fall" : "rise"}]
+    set outputs [jitter::crossings $times $out [lindex $thresholds [expr {$next - 1}]] $direction]
+    set inputs [jitter::crossings $times $in [lindex $thresholds [expr {$stage - 1}]] $opposite]
+    set pairs {}
+    foreach t_out $outputs {
+        set t_in ""
+        foreach t $inputs {
+            if {$t < $t_out} { set t_in $t }
+        }
+        if {$t_in ne "" && $t_in > $settled} {
+            lappend pairs [list $t_in $t_out]
+        }
+    }
+    return $pairs
+}
+
+# The first settled edge of one stage: theta and the voltages that the fixture holds
+proc jitter::edge {table nodes stage direction thresholds settled} {
+    variable stages
+    set pairs [jitter::pairs $table $nodes $stage $direction $thresholds $settled]
+    if {[llength $pairs] == 0} {
+        error "jitter: stage $stage has no settled $direction edge at its threshold"
+    }
+    lassign [lindex $pairs 0] t_in t_out
+    set times [dict get $table time]
+    set previous [expr {$stage == 1 ? $stages : $stage - 1}]
+    set values [dict create]
+    foreach {port name} [list in ring$previous vbp vbp vbn vbn vc vc$stage] {
+        dict set values $port [jitter::value_at $times [dict get $table v([dict get $nodes $name])] $t_out]
+    }
+    return [dict create time $t_out theta [expr {$t_out - $t_in}] terminals $values pairs $pairs]
+}
+
+# Crossing sensitivity h (s/C): a small charge put on a stage's output at a fraction of the
+# way from its input's crossing to its output's moves the ring's phase by h times the charge.
+# One deck a fraction. The edges take their charges in time order, one period apart, and the
+# phase step of each is read a full period later, when the ring has carried it once round.
+# Each charge is sized for a step of about shift seconds, and positive charge moves rising and
+# falling edges in opposite senses, so the steps along the run do not add up.
+proc jitter::order {edges} {
+    lsort -real -index 0 [lmap edge $edges {list [lindex [dict get $edge pairs] 0 1] $edge}]
+}
+
+proc jitter::sensitivity_deck {header netlist cell nodes edges fraction period shift} {
+    set pulses [dict create]
+    set rank 0
+    set last 0
+    foreach item [jitter::order $edges] {
+        set edge [lindex $item 1]
+        lassign [lindex [dict get $edge pairs] 0] t_in t_out
+        set time [expr {$t_in + $rank * $period + $fraction * ($t_out - $t_in)}]
+        set charge [expr {$shift * abs([dict get $edge current])}]
+        dict lappend pulses [dict get $edge stage] [list $time $charge]
+        set last [expr {max($last, $t_out + ($rank + 1) * $period)}]
+        incr rank
+    }
+    set stop [expr {$last + 0.5 * $period}]
+    set lines [list [format "* jitter: charges at %.3f of every edge, for the crossing sensitivity" $fraction]]
+    lappend lines {*}[jitter::ring_lines $header $netlist $cell]
+    # triangles 20 ps wide at the base, so the peak current is the charge over 10 ps
+    dict for {stage list} $pulses {
+        set points {0 0}
+        foreach pulse [lsort -real -index 0 $list] {
+            lassign $pulse time charge
+            lappend points [format %.6e [expr {$time - 10e-12}]] 0 [format %.6e $time] [format %.6e [expr {$charge / 10e-12}]] \
+                [format %.6e [expr {$time + 10e-12}]] 0
+        }
+        lappend lines "icharge$stage 0 [dict get $nodes ring$stage] pwl([join $points])"
+    }
+    set probes [jitter::probes $nodes]
+    lappend lines ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
+        "save [join $probes]" [format "tran 20p %.6e 0 20p" $stop] "wrdata tran.txt [join $probes]" ".endc" ".end"
+    return [join $lines \n]
+}
+
+# The crossing of a list nearest a time, within a quarter of a period
+proc jitter::nearest {crossings time period what} {
+    set best ""
+    foreach t $crossings {
+        if {abs($t - $time) < 0.25 * $period && ($best eq "" || abs($t - $time) < abs($best - $time))} {
+            set best $t
+        }
+    }
+    if {$best eq ""} {
+        error "jitter: the charged run has no $what near [format %.4g $time] s"
+    }
+    return $best
+}
+
+# h of every edge from one charged run: the phase step is the shift of the edge's output a
+# period after its charge less the shift of its input just before it
+proc jitter::sensitivities {charged nodes edges fraction thresholds period shift} {
+    variable stages
+    set times [dict get $charged time]
+    set found [dict create]
+    set rank 0
+    foreach item [jitter::order $edges] {
+        set edge [lindex $item 1]
+        set stage [dict get $edge stage]
+        set direction [dict get $edge edge]
+        set previous [expr {$stage == 1 ? $stages : $stage - 1}]
+        set next [expr {$stage == $stages ? 1 : $stage + 1}]
+        set opposite [expr {$direction eq "rise" ? "fall" : "rise"}]
+        lassign [lindex [dict get $edge pairs] 0] t_in t_out
+        set outputs [jitter::crossings $times [dict get $charged v([dict get $nodes ring$stage])] [lindex $thresholds $next-1] $direction]
+        set inputs [jitter::crossings $times [dict get $charged v([dict get $nodes ring$previous])] [lindex $thresholds $stage-1] $opposite]
+        set before [expr {[jitter::nearest $inputs [expr {$t_in + $rank * $period}] $period "input of stage $stage's $direction edge"] \
+            - ($t_in + $rank * $period)}]
+        set after [expr {[jitter::nearest $outputs [expr {$t_out + ($rank + 1) * $period}] $period "stage $stage's $direction edge"] \
+            - ($t_out + ($rank + 1) * $period)}]
+        set step [expr {$after - $before}]
+        # positive charge brings a rising edge forward and holds a falling one back
+        set h [expr {($direction eq "rise" ? -$step : $step) / ($shift * abs([dict get $edge current]))}]
+        if {$h <= 0} {
+            error [format "jitter: a charge at %.3f of stage %d's %s edge moved the ring %.3g s the wrong way" $fraction $stage $direction $step]
+        }
+        dict set found $stage,$direction $h
+        incr rank
+    }
+    return $found
+}
+
+# Effective theta: the edge's theta weighted by the squared sensitivity, in units of the
+# sensitivity 1/I_net that the model assumes at every moment of the edge
+proc jitter::effective_theta {theta current sensitivities} {
+    set sum 0.0
+    foreach h $sensitivities {
+        set sum [expr {$sum + $h * $h}]
+    }
+    return [expr {$theta * $current * $current * $sum / [llength $sensitivities]}]
+}
+
+# The stage's extracted capacitance on each of its nets, under the fixture's node names
+proc jitter::stage_caps {net_caps stage inner} {
+    set caps [dict create]
+    if {[dict exists $net_caps ring$stage]} {
+        dict set caps out [dict get $net_caps ring$stage]
+    }
+    foreach node $inner {
+        if {[dict exists $net_caps xstage${stage}_$node]} {
+            dict set caps $node [dict get $net_caps xstage${stage}_$node]
+        }
+    }
+    return $caps
+}
+
+# A copy of the netlist with one trnoise current source on each ring node, inside the cell
+proc jitter::noisy_netlist {text cell amplitudes step} {
+    set lines [split $text \n]
+    set inside 0
+    set output {}
+    set placed 0
+    foreach line $lines {
+        set words [string trim $line]
+        if {[string equal -nocase [lindex $words 0] .subckt]} {
+            set inside [expr {[lindex $words 1] eq $cell}]
+        }
+        if {$inside && [string equal -nocase [lindex $words 0] .ends]} {
+            lappend output "* trnoise sources of enaros jitter, one on each stage output"
+            set k 0
+            foreach amplitude $amplitudes {
+                incr k
+                lappend output [format "inoise%d vss ring%d dc 0 trnoise(%.6e %.6e 0 0)" $k $k $amplitude $step]
+            }
+            set inside 0
+            set placed 1
+        }
+        lappend output $line
+    }
+    if {!$placed} {
+        error "jitter: no .ends of $cell to place the sources before"
+    }
+    return [join $output \n]
+}
+
+# The transient deck of one noise run; the title names the run so that each has its own hash
+proc jitter::noise_deck {title header netlist cell step stop} {
+    set lines [list "* jitter: $title"]
+    lappend lines {*}[jitter::ring_lines $header $netlist $cell]
+    lappend lines ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "save v(out)" \
+        "tran $step $stop 0 $step" "wrdata out.txt v(out)" ".endc" ".end"
+    return [join $lines \n]
+}
+
+# The key of a noise run: the deck with each of our included files replaced by the hash of
+# its contents, every file that those reach through .include and .lib, the ngspice version
+# and this file, which measures the periods that the cache keeps
+proc jitter::key {deck files} {
+    variable source
+    set reached {}
+    foreach path $files {
+        set reached [jitter::reached $path $reached]
+    }
+    set hashes [dict create]
+    foreach line [split [exec sha256sum {*}$reached $source] \n] {
+        dict set hashes [lindex $line 1] [lindex $line 0]
+    }
+    set text $deck
+    foreach path $files {
+        set text [string map [list "\"[file normalize $path]\"" [dict get $hashes [file normalize $path]]] $text]
+    }
+    foreach path [lrange $reached 0 end] {
+        if {$path ni [lmap file $files {file normalize $file}]} {
+            append text "\n[dict get $hashes $path]"
+        }
+    }
+    append text "\n[dict get $hashes $source]"
+    catch {exec ngspice -v} version
+    append text "\n$version"
+    return [sha2::sha256 -hex $text]
+}
+
+# Every file that a deck file reaches through .include and .lib FILE SECTION, itself first
+proc jitter::reached {path {seen {}}} {
+    set path [file normalize $path]
+    if {$path in $seen} { return $seen }
+    lappend seen $path
+    foreach line [split [ngspice::slurp $path] \n] {
+        if {![regexp -nocase {^\s*\.(include|inc|lib)\s+(.*)$} $line -> kind rest]} { continue }
+        set words [regexp -all -inline {"[^"]*"|\S+} $rest]
+        if {[string equal -nocase $kind lib] && [llength $words] < 2} { continue }
+        set name [string trim [lindex $words 0] {"'}]
+        set target [file join [file dirname $path] [string map [list \$PDK_ROOT $::env(PDK_ROOT)] $name]]
+        if {![file exists $target]} {
+            error "jitter: $path includes $name, which is missing"
+        }
+        set seen [jitter::reached $target $seen]
+    }
+    return $seen
+}
+
+# Rising crossings of out at vdd/2; the first skip periods are dropped
+proc jitter::periods {times values vdd skip count} {
+    set rises [jitter::crossings $times $values [expr {$vdd / 2.0}] rise]
+    set periods {}
+    for {set k 1} {$k < [llength $rises]} {incr k} {
+        lappend periods [expr {[lindex $rises $k] - [lindex $rises [expr {$k - 1}]]}]
+    }
+    if {[llength $periods] < $skip + $count} {
+        error "jitter: out rose [llength $rises] times, [llength $periods] periods, fewer than $skip to skip and $count to measure"
+    }
+    return [lrange $periods $skip [expr {$skip + $count - 1}]]
+}
+
+# Sample standard deviation
+proc jitter::spread {values} {
+    set n [llength $values]
+    if {$n < 2} {
+        error "jitter: [llength $values] periods give no spread"
+    }
+    set sum 0.0
+    foreach value $values { set sum [expr {$sum + $value}] }
+    set mean [expr {$sum / $n}]
+    set squares 0.0
+    foreach value $values { set squares [expr {$squares + ($value - $mean) ** 2}] }
+    return [expr {sqrt($squares / ($n - 1))}]
+}
+
+# The noise runs, each read back from the cache where its exact deck has run before.
+# runs is a list of {name deck count}; returns the periods of each.
+proc jitter::noise_runs {dir cache runs files vdd skip jobs} {
+    set results [dict create]
+    set pending {}
+    foreach run $runs {
+        lassign $run name deck count
+        set key [jitter::key $deck $files]
+        set stored [file join $cache $key.periods]
+        if {$cache ne "" && [file exists $stored]} {
+            set periods [jitter::read_periods $stored]
+            if {[llength $periods] != $count} {
+                error "jitter: $stored holds [llength $periods] periods, not $count"
+            }
+            puts "jitter: $name reused from $stored, the result of the same deck"
+            dict set results $name $periods
+        } else {
+            lappend pending [list $name $deck $count $stored]
+        }
+    }
+    if {[llength $pending]} {
+        set work {}
+        foreach run $pending {
+            lappend work [file join $dir [lindex $run 0]] [lindex $run 1]
+        }
+        ngspice::run_all $work $jobs
+        foreach run $pending {
+            lassign $run name deck count stored
+            set table [jitter::read_table [file join $dir $name out.txt]]
+            set periods [jitter::periods [dict get $table time] [dict get $table v(out)] $vdd $skip $count]
+            dict set results $name $periods
+            if {$cache ne ""} {
+                file mkdir $cache
+                set file [open $stored.part w]
+                puts $file "# periods (s) of $name after $skip skipped, from the deck in [file join $dir $name run.sp]"
+                puts $file [join $periods \n]
+                close $file
+                file rename -force $stored.part $stored
+            }
+        }
+    }
+    return $results
+}
+
+proc jitter::read_periods {path} {
+    set periods {}
+    foreach line [split [ngspice::slurp $path] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} { continue }
+        if {![string is double -strict $line] || $line <= 0} {
+            error "jitter: unreadable period '$line' in $path"
+        }
+        lappend periods $line
+    }
+    return $periods
+}
+
+proc jitter::run {options} {
+    variable stages
+    set netlist [dict get $options --netlist]
+    set header [dict get $options --header]
+    set cell [dict get $options --cell]
+    set schematic [dict get $options --schematic]
+    set dir [file normalize [dict get $options --dir]]
+    set cache [dict get $options --cache]
+    set skip [dict get $options --skip]
+    file mkdir $dir
+
+    # nodes, supply, noiseless ring
+    set text [ngspice::slurp $netlist]
+    set nodes [jitter::nodes $text $cell]
+    set names {}
+    for {set k 1} {$k <= $stages} {incr k} { lappend names ring$k }
+    puts "jitter: ring nodes [join $names {, }] found in [expr {[dict get $nodes flat] ? {the flat netlist} : {the hierarchical netlist}}]"
+    set vdd [jitter::supply $header]
+    set fractions {}
+    set count [dict get $options --fractions]
+    for {set j 0} {$j < $count} {incr j} { lappend fractions [expr {($j + 0.5) / $count}] }
+    lassign [jitter::noiseless [file join $dir noiseless] $header $netlist $cell $nodes $vdd 7] table stop
+    set times [dict get $table time]
+    set rises [jitter::crossings $times [dict get $table v([dict get $nodes ring1])] [expr {$vdd / 2}] rise]
+    set settled [lindex $rises 2]
+    set period [expr {([lindex $rises end] - [lindex $rises 2]) / ([llength $rises] - 3)}]
+    set bias [dict create vdd $vdd]
+    foreach name {vbp vbn} {
+        dict set bias $name [lindex [dict get $table v([dict get $nodes $name])] end]
+    }
+
+    # thresholds of the plain and the enable stage, each switch held off
+    set schematic_text [ngspice::slurp $schematic]
+    set plain [fixture::threshold [file join $dir threshold_stage] $header $schematic ${cell}_stage $bias {vc 0}]
+    set enable [fixture::threshold [file join $dir threshold_stage_en] $header $schematic ${cell}_stage_en \
+        [dict merge $bias [list en $vdd]] {vc 0}]
+    set thresholds [list $enable]
+    for {set k 2} {$k <= $stages} {incr k} { lappend thresholds $plain }
+    puts [format "jitter: thresholds %.4f V (enable stage) and %.4f V, period %.3f ns" $enable $plain [expr {$period * 1e9}]]
+
+    # fixtures
+    set net_caps [expr {[dict get $nodes flat] ? [fixture::net_caps $text $cell] : {}}]
+    set edges {}
+    set edge_times {}
+    for {set k 1} {$k <= $stages} {incr k} {
+        set subckt [expr {$k == 1 ? "${cell}_stage_en" : "${cell}_stage"}]
+        set ports [fixture::ports $schematic_text $subckt]
+        set inner {}
+        foreach node [fixture::nodes $schematic_text $subckt] {
+            if {$node ni $ports} { lappend inner $node }
+        }
+        set caps [jitter::stage_caps $net_caps $k $inner]
+        set next [expr {$k == $stages ? 1 : $k + 1}]
+        foreach direction {rise fall} {
+            set edge [jitter::edge $table $nodes $k $direction $thresholds $settled]
+            set terminals [dict merge $bias [dict get $edge terminals]]
+            dict unset terminals vc
+            if {$k == 1} { dict set terminals en $vdd }
+            set forced [list vc [dict get $edge terminals vc]]
+            set fixture [fixture::measure [file join $dir fixture_${k}_$direction] $header $schematic $subckt \
+                $terminals [lindex $thresholds [expr {$next - 1}]] $forced $caps]
+            set current [dict get $fixture current]
+            if {($direction eq "rise") != ($current > 0)} {
+                error "jitter: stage $k $direction drives [format %.3g $current] A into its output, the wrong sense for the edge"
+            }
+            lappend edges [dict create stage $k edge $direction current $current theta [dict get $edge theta] \
+                own [dict get $fixture density] from [dict get $fixture from] to [dict get $fixture to] \
+                pairs [dict get $edge pairs]]
+            lappend edge_times [jitter::edge_time $times [dict get $table v([dict get $nodes ring$k])] $vdd $direction $settled]
+        }
+    }
+
+    # crossing sensitivity, and theta weighted by it
+    set shift 60e-12
+    set work {}
+    foreach fraction $fractions {
+        lappend work [file join $dir [format sensitivity_%.3f $fraction]] \
+            [jitter::sensitivity_deck $header $netlist $cell $nodes $edges $fraction $period $shift]
+    }
+    ngspice::run_all $work [dict get $options --jobs]
+    set found {}
+    foreach fraction $fractions {
+        set charged [jitter::read_table [file join $dir [format sensitivity_%.3f $fraction] tran.txt]]
+        lappend found [jitter::sensitivities $charged $nodes $edges $fraction $thresholds $period $shift]
+    }
+    set weighted {}
+    foreach edge $edges {
+        set values [lmap table $found {dict get $table [dict get $edge stage],[dict get $edge edge]}]
+        set theta [jitter::effective_theta [dict get $edge theta] [dict get $edge current] $values]
+        dict set edge raw_theta [dict get $edge theta]
+        dict set edge theta $theta
+        dict set edge sensitivity $values
+        lappend weighted $edge
+    }
+    set edges $weighted
+
+    # One density a stage for the model and the source alike: the mean of its two edges,
+    # each weighted by the variance that a unit density gives it, so the sum over the
+    # ring is what each edge's own density would give
+    set amplitudes {}
+    set step [noise::step $edge_times]
+    set modelled {}
+    for {set k 1} {$k <= $stages} {incr k} {
+        set pair [lrange $edges [expr {2 * $k - 2}] [expr {2 * $k - 1}]]
+        set density [noise::weighted_mean [lmap edge $pair {dict get $edge own}] \
+            [lmap edge $pair {expr {[dict get $edge theta] / (2.0 * [dict get $edge current] ** 2)}}]]
+        lappend amplitudes [noise::amplitude $density $step]
+        foreach edge $pair {
+            dict set edge density $density
+            lappend modelled $edge
+        }
+    }
+    foreach edge $modelled {
+        set sigma [model::sigma_c2 [dict get $edge density] [dict get $edge current]]
+        set variance [model::edge_variance $sigma [dict get $edge theta]]
+        puts [format "jitter: stage %d %s: I_net %.4g A, S_i %.4g A2/Hz (own %.4g, flat %.3g to %.3g Hz), theta %.4g s, 1/h %s uA, effective theta %.4g s, sigma_c2 %.4g s, edge %.4g ps" \
+            [dict get $edge stage] [dict get $edge edge] [dict get $edge current] [dict get $edge density] \
+            [dict get $edge own] [dict get $edge from] [dict get $edge to] [dict get $edge raw_theta] \
+            [join [lmap h [dict get $edge sensitivity] {format %.3f [expr {1e6 / $h}]}] /] \
+            [dict get $edge theta] $sigma [expr {sqrt($variance) * 1e12}]]
+    }
+    set predicted [model::period_jitter $modelled]
+    puts [format "jitter: noise step %.0f ps, amplitudes %s nA" [expr {$step * 1e12}] [join [lmap a $amplitudes {format %.2f [expr {$a * 1e9}]}] {, }]]
+
+    # noisy and floor netlists; the floor keeps every source at the same step with no amplitude
+    set noisy [file join $dir noisy.spice]
+    set quiet [file join $dir floor.spice]
+    foreach {path scale} [list $noisy 1 $quiet 0] {
+        set file [open $path w]
+        puts $file [jitter::noisy_netlist $text $cell [lmap a $amplitudes {expr {$a * $scale}}] $step]
+        close $file
+    }
+    set runs [dict get $options --runs]
+    set each [expr {int(ceil([dict get $options --periods] / double($runs)))}]
+    set work {}
+    for {set r 1} {$r <= $runs} {incr r} {
+        set stop [expr {1e-9 + ($skip + $each + 2) * $period * 1.05}]
+        lappend work [list noise$r [jitter::noise_deck "trnoise run $r of $runs" $header $noisy $cell $step $stop] $each]
+    }
+    set floor_count [dict get $options --floor-periods]
+    set stop [expr {1e-9 + ($skip + $floor_count + 2) * $period * 1.05}]
+    lappend work [list floor [jitter::noise_deck "floor run, sources at no amplitude" $header $quiet $cell $step $stop] $floor_count]
+    set results [jitter::noise_runs $dir $cache $work [list $header $noisy $quiet] $vdd $skip [dict get $options --jobs]]
+
+    # figures
+    set pooled {}
+    for {set r 1} {$r <= $runs} {incr r} { lappend pooled {*}[dict get $results noise$r] }
+    set simulated [jitter::spread $pooled]
+    set floor [jitter::spread [dict get $results floor]]
+    set error_pct [jitter::model_error $predicted $simulated]
+    puts "jitter: trnoise does not repeat from run to run, so period_jitter_ps is one draw"
+    puts [format "noise_step_ps = %.0f" [expr {$step * 1e12}]]
+    puts [format "periods = %d" [llength $pooled]]
+    puts [format "period_ns = %.4f" [expr {[tcl::mathop::+ {*}$pooled] / [llength $pooled] * 1e9}]]
+    puts [format "period_jitter_ps = %.4f" [expr {$simulated * 1e12}]]
+    puts [format "predicted_jitter_ps = %.4f" [expr {$predicted * 1e12}]]
+    puts [format "model_error_pct = %.3f" $error_pct]
+    puts [format "noiseless_jitter_ps = %.4f" [expr {$floor * 1e12}]]
+    jitter::judge_floor $floor $simulated
+}
+
+# Model error in percent: the absolute difference over the simulated figure
+proc jitter::model_error {predicted simulated} {
+    if {$simulated <= 0} {
+        error "jitter: no simulated spread to compare the model with"
+    }
+    return [expr {abs($predicted - $simulated) / $simulated * 100}]
+}
+
+# Numerical jitter would pass for noise unless the noiseless floor stays under a tenth
+proc jitter::judge_floor {floor simulated} {
+    if {$floor >= 0.1 * $simulated} {
+        error [format "jitter: the noiseless spread, %.3f ps, is not below a tenth of the noisy %.3f ps, so numerical jitter could pass for noise" \
+            [expr {$floor * 1e12}] [expr {$simulated * 1e12}]]
+    }
+}
+
+proc jitter::main {argv} {
+    jitter::run [jitter::options $argv]
+}

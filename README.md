@@ -48,12 +48,27 @@ The window bench checks where each stage's stealing switch acts on the rising ou
 
 A window that never reaches vdd/2 within its cycle, opens twice or is still open when the output falls again fails the run without figures, as does a sweep with no crossing or several. A ring that has not risen 8 times by 1.5 us writes no transient, so its run fails too.
 
+The jitter bench is a command, `bin/enaros jitter`, which signoff runs at tt on the netlist under test. It finds `ring1` to `ring5` by name in that netlist and fails naming any that is missing. It predicts the period jitter with the model of `doc/model.md`, from a noiseless transient, one fixture (`.op` and `.noise`) for every stage and edge, and four noiseless runs that measure how far a small charge on each edge moves the ring's phase. It sizes one trnoise current source for each ring node from the stage's white noise density and places the sources inside a copy of the cell. Three runs of 10 skipped and 54 measured periods each give the simulated figure, and a fourth run with every source at the same step and no amplitude gives the numerical floor. The noise step is the largest whole picosecond within a twentieth of the shortest 10 to 90 % ring edge at that corner (138 ps on the extracted block at tt). The runs go two at a time. The sign-off bench keeps each noise run's periods in `build/jitter/cache`, under a SHA-256 of its deck, of every file that the deck reaches through `.include` and `.lib`, of the ngspice version and of `enaros/jitter.tcl`. A fault that leaves the deck alone (slew_flip) therefore reads them back instead of running the transient again. Delete that folder to draw fresh runs.
+
+| Figure | Meaning |
+|---|---|
+| period_jitter_ps | standard deviation of the periods of `out` at vdd/2 over the three noisy runs |
+| predicted_jitter_ps | the model's period jitter |
+| model_error_pct | the absolute difference of the two over the simulated figure |
+| noiseless_jitter_ps | the same spread in the floor run; the command fails unless it stays below a tenth of period_jitter_ps |
+| noise_step_ps | the trnoise step |
+| period_ns | mean period of the noisy runs, to hold against the osc bench's frequency |
+
+trnoise does not repeat from run to run in this ngspice, whatever the seed, so period_jitter_ps and model_error_pct are one draw each. Over 162 periods their statistical spread is about 6 %. The sources carry white noise only, so the figures leave the kit's flicker noise out.
+
+`make test` also runs the static noise case, `bin/enaros noise-static`, at the noise step that the jitter bench used. One plain stage sits at its threshold with its input tied to its output and 5 fF of load. The white part of its `.noise` output through a noiseless band-pass (38.5 to 385 MHz at 130 ps, two poles each side) must agree within 10 % with the RMS of a transient of the same circuit carrying the sized trnoise source. The flicker generators are left out of the `.noise` side, because this stage's flicker corner lies near 59 MHz and leaves no room for a band a decade above it and below 1/(20 T).
+
 ## Set-up and use
 
 Two commands do everything on a fresh machine:
 
     make        # renders the netlist and the startup bench, draws the layout, runs the sign-off
-    make test   # the test command: unit tests, generated files, layout, sign-off, bench solver, disabled state
+    make test   # the test command: unit tests, generated files, layout, sign-off, bench solver, static noise case, disabled state
 
 The project needs `signoff`, the sign-off command on the machine's PATH (see `signoff help`). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which `.ci/run` prints. The other tools are Magic, Netgen, KLayout, ngspice, Tcl 8.6 with tcllib and Python 3.11 or newer, with the SKY130 kit under `$PDK_ROOT`. `.ci/run` installs the Debian packages it needs and runs `make test` with an empty HOME.
 
@@ -64,11 +79,12 @@ The project needs `signoff`, the sign-off command on the machine's PATH (see `si
 | `kits/sky130.tcl` | device names, units, grid, supply and model lines per corner |
 | `styles/stealing.tcl` | the stage template, the ring, the bias and the buffer |
 | `blocks/ro_steal5/` | sizes, `layout.tcl` (Magic), the rendered netlist and the LEF |
-| `enaros/` | the Tcl package: netlist rendering, limits reader, ngspice runs, disabled-state check, window measurement |
+| `bin/enaros` | the command: `enaros jitter` (the jitter bench) and `enaros noise-static` (the static noise case) |
+| `enaros/` | the Tcl package: netlist rendering, limits reader, ngspice runs, stage fixtures, jitter model, trnoise sizing, jitter bench, static noise case, disabled-state check, window measurement |
 | `benches/` | the osc bench, the generated startup bench and the window bench |
 | `signoff/` | configuration, locked limits, pending list |
-| `tests/` | tcltest files, `cases/` (our own inputs), `run.sh` (the body of `make test`) |
-| `doc/` | first cut, design review |
+| `tests/` | tcltest files, `cases/` (our own inputs), `faults/` (planted bugs, as patches), `run.sh` (the body of `make test`) |
+| `doc/` | first cut, jitter model, design review |
 
 ## CI budget
 
