@@ -190,7 +190,7 @@ Findings against the plan, first from the review of the architecture (R1 to R13)
    * - N2
      - A floor run without the noise sources also loses their breakpoints. At the osc bench's 200 ps cap the ring showed 12.1 ps of period spread over 50 periods, and at 80 ps it ran on a grid 4.4 times coarser than the noisy run's, so the floor would not be the noisy run's floor.
      - serious
-     - The floor run keeps every source at the same T with zero amplitude. At 138 ps its spread is 1.2 ps on the extracted block, against 28.2 ps with noise, and the command fails when the floor reaches a tenth of the noisy figure.
+     - The floor run keeps every source at the same T with zero amplitude. At 138 ps its spread is 1.2 ps on the extracted block, against 26.8 ps with noise, and the command fails when the floor reaches a tenth of the noisy figure.
      - ``noiseless_jitter_ps`` from the jitter bench; ``tests/jitter.test`` (floor-inside, floor-past).
    * - N3
      - trnoise interpolates linearly, so its density is 2 A^2 T sinc^4(pi f T). With one RC pole at 1/(10 T) the transient reads 13 % below ``.noise`` with a correct source and fails the 10 % static case.
@@ -198,10 +198,10 @@ Findings against the plan, first from the review of the architecture (R1 to R13)
      - The static band has two poles at 1/(20 T) on top (and two at a tenth of that below), which costs about 1 % of the band's power. The RC convention test takes the sinc^4 loss into its expected figure.
      - The static case in ``make test`` (0.2 to 2.1 % over six runs at 130 ps); ``tests/noise.test`` (the RC test and the amplitude_no2 patch, 38 to 41 %).
    * - M1
-     - The plan's model, with theta from the input's threshold crossing to the output's, predicted 44.4 ps on the extracted block at tt against 28.3 ps from trnoise (57 %, over the 40 % of model_agreement), while it held within 1.2 % on the schematic. A charge put on a rising output at any point of the edge moved the crossing by 1/(6.1 to 7.1 uA) per coulomb against the fixture's 1/(4.1 uA). With the extracted coupling capacitors grounded the model still missed by 57 %, and with no diffusion areas by 74 %, so neither is the cause, and the cause is not known.
+     - The plan's model, with theta from the input's threshold crossing to the output's, predicted 44.4 ps on the extracted block at tt against 28.3 ps from trnoise (57 %, over the 40 % of model_agreement), while it held within 1.2 % on the schematic. A charge put on a rising output moved the ring's phase by 1/(6.1 to 7.1 uA) per coulomb against the fixture's 1/(4.1 uA). With the extracted coupling capacitors grounded the model still missed by 57 %, and with no diffusion areas by 74 %, so neither is the cause, and the cause is not known.
      - serious
-     - A change to the plan. The bench measures the phase step of a small charge at 1/8, 3/8, 5/8 and 7/8 of every edge in four noiseless runs, and theta_eff = theta I_net^2 mean(h^2) takes theta's place. The extracted block now reads 22.87 against 22.56 ps (1.4 %) and the schematic 30.66 against 34.14 ps (10.2 %). Noise before the input's crossing and after the output's is not counted, which likely leaves the schematic low.
-     - model_agreement in ``signoff run``; ``tests/jitter.test`` (sensitivity-value, sensitivity-wrong-way, sensitivity-lost, sensitivity-deck, effective-theta, model-hand-example).
+     - A change to the plan. The bench measures the phase step of a small charge on every edge in eight noiseless runs, at cells of a quarter theta from half a theta before the input's crossing to half a theta after the output's, and theta_eff = theta I_net^2 sum(h^2) / 4 takes theta's place (figures in the model document). The charged runs agree within 1 to 2 % with runs at a 10 ps step cap and at reltol 1e-5 against baselines at the same settings.
+     - model_agreement in ``signoff run``; ``tests/jitter.test`` (fractions, charges-signs, charges-same-sense, sensitivity-value, sensitivity-wrong-way, sensitivity-outside, sensitivity-lost, sensitivity-deck, effective-theta, model-hand-example).
    * - M2
      - The static case's stage, self-biased at its threshold, has its flicker corner near 59 MHz, not 4 MHz. A band a decade above it and below 1/(20 T) does not exist, and against the total ``.noise`` with flicker the transient would read about 18 % low.
      - moderate
@@ -222,5 +222,30 @@ Findings against the plan, first from the review of the architecture (R1 to R13)
      - minor
      - Kept, as the plan asks. The model document says that they do nothing here.
      - The reviewer's fixture deck without the capacitors.
+   * - M6
+     - Counting charge only between the input's crossing and the output's leaves noise out. On ring3 of the schematic 15.7 % of the period's squared sensitivity lies outside those spans, and h is still 0.77 of 1/I_net 85 ps after the crossing. On the extracted block the tails add about 26 % of variance.
+     - moderate
+     - The cells now run from half a theta before the input's crossing to half a theta after the output's. Charge further out is still not counted.
+     - The agreement figures of the jitter bench; ``tests/jitter.test`` (fractions, sensitivity-outside).
+   * - M7
+     - A fixed 60 ps step and a 20 ps pulse do not scale. On a ring with 30 ps edges the charge would swing the node past vdd, and the pulse would be as wide as theta.
+     - moderate
+     - Each charge is sized for a step of 3 % of its edge's theta, and the pulse is at most theta/16 wide. No fast ring has been run yet.
+     - ``tests/jitter.test`` (charges-signs); the SG13G2 and inverter rings are still to come.
+   * - M8
+     - Rising and falling steps did not cancel, so the ring drifted by up to 107 ps before the last charge of a run, and the last edges took their charge at the wrong fraction (0.23 in place of 0.125 of theta on the schematic).
+     - minor
+     - Each charge takes the sign that keeps the predicted drift nearest zero, and is placed where the drift so far has moved its edge.
+     - ``tests/jitter.test`` (charges-signs, charges-same-sense).
+   * - M9
+     - The cache key left out ``enaros/ngspice.tcl``, which writes each run's ``.spiceinit``, and took ngspice's version line, which is the same for every build of ngspice-45, so a changed start-up file or simulator would have reused old results.
+     - moderate
+     - The key hashes the ngspice binary, its ``spinit`` and code models, ``ngspice.tcl`` and ``jitter.tcl``, besides the deck and every file that the deck reaches. The charged runs are cached the same way.
+     - ``tests/jitter.test`` (key-paths, key-pdk-file, key-missing-include, sensitivity-cache-hit, sensitivity-cache-size).
+   * - M10
+     - Just outside an edge's span h changes sign (-0.015 of 1/I_net 1.35 ns after a rising crossing), so the check that failed a charge moving the ring the wrong way would have stopped the bench once the cells reached outside.
+     - minor
+     - The check stands only inside the span. Outside it h keeps its sign and only h^2 counts.
+     - ``tests/jitter.test`` (sensitivity-wrong-way, sensitivity-outside).
 
-The rows V1 to V5 come from one reviewer who had no part in the stage changes of B1 and S1, and the rows W1 to W7 from one reviewer who had no part in the window repair. The second reviewer ran 21 corners and crossings, 44 mismatch runs, the disabled and stopped states and startup on the third try's extracted netlist, and found the window opening once and closing once on every edge, with one threshold crossing each way. The reviewer simulated the first sizes (``w_starve`` 1.68 um, bias devices 2 and 4 um, control starving device at 1.0 times ``w_starve``). The sizes were raised afterwards, when the extracted layout ran at 18 MHz, so the figures of V1, V2, V4 and V5 are of the schematic at those first sizes, and V3's of mismatch samples at those sizes.
+The rows V1 to V5 come from one reviewer who had no part in the stage changes of B1 and S1, the rows W1 to W7 from one reviewer who had no part in the window repair, the rows M1 to M5 from one reviewer who had no part in the jitter model, and the rows M6 to M10 from a second reviewer who had no part in the change that M1 made to the plan. The second reviewer ran 21 corners and crossings, 44 mismatch runs, the disabled and stopped states and startup on the third try's extracted netlist, and found the window opening once and closing once on every edge, with one threshold crossing each way. The reviewer simulated the first sizes (``w_starve`` 1.68 um, bias devices 2 and 4 um, control starving device at 1.0 times ``w_starve``). The sizes were raised afterwards, when the extracted layout ran at 18 MHz, so the figures of V1, V2, V4 and V5 are of the schematic at those first sizes, and V3's of mismatch samples at those sizes.

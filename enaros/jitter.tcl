@@ -7,7 +7,7 @@ namespace eval jitter {
     variable stages 5
     variable defaults {
         --netlist "" --header "" --cell "" --schematic "" --dir ""
-        --periods 160 --runs 3 --floor-periods 50 --skip 10 --jobs 2 --cache "" --fractions 4
+        --periods 160 --runs 3 --floor-periods 50 --skip 10 --jobs 2 --cache "" --cells 4
     }
 }
 
@@ -33,7 +33,7 @@ proc jitter::options {argv} {
             error "jitter: no file [dict get $options $name] for $name"
         }
     }
-    foreach name {--periods --runs --floor-periods --skip --jobs --fractions} {
+    foreach name {--periods --runs --floor-periods --skip --jobs --cells} {
         set value [dict get $options $name]
         if {![string is integer -strict $value] || $value < 1} {
             error "jitter: $name wants a positive count, not '$value'"
@@ -277,39 +277,56 @@ proc jitter::edge {table nodes stage direction thresholds settled} {
     return [dict create time $t_out theta [expr {$t_out - $t_in}] terminals $values pairs $pairs]
 }
 
-# Crossing sensitivity h (s/C): a small charge put on a stage's output at a fraction of the
-# way from its input's crossing to its output's moves the ring's phase by h times the charge.
-# One deck a fraction. The edges take their charges in time order, one period apart, and the
-# phase step of each is read a full period later, when the ring has carried it once round.
-# Each charge is sized for a step of about shift seconds, and positive charge moves rising and
-# falling edges in opposite senses, so the steps along the run do not add up.
+# Crossing sensitivity h (s/C): a small charge put on a stage's output moves the ring's phase
+# by h times the charge. The charges land at fractions of the way from the edge's input
+# crossing to its output crossing, from half a theta before to half a theta after, because the
+# node still carries noise into the phase outside that span. One deck a fraction. The edges
+# take their charges in time order, two periods apart, and each phase step is the shift of the
+# edge's own crossing a period after its charge less the shift a period before it. Each charge
+# is sized for a step of 3 % of theta, with the sign that keeps the ring nearest where the
+# charges were aimed.
 proc jitter::order {edges} {
     lsort -real -index 0 [lmap edge $edges {list [lindex [dict get $edge pairs] 0 1] $edge}]
 }
 
-proc jitter::sensitivity_deck {header netlist cell nodes edges fraction period shift} {
-    set pulses [dict create]
+# Charges of one fraction: {stage time charge sign} in time order
+proc jitter::charges {edges fraction period} {
+    set charges {}
+    set drift 0.0
     set rank 0
-    set last 0
     foreach item [jitter::order $edges] {
         set edge [lindex $item 1]
         lassign [lindex [dict get $edge pairs] 0] t_in t_out
-        set time [expr {$t_in + $rank * $period + $fraction * ($t_out - $t_in)}]
-        set charge [expr {$shift * abs([dict get $edge current])}]
-        dict lappend pulses [dict get $edge stage] [list $time $charge]
-        set last [expr {max($last, $t_out + ($rank + 1) * $period)}]
+        set theta [expr {$t_out - $t_in}]
+        set step [expr {0.03 * $theta}]
+        # a positive charge brings a rising edge forward and holds a falling one back
+        set sense [expr {[dict get $edge edge] eq "rise" ? -1 : 1}]
+        set sign [expr {abs($drift + $sense * $step) <= abs($drift - $sense * $step) ? 1 : -1}]
+        set time [expr {$t_in + 2 * ($rank + 1) * $period + $fraction * $theta + $drift}]
+        lappend charges [list [dict get $edge stage] $time [expr {$sign * $step * abs([dict get $edge current])}] \
+            [expr {min(10e-12, $theta / 32)}]]
+        set drift [expr {$drift + $sign * $sense * $step}]
         incr rank
     }
-    set stop [expr {$last + 0.5 * $period}]
-    set lines [list [format "* jitter: charges at %.3f of every edge, for the crossing sensitivity" $fraction]]
+    return $charges
+}
+
+proc jitter::sensitivity_deck {header netlist cell nodes edges fraction period} {
+    set pulses [dict create]
+    foreach charge [jitter::charges $edges $fraction $period] {
+        lassign $charge stage time amount width
+        dict lappend pulses $stage [list $time $amount $width]
+    }
+    set stop [expr {[lindex [lindex [jitter::order $edges] end] 0] + (2 * [llength $edges] + 3.5) * $period}]
+    set lines [list [format "* jitter: charges at %.3f of every edge's theta, for the crossing sensitivity" $fraction]]
     lappend lines {*}[jitter::ring_lines $header $netlist $cell]
-    # triangles 20 ps wide at the base, so the peak current is the charge over 10 ps
+    # triangles two widths wide at the base, so the peak current is the charge over one width
     dict for {stage list} $pulses {
         set points {0 0}
         foreach pulse [lsort -real -index 0 $list] {
-            lassign $pulse time charge
-            lappend points [format %.6e [expr {$time - 10e-12}]] 0 [format %.6e $time] [format %.6e [expr {$charge / 10e-12}]] \
-                [format %.6e [expr {$time + 10e-12}]] 0
+            lassign $pulse time amount width
+            lappend points [format %.6e [expr {$time - $width}]] 0 [format %.6e $time] [format %.6e [expr {$amount / $width}]] \
+                [format %.6e [expr {$time + $width}]] 0
         }
         lappend lines "icharge$stage 0 [dict get $nodes ring$stage] pwl([join $points])"
     }
@@ -333,31 +350,28 @@ proc jitter::nearest {crossings time period what} {
     return $best
 }
 
-# h of every edge from one charged run: the phase step is the shift of the edge's output a
-# period after its charge less the shift of its input just before it
-proc jitter::sensitivities {charged nodes edges fraction thresholds period shift} {
+# h of every edge from one charged run, against the noiseless crossings moved on by whole periods
+proc jitter::sensitivities {charged nodes edges fraction thresholds period} {
     variable stages
     set times [dict get $charged time]
     set found [dict create]
     set rank 0
-    foreach item [jitter::order $edges] {
+    foreach item [jitter::order $edges] charge [jitter::charges $edges $fraction $period] {
         set edge [lindex $item 1]
         set stage [dict get $edge stage]
         set direction [dict get $edge edge]
-        set previous [expr {$stage == 1 ? $stages : $stage - 1}]
         set next [expr {$stage == $stages ? 1 : $stage + 1}]
-        set opposite [expr {$direction eq "rise" ? "fall" : "rise"}]
-        lassign [lindex [dict get $edge pairs] 0] t_in t_out
+        set t_out [lindex [dict get $edge pairs] 0 1]
         set outputs [jitter::crossings $times [dict get $charged v([dict get $nodes ring$stage])] [lindex $thresholds $next-1] $direction]
-        set inputs [jitter::crossings $times [dict get $charged v([dict get $nodes ring$previous])] [lindex $thresholds $stage-1] $opposite]
-        set before [expr {[jitter::nearest $inputs [expr {$t_in + $rank * $period}] $period "input of stage $stage's $direction edge"] \
-            - ($t_in + $rank * $period)}]
-        set after [expr {[jitter::nearest $outputs [expr {$t_out + ($rank + 1) * $period}] $period "stage $stage's $direction edge"] \
-            - ($t_out + ($rank + 1) * $period)}]
-        set step [expr {$after - $before}]
-        # positive charge brings a rising edge forward and holds a falling one back
-        set h [expr {($direction eq "rise" ? -$step : $step) / ($shift * abs([dict get $edge current]))}]
-        if {$h <= 0} {
+        set shifts {}
+        foreach periods [list [expr {2 * $rank + 1}] [expr {2 * $rank + 3}]] {
+            set expected [expr {$t_out + $periods * $period}]
+            lappend shifts [expr {[jitter::nearest $outputs $expected $period "stage $stage's $direction edge"] - $expected}]
+        }
+        set step [expr {[lindex $shifts 1] - [lindex $shifts 0]}]
+        set h [expr {($direction eq "rise" ? -$step : $step) / [lindex $charge 2]}]
+        # outside the span from input to output crossing h may change sign, so only h^2 counts
+        if {$fraction > 0 && $fraction < 1 && $h <= 0} {
             error [format "jitter: a charge at %.3f of stage %d's %s edge moved the ring %.3g s the wrong way" $fraction $stage $direction $step]
         }
         dict set found $stage,$direction $h
@@ -366,14 +380,64 @@ proc jitter::sensitivities {charged nodes edges fraction thresholds period shift
     return $found
 }
 
-# Effective theta: the edge's theta weighted by the squared sensitivity, in units of the
-# sensitivity 1/I_net that the model assumes at every moment of the edge
-proc jitter::effective_theta {theta current sensitivities} {
+# The charged runs, each read back from the cache where its exact deck has run before.
+# Returns one dict of h by stage,direction a fraction.
+proc jitter::sensitivity_runs {dir cache header netlist cell nodes edges fractions thresholds period jobs} {
+    set found [dict create]
+    set pending [dict create]
+    set work {}
+    foreach fraction $fractions {
+        set name [format sensitivity_%.3f $fraction]
+        set deck [jitter::sensitivity_deck $header $netlist $cell $nodes $edges $fraction $period]
+        set stored [file join $cache [jitter::key $deck [list $header $netlist]].sensitivity]
+        if {$cache ne "" && [file exists $stored]} {
+            set values [string trim [ngspice::slurp $stored]]
+            if {[catch {dict size $values} size] || $size != [llength $edges]} {
+                error "jitter: $stored does not hold one sensitivity for each of the [llength $edges] edges"
+            }
+            puts "jitter: $name reused from $stored, the result of the same deck"
+            dict set found $fraction $values
+        } else {
+            lappend work [file join $dir $name] $deck
+            dict set pending $fraction $stored
+        }
+    }
+    if {[llength $work]} {
+        ngspice::run_all $work $jobs
+    }
+    dict for {fraction stored} $pending {
+        set charged [jitter::read_table [file join $dir [format sensitivity_%.3f $fraction] tran.txt]]
+        set values [jitter::sensitivities $charged $nodes $edges $fraction $thresholds $period]
+        dict set found $fraction $values
+        if {$cache ne ""} {
+            file mkdir $cache
+            set file [open $stored.part w]
+            puts $file $values
+            close $file
+            file rename -force $stored.part $stored
+        }
+    }
+    return [lmap fraction $fractions {dict get $found $fraction}]
+}
+
+# Effective theta: the squared sensitivity summed over cells of width theta/count, in units of
+# the sensitivity 1/I_net that the model assumes for the whole of theta
+proc jitter::effective_theta {theta current sensitivities count} {
     set sum 0.0
     foreach h $sensitivities {
         set sum [expr {$sum + $h * $h}]
     }
-    return [expr {$theta * $current * $current * $sum / [llength $sensitivities]}]
+    return [expr {$theta * $current * $current * $sum / $count}]
+}
+
+# Cell middles from half a theta before the input's crossing to half a theta after the
+# output's, count cells to one theta
+proc jitter::fractions {count} {
+    set fractions {}
+    for {set j [expr {-$count / 2}]} {$j < $count + $count / 2} {incr j} {
+        lappend fractions [expr {($j + 0.5) / $count}]
+    }
+    return $fractions
 }
 
 # The stage's extracted capacitance on each of its nets, under the fixture's node names
@@ -428,31 +492,34 @@ proc jitter::noise_deck {title header netlist cell step stop} {
     return [join $lines \n]
 }
 
-# The key of a noise run: the deck with each of our included files replaced by the hash of
-# its contents, every file that those reach through .include and .lib, the ngspice version
-# and this file, which measures the periods that the cache keeps
+# The key of a run whose result is cached: the deck with each of our included files replaced
+# by the hash of its contents, every file that those reach through .include and .lib, the
+# ngspice binary with its start-up script and code models, and the two files of ours that
+# write the start-up file and measure what the cache keeps
 proc jitter::key {deck files} {
     variable source
     set reached {}
     foreach path $files {
         set reached [jitter::reached $path $reached]
     }
+    set simulator [file normalize [auto_execok ngspice]]
+    set installed [file dirname [file dirname $simulator]]
+    set tools [list $simulator [file join [file dirname $source] ngspice.tcl] $source]
+    lappend tools {*}[glob -nocomplain [file join $installed share ngspice scripts spinit] [file join $installed lib ngspice *.cm]]
     set hashes [dict create]
-    foreach line [split [exec sha256sum {*}$reached $source] \n] {
+    foreach line [split [exec sha256sum {*}$reached {*}$tools] \n] {
         dict set hashes [lindex $line 1] [lindex $line 0]
     }
     set text $deck
-    foreach path $files {
-        set text [string map [list "\"[file normalize $path]\"" [dict get $hashes [file normalize $path]]] $text]
+    set ours [lmap path $files {file normalize $path}]
+    foreach path $ours {
+        set text [string map [list "\"$path\"" [dict get $hashes $path]] $text]
     }
-    foreach path [lrange $reached 0 end] {
-        if {$path ni [lmap file $files {file normalize $file}]} {
+    foreach path [concat $reached $tools] {
+        if {$path ni $ours} {
             append text "\n[dict get $hashes $path]"
         }
     }
-    append text "\n[dict get $hashes $source]"
-    catch {exec ngspice -v} version
-    append text "\n$version"
     return [sha2::sha256 -hex $text]
 }
 
@@ -577,9 +644,11 @@ proc jitter::run {options} {
     for {set k 1} {$k <= $stages} {incr k} { lappend names ring$k }
     puts "jitter: ring nodes [join $names {, }] found in [expr {[dict get $nodes flat] ? {the flat netlist} : {the hierarchical netlist}}]"
     set vdd [jitter::supply $header]
-    set fractions {}
-    set count [dict get $options --fractions]
-    for {set j 0} {$j < $count} {incr j} { lappend fractions [expr {($j + 0.5) / $count}] }
+    set count [dict get $options --cells]
+    if {$count % 2} {
+        error "jitter: --cells wants an even count, not $count"
+    }
+    set fractions [jitter::fractions $count]
     lassign [jitter::noiseless [file join $dir noiseless] $header $netlist $cell $nodes $vdd 7] table stop
     set times [dict get $table time]
     set rises [jitter::crossings $times [dict get $table v([dict get $nodes ring1])] [expr {$vdd / 2}] rise]
@@ -632,22 +701,12 @@ proc jitter::run {options} {
     }
 
     # crossing sensitivity, and theta weighted by it
-    set shift 60e-12
-    set work {}
-    foreach fraction $fractions {
-        lappend work [file join $dir [format sensitivity_%.3f $fraction]] \
-            [jitter::sensitivity_deck $header $netlist $cell $nodes $edges $fraction $period $shift]
-    }
-    ngspice::run_all $work [dict get $options --jobs]
-    set found {}
-    foreach fraction $fractions {
-        set charged [jitter::read_table [file join $dir [format sensitivity_%.3f $fraction] tran.txt]]
-        lappend found [jitter::sensitivities $charged $nodes $edges $fraction $thresholds $period $shift]
-    }
+    set found [jitter::sensitivity_runs $dir $cache $header $netlist $cell $nodes $edges $fractions \
+        $thresholds $period [dict get $options --jobs]]
     set weighted {}
     foreach edge $edges {
         set values [lmap table $found {dict get $table [dict get $edge stage],[dict get $edge edge]}]
-        set theta [jitter::effective_theta [dict get $edge theta] [dict get $edge current] $values]
+        set theta [jitter::effective_theta [dict get $edge theta] [dict get $edge current] $values $count]
         dict set edge raw_theta [dict get $edge theta]
         dict set edge theta $theta
         dict set edge sensitivity $values

@@ -24,8 +24,8 @@ proc edge {stage direction density current theta} {
 
 # The worked example of the model's document: stage 3's rising edge on the extracted block at
 # tt, as the jitter bench printed it on 2026-12-24
-set example [edge 3 rise 3.748e-24 4.145e-06 2.011e-09]
-set example_inverse_h {7.27e-6 6.95e-6 6.93e-6 7.40e-6}
+set example [edge 3 rise 3.699e-24 4.145e-06 2.011e-09]
+set example_inverse_h {73.516e-6 12.626e-6 7.244e-6 6.925e-6 6.905e-6 7.371e-6 9.017e-6 14.915e-6}
 
 # model
 
@@ -57,13 +57,13 @@ test model-zero-theta {theta down to -2 sigma_c2 still gives a variance} -body {
     format %.3e [model::edge_variance 1e-12 -1.999999e-12]
 } -result 1.000e-30
 
-test model-hand-example {the worked example, by hand: 0.680 ns of effective theta and 8.61 ps for the edge} -body {
+test model-hand-example {the worked example, by hand: 0.886 ns of effective theta and 9.77 ps for the edge} -body {
     set theta [jitter::effective_theta [dict get $example theta] [dict get $example current] \
-        [lmap current $example_inverse_h {expr {1.0 / $current}}]]
+        [lmap current $example_inverse_h {expr {1.0 / $current}}] 4]
     set sigma [model::sigma_c2 [dict get $example density] [dict get $example current]]
     list [format %.3g [expr {$theta * 1e9}]] [format %.4e $sigma] \
         [format %.3g [expr {sqrt([model::edge_variance $sigma $theta]) * 1e12}]]
-} -result {0.68 1.0907e-13 8.61}
+} -result {0.886 1.0765e-13 9.77}
 
 test model-period-sum {the period sums every edge's variance} -body {
     set edges [list [edge 1 rise 8e-24 2e-6 1e-9] [edge 1 fall 8e-24 4e-6 1e-9]]
@@ -85,11 +85,11 @@ test model-no-edges {no edges fail} -body {
     failure { model::period_jitter {} }
 } -result "error: model: no edges to sum"
 
-test model-committed-edges {the committed edges, printed to four digits, give the bench's 22.87 ps to three} -body {
+test model-committed-edges {the committed edges, printed to four digits, give the bench's 25.38 ps to three} -body {
     set edges [split [string trim [ngspice::slurp [file join $cases edges.txt]]] \n]
     set edges [lmap line $edges {if {[string match #* $line]} continue; set line}]
     format %.3g [expr {[model::period_jitter $edges] * 1e12}]
-} -result 22.9
+} -result 25.4
 
 # The planted slew_flip, on a copy of the model: the committed edges of the worked example's
 # run must move by more than a factor of 2
@@ -137,6 +137,12 @@ test caps-pieces {capacitance summed over a net's pieces, a coupling capacitor o
     list [format %.3e [dict get $caps ring1]] [format %.3e [dict get $caps ring2]] \
         [format %.3e [dict get $caps xstage1_vc]] [format %.3e [dict get $caps xstage1_a]] [dict exists $caps vss]
 } -result {4.000e-15 2.000e-15 4.000e-16 1.000e-16 0}
+
+test stage-caps {a stage's nets under the fixture's names: out for its ring node, inner nets by name} -body {
+    set caps [fixture::net_caps [ngspice::slurp [file join $cases flat.spice]] ro_steal5]
+    set found [jitter::stage_caps $caps 1 {vc a p1}]
+    lmap {node farads} $found {format "%s %.1e" $node $farads}
+} -result {{out 4.0e-15} {vc 4.0e-16} {a 1.0e-16}}
 
 test caps-garbled {a capacitor with a garbled value fails} -body {
     failure { fixture::net_caps ".subckt c a vss\nC1 a vss 2x3\n.ends" c }
@@ -216,7 +222,7 @@ test supply-missing {a header without vdd fails} -body {
 # shifts holds {stage direction period amount}: that edge and every later one move by amount.
 proc ring_table {shifts} {
     set starts {}
-    for {set m 0} {$m < 6} {incr m} {
+    for {set m 0} {$m < 9} {incr m} {
         for {set e 0} {$e < 10} {incr e} {
             set stage [expr {$e % 5 + 1}]
             set direction [expr {($e / 5 + $e % 5) % 2 ? "fall" : "rise"}]
@@ -236,7 +242,7 @@ proc ring_table {shifts} {
     }
     set table [dict create time {}]
     for {set k 1} {$k <= 5} {incr k} { dict set table v(xdut.ring$k) {} }
-    for {set i 0} {$i <= 1200} {incr i} {
+    for {set i 0} {$i <= 1800} {incr i} {
         set t [expr {$i * 0.05}]
         dict lappend table time $t
         for {set k 1} {$k <= 5} {incr k} {
@@ -258,10 +264,11 @@ set ring_nodes {ring1 xdut.ring1 ring2 xdut.ring2 ring3 xdut.ring3 ring4 xdut.ri
 test pairs-theta {every settled edge pairs its input's crossing with its output's, 1 unit apart} -body {
     set pairs [jitter::pairs [ring_table {}] $ring_nodes 3 rise {0.5 0.5 0.5 0.5 0.5} 10]
     list [llength $pairs] [lmap pair $pairs {format %.3f [expr {[lindex $pair 1] - [lindex $pair 0]}]}]
-} -result {5 {1.000 1.000 1.000 1.000 1.000}}
+} -result {8 {1.000 1.000 1.000 1.000 1.000 1.000 1.000 1.000}}
 
-# stage 3 rises at 12 and stage 4 falls at 13 in the first settled period, so stage 3 takes
-# its charge in that period and stage 4 in the next, each read a period later
+# stage 3 rises at 12 and stage 4 falls at 13 in the first settled period. Stage 3 takes its
+# charge two periods later (m = 3) and stage 4 two after that (m = 5); each step is read
+# between the edge's crossings a period before and a period after its charge.
 proc charged_edges {} {
     set base [ring_table {}]
     set thresholds {0.5 0.5 0.5 0.5 0.5}
@@ -269,32 +276,54 @@ proc charged_edges {} {
         [dict create stage 3 edge rise current 1.0 pairs [jitter::pairs $base $::ring_nodes 3 rise $thresholds 10]]
 }
 
+test fractions {cells of a quarter theta from half a theta before to half a theta after} -body {
+    jitter::fractions 4
+} -result {-0.375 -0.125 0.125 0.375 0.625 0.875 1.125 1.375}
+
+test charges-signs {charges of 3 % of theta, signs chosen so that the ring does not drift} -body {
+    # stage 3's positive charge brings the ring 0.03 forward, so stage 4's falling edge takes a
+    # positive charge too, which holds it back by the same
+    lmap charge [jitter::charges [charged_edges] 0.5 10] {lmap value $charge {format %.4g $value}}
+} -result {{3 32 0.03 1e-11} {4 52.97 0.06 1e-11}}
+
+test charges-same-sense {three rising edges in a row take alternate signs} -body {
+    set base [ring_table {}]
+    set thresholds {0.5 0.5 0.5 0.5 0.5}
+    set edges [lmap stage {1 3 5} {dict create stage $stage edge rise current 1.0 pairs [jitter::pairs $base $::ring_nodes $stage rise $thresholds 10]}]
+    lmap charge [jitter::charges $edges 0.5 10] {format %.2f [lindex $charge 2]}
+} -result {0.03 -0.03 0.03}
+
 test sensitivity-value {h is the ring's phase step over the charge, for either sense of edge} -body {
-    # stage 3's charge brings the ring 0.1 forward, stage 4's holds it 0.05 back
-    set charged [ring_table {{3 rise 1 -0.1} {4 fall 2 0.05}}]
-    set found [jitter::sensitivities $charged $ring_nodes [charged_edges] 0.5 {0.5 0.5 0.5 0.5 0.5} 10 0.1]
+    set charged [ring_table {{3 rise 3 -0.03} {4 fall 5 0.015}}]
+    set found [jitter::sensitivities $charged $ring_nodes [charged_edges] 0.5 {0.5 0.5 0.5 0.5 0.5} 10]
     list [format %.3f [dict get $found 3,rise]] [format %.3f [dict get $found 4,fall]]
 } -result {1.000 0.250}
 
-test sensitivity-wrong-way {a charge that moves a rising edge later fails} -body {
-    set charged [ring_table {{3 rise 1 0.1} {4 fall 2 0.05}}]
-    failure { jitter::sensitivities $charged $ring_nodes [charged_edges] 0.5 {0.5 0.5 0.5 0.5 0.5} 10 0.1 }
-} -result "error: jitter: a charge at 0.500 of stage 3's rise edge moved the ring 0.1 s the wrong way"
+test sensitivity-wrong-way {inside theta, a charge that moves a rising edge later fails} -body {
+    set charged [ring_table {{3 rise 3 0.03} {4 fall 5 0.015}}]
+    failure { jitter::sensitivities $charged $ring_nodes [charged_edges] 0.5 {0.5 0.5 0.5 0.5 0.5} 10 }
+} -result "error: jitter: a charge at 0.500 of stage 3's rise edge moved the ring 0.03 s the wrong way"
+
+test sensitivity-outside {outside theta the same step is kept, with its sign} -body {
+    set charged [ring_table {{3 rise 3 0.03} {4 fall 5 0.015}}]
+    set found [jitter::sensitivities $charged $ring_nodes [charged_edges] 1.375 {0.5 0.5 0.5 0.5 0.5} 10]
+    format %.3f [dict get $found 3,rise]
+} -result -1.000
 
 test sensitivity-lost {an edge that the charged run lacks near its place fails} -body {
-    set charged [ring_table {{3 rise 1 -4.0}}]
-    failure { jitter::sensitivities $charged $ring_nodes [charged_edges] 0.5 {0.5 0.5 0.5 0.5 0.5} 10 0.1 }
-} -result "error: jitter: the charged run has no stage 3's rise edge near 22.5 s"
+    set charged [ring_table {{3 rise 3 -4.0}}]
+    failure { jitter::sensitivities $charged $ring_nodes [charged_edges] 0.5 {0.5 0.5 0.5 0.5 0.5} 10 }
+} -result "error: jitter: the charged run has no stage 3's rise edge near 42.5 s"
 
-test sensitivity-deck {charges go in time order, one period apart, sized by each edge's current} -body {
-    set deck [jitter::sensitivity_deck header.spice cells.spice ro_steal5 $ring_nodes [charged_edges] 0.5 10 0.1]
+test sensitivity-deck {charges in time order, two periods apart, sized by each edge's current} -body {
+    set deck [jitter::sensitivity_deck header.spice cells.spice ro_steal5 $ring_nodes [charged_edges] 0.5 10]
     set lines [split $deck \n]
     list [lsearch -inline -glob $lines icharge3*] [lsearch -inline -glob $lines icharge4*] [lsearch -inline -glob $lines tran*]
-} -result {{icharge3 0 xdut.ring3 pwl(0 0 1.200000e+01 0 1.200000e+01 1.000000e+10 1.200000e+01 0)} {icharge4 0 xdut.ring4 pwl(0 0 2.300000e+01 0 2.300000e+01 2.000000e+10 2.300000e+01 0)} {tran 20p 3.850000e+01 0 20p}}
+} -result {{icharge3 0 xdut.ring3 pwl(0 0 3.200000e+01 0 3.200000e+01 3.000000e+09 3.200000e+01 0)} {icharge4 0 xdut.ring4 pwl(0 0 5.297000e+01 0 5.297000e+01 6.000000e+09 5.297000e+01 0)} {tran 20p 8.850000e+01 0 20p}}
 
-test effective-theta {a sensitivity of 1/I_net keeps theta; 0.6 of it gives 0.36 theta} -body {
-    list [format %.4g [jitter::effective_theta 2e-9 4e-6 {250000 250000}]] \
-        [format %.4g [jitter::effective_theta 2e-9 4e-6 {150000 150000}]]
+test effective-theta {a sensitivity of 1/I_net over theta keeps theta; 0.6 of it gives 0.36 theta} -body {
+    list [format %.4g [jitter::effective_theta 2e-9 4e-6 {250000 250000} 2]] \
+        [format %.4g [jitter::effective_theta 2e-9 4e-6 {150000 150000} 2]]
 } -result {2e-09 7.2e-10}
 
 test weighted-mean {the weights pull the mean toward the heavier edge, in either order} -body {
@@ -387,6 +416,35 @@ test cache-garbled {a garbled stored period fails} -body {
     lassign [stored garbled {2.31e-08 x 2.30e-08}] cache runs
     failure { jitter::noise_runs [file join $work dir_garbled] $cache $runs {} 1.8 10 1 }
 } -match glob -result "error: jitter: unreadable period 'x' in *"
+
+# A stored set of sensitivities is read back without ngspice; one of the wrong size fails
+proc stored_sensitivity {name text} {
+    set cache [file join $::work sensitivity_$name]
+    file mkdir $cache
+    set header [file join $cache header.spice]
+    set netlist [file join $cache cells.spice]
+    foreach path [list $header $netlist] {
+        set file [open $path w]
+        puts $file "* $name"
+        close $file
+    }
+    set edges [charged_edges]
+    set deck [jitter::sensitivity_deck $header $netlist ro_steal5 $::ring_nodes $edges 0.5 10]
+    set file [open [file join $cache [jitter::key $deck [list $header $netlist]].sensitivity] w]
+    puts $file $text
+    close $file
+    return [list $cache $header $netlist $edges]
+}
+
+test sensitivity-cache-hit {a stored charged run is reused} -body {
+    lassign [stored_sensitivity hit {3,rise 250000.0 4,fall 62500.0}] cache header netlist edges
+    jitter::sensitivity_runs [file join $work sensitivity_dir_hit] $cache $header $netlist ro_steal5 $ring_nodes $edges 0.5 {0.5 0.5 0.5 0.5 0.5} 10 1
+} -output "*reused*" -match glob -result {{3,rise 250000.0 4,fall 62500.0}}
+
+test sensitivity-cache-size {a stored charged run without every edge fails} -body {
+    lassign [stored_sensitivity size {3,rise 250000.0}] cache header netlist edges
+    failure { jitter::sensitivity_runs [file join $work sensitivity_dir_size] $cache $header $netlist ro_steal5 $ring_nodes $edges 0.5 {0.5 0.5 0.5 0.5 0.5} 10 1 }
+} -match glob -result "error: jitter: * does not hold one sensitivity for each of the 2 edges"
 
 # figures and their limits
 

@@ -17,7 +17,7 @@ The limits and corners are the specification's, in `signoff/ro_steal5_sky130.lim
 
 ## Figures
 
-From `signoff run signoff/ro_steal5_sky130.toml` (signoff 1.6c) on the extracted layout with RC parasitics, on 2026-12-24, after the steal-window repair. The verdict was SIGNOFF OPEN: lock, drc, lvs, pex, lef and rebuilt passed, and the spec rows that failed are the two jitter rows, whose bench is not built yet and which stand in `signoff/pending`.
+From `signoff run signoff/ro_steal5_sky130.toml` (signoff 1.6c) on the extracted layout with RC parasitics, on 2026-12-24, after the steal-window repair and before the jitter bench. Lock, drc, lvs, pex, lef and rebuilt passed and every spec row that had a bench was met. The jitter bench adds no corner figure, because the jitter rows are judged at tt only.
 
 | Corner | freq_mhz | duty_pct | idd_ua | idd_off_ua | cycles | open_margin_mv | close_margin_mv | recrossings |
 |---|---|---|---|---|---|---|---|---|
@@ -30,6 +30,8 @@ From `signoff run signoff/ro_steal5_sky130.toml` (signoff 1.6c) on the extracted
 | sf_cold_low | 40.3 | 51.3 | 32.9 | 7.95 | 1 | 288.4 | 498.6 | 0 |
 
 The bounding box is 883 um2, guard rings included. Every stage node sat within 0.02 % of vdd of a rail with en low and 100 ns after a running ring was stopped (`enaros/check_disabled.tcl` compares the disabled current with the bias current probed on the schematic). Over 20 mismatch samples at typical the duty cycle ran from 47.8 to 58.0 %, and the frequency spread (sigma over mean) was 9.0 %, which misses the stretch row's 5 %. With the review's mismatch draw (`--only spec --seed 2412`), which put three samples above 60 % before the window repair, the duty cycle ran from 49.9 to 54.6 % and the spread was 13.0 %.
+
+At tt the jitter bench (`signoff sim signoff/ro_steal5_sky130.toml jitter --corner tt`, 2026-12-24) gave 26.79 ps of period jitter in trnoise against 25.38 ps from the model, 5.2 % apart, with a numerical floor of 1.24 ps and a noise step of 138 ps. That meets the specification's jitter row (at least 5 ps), its stretch goal (20 ps) and model_agreement (within 40 %, 20 % aimed for). trnoise does not repeat from run to run, so the jitter figure is one draw. On the schematic the same bench gave 35.53 against 32.87 ps (7.5 %). `doc/model.md` explains the model and its worked example.
 
 Against the design targets, the typical frequency of 43.3 MHz misses 55 to 70 MHz, because the repaired window steals over most of each rising edge and its detector loads every ring node. The typical supply current of 45.9 uA misses the 40 uA target, and the duty of 51.3 to 53.7 % misses 47 to 53 % at two corners. The area meets the 1000 um2 aim. The wiring and junction capacitance of the layout roughly triples each node's capacitance against the schematic, so the stage currents had to rise (`doc/first_cut.md`).
 
@@ -48,7 +50,7 @@ The window bench checks where each stage's stealing switch acts on the rising ou
 
 A window that never reaches vdd/2 within its cycle, opens twice or is still open when the output falls again fails the run without figures, as does a sweep with no crossing or several. A ring that has not risen 8 times by 1.5 us writes no transient, so its run fails too.
 
-The jitter bench is a command, `bin/enaros jitter`, which signoff runs at tt on the netlist under test. It finds `ring1` to `ring5` by name in that netlist and fails naming any that is missing. It predicts the period jitter with the model of `doc/model.md`, from a noiseless transient, one fixture (`.op` and `.noise`) for every stage and edge, and four noiseless runs that measure how far a small charge on each edge moves the ring's phase. It sizes one trnoise current source for each ring node from the stage's white noise density and places the sources inside a copy of the cell. Three runs of 10 skipped and 54 measured periods each give the simulated figure, and a fourth run with every source at the same step and no amplitude gives the numerical floor. The noise step is the largest whole picosecond within a twentieth of the shortest 10 to 90 % ring edge at that corner (138 ps on the extracted block at tt). The runs go two at a time. The sign-off bench keeps each noise run's periods in `build/jitter/cache`, under a SHA-256 of its deck, of every file that the deck reaches through `.include` and `.lib`, of the ngspice version and of `enaros/jitter.tcl`. A fault that leaves the deck alone (slew_flip) therefore reads them back instead of running the transient again. Delete that folder to draw fresh runs.
+The jitter bench is a command, `bin/enaros jitter`, which signoff runs at tt on the netlist under test. It finds `ring1` to `ring5` by name in that netlist and fails naming any that is missing. It predicts the period jitter with the model of `doc/model.md`, from a noiseless transient, one fixture (`.op` and `.noise`) for every stage and edge, and eight noiseless runs that measure how far a small charge on each edge moves the ring's phase. It sizes one trnoise current source for each ring node from the stage's white noise density and places the sources inside a copy of the cell. Three runs of 10 skipped and 54 measured periods each give the simulated figure, and a fourth run with every source at the same step and no amplitude gives the numerical floor. The noise step is the largest whole picosecond within a twentieth of the shortest 10 to 90 % ring edge at that corner (138 ps on the extracted block at tt). The runs go two at a time. The sign-off bench keeps the result of each charged run and each noise run in `build/jitter/cache`, under a SHA-256 of its deck, of every file that the deck reaches through `.include` and `.lib`, of the ngspice binary with its start-up script and code models, and of `enaros/ngspice.tcl` and `enaros/jitter.tcl`. A fault that leaves the decks alone (slew_flip) therefore reads them back instead of running the transients again. Delete that folder to draw fresh runs.
 
 | Figure | Meaning |
 |---|---|
