@@ -31,7 +31,7 @@ From `signoff run signoff/ro_steal5_sky130.toml` (signoff 1.6c) on the extracted
 
 The bounding box is 883 um2, guard rings included. Every stage node sat within 0.02 % of vdd of a rail with en low and 100 ns after a running ring was stopped (`enaros/check_disabled.tcl` compares the disabled current with the bias current probed on the schematic). Over 20 mismatch samples at typical the duty cycle ran from 47.8 to 58.0 %, and the frequency spread (sigma over mean) was 9.0 %, which misses the stretch row's 5 %. With the review's mismatch draw (`--only spec --seed 2412`), which put three samples above 60 % before the window repair, the duty cycle ran from 49.9 to 54.6 % and the spread was 13.0 %.
 
-At tt the jitter bench (`signoff sim signoff/ro_steal5_sky130.toml jitter --corner tt`, 2026-12-24) gave 26.79 ps of period jitter in trnoise against 25.38 ps from the model, 5.2 % apart, with a numerical floor of 1.24 ps and a noise step of 138 ps. That meets the specification's jitter row (at least 5 ps), its stretch goal (20 ps) and model_agreement (within 40 %, 20 % aimed for). trnoise does not repeat from run to run, so the jitter figure is one draw. On the schematic the same bench gave 35.53 against 32.87 ps (7.5 %). `doc/model.md` explains the model and its worked example.
+At tt the jitter bench gave 25.95 ps of period jitter in the sign-off run of `.ci/run` (2026-12-24), against 25.38 ps from the model, 2.2 % apart, and the verdict was SIGNOFF PASS with the slew_flip fault caught. An earlier `signoff sim signoff/ro_steal5_sky130.toml jitter --corner tt` the same day gave 26.79 ps of period jitter in trnoise against 25.38 ps from the model, 5.2 % apart, with a numerical floor of 1.24 ps and a noise step of 138 ps. That meets the specification's jitter row (at least 5 ps), its stretch goal (20 ps) and model_agreement (within 40 %, 20 % aimed for). trnoise does not repeat from run to run, so the jitter figure is one draw. On the schematic the same bench gave 35.53 against 32.87 ps (7.5 %). `doc/model.md` explains the model and its worked example.
 
 Against the design targets, the typical frequency of 43.3 MHz misses 55 to 70 MHz, because the repaired window steals over most of each rising edge and its detector loads every ring node. The typical supply current of 45.9 uA misses the 40 uA target, and the duty of 51.3 to 53.7 % misses 47 to 53 % at two corners. The area meets the 1000 um2 aim. The wiring and junction capacitance of the layout roughly triples each node's capacitance against the schematic, so the stage currents had to rise (`doc/first_cut.md`).
 
@@ -90,18 +90,19 @@ The project needs `signoff`, the sign-off command on the machine's PATH (see `si
 
 ## CI budget
 
-`.ci/run` must end within 60 minutes on two cores. The times below were measured on 2026-12-24 after the steal-window repair, on an 8-core machine with `.ci/run` pinned to two cores (`taskset -c 6,7 env CI=true bash .ci/run` on a fresh clone), and for single runs on one core.
+`.ci/run` must end within 60 minutes on two cores. The times below were measured on 2026-12-24 with the jitter bench and the slew_flip fault, on an 8-core machine with `.ci/run` pinned to two cores (`taskset -c 6,7 env -i PATH=... PDK_ROOT=... FLOW_HOME=... HOME=... CI=true bash .ci/run` on a fresh clone), and for single runs on one core.
 
 | Step | Measured | Budget on two cores |
 |---|---|---|
 | Debian packages, where missing | none were missing | 3 min |
-| unit tests (tcltest) | 59 s | 3 min |
+| unit tests (tcltest), the static case at 130 ps and its amplitude fault included | 1 min 56 s | 4 min |
 | generated netlist and startup bench | under 1 s | 1 min |
-| layout (Magic) | 3 s | 1 min |
-| signoff run: spec (26 osc, 7 startup and 7 window runs), with drc, lvs, pex, lef and rebuilt alongside | 14 min 3 s | 20 min |
+| layout (Magic) | 2 s | 1 min |
+| signoff run: spec (26 osc, 7 startup, 7 window runs and the jitter bench), drc, lvs, pex, lef, rebuilt and the slew_flip fault | 27 min 40 s | 32 min |
 | bench solver check | under 1 s | 1 min |
-| disabled-state check | 19 s | 1 min |
-| margin for the jitter bench, the planted faults and SG13G2 | | 30 min |
-| whole `.ci/run` | 15 min 24 s | 60 min |
+| static noise case at the bench's step | 15 s | 1 min |
+| disabled-state check | 15 s | 1 min |
+| margin for the guard-ring check, starving_w8 and SG13G2 | | 17 min |
+| whole `.ci/run` | 30 min 8 s | 60 min |
 
-One run on the extracted cell at typical takes 9.4 s for osc, 17.9 s for startup and 45 s for window on one core, and a window run at ff_cold 33 s (copies of the CI run's folders, `taskset -c N ngspice -b run.sp`, four side by side). The slower ring of the window repair lengthens every bench. The benches before KLU, the stepped window and the saved vectors took 94 s and 81 s, run side by side on the same machine. Of the 26 osc runs, 20 are the mismatch samples of the frequency_spread and duty_mismatch rows. With all eight cores, the whole sign-off took 4 min 55 s while other simulations shared the machine.
+The jitter bench at tt takes about 14 minutes of the sign-off on two cores: the noiseless run, two thresholds and ten fixtures, eight charged runs of about 25 periods at a 20 ps step cap, and four noise runs at 138 ps. Run alone with two jobs beside two more copies of itself on six cores, it took 835 to 848 s. The slew_flip fault reads every charged and noise run back from the cache and took 38 s. One run on the extracted cell at typical takes 9.4 s for osc, 17.9 s for startup and 45 s for window on one core, and a window run at ff_cold 33 s (copies of a CI run's folders, `taskset -c N ngspice -b run.sp`, four side by side). Of the 26 osc runs, 20 are the mismatch samples of the frequency_spread and duty_mismatch rows.
