@@ -289,7 +289,7 @@ proc jitter::order {edges} {
     lsort -real -index 0 [lmap edge $edges {list [lindex [dict get $edge pairs] 0 1] $edge}]
 }
 
-# Charges of one fraction: {stage time charge sign} in time order
+# Charges of one fraction: {stage time charge half-width} in time order
 proc jitter::charges {edges fraction period} {
     set charges {}
     set drift 0.0
@@ -410,14 +410,19 @@ proc jitter::sensitivity_runs {dir cache header netlist cell nodes edges fractio
         set values [jitter::sensitivities $charged $nodes $edges $fraction $thresholds $period]
         dict set found $fraction $values
         if {$cache ne ""} {
-            file mkdir $cache
-            set file [open $stored.part w]
-            puts $file $values
-            close $file
-            file rename -force $stored.part $stored
+            jitter::store $stored $values
         }
     }
     return [lmap fraction $fractions {dict get $found $fraction}]
+}
+
+# A cached result, written whole or not at all, so that a run cut short leaves no half file
+proc jitter::store {path text} {
+    file mkdir [file dirname $path]
+    set file [open $path.part w]
+    puts $file $text
+    close $file
+    file rename -force $path.part $path
 }
 
 # Effective theta: the squared sensitivity summed over cells of width theta/count, in units of
@@ -601,12 +606,7 @@ proc jitter::noise_runs {dir cache runs files vdd skip jobs} {
             set periods [jitter::periods [dict get $table time] [dict get $table v(out)] $vdd $skip $count]
             dict set results $name $periods
             if {$cache ne ""} {
-                file mkdir $cache
-                set file [open $stored.part w]
-                puts $file "# periods (s) of $name after $skip skipped, from the deck in [file join $dir $name run.sp]"
-                puts $file [join $periods \n]
-                close $file
-                file rename -force $stored.part $stored
+                jitter::store $stored "# periods (s) of $name after $skip skipped, from the deck in [file join $dir $name run.sp]\n[join $periods \n]"
             }
         }
     }

@@ -446,6 +446,12 @@ test sensitivity-cache-size {a stored charged run without every edge fails} -bod
     failure { jitter::sensitivity_runs [file join $work sensitivity_dir_size] $cache $header $netlist ro_steal5 $ring_nodes $edges 0.5 {0.5 0.5 0.5 0.5 0.5} 10 1 }
 } -match glob -result "error: jitter: * does not hold one sensitivity for each of the 2 edges"
 
+test store-read-back {a stored run's periods read back as written} -body {
+    set path [file join $work store case.periods]
+    jitter::store $path "# periods of a hand-written case\n2.31e-08\n2.32e-08"
+    list [jitter::read_periods $path] [file exists $path.part]
+} -result {{2.31e-08 2.32e-08} 0}
+
 # figures and their limits
 
 test floor-inside {a floor just under a tenth of the noisy spread passes} -body {
