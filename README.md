@@ -90,19 +90,19 @@ The project needs `signoff`, the sign-off command on the machine's PATH (see `si
 
 ## CI budget
 
-`.ci/run` must end within 60 minutes on two cores. The times below were measured on 2026-12-24 with the jitter bench and the slew_flip fault, on an 8-core machine with `.ci/run` pinned to two cores (`taskset -c 6,7 env -i PATH=... PDK_ROOT=... FLOW_HOME=... HOME=... CI=true bash .ci/run` on a fresh clone), and for single runs on one core.
+`.ci/run` must end within 60 minutes on two cores. The times below are two runs of 2026-12-24 with the jitter bench and the slew_flip fault, the second after a last tidy of the cache code, on an 8-core machine with `.ci/run` pinned to two cores (`taskset -c 6,7 env -i PATH=... PDK_ROOT=... FLOW_HOME=... HOME=... CI=true bash .ci/run` on a fresh clone), and for single runs on one core.
 
 | Step | Measured | Budget on two cores |
 |---|---|---|
 | Debian packages, where missing | none were missing | 3 min |
-| unit tests (tcltest), the static case at 130 ps and its amplitude fault included | 1 min 56 s | 4 min |
+| unit tests (tcltest), the static case at 130 ps and its amplitude fault included | 1 min 56 s and 1 min 57 s | 4 min |
 | generated netlist and startup bench | under 1 s | 1 min |
 | layout (Magic) | 2 s | 1 min |
-| signoff run: spec (26 osc, 7 startup, 7 window runs and the jitter bench), drc, lvs, pex, lef, rebuilt and the slew_flip fault | 27 min 40 s | 32 min |
+| signoff run: spec (26 osc, 7 startup, 7 window runs and the jitter bench), drc, lvs, pex, lef, rebuilt and the slew_flip fault | 27 min 40 s and 34 min 50 s | 37 min |
 | bench solver check | under 1 s | 1 min |
-| static noise case at the bench's step | 15 s | 1 min |
-| disabled-state check | 15 s | 1 min |
-| margin for the guard-ring check, starving_w8 and SG13G2 | | 17 min |
-| whole `.ci/run` | 30 min 8 s | 60 min |
+| static noise case at the bench's step | 15 s and 21 s | 1 min |
+| disabled-state check | 15 s and 20 s | 1 min |
+| margin for the guard-ring check, starving_w8 and SG13G2 | | 12 min |
+| whole `.ci/run` | 30 min 8 s and 37 min 29 s | 60 min |
 
-The jitter bench at tt takes about 14 minutes of the sign-off on two cores: the noiseless run, two thresholds and ten fixtures, eight charged runs of about 25 periods at a 20 ps step cap, and four noise runs at 138 ps. Run alone with two jobs beside two more copies of itself on six cores, it took 835 to 848 s. The slew_flip fault reads every charged and noise run back from the cache and took 38 s. One run on the extracted cell at typical takes 9.4 s for osc, 17.9 s for startup and 45 s for window on one core, and a window run at ff_cold 33 s (copies of a CI run's folders, `taskset -c N ngspice -b run.sp`, four side by side). Of the 26 osc runs, 20 are the mismatch samples of the frequency_spread and duty_mismatch rows.
+The jitter bench at tt takes about 14 minutes of the sign-off on two cores: the noiseless run, two thresholds and ten fixtures, eight charged runs of about 25 periods at a 20 ps step cap, and four noise runs at 138 ps. Run alone with two jobs beside two more copies of itself on six cores, it took 835 to 848 s. The slew_flip fault reads every charged and noise run back from the cache and took 38 and 59 s. The two runs differ by 7 minutes on the same commit of the benches, so the budget keeps the slower. One run on the extracted cell at typical takes 9.4 s for osc, 17.9 s for startup and 45 s for window on one core, and a window run at ff_cold 33 s (copies of a CI run's folders, `taskset -c N ngspice -b run.sp`, four side by side). Of the 26 osc runs, 20 are the mismatch samples of the frequency_spread and duty_mismatch rows.
