@@ -240,7 +240,7 @@ Findings against the plan, first from the review of the architecture (R1 to R13)
    * - M9
      - The cache key left out ``enaros/ngspice.tcl``, which writes each run's ``.spiceinit``, and took ngspice's version line, which is the same for every build of ngspice-45, so a changed start-up file or simulator would have reused old results.
      - moderate
-     - The key hashes the ngspice binary, its ``spinit`` and code models, ``ngspice.tcl`` and ``jitter.tcl``, besides the deck and every file that the deck reaches. The charged runs are cached the same way.
+     - The key hashes the ngspice binary, its ``spinit`` and code models, ``ngspice.tcl``, ``wave.tcl`` and ``jitter.tcl``, besides the deck and every file that the deck reaches. The charged runs are cached the same way.
      - ``tests/jitter.test`` (key-paths, key-pdk-file, key-missing-include, sensitivity-cache-hit, sensitivity-cache-size).
    * - M10
      - Just outside an edge's span h changes sign (-0.015 of 1/I_net 1.35 ns after a rising crossing), so the check that failed a charge moving the ring the wrong way would have stopped the bench once the cells reached outside.

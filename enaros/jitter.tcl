@@ -39,6 +39,9 @@ proc jitter::options {argv} {
             error "jitter: $name wants a positive count, not '$value'"
         }
     }
+    if {[dict get $options --cells] % 2} {
+        error "jitter: --cells wants an even count, not [dict get $options --cells]"
+    }
     return $options
 }
 
@@ -102,44 +105,17 @@ proc jitter::supply {header} {
     return $vdd
 }
 
-# Times where a waveform passes level in one direction, linearly interpolated
+# Times where a waveform passes level in one direction
 proc jitter::crossings {times values level direction} {
     if {[llength $times] != [llength $values]} {
         error "jitter: [llength $times] times against [llength $values] values"
     }
+    set sense [expr {$direction eq "rise" ? 1 : -1}]
     set found {}
-    set previous_t ""
-    foreach t $times v $values {
-        if {$previous_t ne ""} {
-            set up [expr {$previous_v < $level && $v >= $level}]
-            set down [expr {$previous_v > $level && $v <= $level}]
-            if {($direction eq "rise" && $up) || ($direction eq "fall" && $down)} {
-                lappend found [expr {$previous_t + ($level - $previous_v) / ($v - $previous_v) * ($t - $previous_t)}]
-            }
-        }
-        set previous_t $t
-        set previous_v $v
+    foreach crossing [wave::crossings $times $values $level] {
+        if {[lindex $crossing 1] == $sense} { lappend found [lindex $crossing 0] }
     }
     return $found
-}
-
-# A waveform's value at a time, linearly interpolated
-proc jitter::value_at {times values time} {
-    set low 0
-    set high [expr {[llength $times] - 1}]
-    if {$time < [lindex $times 0] || $time > [lindex $times $high]} {
-        error "jitter: time $time lies outside the run"
-    }
-    while {$high - $low > 1} {
-        set middle [expr {($low + $high) / 2}]
-        if {[lindex $times $middle] <= $time} { set low $middle } else { set high $middle }
-    }
-    set t0 [lindex $times $low]
-    set t1 [lindex $times $high]
-    set v0 [lindex $values $low]
-    set v1 [lindex $values $high]
-    if {$t1 == $t0} { return $v0 }
-    return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
 }
 
 # The last whole 10 to 90 % edge of a waveform in one direction, after a time
@@ -169,35 +145,6 @@ proc jitter::edge_time {times values vdd direction after} {
     return $best
 }
 
-# Columns of a wrdata file written with wr_singlescale and wr_vecnames, by name
-proc jitter::read_table {path} {
-    if {![file exists $path]} {
-        error "jitter: no table $path"
-    }
-    set lines [split [string trim [ngspice::slurp $path]] \n]
-    set names [lindex $lines 0]
-    if {[llength $names] < 2} {
-        error "jitter: $path has no column names"
-    }
-    set columns [dict create]
-    foreach name $names { dict set columns $name {} }
-    foreach line [lrange $lines 1 end] {
-        if {[llength $line] != [llength $names]} {
-            error "jitter: $path has a line of [llength $line] columns, not [llength $names]"
-        }
-        foreach name $names value $line {
-            if {![string is double -strict $value]} {
-                error "jitter: unreadable value '$value' in $path"
-            }
-            dict lappend columns $name $value
-        }
-    }
-    if {[llength [dict get $columns [lindex $names 0]]] < 2} {
-        error "jitter: $path holds no points"
-    }
-    return $columns
-}
-
 # The ring as every bench drives it: enabled at 1 ns, 20 fF on out
 proc jitter::ring_lines {header netlist cell} {
     return [list ".include \"[file normalize $header]\"" ".include \"[file normalize $netlist]\"" \
@@ -215,10 +162,10 @@ proc jitter::noiseless {folder header netlist cell nodes vdd needed} {
         lappend lines ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
             "save [join $probes]" "tran 20p $stop 0 20p" "wrdata tran.txt [join $probes]" ".endc" ".end"
         ngspice::run $folder [join $lines \n]
-        set table [jitter::read_table [file join $folder tran.txt]]
+        set table [wave::table [file join $folder tran.txt]]
         set rises [jitter::crossings [dict get $table time] [dict get $table v([dict get $nodes ring1])] [expr {$vdd / 2}] rise]
         if {[llength $rises] >= $needed} {
-            return [list $table $stop]
+            return $table
         }
         if {$stop >= 1.5e-6} {
             error "jitter: ring1 rose [llength $rises] times in [format %.3g $stop] s, fewer than $needed"
@@ -272,7 +219,7 @@ proc jitter::edge {table nodes stage direction thresholds settled} {
     set previous [expr {$stage == 1 ? $stages : $stage - 1}]
     set values [dict create]
     foreach {port name} [list in ring$previous vbp vbp vbn vbn vc vc$stage] {
-        dict set values $port [jitter::value_at $times [dict get $table v([dict get $nodes $name])] $t_out]
+        dict set values $port [wave::at $times [dict get $table v([dict get $nodes $name])] $t_out]
     }
     return [dict create time $t_out theta [expr {$t_out - $t_in}] terminals $values pairs $pairs]
 }
@@ -406,7 +353,7 @@ proc jitter::sensitivity_runs {dir cache header netlist cell nodes edges fractio
         ngspice::run_all $work $jobs
     }
     dict for {fraction stored} $pending {
-        set charged [jitter::read_table [file join $dir [format sensitivity_%.3f $fraction] tran.txt]]
+        set charged [wave::table [file join $dir [format sensitivity_%.3f $fraction] tran.txt]]
         set values [jitter::sensitivities $charged $nodes $edges $fraction $thresholds $period]
         dict set found $fraction $values
         if {$cache ne ""} {
@@ -499,8 +446,8 @@ proc jitter::noise_deck {title header netlist cell step stop} {
 
 # The key of a run whose result is cached: the deck with each of our included files replaced
 # by the hash of its contents, every file that those reach through .include and .lib, the
-# ngspice binary with its start-up script and code models, and the two files of ours that
-# write the start-up file and measure what the cache keeps
+# ngspice binary with its start-up script and code models, and the files of ours that write
+# the start-up file and measure what the cache keeps
 proc jitter::key {deck files} {
     variable source
     set reached {}
@@ -509,7 +456,7 @@ proc jitter::key {deck files} {
     }
     set simulator [file normalize [auto_execok ngspice]]
     set installed [file dirname [file dirname $simulator]]
-    set tools [list $simulator [file join [file dirname $source] ngspice.tcl] $source]
+    set tools [list $simulator [file join [file dirname $source] ngspice.tcl] [file join [file dirname $source] wave.tcl] $source]
     lappend tools {*}[glob -nocomplain [file join $installed share ngspice scripts spinit] [file join $installed lib ngspice *.cm]]
     set hashes [dict create]
     foreach line [split [exec sha256sum {*}$reached {*}$tools] \n] {
@@ -602,7 +549,7 @@ proc jitter::noise_runs {dir cache runs files vdd skip jobs} {
         ngspice::run_all $work $jobs
         foreach run $pending {
             lassign $run name deck count stored
-            set table [jitter::read_table [file join $dir $name out.txt]]
+            set table [wave::table [file join $dir $name out.txt]]
             set periods [jitter::periods [dict get $table time] [dict get $table v(out)] $vdd $skip $count]
             dict set results $name $periods
             if {$cache ne ""} {
@@ -645,11 +592,8 @@ proc jitter::run {options} {
     puts "jitter: ring nodes [join $names {, }] found in [expr {[dict get $nodes flat] ? {the flat netlist} : {the hierarchical netlist}}]"
     set vdd [jitter::supply $header]
     set count [dict get $options --cells]
-    if {$count % 2} {
-        error "jitter: --cells wants an even count, not $count"
-    }
     set fractions [jitter::fractions $count]
-    lassign [jitter::noiseless [file join $dir noiseless] $header $netlist $cell $nodes $vdd 7] table stop
+    set table [jitter::noiseless [file join $dir noiseless] $header $netlist $cell $nodes $vdd 7]
     set times [dict get $table time]
     set rises [jitter::crossings $times [dict get $table v([dict get $nodes ring1])] [expr {$vdd / 2}] rise]
     set settled [lindex $rises 2]

@@ -3,6 +3,7 @@
 # usage: tclsh enaros/window.tcl [FOLDER]   (default $SIGNOFF_DIR)
 
 source [file join [file dirname [file normalize [info script]]] ngspice.tcl]
+source [file join [file dirname [file normalize [info script]]] wave.tcl]
 
 namespace eval window {
     variable stages 5
@@ -18,57 +19,6 @@ namespace eval window {
     }
 }
 
-# A wrdata table with a header line: dict of column name to values, file order in 'names'
-proc window::table {path} {
-    set name [file tail $path]
-    if {![file exists $path]} {
-        error "no data file $name in [file dirname $path]"
-    }
-    set text [ngspice::slurp $path]
-
-    set names {}
-    set columns {}
-    set number 0
-    set rows 0
-    foreach line [split $text \n] {
-        incr number
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] == 0} {
-            continue
-        }
-        if {[llength $names] == 0} {
-            foreach field $fields {
-                if {[window::number $field] || [lsearch -exact $names $field] >= 0} {
-                    error "$name: line $number is no header of distinct column names"
-                }
-                lappend names $field
-            }
-            continue
-        }
-        if {[llength $fields] != [llength $names]} {
-            error "$name: line $number has [llength $fields] fields for [llength $names] columns"
-        }
-        foreach field $fields column $names {
-            if {![window::number $field]} {
-                error "$name: line $number holds '$field', which is no number"
-            }
-            dict lappend columns $column $field
-        }
-        incr rows
-    }
-    if {$rows < 2} {
-        error "$name holds no data"
-    }
-    dict set columns names $names
-    return $columns
-}
-
-proc window::number {text} {
-    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
-}
-
-# Values of a node as v(NODE) or NODE. signoff writes xdut.xstage1_vc for xdut.xstage1.vc
-# in the extracted netlist, so that spelling is taken as well.
 proc window::column {table node path} {
     set flat xdut.[string map {. _} [string range $node 5 end]]
     foreach name [list $node v($node) $flat v($flat)] {
@@ -81,41 +31,6 @@ proc window::column {table node path} {
 
 proc window::scale {table} {
     return [dict get $table [lindex [dict get $table names] 0]]
-}
-
-# Crossings of a level, linearly interpolated: pairs of time and direction (1 rising, -1 falling).
-# A sample exactly at the level counts as above it.
-proc window::crossings {times values level} {
-    set found {}
-    set before [lindex $values 0]
-    set time [lindex $times 0]
-    foreach after [lrange $values 1 end] next [lrange $times 1 end] {
-        set was [expr {$before >= $level}]
-        set is [expr {$after >= $level}]
-        if {$was != $is} {
-            set at [expr {$time + ($level - $before) / double($after - $before) * ($next - $time)}]
-            lappend found [list $at [expr {$is ? 1 : -1}]]
-        }
-        set before $after
-        set time $next
-    }
-    return $found
-}
-
-# Value at a time, linearly interpolated between the samples around it
-proc window::at {times values time} {
-    set index [lsearch -bisect -real $times $time]
-    if {$index < 0 || $index >= [llength $times] - 1} {
-        error "time $time lies outside the table"
-    }
-    set t0 [lindex $times $index]
-    set t1 [lindex $times $index+1]
-    set v0 [lindex $values $index]
-    set v1 [lindex $values $index+1]
-    if {$t1 == $t0} {
-        return $v1
-    }
-    expr {$v0 + ($time - $t0) / ($t1 - $t0) * ($v1 - $v0)}
 }
 
 # Full edges: sample ranges from the last sample at the far 10 % level to the first at the
@@ -147,7 +62,7 @@ proc window::edges {times values supply} {
     set timed {}
     foreach edge $edges {
         lassign $edge direction first final
-        foreach crossing [window::crossings [lrange $times $first $final] [lrange $values $first $final] $half] {
+        foreach crossing [wave::crossings [lrange $times $first $final] [lrange $values $first $final] $half] {
             if {[lindex $crossing 1] == $direction} {
                 lappend timed [list $direction $first $final [lindex $crossing 0]]
                 break
@@ -164,7 +79,7 @@ proc window::threshold {inputs outputs} {
         lappend differences [expr {$output - $input}]
     }
     set found {}
-    foreach crossing [window::crossings $inputs $differences 0.0] {
+    foreach crossing [wave::crossings $inputs $differences 0.0] {
         lappend found [lindex $crossing 0]
     }
     if {[llength $found] == 0} {
@@ -184,7 +99,7 @@ proc window::threshold {inputs outputs} {
 proc window::passes {times values edge level} {
     lassign $edge direction first final
     set count 0
-    foreach crossing [window::crossings [lrange $times $first $final] [lrange $values $first $final] $level] {
+    foreach crossing [wave::crossings [lrange $times $first $final] [lrange $values $first $final] $level] {
         if {[lindex $crossing 1] == $direction} {
             incr count
         }
@@ -206,7 +121,7 @@ proc window::stage {stage times ring vc threshold supply start} {
             lappend falls [lindex $edge 3]
         }
     }
-    set switching [window::crossings $times $vc $half]
+    set switching [wave::crossings $times $vc $half]
 
     set opens {}
     set closes {}
@@ -272,8 +187,8 @@ proc window::stage {stage times ring vc threshold supply start} {
         if {$close eq ""} {
             error "stage $stage: the window never closes on the rising edge at [window::ns $time]"
         }
-        lappend opens [list [expr {1e3 * ($threshold - [window::at $times $ring $open])}] $time]
-        lappend closes [list [expr {1e3 * ([window::at $times $ring $close] - $threshold)}] $time]
+        lappend opens [list [expr {1e3 * ($threshold - [wave::at $times $ring $open])}] $time]
+        lappend closes [list [expr {1e3 * ([wave::at $times $ring $close] - $threshold)}] $time]
     }
     if {[llength $opens] == 0} {
         error "stage $stage: no rising edge of ring$stage to measure after [window::ns $start]"
@@ -306,7 +221,7 @@ proc window::measure {folder} {
     foreach stage [lsort -integer [dict keys $sweeps]] {
         lassign [dict get $sweeps $stage] name input output
         set path [file join $folder $name]
-        set table [window::table $path]
+        set table [wave::table $path]
         set inputs [window::column $table xdut.$input $path]
         set outputs [window::column $table xdut.$output $path]
         if {[catch {window::threshold $inputs $outputs} result]} {
@@ -318,7 +233,7 @@ proc window::measure {folder} {
 
     # transient
     set path [file join $folder tran.txt]
-    set table [window::table $path]
+    set table [wave::table $path]
     set times [window::scale $table]
     set supply [lindex [window::column $table vdd $path] 0]
     if {$supply <= 0} {

@@ -2,7 +2,7 @@ package require tcltest
 namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {ngspice noise fixture model jitter} {
+foreach part {ngspice wave noise fixture model jitter} {
     source [file join $root enaros $part.tcl]
 }
 set cases [file join $root tests cases jitter]
@@ -194,20 +194,20 @@ test table-garbled {a garbled value in a table fails} -body {
     set file [open $path w]
     puts $file "time v(out)\n0 0\n1e-9 x\n"
     close $file
-    failure { jitter::read_table $path }
-} -result "error: jitter: unreadable value 'x' in [file join $work garbled.txt]"
+    failure { wave::table $path }
+} -result "error: garbled.txt: line 3 holds 'x', which is no number"
 
 test table-short-line {a line short of a column fails} -body {
     set path [file join $work short.txt]
     set file [open $path w]
     puts $file "time v(out)\n0 0\n1e-9\n"
     close $file
-    failure { jitter::read_table $path }
-} -result "error: jitter: [file join $work short.txt] has a line of 1 columns, not 2"
+    failure { wave::table $path }
+} -result "error: short.txt: line 3 has 1 fields for 2 columns"
 
 test table-missing {a missing table fails} -body {
-    failure { jitter::read_table [file join $work none.txt] }
-} -result "error: jitter: no table [file join $work none.txt]"
+    failure { wave::table [file join $work none.txt] }
+} -result "error: no data file none.txt in $work"
 
 test supply-missing {a header without vdd fails} -body {
     set path [file join $work header.spice]
@@ -480,6 +480,11 @@ test options-count {a count that is not a positive integer fails} -body {
     set file [file join $cases flat.spice]
     failure { jitter::options [list --netlist $file --header $file --cell c --schematic $file --dir d --periods 0] }
 } -result "error: jitter: --periods wants a positive count, not '0'"
+
+test options-odd-cells {an odd number of cells fails, since the cells straddle theta evenly} -body {
+    set file [file join $cases flat.spice]
+    failure { jitter::options [list --netlist $file --header $file --cell c --schematic $file --dir d --cells 3] }
+} -result "error: jitter: --cells wants an even count, not 3"
 
 # decks: a threshold sweep that finds nothing, a fixture whose kit is not on this machine
 

@@ -50,7 +50,7 @@ The window bench checks where each stage's stealing switch acts on the rising ou
 
 A window that never reaches vdd/2 within its cycle, opens twice or is still open when the output falls again fails the run without figures, as does a sweep with no crossing or several. A ring that has not risen 8 times by 1.5 us writes no transient, so its run fails too.
 
-The jitter bench is a command, `bin/enaros jitter`, which signoff runs at tt on the netlist under test. It finds `ring1` to `ring5` by name in that netlist and fails naming any that is missing. It predicts the period jitter with the model of `doc/model.md`, from a noiseless transient, one fixture (`.op` and `.noise`) for every stage and edge, and eight noiseless runs that measure how far a small charge on each edge moves the ring's phase. It sizes one trnoise current source for each ring node from the stage's white noise density and places the sources inside a copy of the cell. Three runs of 10 skipped and 54 measured periods each give the simulated figure, and a fourth run with every source at the same step and no amplitude gives the numerical floor. The noise step is the largest whole picosecond within a twentieth of the shortest 10 to 90 % ring edge at that corner (138 ps on the extracted block at tt). The runs go two at a time. The sign-off bench keeps the result of each charged run and each noise run in `build/jitter/cache`, under a SHA-256 of its deck, of every file that the deck reaches through `.include` and `.lib`, of the ngspice binary with its start-up script and code models, and of `enaros/ngspice.tcl` and `enaros/jitter.tcl`. A fault that leaves the decks alone (slew_flip) therefore reads them back instead of running the transients again. Delete that folder to draw fresh runs.
+The jitter bench is a command, `bin/enaros jitter`, which signoff runs at tt on the netlist under test. It finds `ring1` to `ring5` by name in that netlist and fails naming any that is missing. It predicts the period jitter with the model of `doc/model.md`, from a noiseless transient, one fixture (`.op` and `.noise`) for every stage and edge, and eight noiseless runs that measure how far a small charge on each edge moves the ring's phase. It sizes one trnoise current source for each ring node from the stage's white noise density and places the sources inside a copy of the cell. Three runs of 10 skipped and 54 measured periods each give the simulated figure, and a fourth run with every source at the same step and no amplitude gives the numerical floor. The noise step is the largest whole picosecond within a twentieth of the shortest 10 to 90 % ring edge at that corner (138 ps on the extracted block at tt). The runs go two at a time. The sign-off bench keeps the result of each charged run and each noise run in `build/jitter/cache`, under a SHA-256 of its deck, of every file that the deck reaches through `.include` and `.lib`, of the ngspice binary with its start-up script and code models, and of `enaros/ngspice.tcl`, `enaros/wave.tcl` and `enaros/jitter.tcl`. A fault that leaves the decks alone (slew_flip) therefore reads them back instead of running the transients again. Delete that folder to draw fresh runs.
 
 | Figure | Meaning |
 |---|---|
@@ -82,7 +82,7 @@ The project needs `signoff`, the sign-off command on the machine's PATH (see `si
 | `styles/stealing.tcl` | the stage template, the ring, the bias and the buffer |
 | `blocks/ro_steal5/` | sizes, `layout.tcl` (Magic), the rendered netlist and the LEF |
 | `bin/enaros` | the command: `enaros jitter` (the jitter bench) and `enaros noise-static` (the static noise case) |
-| `enaros/` | the Tcl package: netlist rendering, limits reader, ngspice runs, stage fixtures, jitter model, trnoise sizing, jitter bench, static noise case, disabled-state check, window measurement |
+| `enaros/` | the Tcl package: netlist rendering, limits reader, ngspice runs, waveform tables and crossings, stage fixtures, jitter model, trnoise sizing, jitter bench, static noise case, disabled-state check, window measurement |
 | `benches/` | the osc bench, the generated startup bench and the window bench |
 | `signoff/` | configuration, locked limits, pending list |
 | `tests/` | tcltest files, `cases/` (our own inputs), `faults/` (planted bugs, as patches), `run.sh` (the body of `make test`) |
