@@ -2,10 +2,10 @@
 set sizes {
     l_min        0.15
     l_starve     0.5
-    w_starve     3.6
+    w_starve     4.4
     p_ratio      1.5
-    w_main_n     0.5
-    w_main_p     1.0
+    w_main_n     1.25
+    w_main_p     2.5
     w_switch     0.42
     steal_ratio  0.3
     ctl_ratio    1.5
