@@ -5,8 +5,9 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BLOCK := blocks/ro_steal5
 NETLIST := $(BLOCK)/netlist/schematic/ro_steal5.sky130.spice
 BUILD := build/ro_steal5
+PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all netlist benches layout signoff test study-window clean
+.PHONY: all netlist benches layout check-guard-ring signoff test study-window clean
 
 all: signoff
 
@@ -25,6 +26,9 @@ layout: $(BUILD)/ro_steal5.gds
 $(BUILD)/ro_steal5.gds: $(BLOCK)/layout.tcl $(NETLIST)
 	mkdir -p $(BUILD)
 	magic -dnull -noconsole -rcfile $(MAGICRC) $(BLOCK)/layout.tcl < /dev/null
+
+check-guard-ring: layout
+	$(PYTHON) checks/guard_ring.py $(BUILD)/ro_steal5.gds $(NETLIST) --top ro_steal5
 
 signoff: benches layout
 	signoff run signoff/ro_steal5_sky130.toml

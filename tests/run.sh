@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# make test: unit tests, freshness of generated files, layout, sign-off, the bench solver, the static noise case and the disabled state
+# make test: unit tests, freshness of generated files, layout, guard-ring cases, sign-off, the bench solver, the static noise case and the disabled state
 set -uo pipefail
 cd "$(dirname "$0")/.."
 mkdir -p build/tests
@@ -34,11 +34,13 @@ fresh() {
 }
 
 netlist=blocks/ro_steal5/netlist/schematic/ro_steal5.sky130.spice
+python=${PYTHON_EXE:-python3}
 
 step unit tclsh tests/all.tcl
 step netlist-fresh sh -c "tclsh enaros/render.tcl sky130 stealing ro_steal5 build/tests/ro_steal5.sky130.spice && cmp $netlist build/tests/ro_steal5.sky130.spice"
 step startup-fresh sh -c "tclsh benches/startup.tcl $netlist build/tests/startup.spice && cmp benches/startup.spice build/tests/startup.spice"
 step layout make layout
+step guard-ring "$python" tests/guard_ring_test.py
 step signoff signoff run signoff/ro_steal5_sky130.toml
 step solver tclsh enaros/check_solver.tcl build/signoff/ro_steal5_sky130/spec osc startup window
 # the static noise case at the noise step that the jitter bench used at tt

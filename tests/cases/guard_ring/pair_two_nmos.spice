@@ -1,0 +1,6 @@
+* The pair with a second NMOS that the layout does not have
+.subckt pair in out vdd vss
+xn out in vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
+xn2 out in vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+.ends

@@ -1,0 +1,6 @@
+* A pair with an instance of a subcircuit that is nowhere defined
+.subckt pair in out vdd vss
+xn out in vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+xbuf in out vdd vss missing_buffer
+.ends
