@@ -52,11 +52,12 @@ xstage3 ring2 ring3 vbp vbn vdd vss ${cell}_stage
 xstage4 ring3 ring4 vbp vbn vdd vss ${cell}_stage
 xstage5 ring4 ring5 vbp vbn vdd vss ${cell}_stage
 
-* bias: xhigh resistor into a diode NMOS, mirrored to the PMOS side
+* bias: xhigh resistor into a diode NMOS, mirrored to the PMOS side. The bias devices are
+* longer than the starving devices, because their mismatch moves every stage at once.
 xrbias vdd vbn vss $resistor l=${r_length}
-xmbd vbn vbn vss vss $nmos w=${w_bias_n} l=${l_starve}
-xmbm vbp vbn vss vss $nmos w=${w_bias_n} l=${l_starve}
-xmbp vbp vbp vdd vdd $pmos w=${w_bias_p} l=${l_starve}
+xmbd vbn vbn vss vss $nmos w=${w_bias_n} l=${l_bias}
+xmbm vbp vbn vss vss $nmos w=${w_bias_n} l=${l_bias}
+xmbp vbp vbp vdd vdd $pmos w=${w_bias_p} l=${l_bias}
 
 * buffer: the first inverter copies a stage's starved main inverter, so its threshold is the ring's
 xmos1 o1 vbp vdd vdd $pmos w=${w_starve_p} l=${l_starve}

@@ -17,8 +17,9 @@ set sizes {
     l_detect_n   2.0
     l_release    0.5
     r_length     34
-    w_bias_n     1.0
-    w_bias_p     2.0
+    l_bias       1.0
+    w_bias_n     2.0
+    w_bias_p     5.0
     w_buf2_n     0.42
     w_buf2_p     2.1
     w_buf3_n     0.84
