@@ -7,7 +7,7 @@ NETLIST := $(BLOCK)/netlist/schematic/ro_steal5.sky130.spice
 BUILD := build/ro_steal5
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all netlist benches layout check-guard-ring signoff test study-window clean
+.PHONY: all netlist benches layout check-guard-ring guard-ring-cases signoff test study-window clean
 
 all: signoff
 
@@ -29,6 +29,10 @@ $(BUILD)/ro_steal5.gds: $(BLOCK)/layout.tcl $(NETLIST)
 
 check-guard-ring: layout
 	$(PYTHON) checks/guard_ring.py $(BUILD)/ro_steal5.gds $(NETLIST) --top ro_steal5
+
+# the check on small drawn layouts and on the built block
+guard-ring-cases: layout
+	$(PYTHON) tests/guard_ring_test.py
 
 signoff: benches layout
 	signoff run signoff/ro_steal5_sky130.toml

@@ -136,6 +136,14 @@ def read_layout(path, top_name):
         top = tops[0]
     if top.bbox().empty():
         raise CheckError(f"cell {top.name} is empty")
+    # only the top cell's labels name nets; a subcell's would land on the top cell when flattened
+    for cell in layout.each_cell():
+        if cell.cell_index() == top.cell_index():
+            continue
+        for index in layout.layer_indexes():
+            texts = [shape for shape in cell.shapes(index).each() if shape.is_text()]
+            for shape in texts:
+                cell.shapes(index).erase(shape)
     top.flatten(-1, True)
     return layout, top
 
@@ -145,13 +153,17 @@ def inner_point(polygon):
     return polygon.decompose_trapezoids()[0].bbox().center()
 
 
-def ring_holes(rings, l2n, layer, label):
+def place(box, um):
+    return f"({box.center().x * um:.3f}, {box.center().y * um:.3f}) um"
+
+
+def ring_holes(rings, l2n, layer, net_id):
     holes = db.Region()
     for ring in rings.each():
         if ring.holes() == 0:
             continue
         net = l2n.probe_net(layer, inner_point(ring))
-        if net is None or label not in net.name.split(","):
+        if net is None or net.cluster_id != net_id:
             continue
         for index in range(ring.holes()):
             holes.insert(db.Polygon(list(ring.each_point_hole(index))))
@@ -196,21 +208,37 @@ def check(gds, netlist, top_name, kit_name, ground, supply):
             l2n.connect(layers[conductor], text_layer)
     l2n.extract_netlist()
 
+    # each supply label must name exactly one net, and the two must differ; the extractor
+    # joins the names of one net with commas, so a comma in a label is refused
+    for text_layers in texts.values():
+        for text_layer in text_layers:
+            for text in text_layer.each():
+                if "," in text.string:
+                    raise CheckError(f"label '{text.string}' holds a comma")
     circuit = l2n.netlist().circuit_by_name(top.name)
-    names = set()
+    labelled = {ground: [], supply: []}
     for net in circuit.each_net() if circuit else []:
-        names.update(net.name.split(",") if net.name else [])
-    for label in (ground, supply):
-        if label not in names:
+        names = net.name.split(",") if net.name else []
+        for label in labelled:
+            if label in names:
+                labelled[label].append(net)
+        if ground in names and supply in names:
+            raise CheckError(f"{ground} and {supply} are one net")
+    for label, nets in labelled.items():
+        if not nets:
             raise CheckError(f"no label {label} on a conductor of {top.name}")
+        if len(nets) > 1:
+            raise CheckError(f"label {label} names {len(nets)} nets that are not joined")
 
-    # the area a device must lie in: the holes of rings that reach their label
-    n_safe = ring_holes(ptap.merged(), l2n, ptap, ground)
+    # the area a device must lie in: the holes of rings on the labelled nets. Rings that
+    # touch only at a corner are not closed, so the merge keeps such pieces apart.
+    n_safe = ring_holes(ptap.merged(True, 0), l2n, ptap, labelled[ground][0].cluster_id)
     p_safe = db.Region()
-    p_rings = ntap.merged()
+    p_rings = ntap.merged(True, 0)
     for well in nwell.each():
         well_region = db.Region(well)
-        p_safe += ring_holes(p_rings.inside(well_region), l2n, ntap, supply) & well_region
+        p_safe += ring_holes(p_rings.inside(well_region), l2n, ntap,
+                             labelled[supply][0].cluster_id) & well_region
 
     # devices: the gates on one diffusion island that share a gate net
     islands = list(layers["diff"].merged().each())
@@ -220,13 +248,14 @@ def check(gds, netlist, top_name, kit_name, ground, supply):
         implants = [kind for kind, implant in (("nmos", "nsdm"), ("pmos", "psdm"))
                     if not (gate_region & layers[implant]).is_empty()]
         if len(implants) != 1:
-            raise CheckError(f"gate at {gate.bbox().center() * um} um has {len(implants)} implants")
+            raise CheckError(f"gate at {place(gate.bbox(), um)} has {len(implants)} implants")
         island = next(index for index, polygon in enumerate(islands)
                       if polygon.bbox().overlaps(gate.bbox())
                       and not (gate_region & db.Region(polygon)).is_empty())
         net = l2n.probe_net(layers["poly"], inner_point(gate))
         key = (island, net.cluster_id if net else id(gate))
-        device = devices.setdefault(key, {"kind": implants[0], "gates": db.Region()})
+        device = devices.setdefault(key, {"kind": implants[0], "gates": db.Region(),
+                                          "island": db.Region(islands[island])})
         device["gates"].insert(gate)
 
     problems = []
@@ -234,15 +263,16 @@ def check(gds, netlist, top_name, kit_name, ground, supply):
     for device in sorted(devices.values(), key=lambda item: (item["kind"], item["gates"].bbox().left)):
         kind = device["kind"]
         found[kind] += 1
-        box = device["gates"].bbox()
-        where = f"({box.center().x * um:.3f}, {box.center().y * um:.3f}) um"
+        where = place(device["gates"].bbox(), um)
+        # the whole diffusion island, so a drain that runs out across the ring is caught too
+        island = device["island"]
         if kind == "nmos":
-            if not device["gates"].not_inside(n_safe).is_empty():
+            if not island.not_inside(n_safe).is_empty():
                 problems.append(f"NMOS at {where} is outside a guard ring tied to {ground}")
         else:
-            if not device["gates"].not_inside(nwell).is_empty():
+            if not island.not_inside(nwell).is_empty():
                 problems.append(f"PMOS at {where} is outside an n-well")
-            elif not device["gates"].not_inside(p_safe).is_empty():
+            elif not island.not_inside(p_safe).is_empty():
                 problems.append(f"PMOS at {where} is outside a guard ring tied to {supply}")
     for kind, label in (("nmos", "NMOS"), ("pmos", "PMOS")):
         if found[kind] != expected[kind]:
@@ -268,7 +298,7 @@ def main(argv):
     for problem in problems:
         print(f"guard_ring: {problem}")
     if problems:
-        print(f"guard_ring: FAIL, {len(problems)} problems")
+        print(f"guard_ring: FAIL, {len(problems)} problem{'s' if len(problems) > 1 else ''}")
         return 1
     print(f"guard_ring: pass, {found['nmos']} NMOS in rings tied to {options.ground}, "
           f"{found['pmos']} PMOS in rings tied to {options.supply}")

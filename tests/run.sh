@@ -34,13 +34,12 @@ fresh() {
 }
 
 netlist=blocks/ro_steal5/netlist/schematic/ro_steal5.sky130.spice
-python=${PYTHON_EXE:-python3}
 
 step unit tclsh tests/all.tcl
 step netlist-fresh sh -c "tclsh enaros/render.tcl sky130 stealing ro_steal5 build/tests/ro_steal5.sky130.spice && cmp $netlist build/tests/ro_steal5.sky130.spice"
 step startup-fresh sh -c "tclsh benches/startup.tcl $netlist build/tests/startup.spice && cmp benches/startup.spice build/tests/startup.spice"
 step layout make layout
-step guard-ring "$python" tests/guard_ring_test.py
+step guard-ring make guard-ring-cases
 step signoff signoff run signoff/ro_steal5_sky130.toml
 step solver tclsh enaros/check_solver.tcl build/signoff/ro_steal5_sky130/spec osc startup window
 # the static noise case at the noise step that the jitter bench used at tt

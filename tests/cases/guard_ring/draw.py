@@ -1,11 +1,13 @@
 # Small sky130 layouts for the guard-ring check: one NMOS in a p+ ring, one PMOS in an n-well with an n+ ring
+import os
+import sys
+
 import klayout.db as db
 
-LAYERS = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
-    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "met1_label": (68, 5),
-    "nsdm": (93, 44), "psdm": (94, 20),
-}
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "..", "checks"))
+from guard_ring import KITS  # noqa: E402
+
+LAYERS = dict(KITS["sky130"]["layers"], met1_label=KITS["sky130"]["texts"]["met1"][0])
 RING = 0.29
 
 
@@ -30,8 +32,8 @@ class Drawing:
         self.paint("poly", box(x + 0.425, y - 0.2, x + 0.575, y + 0.85))
         self.paint(implant, box(x - 0.125, y - 0.125, x + 1.125, y + 0.775))
 
-    # a closed ring of tap, implant and li, with an optional gap on its bottom side;
-    # label names the net its metal 1 strap carries, None leaves the ring unwired
+    # a closed ring of tap, implant and li, with an optional gap on its bottom side. label names
+    # the net of its metal 1 strap, "" draws the strap without a label, None leaves the ring unwired
     def ring(self, x0, y0, x1, y1, implant, label=None, gap=False):
         sides = [box(x0, y0, x1, y0 + RING), box(x0, y1 - RING, x1, y1),
                  box(x0, y0, x0 + RING, y1), box(x1 - RING, y0, x1, y1)]
@@ -47,6 +49,7 @@ class Drawing:
         if label is not None:
             self.paint("mcon", box(x0 + 0.06, contact_y, x0 + 0.23, contact_y + 0.17))
             self.paint("met1", box(x0, contact_y - 0.5, x0 + RING, contact_y + 0.67))
+        if label:
             self.text(label, x0 + RING / 2, contact_y)
 
     def well(self, x0, y0, x1, y1):
