@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings against the plan, first from the review of the architecture (R1 to R13) and of its later changes (N1 to N3), then from a second reading of the plan (S1 to S3), from building the first cut (B1 onwards), and from the reviews of the stage repair (V), the window repair (W) and the jitter model as built (M). Each row names the case that fails, how serious it is, what was done, and the test or run that covers it. A row whose test comes with a later part names that part, and the part stands in ``signoff/pending``.
+Findings against the plan, first from the review of the architecture (R1 to R13) and of its later changes (N1 to N3), then from a second reading of the plan (S1 to S3), from building the first cut (B1 onwards), and from the reviews of the stage repair (V), the window repair (W), the jitter model as built (M) and the guard-ring check with the sizes that the starving_w8 fault needed (G). Each row names the case that fails, how serious it is, what was done, and the test or run that covers it. A row whose test comes with a later part names that part, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ Findings against the plan, first from the review of the architecture (R1 to R13)
      - A starving_w8 fault that widens only the starving PMOS speeds up the rising edges alone, so the patched ring stays inside the frequency window and the fault is missed.
      - serious
      - Both starving devices of every stage take their width from ``w_starve`` (the PMOS at ``p_ratio`` times it); no bias device uses it. The limiter and control starving device are ratios of it too, so the whole stage scales.
-     - The starving_w8 fault (part: planted faults, pending).
+     - The starving_w8 fault in ``signoff run`` (faults check), which must take the frequency row out of the window at some corner. The patched ring's typical frequency is in ``doc/first_cut.md``.
    * - R2
      - Negating the slew changes nothing because I_net enters squared, and negating the whole term makes the variance negative and the command crash, which is no catch.
      - serious
@@ -25,8 +25,8 @@ Findings against the plan, first from the review of the architecture (R1 to R13)
    * - R3
      - With the generator's default ``guard 1`` every device has its own ring, so a check still passes with the row ring deleted, and also on an empty GDS.
      - serious
-     - Every device is drawn with ``guard 0``; the rings are drawn by their own procedures in ``layout.tcl``.
-     - The guard-ring check and the no_guard_ring fault (part: guard-ring check, pending).
+     - Every device is drawn with ``guard 0``; the rings are drawn by their own procedures in ``layout.tcl``. ``checks/guard_ring.py`` traces each ring through contacts and metal to its label, requires the schematic's device count per type, and stops with an error on an empty layout, a missing top cell or label, and an unreadable layout or schematic.
+     - ``tests/guard_ring_test.py`` in ``make test`` (the built block passes; no row ring, a gap, a device in an unwired ring outside the row, an empty GDS and the built block with a notch in its NMOS ring fail), and the no_guard_ring fault in ``signoff run``.
    * - R4
      - The kit's flicker noise makes ``.noise`` integrate several times the white trnoise in the static case, and reading S_i low in frequency inflates the prediction.
      - serious
@@ -122,6 +122,16 @@ Findings against the plan, first from the review of the architecture (R1 to R13)
      - moderate
      - ``enaros/window.tcl`` fails a stage whose ``vc`` moves by less than 1 % of vdd over the run and names the node.
      - ``tests/window.test`` (deck-missing-node, idle-window).
+   * - B7
+     - With the first cut's sizes the starving_w8 fault ran 122.4 MHz at tt on the extracted layout, inside the window, and drew 154.6 uA against 45.9 uA. The 0.5 / 1.0 um main inverters, not the starving devices, limited the stage current once it rose, so the frequency did not follow ``w_starve``.
+     - serious
+     - The main inverters went to 1.25 / 2.5 um and ``w_starve`` to 4.4 um, which keeps the ring near 43 MHz. The patched ring now leaves the window at every corner (``doc/first_cut.md`` gives the runs).
+     - The starving_w8 fault in ``signoff run``.
+   * - B8
+     - Once the frequency follows the starving current, the bias mirror's mismatch moves every stage at once. With 1.0 / 0.5 and 2.0 / 0.5 um bias devices the frequency spread over the 20 samples at tt went from 9.0 to 14.7 %, and the duty cycle reached 59.4 % against the 60 % row.
+     - serious
+     - The bias devices got a length of their own, ``l_bias`` = 1 um, at 2.0 and 5.0 um width, so each has four to five times the area. The spread fell to 4.3 % and the duty cycle stayed within 46.2 to 49.8 % (``doc/first_cut.md``).
+     - The duty_mismatch row and the stretch row frequency_spread in ``signoff run``.
    * - V1
      - The window closes when the output reaches the next stage's control-inverter threshold, which sits below the main threshold at 13 of 15 corners (0.683 against 0.740 V at sf). At sf four of five stages close the window 6 to 23 mV before the crossing, and the fast turn-off of ``vc`` kicks the output back by 50 to 105 mV through the switch's gate-drain capacitance, so the output crosses the threshold twice on every rising edge and the plateau misses the crossing.
      - serious
@@ -155,8 +165,8 @@ Findings against the plan, first from the review of the architecture (R1 to R13)
    * - W2
      - Frequency below 20 MHz under mismatch at ss, -40 C, 1.62 V: 15.2 and 17.1 MHz in 2 of 10 samples with high passives (31.5 MHz without mismatch), 17.7 and 19.6 MHz with nominal ones. The frequency follows the bias line ``vbp``, so the bias mirror sets the spread, and the wide window lets the stolen current act on most of the edge. This extends V3.
      - serious
-     - Not fixed here. The fourth try lowered the nominal frequency there to 28.1 MHz, but the spread at tt fell from 16.0 to 9.0 % over the sign-off's 20 samples. Sizing the bias and mirrors for matching is part of the layout and matching repair.
-     - The reviewer's mismatch decks; enaros:review:mismatch_frequency_cold in ``signoff/pending``.
+     - Not fixed by the window repair, whose fourth try lowered the nominal frequency there to 28.1 MHz. The bias devices of B8 cut the spread: over the configuration's 20 samples the crossing ran 25.5 to 29.8 MHz with high passives and 29.0 to 33.8 MHz with nominal ones. The review's own draw of ten samples was not run again.
+     - The crossing's mismatch run (G2); enaros:crossings in ``signoff/pending``.
    * - W3
      - Open margin under mismatch at -40 C, 1.62 V: 42 mV least over 10 samples at ss with nominal passives (mean 104, sigma 40 mV, judged on the switch current), 59 mV at sf_cold_low.
      - moderate
@@ -247,5 +257,55 @@ Findings against the plan, first from the review of the architecture (R1 to R13)
      - minor
      - The check stands only inside the span. Outside it h keeps its sign and only h^2 counts.
      - ``tests/jitter.test`` (sensitivity-wrong-way, sensitivity-outside).
+   * - G1
+     - The wider main inverters and ``w_starve`` of B7 raised the supply current at ff, 125 C, 1.98 V with low passives from 101.4 to 111.9 uA, over the 100 uA limit, and at tt from 45.9 to 53.7 uA.
+     - serious
+     - Partly. The bias devices of B8 brought it to 105.2 uA at 55.1 MHz there and 47.8 uA at tt, still over the limit at the crossing. Meeting it is part of the layout and matching repair.
+     - The crossing run on the extracted block (``signoff sim`` on a scratch configuration with the crossing as a corner); enaros:crossings in ``signoff/pending``.
+   * - G2
+     - With the sizes of B7 alone, 2 of 20 mismatch samples at ss, -40 C, 1.62 V with high passives ran at 19.3 and 19.9 MHz, under the 20 MHz limit, with a sigma of 20.4 % of the mean, and one sample's duty cycle was 63.6 %.
+     - serious
+     - The bias devices of B8. The same crossing over 20 samples then ran 25.5 to 29.8 MHz with a duty cycle of 43.7 to 47.6 %, and 29.0 to 33.8 MHz with nominal passives.
+     - The crossing's mismatch run (``--samples 20`` on the scratch configuration); enaros:crossings in ``signoff/pending``, since the crossing is not a CI corner.
+   * - G3
+     - The README's figures, the first cut's device table, the pending list and the CI timing were not yet updated for the new sizes.
+     - moderate
+     - Updated with the sign-off run of the final sizes, and ``.ci/run`` timed again on two cores.
+     - The README's figures and CI budget.
+   * - G4
+     - A p+ ring with its own ``vss`` text, joined to nothing, passed beside a separate ``vss`` rail, and so did a ring whose ``vss`` text sat in a subcell, because flattening moved that text onto the top cell.
+     - moderate
+     - Only labels of the top cell name nets. Each supply label must name exactly one net, and a ring counts only on that net.
+     - ``tests/guard_ring_test.py`` (ring with its own vss label, label in subcell).
+   * - G5
+     - A net carrying both supply labels, or a label ``vdd,vss``, let one ring pass as both, because the extractor joins a net's names with commas.
+     - minor
+     - A net with both labels and a label with a comma stop the check with an error.
+     - ``tests/guard_ring_test.py`` (supply labels on one net, label with comma).
+   * - G6
+     - A ring whose sides meet only at a corner counted as closed.
+     - minor
+     - The rings are merged with minimum coherence, so pieces that meet at a corner stay apart and leave no hole.
+     - ``tests/guard_ring_test.py`` (ring closed only at a corner).
+   * - G7
+     - Only the gate was held inside the ring, so a drain diffusion that ran out across the ring passed.
+     - minor
+     - The whole diffusion island of each device must lie in the hole.
+     - ``tests/guard_ring_test.py`` (drain across the ring).
+   * - G8
+     - A device with ``m=2`` drawn as two fingers on one diffusion counts as one device and fails the count.
+     - minor
+     - None. The generator folds single devices into fingers that the schematic does not show, so finger counts cannot be compared either. Our blocks repeat instances and do not use ``m=``.
+     - Listed miss in ``tests/guard_ring_test.py`` (two fingers for m2), which fails as expected.
+   * - G9
+     - The error for a gate under both implants gave its place rounded to whole microns.
+     - minor
+     - The place is printed as in the other messages.
+     - ``tests/guard_ring_test.py`` (gate with both implants).
+   * - G10
+     - The sky130 layer table was written in the check and in the case generator, and the Python interpreter was chosen in three places. The KLayout module was installed without a version.
+     - minor
+     - The case generator imports the check's table, the Makefile chooses the interpreter for the check and its cases, and ``.ci/run`` installs ``klayout`` 0.30.12 where the module is missing.
+     - Read in review.
 
-The rows V1 to V5 come from one reviewer who had no part in the stage changes of B1 and S1, the rows W1 to W7 from one reviewer who had no part in the window repair, the rows M1 to M5 from one reviewer who had no part in the jitter model, and the rows M6 to M10 from a second reviewer who had no part in the change that M1 made to the plan. The second reviewer ran 21 corners and crossings, 44 mismatch runs, the disabled and stopped states and startup on the third try's extracted netlist, and found the window opening once and closing once on every edge, with one threshold crossing each way. The reviewer simulated the first sizes (``w_starve`` 1.68 um, bias devices 2 and 4 um, control starving device at 1.0 times ``w_starve``). The sizes were raised afterwards, when the extracted layout ran at 18 MHz, so the figures of V1, V2, V4 and V5 are of the schematic at those first sizes, and V3's of mismatch samples at those sizes.
+The rows V1 to V5 come from one reviewer who had no part in the stage changes of B1 and S1, the rows W1 to W7 from one reviewer who had no part in the window repair, the rows M1 to M5 from one reviewer who had no part in the jitter model, the rows M6 to M10 from a second reviewer who had no part in the change that M1 made to the plan, and the rows G1 to G10 from one reviewer who had no part in the guard-ring check and the sizes of B7. That reviewer ran the sizes of B7 before the bias devices were lengthened. B8 and the figures after it have not been reviewed by anyone without a part in them. The second reviewer ran 21 corners and crossings, 44 mismatch runs, the disabled and stopped states and startup on the third try's extracted netlist, and found the window opening once and closing once on every edge, with one threshold crossing each way. The reviewer simulated the first sizes (``w_starve`` 1.68 um, bias devices 2 and 4 um, control starving device at 1.0 times ``w_starve``). The sizes were raised afterwards, when the extracted layout ran at 18 MHz, so the figures of V1, V2, V4 and V5 are of the schematic at those first sizes, and V3's of mismatch samples at those sizes.

@@ -65,14 +65,28 @@ trnoise does not repeat from run to run in this ngspice, whatever the seed, so p
 
 `make test` also runs the static noise case, `bin/enaros noise-static`, at the noise step that the jitter bench used. One plain stage sits at its threshold with its input tied to its output and 5 fF of load. The white part of its `.noise` output through a noiseless band-pass (38.5 to 385 MHz at 130 ps, two poles each side) must agree within 10 % with the RMS of a transient of the same circuit carrying the sized trnoise source. The flicker generators are left out of the `.noise` side, because this stage's flicker corner lies near 59 MHz and leaves no room for a band a decade above it and below 1/(20 T).
 
+## Guard rings and planted faults
+
+Extraction does not see a missing guard ring, so `checks/guard_ring.py` reads the built GDS and the schematic (`make check-guard-ring` runs it on the block). It traces every p+ and n+ tap ring through its contacts and metal, and takes the rings on the net labelled `vss`, and the n+ rings on the net labelled `vdd` inside an n-well. Every NMOS diffusion must lie in the hole of such a p+ ring and every PMOS diffusion in the hole of such an n+ ring within its own well. A device is the set of gates on one diffusion island that share a gate net, and the count of each type must equal the schematic's. The check prints each device outside a ring and exits 1. It stops with exit 2 on an empty layout, a missing top cell, a missing label, a label that names two unjoined nets, one net that carries both supply labels, and an unreadable layout or schematic. Only labels of the top cell name nets, and rings that meet only at a corner do not count as closed.
+
+`tests/guard_ring_test.py` draws small layouts (`tests/cases/guard_ring/draw.py`) and checks each case, and it also runs the check on the built block and on a copy with a notch cut into its NMOS ring. One case is a listed miss that fails as expected: a device with `m=2` in the schematic, drawn as two fingers on one diffusion, counts as one device. The check counts gate nets per diffusion island because the layout generator folds a single device into fingers that the schematic does not show.
+
+The sign-off configuration plants three faults, each a patch in `tests/faults/` that signoff applies to a copy:
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| slew_flip | the jitter model multiplies the noise density by the squared net current | spec:model_agreement |
+| starving_w8 | `w_starve` eight times wider, so both starving devices of every stage widen and no bias device does | spec:frequency |
+| no_guard_ring | the layout script leaves out the p+ ring around the NMOS row | `make check-guard-ring`, which prints "outside a guard ring" |
+
 ## Set-up and use
 
 Two commands do everything on a fresh machine:
 
     make        # renders the netlist and the startup bench, draws the layout, runs the sign-off
-    make test   # the test command: unit tests, generated files, layout, sign-off, bench solver, static noise case, disabled state
+    make test   # the test command: unit tests, generated files, layout, guard-ring cases, sign-off, bench solver, static noise case, disabled state
 
-The project needs `signoff`, the sign-off command on the machine's PATH (see `signoff help`). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which `.ci/run` prints. The other tools are Magic, Netgen, KLayout, ngspice, Tcl 8.6 with tcllib and Python 3.11 or newer, with the SKY130 kit under `$PDK_ROOT`. `.ci/run` installs the Debian packages it needs and runs `make test` with an empty HOME.
+The project needs `signoff`, the sign-off command on the machine's PATH (see `signoff help`). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which `.ci/run` prints. The other tools are Magic, Netgen, KLayout, ngspice, Tcl 8.6 with tcllib and Python 3.11 or newer with KLayout's Python module (`klayout` 0.30.12 from PyPI), with the SKY130 kit under `$PDK_ROOT`. The Makefile runs Python as `$PYTHON_EXE` where that is set, else as `python3`. `.ci/run` installs the Debian packages it needs and runs `make test` with an empty HOME.
 
 ## Repository
 
@@ -84,8 +98,9 @@ The project needs `signoff`, the sign-off command on the machine's PATH (see `si
 | `bin/enaros` | the command: `enaros jitter` (the jitter bench) and `enaros noise-static` (the static noise case) |
 | `enaros/` | the Tcl package: netlist rendering, limits reader, ngspice runs, waveform tables and crossings, stage fixtures, jitter model, trnoise sizing, jitter bench, static noise case, disabled-state check, window measurement |
 | `benches/` | the osc bench, the generated startup bench and the window bench |
+| `checks/` | `guard_ring.py`, the KLayout check of the guard rings |
 | `signoff/` | configuration, locked limits, pending list |
-| `tests/` | tcltest files, `cases/` (our own inputs), `faults/` (planted bugs, as patches), `run.sh` (the body of `make test`) |
+| `tests/` | tcltest files, `guard_ring_test.py`, `cases/` (our own inputs), `faults/` (planted bugs, as patches), `run.sh` (the body of `make test`) |
 | `doc/` | first cut, jitter model, design review |
 
 ## CI budget

@@ -16,20 +16,20 @@ Every control node is driven by an inverter or the transmission gate, so with en
 
 | Device | Role | W / L (um) |
 |---|---|---|
-| xmps, xmns | starving PMOS and NMOS | 5.4 / 0.5, 3.6 / 0.5 |
-| xmp, xmn | main inverter | 1.0 / 0.15, 0.5 / 0.15 |
-| xmsw, xmlim | stealing switch and its limiter | 0.42 / 0.15, 1.08 / 0.5 |
-| xmcs, xmcp, xmcn | starved opening inverter | 5.4 / 0.5, 1.0 / 0.15, 0.42 / 0.15 |
+| xmps, xmns | starving PMOS and NMOS | 6.6 / 0.5, 4.4 / 0.5 |
+| xmp, xmn | main inverter | 2.5 / 0.15, 1.25 / 0.15 |
+| xmsw, xmlim | stealing switch and its limiter | 0.42 / 0.15, 1.32 / 0.5 |
+| xmcs, xmcp, xmcn | starved opening inverter | 6.6 / 0.5, 1.0 / 0.15, 0.42 / 0.15 |
 | xmhp, xmhn | closing detector | 2.0 / 0.15, 0.42 / 2.0 |
 | xmgp/xmgn | inverter after the detector | 0.42 / 0.15 |
 | xmtp, xmtn | transmission gate from `a` to `vc` | 0.42 / 0.15 each |
 | xmpd | pull-down of `vc` | 0.42 / 0.5 |
 | xrbias | bias resistor, res_xhigh_po | 0.35 / 34 |
-| xmbd, xmbm, xmbp | bias diode, mirror, PMOS diode | 1.0 / 0.5, 1.0 / 0.5, 2.0 / 0.5 |
+| xmbd, xmbm, xmbp | bias diode, mirror, PMOS diode | 2.0 / 1.0, 2.0 / 1.0, 5.0 / 1.0 |
 
 ## Why these sizes
 
-The bias is a 0.35 by 34 um xhigh resistor (about 250 kOhm) into a diode NMOS of 1 / 0.5 um, mirrored to a diode PMOS of 2 / 0.5 um: 4.2 uA in each branch at typical, 8.3 uA in all, which is also the disabled supply current. The starving devices use L = 0.5 um so that their current follows the mirror ratio.
+The bias is a 0.35 by 34 um xhigh resistor (about 250 kOhm) into a diode NMOS of 2 / 1 um, mirrored to a diode PMOS of 5 / 1 um: about 4.3 uA in each branch at typical, 8.7 uA in all, which is also the disabled supply current. The starving devices use L = 0.5 um so that their current follows the mirror ratio. The bias devices are twice as long, which cuts their mismatch (see below). The shorter starving devices then carry somewhat more than their W/L ratio says, and that gain moves a little over the corners.
 
 The first sizes (`w_starve` 1.68 um, bias devices 2 and 4 um, control starving device 1.0 times `w_starve`) gave 68 MHz on the schematic but only 18 MHz on the extracted layout. The junction capacitance of the drawn diffusions (the schematic netlist has no diffusion areas) and about 8 fF of wiring on each ring node triple the node capacitance. The bias devices were halved, which doubles every mirror ratio, and `w_starve` went to 3.2 um, for about 3.5 times the stage currents. At that current the first control path opened the window only after the crossing, so its control starving device went to 2.0 times `w_starve`, and the steal share came down to 0.4 of the mirror ratio so that the plateau keeps enough net current. These choices were made from runs on the extracted layout at typical, with `signoff extract` and a copy of the osc deck.
 
@@ -46,7 +46,31 @@ The narrow `xmcp` turned on later than the main PMOS at the slow, cold corner, b
 
 The closing detector's sizes come from DC sweeps of candidate inverters on a forced ring node, with the stage's switch held off, at the seven corners and at sf, ss and fs at -40 C and 1.62 V, on the schematic (exploration decks, not kept). With a 1.0 / 0.15 um PMOS and a 0.42 / 1.0 um NMOS its threshold lay 8 and 13 mV below the main inverter's at fs and ss at -40 C and 1.62 V. With 2.0 / 0.15 and 0.42 / 2.0 um it lies 6 mV above at ss, -40 C, 1.62 V, 11 mV above at fs there, and 60 to 269 mV above at the seven corners. An NMOS of 4 um length would add only 20 to 25 mV at the cold crossings. In the ring the detector and the inverter after it add their delay at the reduced slew, so the window closes 399 to 499 mV above the threshold. The margins of 100 mV in the rows window_open and window_close are about four times the 25.6 mV sigma of a stage threshold over 20 mismatch samples at typical (`make study-window`). In that study the least open margin was 292 mV and the least close margin 356 mV, against 426 and 446 mV without mismatch.
 
-The main inverter is kept small (1.0 and 0.5 um) because its gates load the previous stage. The buffer starts with a copy of a stage's starved main inverter, so it switches where the ring does. Its second inverter is skewed (2.1 / 0.42 um) to pull the buffered duty cycle down by about 2 points, and the third drives the 20 fF load.
+The main inverter was first kept small (1.0 and 0.5 um) because its gates load the previous stage. That made it, and not the starving devices, the limit on the stage current at high currents. With `w_starve` eight times wider (the planted fault starving_w8) the supply current at typical rose only from 46 to 155 uA and the extracted ring from 43.3 to 122 MHz, inside the 20 to 200 MHz window, so the frequency did not follow the starving width as the plan requires (design review, B7). The main devices must carry several times the starved current near the middle of the input's swing. The runs below were made on the extracted layout at tt with `signoff sim signoff/ro_steal5_sky130.toml osc --samples 0`, on 2026-12-24.
+
+| Main inverter N / P (um) | `w_starve` (um) | Frequency | Supply current | With `w_starve` times 8 |
+|---|---|---|---|---|
+| 0.5 / 1.0 | 3.6 | 43.3 MHz | 45.9 uA | 122.4 MHz, 154.6 uA |
+| 1.0 / 2.0 | 3.6 | 40.0 MHz | 46.8 uA | 189.4 MHz, 230.0 uA |
+| 1.25 / 2.5 | 4.4 | 42.7 MHz | 53.7 uA | 265.7 MHz, 331.8 uA |
+| 1.5 / 3.0 | 3.6 | 31.3 MHz | 45.3 uA | 313.0 MHz, 327.9 uA |
+| 1.5 / 3.0 | 5.0 | 43.7 MHz | 58.7 uA | 390.1 MHz, 413.2 uA |
+
+The wider main inverter loads each ring node with a few femtofarads more, so `w_starve` went from 3.6 to 4.4 um to keep the frequency near 43 MHz. The 1.25 / 2.5 um inverter is the smallest of these that leaves the patched ring well above 200 MHz, and it costs about 8 uA of supply current at typical. Widening `xmcp` with the main PMOS (2.5 um) was tried too. It slowed the ring to 40.4 MHz and the patched ring to 214 MHz, and the window opened early enough without it (least open margin 252 mV at sf_cold_low), so `xmcp` stays at 1.0 um. Note that the patched layout is three times as long (about 240 um) because the wide starving devices are folded into many fingers, so the return wire of ring5 also grows with the fault.
+
+Once the frequency follows the starving current, the mismatch of the bias devices moves every stage at once, while the mismatch of one stage's own devices averages over the five. With the bias devices at 1.0 / 0.5 and 2.0 / 0.5 um, the spread of frequency over the 20 mismatch samples at tt rose from 9.0 to 14.7 %, the duty cycle reached 59.4 % against the 60 % row, and at ss, -40 C, 1.62 V with high passives two of 20 samples ran under 20 MHz (design review, B8 and G2). The bias devices got their own length, `l_bias`. The runs below are on the extracted layout with the configuration's 20 mismatch samples, with the main inverters at 1.25 / 2.5 um (`signoff sim signoff/ro_steal5_sky130.toml osc --corner tt`, and the same on a scratch configuration with the crossing as a corner, on 2026-12-24).
+
+| Bias devices N / P, W / L (um) | `w_starve` (um) | Area | Frequency at tt | Spread at tt | Duty over samples at tt | Frequency over samples at ss, -40 C, 1.62 V, nominal passives |
+|---|---|---|---|---|---|---|
+| 1.0 / 0.5, 2.0 / 0.5 | 4.4 | 932 um2 | 42.7 MHz | 14.7 % | 51.1 to 59.4 % | 22.2 to 45.7 MHz |
+| 2.0 / 1.0, 4.0 / 1.0 | 4.4 | 952 um2 | 46.6 MHz | 4.7 % | 45.2 to 48.9 % | 29.7 to 35.2 MHz |
+| 2.0 / 1.0, 5.0 / 1.0 | 4.4 | 952 um2 | 43.9 MHz | 4.3 % | 46.2 to 49.8 % | 29.0 to 33.8 MHz |
+| 4.0 / 2.0, 8.0 / 2.0 | 4.4 | 1053 um2 | 40.9 MHz | 3.5 % | 42.9 to 46.3 % | 24.9 to 28.9 MHz |
+| all starving and bias devices at L = 1 um | 8.8 | 1648 um2 | 41.9 MHz | 6.8 % | 51.1 to 54.4 % | 31.8 to 40.6 MHz |
+
+The areas are Magic's bounding boxes from the layout script. Lengthening every mirror device breaks the area row, while the bias devices alone cost 20 um2. The 5 um PMOS diode brings the frequency back near 43 MHz and the duty cycle up by about one point. With the longer bias devices the buffered duty cycle sits at 47 to 49 % over the corners, where it was 52 to 54 %. The cause of that shift was not isolated.
+
+The buffer starts with a copy of a stage's starved main inverter, so it switches where the ring does. Its second inverter is skewed (2.1 / 0.42 um) to pull the buffered duty cycle down by about 2 points, and the third drives the 20 fF load.
 
 ## Known weaknesses
 
