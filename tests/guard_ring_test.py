@@ -23,16 +23,8 @@ def run(gds, netlist=os.path.join(CASES, "pair.spice"), *options):
     return result.returncode, result.stdout + result.stderr
 
 
-def pmos_half(drawing):
-    drawing.well(0, 6, 5, 11)
-    drawing.ring(0.4, 6.4, 4.6, 10.6, "nsdm", "vdd")
-    drawing.device(2, 8, "psdm")
-
-
 def drawn(name, **changes):
-    path = os.path.join(WORK, name + ".gds")
-    draw.pair(path, **changes)
-    return path
+    return draw.pair(os.path.join(WORK, name + ".gds"), **changes)
 
 
 class Pair(unittest.TestCase):
@@ -61,117 +53,67 @@ class Pair(unittest.TestCase):
         self.assertIn("NMOS at (8.500, 2.325) um is outside a guard ring tied to vss", output)
 
     def test_device_in_own_ring_joined_to_vss_passes(self):
-        path = os.path.join(WORK, "outside_joined.gds")
-        drawing = draw.Drawing()
-        drawing.ring(0, 0, 5, 5, "psdm", "vss")
-        drawing.device(8, 2, "nsdm")
-        drawing.ring(6, 0, 11, 5, "psdm", "")
-        drawing.paint("met1", draw.box(0, 2.9, 6.29, 3.1))
-        pmos_half(drawing)
-        drawing.write(path)
-        code, output = run(path)
+        strap = lambda drawing: drawing.paint("met1", draw.box(0, 2.9, 6.29, 3.1))
+        code, output = run(drawn("outside_joined", nmos_outside=True, outside_label="", extra=strap))
         self.assertEqual(code, 0, output)
 
     def test_ring_with_its_own_vss_label_fails(self):
-        path = os.path.join(WORK, "stray_label.gds")
-        drawing = draw.Drawing()
-        drawing.ring(0, 0, 5, 5, "psdm", "vss")
-        drawing.text("vss", 8, 1)
-        drawing.paint("met1", draw.box(7, 0.8, 9, 1.2))
-        drawing.device(2, 2, "nsdm")
-        pmos_half(drawing)
-        drawing.write(path)
-        code, output = run(path)
+        code, output = run(drawn("stray_label", extra=lambda drawing: drawing.pad("vss", 8, 1)))
         self.assertEqual(code, 2, output)
         self.assertIn("label vss names 2 nets that are not joined", output)
 
     def test_label_in_subcell_names_nothing(self):
-        path = os.path.join(WORK, "subcell_label.gds")
-        drawing = draw.Drawing()
-        inner = drawing.layout.create_cell("ring")
-        drawing.ring(0, 0, 5, 5, "psdm", "vss")
-        drawing.device(2, 2, "nsdm")
-        pmos_half(drawing)
-        # move everything but the PMOS half into a subcell
-        for index in drawing.layout.layer_indexes():
-            shapes = drawing.top.shapes(index)
-            moved = [shape for shape in shapes.each() if shape.bbox().top <= 5000]
-            for shape in moved:
-                inner.shapes(index).insert(shape)
-                shapes.erase(shape)
-        drawing.top.insert(db.CellInstArray(inner.cell_index(), db.Trans()))
-        drawing.write(path)
-        code, output = run(path)
+        # everything but the PMOS half moves into a subcell
+        def into_subcell(drawing):
+            inner = drawing.layout.create_cell("ring")
+            for index in drawing.layout.layer_indexes():
+                shapes = drawing.top.shapes(index)
+                for shape in [shape for shape in shapes.each() if shape.bbox().top <= 5000]:
+                    inner.shapes(index).insert(shape)
+                    shapes.erase(shape)
+            drawing.top.insert(db.CellInstArray(inner.cell_index(), db.Trans()))
+        code, output = run(drawn("subcell_label", extra=into_subcell))
         self.assertEqual(code, 2, output)
         self.assertIn("no label vss", output)
 
     def test_supply_labels_on_one_net_fail(self):
-        path = os.path.join(WORK, "short.gds")
-        drawing = draw.Drawing()
-        drawing.ring(0, 0, 5, 5, "psdm", "vss")
-        drawing.device(2, 2, "nsdm")
-        pmos_half(drawing)
-        drawing.paint("met1", draw.box(0, 2.9, 0.69, 9.0))
-        drawing.write(path)
-        self.assertEqual(run(path)[0], 2)
-        self.assertIn("vss and vdd are one net", run(path)[1])
+        short = lambda drawing: drawing.paint("met1", draw.box(0, 2.9, 0.69, 9.0))
+        code, output = run(drawn("short", extra=short))
+        self.assertEqual(code, 2, output)
+        self.assertIn("vss and vdd are one net", output)
 
     def test_label_with_comma_fails(self):
-        path = os.path.join(WORK, "comma.gds")
-        drawing = draw.Drawing()
-        drawing.ring(0, 0, 5, 5, "psdm", "vss")
-        drawing.device(2, 2, "nsdm")
-        pmos_half(drawing)
-        drawing.text("vss,vdd", 3, 12)
-        drawing.paint("met1", draw.box(2.8, 11.8, 3.2, 12.2))
-        drawing.write(path)
-        code, output = run(path)
+        code, output = run(drawn("comma", extra=lambda drawing: drawing.pad("vss,vdd", 3, 12)))
         self.assertEqual(code, 2, output)
         self.assertIn("label 'vss,vdd' holds a comma", output)
 
     def test_ring_closed_only_at_a_corner_fails(self):
-        path = os.path.join(WORK, "corner.gds")
-        drawing = draw.Drawing()
         # the right side stops short, and a square meets the top side at one corner only
-        ring = draw.RING
-        for side in (draw.box(0, 0, 5, ring), draw.box(0, 5 - ring, 5 - ring, 5),
-                     draw.box(0, 0, ring, 5), draw.box(5 - ring, 0, 5, 5 - 2 * ring),
-                     draw.box(5 - ring, 5 - 2 * ring, 5, 5 - ring)):
-            for layer in ("tap", "li"):
-                drawing.paint(layer, side)
-            drawing.paint("psdm", side.enlarged(0.125, 0.125))
-        drawing.paint("licon", draw.box(0.06, 2.5, 0.23, 2.67))
-        drawing.paint("mcon", draw.box(0.06, 2.5, 0.23, 2.67))
-        drawing.paint("met1", draw.box(0, 2.0, ring, 3.17))
-        drawing.text("vss", ring / 2, 2.5)
-        drawing.device(2, 2, "nsdm")
-        pmos_half(drawing)
-        drawing.write(path)
-        code, output = run(path)
+        def corner_ring(drawing):
+            ring = draw.RING
+            for side in (draw.box(0, 0, 5, ring), draw.box(0, 5 - ring, 5 - ring, 5),
+                         draw.box(0, 0, ring, 5), draw.box(5 - ring, 0, 5, 5 - 2 * ring),
+                         draw.box(5 - ring, 5 - 2 * ring, 5, 5 - ring)):
+                for layer in ("tap", "li"):
+                    drawing.paint(layer, side)
+                drawing.paint("psdm", side.enlarged(0.125, 0.125))
+            drawing.paint("licon", draw.box(0.06, 2.5, 0.23, 2.67))
+            drawing.paint("mcon", draw.box(0.06, 2.5, 0.23, 2.67))
+            drawing.paint("met1", draw.box(0, 2.0, ring, 3.17))
+            drawing.text("vss", ring / 2, 2.5)
+        code, output = run(drawn("corner", nmos_ring=False, nmos_label=None, extra=corner_ring))
         self.assertEqual(code, 1, output)
         self.assertIn("NMOS at (2.500, 2.325) um is outside a guard ring tied to vss", output)
 
     def test_drain_across_the_ring_fails(self):
-        path = os.path.join(WORK, "diff_through_ring.gds")
-        drawing = draw.Drawing()
-        drawing.ring(0, 0, 5, 5, "psdm", "vss")
-        drawing.device(2, 2, "nsdm")
-        drawing.paint("diff", draw.box(3.0, 2.0, 7.0, 2.65))
-        pmos_half(drawing)
-        drawing.write(path)
-        code, output = run(path)
+        drain = lambda drawing: drawing.paint("diff", draw.box(3.0, 2.0, 7.0, 2.65))
+        code, output = run(drawn("diff_through_ring", extra=drain))
         self.assertEqual(code, 1, output)
         self.assertIn("outside a guard ring tied to vss", output)
 
     def test_gate_with_both_implants_names_its_place(self):
-        path = os.path.join(WORK, "two_implants.gds")
-        drawing = draw.Drawing()
-        drawing.ring(0, 0, 5, 5, "psdm", "vss")
-        drawing.device(2, 2, "nsdm")
-        drawing.paint("psdm", draw.box(2.4, 2.2, 2.6, 2.4))
-        pmos_half(drawing)
-        drawing.write(path)
-        code, output = run(path)
+        implant = lambda drawing: drawing.paint("psdm", draw.box(2.4, 2.2, 2.6, 2.4))
+        code, output = run(drawn("two_implants", extra=implant))
         self.assertEqual(code, 2, output)
         self.assertIn("gate at (2.500, 2.325) um has 2 implants", output)
 
@@ -179,27 +121,14 @@ class Pair(unittest.TestCase):
     # because the check counts gate nets per diffusion island and the schematic counts m
     @unittest.expectedFailure
     def test_two_fingers_for_m2_pass(self):
-        path = os.path.join(WORK, "two_finger.gds")
-        drawing = draw.Drawing()
-        drawing.ring(0, 0, 5, 5, "psdm", "vss")
-        drawing.device(2, 2, "nsdm")
-        drawing.paint("poly", draw.box(2.725, 1.8, 2.875, 2.85))
-        drawing.paint("poly", draw.box(2.425, 2.85, 2.875, 3.0))
-        pmos_half(drawing)
-        drawing.write(path)
-        code, output = run(path, os.path.join(CASES, "pair_m2.spice"))
+        def second_finger(drawing):
+            drawing.paint("poly", draw.box(2.725, 1.8, 2.875, 2.85))
+            drawing.paint("poly", draw.box(2.425, 2.85, 2.875, 3.0))
+        code, output = run(drawn("two_finger", extra=second_finger), os.path.join(CASES, "pair_m2.spice"))
         self.assertEqual(code, 0, output)
 
     def test_ring_tied_to_another_net_fails(self):
-        path = os.path.join(WORK, "other_net.gds")
-        drawing = draw.Drawing()
-        drawing.ring(0, 0, 5, 5, "psdm", "en")
-        drawing.device(2, 2, "nsdm")
-        pmos_half(drawing)
-        drawing.text("vss", 3, 12)
-        drawing.paint("met1", draw.box(2.8, 11.8, 3.2, 12.2))
-        drawing.write(path)
-        code, output = run(path)
+        code, output = run(drawn("other_net", nmos_label="en", extra=lambda drawing: drawing.pad("vss", 3, 12)))
         self.assertEqual(code, 1, output)
         self.assertIn("NMOS at (2.500, 2.325) um is outside a guard ring tied to vss", output)
         self.assertNotIn("PMOS", output)
@@ -220,16 +149,8 @@ class Pair(unittest.TestCase):
         self.assertIn("1 NMOS in the layout, 2 in the schematic", output)
 
     def test_one_device_more_in_layout_fails(self):
-        path = os.path.join(WORK, "three.gds")
-        drawing = draw.Drawing()
-        drawing.ring(0, 0, 5, 5, "psdm", "vss")
-        drawing.device(2, 2, "nsdm")
-        drawing.device(2, 3.5, "nsdm")
-        drawing.well(0, 6, 5, 11)
-        drawing.ring(0.4, 6.4, 4.6, 10.6, "nsdm", "vdd")
-        drawing.device(2, 8, "psdm")
-        drawing.write(path)
-        code, output = run(path)
+        second = lambda drawing: drawing.device(2, 3.5, "nsdm")
+        code, output = run(drawn("three", extra=second))
         self.assertEqual(code, 1, output)
         self.assertIn("2 NMOS in the layout, 1 in the schematic", output)
 

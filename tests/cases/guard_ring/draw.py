@@ -52,6 +52,11 @@ class Drawing:
         if label:
             self.text(label, x0 + RING / 2, contact_y)
 
+    # a label on a small metal 1 pad of its own
+    def pad(self, name, x, y):
+        self.text(name, x, y)
+        self.paint("met1", box(x - 0.2, y - 0.2, x + 0.2, y + 0.2))
+
     def well(self, x0, y0, x1, y1):
         self.paint("nwell", box(x0, y0, x1, y1))
 
@@ -61,7 +66,7 @@ class Drawing:
 
 # The passing pair, or one of its variants
 def pair(path, nmos_ring=True, nmos_gap=False, nmos_label="vss", pmos_ring=True, pmos_label="vdd",
-         nmos_outside=False, outside_label=None, pmos_outside_well=False, top="pair"):
+         nmos_outside=False, outside_label=None, pmos_outside_well=False, top="pair", extra=None):
     drawing = Drawing(top)
     if nmos_ring:
         drawing.ring(0, 0, 5, 5, "psdm", nmos_label, nmos_gap)
@@ -75,16 +80,17 @@ def pair(path, nmos_ring=True, nmos_gap=False, nmos_label="vss", pmos_ring=True,
     if pmos_ring:
         drawing.ring(0.4, 6.4, 4.6, 10.6, "nsdm", pmos_label)
     else:
-        drawing.text(pmos_label, 1, 10)
-        drawing.paint("met1", box(0.8, 9.8, 1.2, 10.2))
+        drawing.pad(pmos_label, 1, 10)
     if pmos_outside_well:
         drawing.device(7, 8, "psdm")
     else:
         drawing.device(2, 8, "psdm")
     if not nmos_ring and nmos_label:
-        drawing.text(nmos_label, 1, 0.5)
-        drawing.paint("met1", box(0.8, 0.3, 1.2, 0.7))
+        drawing.pad(nmos_label, 1, 0.5)
+    if extra is not None:
+        extra(drawing)
     drawing.write(path)
+    return path
 
 
 def empty(path):

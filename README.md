@@ -17,23 +17,25 @@ The limits and corners are the specification's, in `signoff/ro_steal5_sky130.lim
 
 ## Figures
 
-From `signoff run signoff/ro_steal5_sky130.toml` (signoff 1.6c) on the extracted layout with RC parasitics, on 2026-12-24, after the steal-window repair and before the jitter bench. Lock, drc, lvs, pex, lef and rebuilt passed and every spec row that had a bench was met. The jitter bench adds no corner figure, because the jitter rows are judged at tt only.
+From `signoff run signoff/ro_steal5_sky130.toml` (signoff 1.6c) on the extracted layout with RC parasitics, on 2026-12-24, with the main inverters at 1.25 / 2.5 um, `w_starve` at 4.4 um and the bias devices at L = 1 um (design review, B7 and B8). The verdict was SIGNOFF PASS. Drc, lvs, pex, lef and rebuilt passed, every binding row was met, and the faults check caught slew_flip, starving_w8 and no_guard_ring. Lock was not applicable in that scratch clone, which had no `../shared` beside it. The jitter rows are judged at tt only, so the jitter bench adds no corner figure.
 
 | Corner | freq_mhz | duty_pct | idd_ua | idd_off_ua | cycles | open_margin_mv | close_margin_mv | recrossings |
 |---|---|---|---|---|---|---|---|---|
-| tt | 43.3 | 52.8 | 45.9 | 8.31 | 1 | 425.5 | 445.8 | 0 |
-| ss_hot | 34.1 | 53.3 | 33.6 | 6.28 | 1 | 436.8 | 473.6 | 0 |
-| ff_cold | 54.5 | 51.9 | 69.0 | 11.2 | 1 | 400.7 | 443.4 | 0 |
-| sf | 45.6 | 51.5 | 47.7 | 8.59 | 1 | 360.7 | 492.9 | 0 |
-| fs | 40.6 | 53.7 | 43.9 | 8.04 | 1 | 504.6 | 398.7 | 0 |
-| ff_cold_rhigh | 41.2 | 51.9 | 55.4 | 8.48 | 1 | 384.2 | 403.2 | 0 |
-| sf_cold_low | 40.3 | 51.3 | 32.9 | 7.95 | 1 | 288.4 | 498.6 | 0 |
+| tt | 43.9 | 48.2 | 47.8 | 8.68 | 1 | 414.6 | 524.4 | 0 |
+| ss_hot | 38.6 | 48.4 | 37.4 | 6.66 | 1 | 423.9 | 600.9 | 0 |
+| ff_cold | 50.5 | 48.7 | 68.0 | 11.6 | 1 | 451.8 | 412.7 | 0 |
+| sf | 43.9 | 48.0 | 48.2 | 8.90 | 1 | 316.1 | 548.7 | 0 |
+| fs | 44.2 | 48.2 | 47.9 | 8.47 | 1 | 527.1 | 500.8 | 0 |
+| ff_cold_rhigh | 37.5 | 49.0 | 54.0 | 8.74 | 1 | 425.2 | 325.5 | 0 |
+| sf_cold_low | 39.7 | 46.6 | 33.2 | 8.33 | 1 | 188.0 | 614.4 | 0 |
 
-The bounding box is 883 um2, guard rings included. Every stage node sat within 0.02 % of vdd of a rail with en low and 100 ns after a running ring was stopped (`enaros/check_disabled.tcl` compares the disabled current with the bias current probed on the schematic). Over 20 mismatch samples at typical the duty cycle ran from 47.8 to 58.0 %, and the frequency spread (sigma over mean) was 9.0 %, which misses the stretch row's 5 %. With the review's mismatch draw (`--only spec --seed 2412`), which put three samples above 60 % before the window repair, the duty cycle ran from 49.9 to 54.6 % and the spread was 13.0 %.
+The bounding box is 965 um2, guard rings included. Every stage node sat within 0.02 % of vdd of a rail with en low and 100 ns after a running ring was stopped (`enaros/check_disabled.tcl` compares the disabled current with the bias current probed on the schematic). Over 20 mismatch samples at typical the duty cycle ran from 46.2 to 49.8 %, and the frequency spread (sigma over mean) was 4.3 %, which meets the stretch row's 5 %. With two other draws (`signoff sim signoff/ro_steal5_sky130.toml osc --corner tt --seed 2412`, and `--seed 7331`) the duty cycle ran from 47.4 to 49.8 % and from 46.6 to 50.0 %, with spreads of 4.9 and 4.4 %.
 
-At tt the jitter bench gave 25.95 ps of period jitter in the sign-off run of `.ci/run` (2026-12-24), against 25.38 ps from the model, 2.2 % apart, and the verdict was SIGNOFF PASS with the slew_flip fault caught. An earlier `signoff sim signoff/ro_steal5_sky130.toml jitter --corner tt` the same day gave 26.79 ps of period jitter in trnoise against 25.38 ps from the model, 5.2 % apart, with a numerical floor of 1.24 ps and a noise step of 138 ps. That meets the specification's jitter row (at least 5 ps), its stretch goal (20 ps) and model_agreement (within 40 %, 20 % aimed for). trnoise does not repeat from run to run, so the jitter figure is one draw. On the schematic the same bench gave 35.53 against 32.87 ps (7.5 %). `doc/model.md` explains the model and its worked example.
+At tt the jitter bench gave 19.02 ps of period jitter in that run against 20.72 ps from the model, 8.9 % apart, with a numerical floor of 1.84 ps and a noise step of 190 ps. That meets the specification's jitter row (at least 5 ps) and model_agreement (within 40 %, 20 % aimed for), and misses the stretch goal of 20 ps, which the first cut met with 25 to 27 ps. trnoise does not repeat from run to run, so the jitter figure is one draw. `doc/model.md` explains the model and its worked example.
 
-Against the design targets, the typical frequency of 43.3 MHz misses 55 to 70 MHz, because the repaired window steals over most of each rising edge and its detector loads every ring node. The typical supply current of 45.9 uA misses the 40 uA target, and the duty of 51.3 to 53.7 % misses 47 to 53 % at two corners. The area meets the 1000 um2 aim. The wiring and junction capacitance of the layout roughly triples each node's capacitance against the schematic, so the stage currents had to rise (`doc/first_cut.md`).
+With starving_w8 applied, the patched ring ran at 226.2 MHz at tt and 172.1 to 284.8 MHz over the seven corners, outside the window at all but sf_cold_low (the faults check of the same run). The first cut's 0.5 / 1.0 um main inverters had limited the stage current, so the same patch ran only 122.4 MHz there (`doc/first_cut.md`).
+
+Against the design targets, the typical frequency of 43.9 MHz misses 55 to 70 MHz, because the window steals over most of each rising edge and its detector loads every ring node. The typical supply current of 47.8 uA misses the 40 uA target, and the duty of 46.6 % at sf_cold_low misses 47 to 53 %. The area meets the 1000 um2 aim. The wiring and junction capacitance of the layout roughly triples each node's capacitance against the schematic, so the stage currents had to rise (`doc/first_cut.md`).
 
 ## Benches
 

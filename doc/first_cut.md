@@ -42,7 +42,7 @@ That first control path was replaced when the window bench showed it failing on 
 | 3 | as 2, with `w_starve` 3.6 um | 182 mV at sf_cold_low, extracted | 281 mV at fs, extracted |
 | 4 | as 3, with the closing detector at 2.0 / 0.15 and 0.42 / 2.0 um | 288 mV at sf_cold_low, extracted | 399 mV at fs, extracted |
 
-The narrow `xmcp` turned on later than the main PMOS at the slow, cold corner, because the input must fall further before it conducts the same current. At the same width both start together. The longer window costs frequency (about 8 % at typical), and `w_starve` went from 3.2 to 3.6 um to win part of it back. The fourth try came from the review of this change (design review, W4), which found the third try's detector 16 and 4 mV below the next stage's threshold by DC at two cold, low-supply crossings outside the CI corners. The larger detector loads each ring node more, so the ring runs at 43.3 MHz at typical, below the 55 to 70 MHz design target, and the window opens earlier against the slower output.
+The narrow `xmcp` turned on later than the main PMOS at the slow, cold corner, because the input must fall further before it conducts the same current. At the same width both start together. The longer window costs frequency (about 8 % at typical), and `w_starve` went from 3.2 to 3.6 um to win part of it back. The fourth try came from the review of this change (design review, W4), which found the third try's detector 16 and 4 mV below the next stage's threshold by DC at two cold, low-supply crossings outside the CI corners. The larger detector loads each ring node more, so the ring ran at 43.3 MHz at typical after the fourth try, below the 55 to 70 MHz design target, and the window opens earlier against the slower output.
 
 The closing detector's sizes come from DC sweeps of candidate inverters on a forced ring node, with the stage's switch held off, at the seven corners and at sf, ss and fs at -40 C and 1.62 V, on the schematic (exploration decks, not kept). With a 1.0 / 0.15 um PMOS and a 0.42 / 1.0 um NMOS its threshold lay 8 and 13 mV below the main inverter's at fs and ss at -40 C and 1.62 V. With 2.0 / 0.15 and 0.42 / 2.0 um it lies 6 mV above at ss, -40 C, 1.62 V, 11 mV above at fs there, and 60 to 269 mV above at the seven corners. An NMOS of 4 um length would add only 20 to 25 mV at the cold crossings. In the ring the detector and the inverter after it add their delay at the reduced slew, so the window closes 399 to 499 mV above the threshold. The margins of 100 mV in the rows window_open and window_close are about four times the 25.6 mV sigma of a stage threshold over 20 mismatch samples at typical (`make study-window`). In that study the least open margin was 292 mV and the least close margin 356 mV, against 426 and 446 mV without mismatch.
 
@@ -76,4 +76,4 @@ The buffer starts with a copy of a stage's starved main inverter, so it switches
 
 The window opens early in the rising edge and closes late, so the switch steals over most of it. At sf the output crosses the threshold at 0.20 V/ns against 0.64 V/ns before the window opens, but the window lasts 4.0 ns of a 5.5 ns edge. Late in the window the charging current falls as the output nears vdd while the stolen current stays, so the net slew there drops to 0.05 V/ns on stage 5 at sf_cold_low (the least with `vc` fully on, over all stages and corners of the sign-off run). A detector threshold above that point would stall the ring, so the detector cannot go much higher. Stealing only near the threshold would save current and keep this margin, and it is left to the sizing search.
 
-The frequency and duty also spread under mismatch, from the single bias mirror (9.0 % frequency spread over 20 samples at typical). At ss, -40 C, 1.62 V two of ten samples ran below 20 MHz in the review of this change (design review, W2). The supply current at ff, 125 C, 1.98 V with low passives exceeds 100 uA (W1). A layout-only change also moved the frequency: a buffer size of 1.26 instead of 2.1 um for `w_buf2_p`, which changed the placement, took the extracted ring at typical from 55.6 to 37.4 MHz. The cause was not isolated. These go to the layout and matching repair and to the sizing search.
+Under mismatch the frequency spread over 20 samples at typical is 4.3 %, with the longer bias devices. The supply current at ff, 125 C, 1.98 V with low passives still exceeds 100 uA (105.2 uA, design review W1 and G1), and the wider main inverters cost about 2 uA at typical. The period jitter at tt fell to 19.0 ps with the longer bias devices, under the 20 ps stretch goal (28.3 ps with the wider main inverters alone, 25 to 27 ps before either). Stage 3's stolen edge now crosses the threshold with 9.4 uA of net current against 4.6 uA, by the jitter bench's fixtures in the two sign-off runs. The steal share can win the jitter back, and it is left to the sizing search. A layout-only change also moved the frequency: a buffer size of 1.26 instead of 2.1 um for `w_buf2_p`, which changed the placement, took the extracted ring at typical from 55.6 to 37.4 MHz. The cause was not isolated. These go to the layout and matching repair and to the sizing search.
