@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings against the plan, first from the review of the architecture (R1 to R13) and of its later changes (N1 to N3), then from a second reading of the plan (S1 to S3), from building the first cut (B1 onwards), and from the reviews of the stage repair (V), the window repair (W), the jitter model as built (M) and the guard-ring check with the sizes that the starving_w8 fault needed (G). Each row names the case that fails, how serious it is, what was done, and the test or run that covers it. A row whose test comes with a later part names that part, and the part stands in ``signoff/pending``.
+Findings against the plan, first from the review of the architecture (R1 to R13) and of its later changes (N1 to N3), then from a second reading of the plan (S1 to S3), from building the first cut (B1 onwards), and from the reviews of the stage repair (V), the window repair (W), the jitter model as built (M), the guard-ring check with the sizes that the starving_w8 fault needed (G) and the longer bias devices (H). Each row names the case that fails, how serious it is, what was done, and the test or run that covers it. A row whose test comes with a later part names that part, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -307,5 +307,30 @@ Findings against the plan, first from the review of the architecture (R1 to R13)
      - minor
      - The case generator imports the check's table, the Makefile chooses the interpreter for the check and its cases, and ``.ci/run`` installs ``klayout`` 0.30.12 where the module is missing.
      - Read in review.
+   * - H1
+     - The bias devices of B8 are 1 um long and the mirrors 0.5 um, so the mirror gains moved. The NMOS starving device and the limiter carry 0.67 times their W/L ratio and the PMOS starving device 1.36 times. The charge through stage 3's limiter per period fell from 0.267 to 0.130 of the charge through its starving PMOS at tt (0.311 to 0.124 and 0.211 to 0.120 at the cold and hot crossings), and the period jitter at tt fell from 28.3 to 19.0 ps, under the stretch goal of 20 ps.
+     - serious
+     - Not fixed. Restoring the share cost frequency (33.5 to 38.3 MHz at tt) and matching (spreads of 5.9 to 7.0 %) in three tries (``doc/first_cut.md``), which more current would have to win back. The binding jitter row (5 ps) and model_agreement hold. The trade is left to the sizing search.
+     - The jitter bench in ``signoff run``; enaros:stretch:jitter_high in ``signoff/pending``.
+   * - H2
+     - The open margin of the steal window fell at the cold corners with B8: from 288.3 to 203.2 mV at ss, -40 C, 1.62 V with nominal passives, 151.5 to 219.3 mV over 10 mismatch samples there, and from 251.6 to 188.0 mV at sf_cold_low. The close margin rose, so the window covers more of each edge.
+     - moderate
+     - Not fixed. The window rows still hold with 0 recrossings. The likely cause is the shift between the two mirrors of H1.
+     - The window rows in ``signoff run``; enaros:crossings in ``signoff/pending``.
+   * - H3
+     - The README's figures, its steal share and the first cut's weaknesses still described the first cut when the reviewer cloned the project.
+     - moderate
+     - Updated in the same change, after the clone was taken.
+     - The README's figures section.
+   * - H4
+     - The first cut's text said that the shorter starving devices carry more than their W/L ratio, which holds only for the PMOS, and left the duty shift unexplained.
+     - minor
+     - Both gains are given, and the shift of the two starving currents at tt is named as the likely cause.
+     - ``doc/first_cut.md``.
+   * - H5
+     - The frequency over the crossings outside CI widened with B8, from 29.8 to 46.4 MHz to 27.9 to 55.1 MHz (54.4 MHz at ff, 125 C, 1.62 V with low passives, 35.6 MHz at ss, -40 C, 1.98 V with high passives).
+     - minor
+     - Recorded under enaros:crossings. The frequency row holds at every crossing run.
+     - enaros:crossings in ``signoff/pending``.
 
-The rows V1 to V5 come from one reviewer who had no part in the stage changes of B1 and S1, the rows W1 to W7 from one reviewer who had no part in the window repair, the rows M1 to M5 from one reviewer who had no part in the jitter model, the rows M6 to M10 from a second reviewer who had no part in the change that M1 made to the plan, and the rows G1 to G10 from one reviewer who had no part in the guard-ring check and the sizes of B7. That reviewer ran the sizes of B7 before the bias devices were lengthened. B8 and the figures after it have not been reviewed by anyone without a part in them. The second reviewer ran 21 corners and crossings, 44 mismatch runs, the disabled and stopped states and startup on the third try's extracted netlist, and found the window opening once and closing once on every edge, with one threshold crossing each way. The reviewer simulated the first sizes (``w_starve`` 1.68 um, bias devices 2 and 4 um, control starving device at 1.0 times ``w_starve``). The sizes were raised afterwards, when the extracted layout ran at 18 MHz, so the figures of V1, V2, V4 and V5 are of the schematic at those first sizes, and V3's of mismatch samples at those sizes.
+The rows V1 to V5 come from one reviewer who had no part in the stage changes of B1 and S1, the rows W1 to W7 from one reviewer who had no part in the window repair, the rows M1 to M5 from one reviewer who had no part in the jitter model, the rows M6 to M10 from a second reviewer who had no part in the change that M1 made to the plan, and the rows G1 to G10 from one reviewer who had no part in the guard-ring check and the sizes of B7. That reviewer ran the sizes of B7 before the bias devices were lengthened. The rows H1 to H5 come from a second reviewer who had no part in B8, and who compared B8 with B7 on the extracted block at the CI corners and at six crossings. The second reviewer ran 21 corners and crossings, 44 mismatch runs, the disabled and stopped states and startup on the third try's extracted netlist, and found the window opening once and closing once on every edge, with one threshold crossing each way. The reviewer simulated the first sizes (``w_starve`` 1.68 um, bias devices 2 and 4 um, control starving device at 1.0 times ``w_starve``). The sizes were raised afterwards, when the extracted layout ran at 18 MHz, so the figures of V1, V2, V4 and V5 are of the schematic at those first sizes, and V3's of mismatch samples at those sizes.

@@ -4,7 +4,7 @@ Enaros sizes the slow, jittery ring oscillator of a ring-oscillator TRNG on SKY1
 
 ## ro_steal5
 
-`ro_steal5` is a five-stage current-stealing ring oscillator on SKY130 1.8 V devices. Each stage is a main inverter starved on both sides from one resistor-referenced bias. While a rising output passes the next stage's threshold, a stealing switch takes part of the charging current away (0.4 of it by the mirror ratios), so the output crosses the threshold with a low slew. The switch turns on a bias-tracked time into the edge and off once the output has passed a detector whose threshold lies above the next stage's, so the window brackets the crossing at every corner. The stolen current passes through a device mirrored from the same bias, so it follows the charging current over the corners instead of being set by the switch alone. Stage 1 has a NAND in place of its main inverter for the enable, and the buffer's first inverter is a copy of a stage's main inverter, so it switches where the ring does. `doc/first_cut.md` explains the stage and its sizes.
+`ro_steal5` is a five-stage current-stealing ring oscillator on SKY130 1.8 V devices. Each stage is a main inverter starved on both sides from one resistor-referenced bias. While a rising output passes the next stage's threshold, a stealing switch takes part of the charging current away, so the output crosses the threshold with a low slew. The switch turns on a bias-tracked time into the edge and off once the output has passed a detector whose threshold lies above the next stage's, so the window brackets the crossing at every corner. The stolen current passes through a device mirrored from the same bias, so it follows the charging current over the corners instead of being set by the switch alone. Stage 1 has a NAND in place of its main inverter for the enable, and the buffer's first inverter is a copy of a stage's main inverter, so it switches where the ring does. `doc/first_cut.md` explains the stage and its sizes.
 
 | Port | Direction | Description |
 |---|---|---|

@@ -6,7 +6,7 @@ The first `ro_steal5` is sized by hand. It is the starting point of the sizing s
 
 Each stage is a main inverter starved on both sides. The starving PMOS (`xmps`) sets the charging current of the rising edge and the starving NMOS (`xmns`) that of the falling edge. Both mirror the bias branch and both take their width from `w_starve` (the PMOS at `p_ratio` times it), so the frequency follows that one size.
 
-On a rising edge the stealing switch `xmsw` turns on well before the output reaches the next stage's threshold, takes part of the charging current away, and turns off well after the crossing. The stolen current flows through `xmlim`, an NMOS mirrored from the bias like the starving devices, so it follows the charging current over corners and temperature. By the mirror ratios the share is (0.3 / 1.0) / (1.5 / 2.0) = 0.4; the reviewer measured 0.44 to 0.66 in the running ring at the first sizes (design review V4). The output crosses the threshold at a fraction of its normal slew, which is where the jitter comes from.
+On a rising edge the stealing switch `xmsw` turns on well before the output reaches the next stage's threshold, takes part of the charging current away, and turns off well after the crossing. The stolen current flows through `xmlim`, an NMOS mirrored from the bias like the starving devices, so it follows the charging current over corners and temperature. With equal lengths in the mirrors the share would be (0.3 / 1.0) / (1.5 / 2.0) = 0.4 by the ratios, and the reviewer measured 0.44 to 0.66 in the running ring at the first sizes (design review V4). The bias devices are now longer than the mirrors, which moves both gains. The charge through stage 3's `xmlim` in one period is 0.13 of the charge through its starving PMOS at tt, against 0.27 before the change (design review H1). The output crosses the threshold at a fraction of its normal slew, which is where the jitter comes from.
 
 Two control paths set the window in which `vc` is high. The opening path is an inverter of the stage input (`xmcp`, `xmcn`) whose pull-up is starved by `xmcs`, a mirror device of the same width and length as the main starving PMOS. Its output `a` starts to rise when the input falls, together with the stage output, but it drives a few femtofarads against the ring node's 40 or so, so it reaches mid-supply while the output is still well below the threshold. Both follow the same mirrored current, so the opening tracks the edge over corners and temperature instead of being a fixed gate delay.
 
@@ -29,7 +29,7 @@ Every control node is driven by an inverter or the transmission gate, so with en
 
 ## Why these sizes
 
-The bias is a 0.35 by 34 um xhigh resistor (about 250 kOhm) into a diode NMOS of 2 / 1 um, mirrored to a diode PMOS of 5 / 1 um: about 4.3 uA in each branch at typical, 8.7 uA in all, which is also the disabled supply current. The starving devices use L = 0.5 um so that their current follows the mirror ratio. The bias devices are twice as long, which cuts their mismatch (see below). The shorter starving devices then carry somewhat more than their W/L ratio says, and that gain moves a little over the corners.
+The bias is a 0.35 by 34 um xhigh resistor (about 250 kOhm) into a diode NMOS of 2 / 1 um, mirrored to a diode PMOS of 5 / 1 um: about 4.3 uA in each branch at typical, 8.7 uA in all, which is also the disabled supply current. The starving devices use L = 0.5 um so that their current follows the mirror ratio. The bias devices are twice as long, which cuts their mismatch (see below). The mirrors then no longer follow their W/L ratios. At tt, by the reviewer's DC check with the drains at vdd/2, the PMOS starving device carries 1.36 times what its W/L ratio says and the NMOS starving device and the limiter 0.67 times (design review H1 and H4).
 
 The first sizes (`w_starve` 1.68 um, bias devices 2 and 4 um, control starving device 1.0 times `w_starve`) gave 68 MHz on the schematic but only 18 MHz on the extracted layout. The junction capacitance of the drawn diffusions (the schematic netlist has no diffusion areas) and about 8 fF of wiring on each ring node triple the node capacitance. The bias devices were halved, which doubles every mirror ratio, and `w_starve` went to 3.2 um, for about 3.5 times the stage currents. At that current the first control path opened the window only after the crossing, so its control starving device went to 2.0 times `w_starve`, and the steal share came down to 0.4 of the mirror ratio so that the plateau keeps enough net current. These choices were made from runs on the extracted layout at typical, with `signoff extract` and a copy of the osc deck.
 
@@ -68,7 +68,18 @@ Once the frequency follows the starving current, the mismatch of the bias device
 | 4.0 / 2.0, 8.0 / 2.0 | 4.4 | 1053 um2 | 40.9 MHz | 3.5 % | 42.9 to 46.3 % | 24.9 to 28.9 MHz |
 | all starving and bias devices at L = 1 um | 8.8 | 1648 um2 | 41.9 MHz | 6.8 % | 51.1 to 54.4 % | 31.8 to 40.6 MHz |
 
-The areas are Magic's bounding boxes from the layout script. Lengthening every mirror device breaks the area row, while the bias devices alone cost 20 um2. The 5 um PMOS diode brings the frequency back near 43 MHz and the duty cycle up by about one point. With the longer bias devices the buffered duty cycle sits at 47 to 49 % over the corners, where it was 52 to 54 %. The cause of that shift was not isolated.
+The areas are Magic's bounding boxes from the layout script. Lengthening every mirror device breaks the area row, while the bias devices alone cost 20 um2. The 5 um PMOS diode brings the frequency back near 43 MHz and the duty cycle up by about one point. With the longer bias devices the buffered duty cycle sits at 47 to 49 % over the corners, where it was 52 to 54 %. The likely cause is the shift between the two mirrors. At tt the starving NMOS's DC current fell from 23.3 to 12.8 uA and the starving PMOS's rose from 10.2 to 15.5 uA (the reviewer's DC check, not a project bench).
+
+Restoring the steal share costs frequency and matching. Three tries on the extracted layout at tt over the configuration's 20 samples, on 2026-12-24, with the bias devices kept at L = 1 um:
+
+| Change from the present sizes | Frequency at tt | Spread | Duty over samples |
+|---|---|---|---|
+| none | 43.9 MHz | 4.3 % | 46.2 to 49.8 % |
+| bias NMOS 1.35 um and PMOS 7.0 um wide (the earlier mirror gains) | 33.5 MHz | 7.0 % | 51.5 to 58.0 % |
+| `steal_ratio` 0.6 | 38.3 MHz | 5.9 % | 46.2 to 51.9 % |
+| bias NMOS 1.5 um, PMOS 6.0 um, `steal_ratio` 0.4 | 36.7 MHz | 6.1 % | 49.1 to 56.1 % |
+
+These would need a larger `w_starve`, and more current, to win the frequency back. The choice between jitter, spread and current is left to the sizing search.
 
 The buffer starts with a copy of a stage's starved main inverter, so it switches where the ring does. Its second inverter is skewed (2.1 / 0.42 um) to pull the buffered duty cycle down by about 2 points, and the third drives the 20 fF load.
 
