@@ -308,7 +308,7 @@ Findings against the plan, first from the review of the architecture (R1 to R13)
      - The case generator imports the check's table, the Makefile chooses the interpreter for the check and its cases, and ``.ci/run`` installs ``klayout`` 0.30.12 where the module is missing.
      - Read in review.
    * - H1
-     - The bias devices of B8 are 1 um long and the mirrors 0.5 um, so the mirror gains moved. The NMOS starving device and the limiter carry 0.67 times their W/L ratio and the PMOS starving device 1.36 times. The charge through stage 3's limiter per period fell from 0.267 to 0.130 of the charge through its starving PMOS at tt (0.311 to 0.124 and 0.211 to 0.120 at the cold and hot crossings), and the period jitter at tt fell from 28.3 to 19.0 ps, under the stretch goal of 20 ps.
+     - The bias devices of B8 are 1 um long and the mirrors 0.5 um, so the mirror gains moved. The NMOS starving device and the limiter carry 0.67 times their W/L ratio and the PMOS starving device 1.36 times. The charge through stage 3's limiter per period fell from 0.267 to 0.130 of the charge through its starving PMOS at tt (0.311 to 0.124 and 0.211 to 0.120 at the cold and hot crossings), and the period jitter at tt fell from 28.3 to 19.0 ps, under the stretch goal of 20 ps. Two timed CI runs drew 19.7 and 21.1 ps, so the goal is now met or missed by the draw.
      - serious
      - Not fixed. Restoring the share cost frequency (33.5 to 38.3 MHz at tt) and matching (spreads of 5.9 to 7.0 %) in three tries (``doc/first_cut.md``), which more current would have to win back. The binding jitter row (5 ps) and model_agreement hold. The trade is left to the sizing search.
      - The jitter bench in ``signoff run``; enaros:stretch:jitter_high in ``signoff/pending``.

@@ -31,7 +31,7 @@ From `signoff run signoff/ro_steal5_sky130.toml` (signoff 1.6c) on the extracted
 
 The bounding box is 965 um2, guard rings included. Every stage node sat within 0.02 % of vdd of a rail with en low and 100 ns after a running ring was stopped (`enaros/check_disabled.tcl` compares the disabled current with the bias current probed on the schematic). Over 20 mismatch samples at typical the duty cycle ran from 46.2 to 49.8 %, and the frequency spread (sigma over mean) was 4.3 %, which meets the stretch row's 5 %. With two other draws (`signoff sim signoff/ro_steal5_sky130.toml osc --corner tt --seed 2412`, and `--seed 7331`) the duty cycle ran from 47.4 to 49.8 % and from 46.6 to 50.0 %, with spreads of 4.9 and 4.4 %.
 
-At tt the jitter bench gave 19.02 ps of period jitter in that run against 20.72 ps from the model, 8.9 % apart, with a numerical floor of 1.84 ps and a noise step of 190 ps. That meets the specification's jitter row (at least 5 ps) and model_agreement (within 40 %, 20 % aimed for), and misses the stretch goal of 20 ps, which the first cut met with 25 to 27 ps. trnoise does not repeat from run to run, so the jitter figure is one draw. `doc/model.md` explains the model and its worked example.
+At tt the jitter bench gave 19.02 ps of period jitter in that run against 20.72 ps from the model, 8.9 % apart, with a numerical floor of 1.84 ps and a noise step of 190 ps. That meets the specification's jitter row (at least 5 ps) and model_agreement (within 40 %, 20 % aimed for), and misses the stretch goal of 20 ps, which the first cut met with 25 to 27 ps. trnoise does not repeat from run to run, so each jitter figure is one draw. The two timed `.ci/run`s of the same commit (CI budget below) gave 19.70 and 21.08 ps against the same prediction, 5.2 and 1.7 % apart, so the stretch goal is met in some draws and missed in others. `doc/model.md` explains the model and its worked example.
 
 With starving_w8 applied, the patched ring ran at 226.2 MHz at tt and 172.1 to 284.8 MHz over the seven corners, outside the window at all but sf_cold_low (the faults check of the same run). The first cut's 0.5 / 1.0 um main inverters had limited the stage current, so the same patch ran only 122.4 MHz there (`doc/first_cut.md`).
 
@@ -107,19 +107,20 @@ The project needs `signoff`, the sign-off command on the machine's PATH (see `si
 
 ## CI budget
 
-`.ci/run` must end within 60 minutes on two cores. The times below are two runs of 2026-12-24 with the jitter bench and the slew_flip fault, the second after a last tidy of the cache code, on an 8-core machine with `.ci/run` pinned to two cores (`taskset -c 6,7 env -i PATH=... PDK_ROOT=... FLOW_HOME=... HOME=... CI=true bash .ci/run` on a fresh clone), and for single runs on one core.
+`.ci/run` must end within 60 minutes on two cores. The times below are two runs of 2026-12-24 with the guard-ring cases and the three faults, on an 8-core machine with `.ci/run` pinned to two cores (`taskset -c 6,7 env -i PATH=... PDK_ROOT=... FLOW_HOME=... HOME=... CI=true bash .ci/run` on a fresh clone of main), and for single runs on one core. In the first run other simulations ran on the remaining six cores, and the second ran alone.
 
-| Step | Measured | Budget on two cores |
+| Step | Measured (beside other runs, alone) | Budget on two cores |
 |---|---|---|
 | Debian packages, where missing | none were missing | 3 min |
-| unit tests (tcltest), the static case at 130 ps and its amplitude fault included | 1 min 56 s and 1 min 57 s | 4 min |
+| unit tests (tcltest), the static case at 130 ps and its amplitude fault included | 2 min 33 s, 2 min 3 s | 3 min |
 | generated netlist and startup bench | under 1 s | 1 min |
-| layout (Magic) | 2 s | 1 min |
-| signoff run: spec (26 osc, 7 startup, 7 window runs and the jitter bench), drc, lvs, pex, lef, rebuilt and the slew_flip fault | 27 min 40 s and 34 min 50 s | 37 min |
+| layout (Magic) | 2 s, 3 s | 1 min |
+| guard-ring cases (KLayout) | 9 s, 6 s | 1 min |
+| signoff run: spec (26 osc, 7 startup, 7 window runs and the jitter bench), drc, lvs, pex, lef, rebuilt and the faults slew_flip, starving_w8 and no_guard_ring | 46 min 45 s, 37 min 42 s | 47 min |
 | bench solver check | under 1 s | 1 min |
-| static noise case at the bench's step | 15 s and 21 s | 1 min |
-| disabled-state check | 15 s and 20 s | 1 min |
-| margin for the guard-ring check, starving_w8 and SG13G2 | | 12 min |
-| whole `.ci/run` | 30 min 8 s and 37 min 29 s | 60 min |
+| static noise case at the bench's step | 21 s, 16 s | 1 min |
+| disabled-state check | 23 s, 21 s | 1 min |
+| margin for SG13G2 | | 1 min |
+| whole `.ci/run` | 50 min 13 s, 40 min 32 s | 60 min |
 
-The jitter bench at tt takes about 14 minutes of the sign-off on two cores: the noiseless run, two thresholds and ten fixtures, eight charged runs of about 25 periods at a 20 ps step cap, and four noise runs at 138 ps. Run alone with two jobs beside two more copies of itself on six cores, it took 835 to 848 s. The slew_flip fault reads every charged and noise run back from the cache and took 38 and 59 s. The two runs differ by 7 minutes on the same commit of the benches, so the budget keeps the slower. One run on the extracted cell at typical takes 9.4 s for osc, 17.9 s for startup and 45 s for window on one core, and a window run at ff_cold 33 s (copies of a CI run's folders, `taskset -c N ngspice -b run.sp`, four side by side). Of the 26 osc runs, 20 are the mismatch samples of the frequency_spread and duty_mismatch rows.
+The spec check took 2551 s and 2038 s of the sign-off. The jitter bench at tt is the largest part of it: the noiseless run, two thresholds and ten fixtures, eight charged runs of about 25 periods at a 20 ps step cap, and four noise runs at the noise step (190 ps on the resized block). The three faults run side by side and took 252 s and 224 s. starving_w8 sets that time, since it rebuilds the netlist and layout and runs the spec at every corner (224 s in the second run), while slew_flip reads every charged and noise run back from the cache (50 s) and no_guard_ring redraws the layout and runs the guard-ring check (4 s). The budget keeps the slower run, so only a minute is left for the SG13G2 sign-off. It has to come from a faster jitter bench or from moving work to `make studies`. One run on the extracted cell at typical takes 9.4 s for osc, 17.9 s for startup and 45 s for window on one core, and a window run at ff_cold 33 s (copies of a CI run's folders before the resize of design review B7 and B8, `taskset -c N ngspice -b run.sp`, four side by side). Of the 26 osc runs, 20 are the mismatch samples of the frequency_spread and duty_mismatch rows.
