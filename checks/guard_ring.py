@@ -125,15 +125,9 @@ def read_layout(path, top_name):
         layout.read(path)
     except Exception as error:
         raise CheckError(f"cannot read the layout {path}: {str(error).splitlines()[0]}")
-    if top_name:
-        if not layout.has_cell(top_name):
-            raise CheckError(f"the layout has no cell {top_name}")
-        top = layout.cell(top_name)
-    else:
-        tops = layout.top_cells()
-        if len(tops) != 1:
-            raise CheckError(f"the layout has {len(tops)} top cells; name one with --top")
-        top = tops[0]
+    if not layout.has_cell(top_name):
+        raise CheckError(f"the layout has no cell {top_name}")
+    top = layout.cell(top_name)
     if top.bbox().empty():
         raise CheckError(f"cell {top.name} is empty")
     # only the top cell's labels name nets; a subcell's would land on the top cell when flattened

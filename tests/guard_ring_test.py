@@ -94,13 +94,8 @@ class Pair(unittest.TestCase):
             for side in (draw.box(0, 0, 5, ring), draw.box(0, 5 - ring, 5 - ring, 5),
                          draw.box(0, 0, ring, 5), draw.box(5 - ring, 0, 5, 5 - 2 * ring),
                          draw.box(5 - ring, 5 - 2 * ring, 5, 5 - ring)):
-                for layer in ("tap", "li"):
-                    drawing.paint(layer, side)
-                drawing.paint("psdm", side.enlarged(0.125, 0.125))
-            drawing.paint("licon", draw.box(0.06, 2.5, 0.23, 2.67))
-            drawing.paint("mcon", draw.box(0.06, 2.5, 0.23, 2.67))
-            drawing.paint("met1", draw.box(0, 2.0, ring, 3.17))
-            drawing.text("vss", ring / 2, 2.5)
+                drawing.tap(side, "psdm")
+            drawing.strap(0, 2.5, "vss")
         code, output = run(drawn("corner", nmos_ring=False, nmos_label=None, extra=corner_ring))
         self.assertEqual(code, 1, output)
         self.assertIn("NMOS at (2.500, 2.325) um is outside a guard ring tied to vss", output)
@@ -167,12 +162,12 @@ class Inputs(unittest.TestCase):
         self.assert_error(*run(path), "cell pair is empty")
 
     def test_missing_top_cell_fails(self):
-        self.assert_error(*run(drawn("good"), os.path.join(CASES, "pair.spice"), "--top", "other"),
-                          "no subcircuit other")
-
-    def test_layout_without_schematic_top_fails(self):
         path = drawn("renamed", top="renamed")
         self.assert_error(*run(path), "the layout has no cell pair")
+
+    def test_schematic_without_top_fails(self):
+        self.assert_error(*run(drawn("good"), os.path.join(CASES, "pair.spice"), "--top", "other"),
+                          "no subcircuit other")
 
     def test_missing_label_fails(self):
         self.assert_error(*run(drawn("no_label", nmos_label=None, nmos_ring=True)), "no label vss")

@@ -32,8 +32,24 @@ class Drawing:
         self.paint("poly", box(x + 0.425, y - 0.2, x + 0.575, y + 0.85))
         self.paint(implant, box(x - 0.125, y - 0.125, x + 1.125, y + 0.775))
 
-    # a closed ring of tap, implant and li, with an optional gap on its bottom side. label names
-    # the net of its metal 1 strap, "" draws the strap without a label, None leaves the ring unwired
+    # one piece of ring: tap and li under its implant
+    def tap(self, side, implant):
+        self.paint("tap", side)
+        self.paint("li", side)
+        self.paint(implant, side.enlarged(0.125, 0.125))
+
+    # the contact of a ring side at x0, y. label names the net of its metal 1 strap,
+    # "" draws the strap without a label, None leaves the ring unwired
+    def strap(self, x0, y, label):
+        contact = box(x0 + 0.06, y, x0 + 0.23, y + 0.17)
+        self.paint("licon", contact)
+        if label is not None:
+            self.paint("mcon", contact)
+            self.paint("met1", box(x0, y - 0.5, x0 + RING, y + 0.67))
+        if label:
+            self.text(label, x0 + RING / 2, y)
+
+    # a closed ring, with an optional gap on its bottom side
     def ring(self, x0, y0, x1, y1, implant, label=None, gap=False):
         sides = [box(x0, y0, x1, y0 + RING), box(x0, y1 - RING, x1, y1),
                  box(x0, y0, x0 + RING, y1), box(x1 - RING, y0, x1, y1)]
@@ -41,16 +57,8 @@ class Drawing:
             middle = (x0 + x1) / 2
             sides[0:1] = [box(x0, y0, middle - 0.3, y0 + RING), box(middle + 0.3, y0, x1, y0 + RING)]
         for side in sides:
-            self.paint("tap", side)
-            self.paint("li", side)
-            self.paint(implant, side.enlarged(0.125, 0.125))
-        contact_y = (y0 + y1) / 2
-        self.paint("licon", box(x0 + 0.06, contact_y, x0 + 0.23, contact_y + 0.17))
-        if label is not None:
-            self.paint("mcon", box(x0 + 0.06, contact_y, x0 + 0.23, contact_y + 0.17))
-            self.paint("met1", box(x0, contact_y - 0.5, x0 + RING, contact_y + 0.67))
-        if label:
-            self.text(label, x0 + RING / 2, contact_y)
+            self.tap(side, implant)
+        self.strap(x0, (y0 + y1) / 2, label)
 
     # a label on a small metal 1 pad of its own
     def pad(self, name, x, y):
