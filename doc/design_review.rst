@@ -125,7 +125,7 @@ Findings against the plan, first from the review of the architecture (R1 to R13)
    * - B7
      - With the first cut's sizes the starving_w8 fault ran 122.4 MHz at tt on the extracted layout, inside the window, and drew 154.6 uA against 45.9 uA. The 0.5 / 1.0 um main inverters, not the starving devices, limited the stage current once it rose, so the frequency did not follow ``w_starve``.
      - serious
-     - The main inverters went to 1.25 / 2.5 um and ``w_starve`` to 4.4 um, which keeps the ring near 43 MHz. The patched ring now leaves the window at every corner (``doc/first_cut.md`` gives the runs).
+     - The main inverters went to 1.25 / 2.5 um and ``w_starve`` to 4.4 um, which keeps the ring near 43 MHz. The patched ring now runs 226.2 MHz at tt and leaves the window at six of the seven corners. At sf_cold_low it runs 172.1 MHz, inside the window (``doc/first_cut.md`` gives the runs).
      - The starving_w8 fault in ``signoff run``.
    * - B8
      - Once the frequency follows the starving current, the bias mirror's mismatch moves every stage at once. With 1.0 / 0.5 and 2.0 / 0.5 um bias devices the frequency spread over the 20 samples at tt went from 9.0 to 14.7 %, and the duty cycle reached 59.4 % against the 60 % row.

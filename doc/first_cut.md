@@ -68,7 +68,7 @@ Once the frequency follows the starving current, the mismatch of the bias device
 | 4.0 / 2.0, 8.0 / 2.0 | 4.4 | 1053 um2 | 40.9 MHz | 3.5 % | 42.9 to 46.3 % | 24.9 to 28.9 MHz |
 | all starving and bias devices at L = 1 um | 8.8 | 1648 um2 | 41.9 MHz | 6.8 % | 51.1 to 54.4 % | 31.8 to 40.6 MHz |
 
-The areas are Magic's bounding boxes from the layout script. Lengthening every mirror device breaks the area row, while the bias devices alone cost 20 um2. The 5 um PMOS diode brings the frequency back near 43 MHz and the duty cycle up by about one point. With the longer bias devices the buffered duty cycle sits at 47 to 49 % over the corners, where it was 52 to 54 %. The likely cause is the shift between the two mirrors. At tt the starving NMOS's DC current fell from 23.3 to 12.8 uA and the starving PMOS's rose from 10.2 to 15.5 uA (the reviewer's DC check, not a project bench).
+The areas are Magic's bounding boxes from the layout script. Lengthening every mirror device breaks the area row, while the bias devices alone cost 20 um2. The 5 um PMOS diode brings the frequency back near 43 MHz and the duty cycle up by about one point. With the longer bias devices the buffered duty cycle sits at 47 to 49 % over the corners, where it was 52 to 54 %. The likely cause is the shift between the two mirrors. At tt the starving NMOS's DC current fell from 23.3 to 12.8 uA and the starving PMOS's rose from 10.2 to 15.5 uA (the reviewer's DC check, not a project bench). With the present sizes the starving_w8 fault ran the ring at 226.2 MHz at tt and 172.1 to 284.8 MHz over the seven corners, outside the window at all but sf_cold_low (the faults check of the sign-off run of 2026-12-24 that the README's figures come from).
 
 Restoring the steal share costs frequency and matching. Three tries on the extracted layout at tt over the configuration's 20 samples, on 2026-12-24, with the bias devices kept at L = 1 um:
 
@@ -87,4 +87,4 @@ The buffer starts with a copy of a stage's starved main inverter, so it switches
 
 The window opens early in the rising edge and closes late, so the switch steals over most of it. At sf the output crosses the threshold at 0.20 V/ns against 0.64 V/ns before the window opens, but the window lasts 4.0 ns of a 5.5 ns edge. Late in the window the charging current falls as the output nears vdd while the stolen current stays, so the net slew there drops to 0.05 V/ns on stage 5 at sf_cold_low (the least with `vc` fully on, over all stages and corners of the sign-off run). A detector threshold above that point would stall the ring, so the detector cannot go much higher. Stealing only near the threshold would save current and keep this margin, and it is left to the sizing search.
 
-Under mismatch the frequency spread over 20 samples at typical is 4.3 %, with the longer bias devices. The supply current at ff, 125 C, 1.98 V with low passives still exceeds 100 uA (105.2 uA, design review W1 and G1), and the wider main inverters cost about 2 uA at typical. The period jitter at tt fell to 19.0 ps with the longer bias devices, under the 20 ps stretch goal (28.3 ps with the wider main inverters alone, 25 to 27 ps before either). Stage 3's stolen edge now crosses the threshold with 9.4 uA of net current against 4.6 uA, by the jitter bench's fixtures in the two sign-off runs. The steal share can win the jitter back, and it is left to the sizing search. A layout-only change also moved the frequency: a buffer size of 1.26 instead of 2.1 um for `w_buf2_p`, which changed the placement, took the extracted ring at typical from 55.6 to 37.4 MHz. The cause was not isolated. These go to the layout and matching repair and to the sizing search.
+Under mismatch the frequency spread over 20 samples at typical is 4.3 %, with the longer bias devices. The supply current at ff, 125 C, 1.98 V with low passives still exceeds 100 uA (105.2 uA, design review W1 and G1), and the present sizes draw about 2 uA more at typical than the first cut (47.8 against 45.9 uA). The period jitter at tt fell to 19.0 ps in the sign-off run with the longer bias devices, under the 20 ps stretch goal, and drew 19.7 and 21.1 ps in two timed CI runs (28.3 ps with the wider main inverters alone, 25 to 27 ps before either). trnoise does not repeat, so each is one draw. Stage 3's stolen edge now crosses the threshold with 9.4 uA of net current against 4.6 uA, by the jitter bench's fixtures in the two sign-off runs. The steal share can win the jitter back, and it is left to the sizing search. A layout-only change also moved the frequency: a buffer size of 1.26 instead of 2.1 um for `w_buf2_p`, which changed the placement, took the extracted ring at typical from 55.6 to 37.4 MHz. The cause was not isolated. These go to the layout and matching repair and to the sizing search.
