@@ -23,7 +23,7 @@ $(NETLIST): enaros/render.tcl kits/sky130.tcl styles/stealing.tcl $(BLOCK)/sizes
 
 layout: $(BUILD)/ro_steal5.gds
 
-$(BUILD)/ro_steal5.gds: $(BLOCK)/layout.tcl $(NETLIST)
+$(BUILD)/ro_steal5.gds: $(BLOCK)/layout.tcl layout/generator.tcl $(NETLIST)
 	mkdir -p $(BUILD)
 	magic -dnull -noconsole -rcfile $(MAGICRC) $(BLOCK)/layout.tcl < /dev/null
 
