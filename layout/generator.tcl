@@ -876,22 +876,29 @@ proc draw_label {name x y layer index} {
 }
 
 
-# Flat row orders from groups of {prefix nmos_names pmos_pairs}. A prefix names a subcircuit
-# instance, whose devices are then prefix/name; an empty prefix takes the names as they are.
-# Each PMOS entry is a name and the NMOS name it lines up with, or {}.
+# Flat row orders from groups of {prefix nmos_names pmos_pairs ?mirrored?}. A prefix names a
+# subcircuit instance, whose devices are then prefix/name; an empty prefix takes the names as
+# they are. Each PMOS entry is a name and the NMOS name it lines up with, or {}. A mirrored
+# group is placed right to left.
 proc row_order {groups} {
     set nmos_order {}
     set pmos_order {}
     foreach group $groups {
-        lassign $group prefix nmos pmos
+        lassign $group prefix nmos pmos mirrored
         set path [expr {$prefix eq "" ? "" : "$prefix/"}]
+        set pairs {}
+        foreach {name partner} $pmos {
+            if {$partner ne ""} { set partner $path$partner }
+            lappend pairs [list $path$name $partner]
+        }
+        if {$mirrored ne "" && $mirrored} {
+            set nmos [lreverse $nmos]
+            set pairs [lreverse $pairs]
+        }
         foreach name $nmos {
             lappend nmos_order [list $path$name {}]
         }
-        foreach {name partner} $pmos {
-            if {$partner ne ""} { set partner $path$partner }
-            lappend pmos_order [list $path$name $partner]
-        }
+        lappend pmos_order {*}$pairs
     }
     return [list $nmos_order $pmos_order]
 }

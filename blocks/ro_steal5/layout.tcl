@@ -2,8 +2,8 @@
 
 source layout/generator.tcl
 
-# Row orders
-# Devices left to right, stage by stage. A PMOS entry may name the NMOS device it
+# Device orders
+# Devices left to right within a stage. A PMOS entry may name the NMOS device it
 # lines up with, so that the gates and outputs of an inverter share columns. Diffusions are turned
 # so that neighbours on a common net face each other. The closing detector's PMOS stands alone,
 # because its long NMOS puts the gate and drain columns out of line and the pair closed a cycle
@@ -16,22 +16,28 @@ set stage_pmos {
 set stage_en_pmos {
     xmp {}  xmpe {}  xmps {}  xmcs {}  xmcp xmcn  xmtp xmtn  xmgp xmgn  xmhp {}
 }
-set tail_nmos {xmos2 xmo1n xmo2n xmo3n xmbd xmbm}
-set tail_pmos {xmos1 {}  xmo1p xmo1n  xmo2p xmo2n  xmo3p xmo3n  xmbp xmbm}
-set resistor xrbias
+set buffer_nmos {xmos2 xmo1n xmo2n xmo3n}
+set buffer_pmos {xmos1 {}  xmo1p xmo1n  xmo2p xmo2n  xmo3p xmo3n}
+set bias_nmos {xmbd xmbm}
+set bias_pmos {xmbp xmbm}
 
-set groups {}
-for {set stage 1} {$stage <= 5} {incr stage} {
-    if {$stage == 1} {
-        lappend groups [list xstage$stage $stage_en_nmos $stage_en_pmos]
-    } else {
-        lappend groups [list xstage$stage $stage_nmos $stage_pmos]
-    }
-}
-lappend groups [list "" $tail_nmos $tail_pmos]
+# Stage order
+# Stages interleave as 1 5 2 4 3, so that every ring node spans about two stages and
+# none runs back along the block. The buffer hangs on ring5 and sits at stage 1's end,
+# mirrored so that its input faces stage 1. Stages 1 and 5 are mirrored and the bias
+# devices sit between stages 4 and 3, which brings the five ring nodes' wiring within
+# 9 % of their mean (doc/first_cut.md).
+set groups [list \
+    [list "" $buffer_nmos $buffer_pmos 1] \
+    [list xstage1 $stage_en_nmos $stage_en_pmos 1] \
+    [list xstage5 $stage_nmos $stage_pmos 1] \
+    [list xstage2 $stage_nmos $stage_pmos] \
+    [list xstage4 $stage_nmos $stage_pmos] \
+    [list "" $bias_nmos $bias_pmos] \
+    [list xstage3 $stage_nmos $stage_pmos]]
 lassign [row_order $groups] nmos_order pmos_order
 
 draw_block ro_steal5 blocks/ro_steal5/netlist/schematic/ro_steal5.sky130.spice \
-    $nmos_order $pmos_order $resistor {en out}
+    $nmos_order $pmos_order xrbias {en out}
 write_block ro_steal5 build/ro_steal5
 quit -noprompt
