@@ -7,7 +7,7 @@ NETLIST := $(BLOCK)/netlist/schematic/ro_steal5.sky130.spice
 BUILD := build/ro_steal5
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all netlist benches layout check-guard-ring guard-ring-cases signoff test study-window clean
+.PHONY: all netlist benches layout check-guard-ring guard-ring-cases generator-first-cut signoff wiring test study-window clean
 
 all: signoff
 
@@ -27,6 +27,16 @@ $(BUILD)/ro_steal5.gds: $(BLOCK)/layout.tcl layout/generator.tcl $(NETLIST)
 	mkdir -p $(BUILD)
 	magic -dnull -noconsole -rcfile $(MAGICRC) $(BLOCK)/layout.tcl < /dev/null
 
+# the block's layout script on the first cut's sizes, checked by drc and lvs
+FIRST_CUT := build/first_cut
+generator-first-cut:
+	mkdir -p $(FIRST_CUT)
+	tclsh enaros/render.tcl sky130 stealing ro_steal5 $(FIRST_CUT)/ro_steal5.sky130.spice \
+		tests/cases/layout/first_cut.sizes.tcl
+	LAYOUT_NETLIST=$(FIRST_CUT)/ro_steal5.sky130.spice LAYOUT_BUILD=$(FIRST_CUT) \
+		magic -dnull -noconsole -rcfile $(MAGICRC) $(BLOCK)/layout.tcl < /dev/null
+	signoff run signoff/generator_first_cut.toml --only drc,lvs
+
 check-guard-ring: layout
 	$(PYTHON) checks/guard_ring.py $(BUILD)/ro_steal5.gds $(NETLIST) --top ro_steal5
 
@@ -36,6 +46,13 @@ guard-ring-cases: layout
 
 signoff: benches layout
 	signoff run signoff/ro_steal5_sky130.toml
+
+# wiring of the ring nodes and the opening nodes in the sign-off's extracted netlist, each
+# within 15 % of its group's mean, and each sum against an ngspice AC run of the same net
+EXTRACTED := build/signoff/ro_steal5_sky130/netlists/ro_steal5.spice
+wiring:
+	bin/enaros wiring --netlist $(EXTRACTED) --nets "ring1 ring2 ring3 ring4 ring5" \
+		--nets "xstage1_a xstage2_a xstage3_a xstage4_a xstage5_a" --check-ac build/tests/wiring
 
 test:
 	tests/run.sh

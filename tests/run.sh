@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# make test: unit tests, freshness of generated files, layout, guard-ring cases, sign-off, the bench solver, the static noise case and the disabled state
+# make test: unit tests, freshness of generated files, layout, guard-ring cases, the generator on the first cut's sizes, sign-off, ring wiring, the bench solver, the static noise case and the disabled state
 set -uo pipefail
 cd "$(dirname "$0")/.."
 mkdir -p build/tests
@@ -40,7 +40,9 @@ step netlist-fresh sh -c "tclsh enaros/render.tcl sky130 stealing ro_steal5 buil
 step startup-fresh sh -c "tclsh benches/startup.tcl $netlist build/tests/startup.spice && cmp benches/startup.spice build/tests/startup.spice"
 step layout make layout
 step guard-ring make guard-ring-cases
+step generator make -s generator-first-cut
 step signoff signoff run signoff/ro_steal5_sky130.toml
+step wiring make -s wiring
 step solver tclsh enaros/check_solver.tcl build/signoff/ro_steal5_sky130/spec osc startup window
 # the static noise case at the noise step that the jitter bench used at tt
 jitter=build/signoff/ro_steal5_sky130/spec/jitter/tt

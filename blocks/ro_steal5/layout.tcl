@@ -26,7 +26,7 @@ set bias_pmos {xmbp xmbm}
 # none runs back along the block. The buffer hangs on ring5 and sits at stage 1's end,
 # mirrored so that its input faces stage 1. Stages 1 and 5 are mirrored and the bias
 # devices sit between stages 4 and 3, which brings the five ring nodes' wiring within
-# 9 % of their mean (doc/first_cut.md).
+# about 10 % of their mean (make wiring).
 set groups [list \
     [list "" $buffer_nmos $buffer_pmos 1] \
     [list xstage1 $stage_en_nmos $stage_en_pmos 1] \
@@ -37,7 +37,12 @@ set groups [list \
     [list xstage3 $stage_nmos $stage_pmos]]
 lassign [row_order $groups] nmos_order pmos_order
 
-draw_block ro_steal5 blocks/ro_steal5/netlist/schematic/ro_steal5.sky130.spice \
-    $nmos_order $pmos_order xrbias {en out}
-write_block ro_steal5 build/ro_steal5
+# Another sizes file's netlist and build folder may be given in the environment
+set netlist blocks/ro_steal5/netlist/schematic/ro_steal5.sky130.spice
+set build_dir build/ro_steal5
+if {[info exists env(LAYOUT_NETLIST)]} { set netlist $env(LAYOUT_NETLIST) }
+if {[info exists env(LAYOUT_BUILD)]} { set build_dir $env(LAYOUT_BUILD) }
+
+draw_block ro_steal5 $netlist $nmos_order $pmos_order xrbias {en out}
+write_block ro_steal5 $build_dir
 quit -noprompt
