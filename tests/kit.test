@@ -20,7 +20,7 @@ test spec-configuration {the configuration adds its own corners after the locked
         lappend names [dict get $corner name]
     }
     set names
-} {tt ss_hot ff_cold sf fs ff_cold_rhigh sf_cold_low}
+} {tt ss_hot ff_cold sf fs ff_cold_rhigh sf_cold_low ff_hot_low}
 
 test spec-missing {a missing limits file fails} -body {
     spec::read [file join $cases none.limits.toml]

@@ -16,12 +16,12 @@ set sizes {
     w_detect_n   0.42
     l_detect_n   2.0
     l_release    0.5
-    r_length     34
-    l_bias       1.0
-    w_bias_n     2.0
-    w_bias_p     5.0
+    r_length     39
+    l_bias       1.5
+    w_bias_n     3.0
+    w_bias_p     7.5
     w_buf2_n     0.42
-    w_buf2_p     2.1
+    w_buf2_p     0.84
     w_buf3_n     0.84
     w_buf3_p     1.68
 }
