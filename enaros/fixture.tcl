@@ -98,8 +98,10 @@ proc fixture::net_caps {text subckt} {
             error "fixture: unreadable capacitor '$line'"
         }
         set value [fixture::number [lindex $line 3]]
-        foreach node [lrange $line 1 2] {
-            regsub {__.*$} $node {} net
+        set nets [lmap node [lrange $line 1 2] { regsub {__.*$} $node {} }]
+        # a capacitor between two pieces of one net loads nothing
+        if {[lindex $nets 0] eq [lindex $nets 1]} { continue }
+        foreach net $nets {
             if {$net in {0 vss gnd}} { continue }
             set before [expr {[dict exists $caps $net] ? [dict get $caps $net] : 0.0}]
             dict set caps $net [expr {$before + $value}]

@@ -144,6 +144,11 @@ test stage-caps {a stage's nets under the fixture's names: out for its ring node
     lmap {node farads} $found {format "%s %.1e" $node $farads}
 } -result {{out 4.0e-15} {vc 4.0e-16} {a 1.0e-16}}
 
+test caps-same-net {a capacitor between two pieces of one net is left out} -body {
+    set caps [fixture::net_caps ".subckt c a vss\nC1 a a__1 2f\nC2 a__1 vss 1f\n.ends" c]
+    format %.1e [dict get $caps a]
+} -result 1.0e-15
+
 test caps-garbled {a capacitor with a garbled value fails} -body {
     failure { fixture::net_caps ".subckt c a vss\nC1 a vss 2x3\n.ends" c }
 } -result "error: fixture: unreadable number '2x3'"
