@@ -8,7 +8,7 @@ set rule {
     via 52  via_end 6  mcon 34  track_pitch 92  jog_bar 46  line_width 46
     ring_width 58  ring_core 34  ring_gap 80  ring_contact_inset 80  well_margin 36
     res_gap 120  res_line_gap 160  rail_low 16  rail_high 68  jumper_low 12  jumper_high 46
-    comb_gap 28  fold_min 200
+    comb_gap 28  fold_height 500
     search_window 200  search_step 5  constraint_cost 20  chain_cost 300
 }
 dict for {key value} $rule { set $key $value }
@@ -215,21 +215,17 @@ proc orient {drain source previous_right next_nets rail line} {
 
 # Device records for one row: nets on each side, gate contact sides, generated cell
 proc build_row {kind order} {
-    global devices fold_min
+    global devices fold_height
     set rail [expr {$kind eq "n" ? "vss" : "vdd"}]
     set line [expr {$kind eq "n" ? "vbn" : "vbp"}]
     set row {}
     set previous_right ""
     set count [llength $order]
 
-    # Devices gated by a bias line are folded to the height of the widest switching device
-    set fold_height [expr {$fold_min * 0.005}]
-    dict for {name device} $devices {
-        if {[string match *fet* [dict get $device model]]
-                && [lindex [dict get $device nets] 1] ni {vbn vbp}} {
-            set fold_height [expr {max($fold_height, [dict get $device params w])}]
-        }
-    }
+    # Devices gated by a bias line are folded into fingers of at most 2.5 um, whatever the
+    # other devices' widths. With the fold set by the widest switching device, a smaller
+    # buffer once refolded the PMOS bias diode and cut every stage's current by a quarter.
+    set fold [expr {$fold_height * 0.005}]
 
     for {set i 0} {$i < $count} {incr i} {
         lassign [lindex $order $i] name partner
@@ -248,8 +244,8 @@ proc build_row {kind order} {
         set fingers 1
         # under 0.26 um of length the generator alternates gate contacts between
         # both ends of the fingers, which would put one on the channel side
-        if {$far_gate && $rail in [list $left $right] && $w > $fold_height && $l >= 0.26} {
-            set fingers [fingers_for $w $fold_height]
+        if {$far_gate && $rail in [list $left $right] && $w > $fold && $l >= 0.26} {
+            set fingers [fingers_for $w $fold]
             set w [format %.3f [expr {$w / $fingers}]]
         }
         # with an even count both outer stripes carry the non-rail net
