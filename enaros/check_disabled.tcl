@@ -31,16 +31,22 @@ if {[catch {
         set deck [disabled::bias_deck [kit_models $corner] $corner $netlist ro_steal5]
         set bias [ngspice::run [file join $work $name] $deck]
         set figures [disabled::figures [file join $runs $name run.log]]
-        lappend rows [format "%-8s %8.3f %8.3f %8.3f %8.4f %8.4f" $name [dict get $bias ibias_ua] \
-            [dict get $figures idd_off_ua] [dict get $figures idd_stop_ua] \
+        foreach figure {ibias_ua idd_ua} {
+            if {![dict exists $bias $figure]} {
+                error "the bias run at $name prints no $figure"
+            }
+        }
+        set off_current [expr {[dict get $bias idd_ua] - [dict get $bias ibias_ua]}]
+        lappend rows [format "%-13s %8.3f %8.3f %8.3f %8.3f %8.4f %8.4f" $name [dict get $bias ibias_ua] \
+            $off_current [dict get $figures idd_off_ua] [dict get $figures idd_stop_ua] \
             [dict get $figures off_level_pct] [dict get $figures stop_level_pct]]
-        lappend misses {*}[disabled::judge $name $figures [dict get $bias ibias_ua]]
+        lappend misses {*}[disabled::judge $name $figures [dict get $bias ibias_ua] $off_current]
     }
 } message]} {
     puts stderr "check_disabled: $message"
     exit 1
 }
-puts "corner   ibias_ua idd_off  idd_stop off_lvl% stop_lvl%"
+puts "corner        ibias_ua  ioff_ua  idd_off idd_stop off_lvl% stop_lvl%"
 puts [join $rows \n]
 if {[llength $misses]} {
     puts [join $misses \n]

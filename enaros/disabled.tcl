@@ -1,9 +1,10 @@
-# Disabled state of a ring: every node at a rail and only the bias current drawn
+# Disabled state of a ring: every node at a rail and only the bias current and the devices'
+# off current drawn
 
 namespace eval disabled {
     # a node this far from its rail, as a share of vdd, is off its rail
     variable level_pct 5.0
-    # leakage allowance on top of the bias current
+    # allowance on top of the bias current and the schematic's off current
     variable current_margin 1.10
 }
 
@@ -35,13 +36,20 @@ proc disabled::figures {log} {
     return $found
 }
 
-# Misses of one corner, as text lines; an empty list is a pass
-proc disabled::judge {name figures ibias} {
+# Misses of one corner, as text lines; an empty list is a pass. The off current is the
+# schematic's disabled supply current less its bias current. At 125 C on fast devices it
+# is a third of the bias current, and the extracted layout adds almost nothing to it.
+proc disabled::judge {name figures ibias {off_current 0}} {
     variable level_pct
     variable current_margin
     if {![string is double -strict $ibias] || $ibias <= 0} {
         error "disabled: corner $name has no bias current"
     }
+    if {![string is double -strict $off_current]} {
+        error "disabled: corner $name has no off current"
+    }
+    # the probe's rounding can leave the supply a few nanoamperes under the bias branches
+    set off_current [expr {max(0.0, $off_current)}]
     set misses {}
     foreach figure {off_level_pct stop_level_pct} {
         set value [dict get $figures $figure]
@@ -49,11 +57,11 @@ proc disabled::judge {name figures ibias} {
             lappend misses "$name: $figure = $value, a node is off its rail (limit $level_pct)"
         }
     }
-    set limit [expr {$current_margin * $ibias}]
+    set limit [expr {$current_margin * $ibias + $off_current}]
     foreach figure {idd_off_ua idd_stop_ua} {
         set value [dict get $figures $figure]
         if {$value > $limit} {
-            lappend misses "$name: $figure = $value uA, more than the bias current $ibias uA allows ([format %.3f $limit])"
+            lappend misses "$name: $figure = $value uA, more than the bias current $ibias uA and the off current [format %.3f $off_current] uA allow ([format %.3f $limit])"
         }
     }
     return $misses

@@ -44,6 +44,23 @@ test no-bias {a zero or missing bias current is an error} {
     list [catch {disabled::judge tt [quiet 0 0 1 1] 0}] [catch {disabled::judge tt [quiet 0 0 1 1] ""}]
 } {1 1}
 
+test off-current-just-inside {at 125 C the schematic's off current is allowed on top of the bias} {
+    disabled::judge ff_hot_low [quiet 0.0 0.0 15.44 15.44] 11.0 3.34
+} {}
+
+test off-current-just-past {past the bias margin and the off current fails} {
+    llength [disabled::judge ff_hot_low [quiet 0.0 0.0 15.46 15.0] 11.0 3.34]
+} 1
+
+test off-current-below-bias {an off current under zero is taken as zero, not as a lower limit} {
+    list [disabled::judge tt [quiet 0.0 0.0 8.79 8.79] 8.0 -0.002] \
+        [llength [disabled::judge tt [quiet 0.0 0.0 8.81 8.0] 8.0 -0.002]]
+} {{} 1}
+
+test off-current-garbled {an off current that is not a number is an error} {
+    list [catch {disabled::judge tt [quiet 0 0 1 1] 8.0 ""}] [catch {disabled::judge tt [quiet 0 0 1 1] 8.0 abc}]
+} {1 1}
+
 test log-read {the figures of a startup log are read} {
     dict get [disabled::figures [file join $cases good.txt]] idd_stop_ua
 } 8.7818
