@@ -51,6 +51,8 @@ signoff: benches layout
 # within 15 % of its group's mean, and each sum against an ngspice AC run of the same net
 EXTRACTED := build/signoff/ro_steal5_sky130/netlists/ro_steal5.spice
 wiring:
+	@test $(EXTRACTED) -nt $(BUILD)/ro_steal5.gds || \
+		{ echo "wiring: $(EXTRACTED) is missing or older than the layout; run the sign-off first"; exit 1; }
 	bin/enaros wiring --netlist $(EXTRACTED) --nets "ring1 ring2 ring3 ring4 ring5" \
 		--nets "xstage1_a xstage2_a xstage3_a xstage4_a xstage5_a" --check-ac build/tests/wiring
 

@@ -22,11 +22,12 @@ set bias_nmos {xmbd xmbm}
 set bias_pmos {xmbp xmbm}
 
 # Stage order
-# Stages interleave as 1 5 2 4 3, so that every ring node spans about two stages and
-# none runs back along the block. The buffer hangs on ring5 and sits at stage 1's end,
+# Stages interleave as 1 5 2 4 3, so that no ring node runs back along the block; each
+# spans two to three stage pitches. The buffer hangs on ring5 and sits at stage 1's end,
 # mirrored so that its input faces stage 1. Stages 1 and 5 are mirrored and the bias
-# devices sit between stages 4 and 3, which brings the five ring nodes' wiring within
-# about 10 % of their mean (make wiring).
+# devices sit between stages 4 and 3 as a spacer, which brings the five ring nodes' wiring
+# within about 10 % of their mean (make wiring). Much larger bias devices push ring2 past
+# the 15 % bound.
 set groups [list \
     [list "" $buffer_nmos $buffer_pmos 1] \
     [list xstage1 $stage_en_nmos $stage_en_pmos 1] \
