@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings against the plan, first from the review of the architecture (R1 to R13) and of its later changes (N1 to N3), then from a second reading of the plan (S1 to S3), from building the first cut (B1 onwards), and from the reviews of the stage repair (V), the window repair (W), the jitter model as built (M), the guard-ring check with the sizes that the starving_w8 fault needed (G) and the longer bias devices (H). Each row names the case that fails, how serious it is, what was done, and the test or run that covers it. A row whose test comes with a later part names that part, and the part stands in ``signoff/pending``.
+Findings against the plan, first from the review of the architecture (R1 to R13) and of its later changes (N1 to N3), then from a second reading of the plan (S1 to S3), from building the first cut (B1 onwards), and from the reviews of the stage repair (V), the window repair (W), the jitter model as built (M), the guard-ring check with the sizes that the starving_w8 fault needed (G) and the longer bias devices (H), with the rows L1 to L3 from the layout and matching repair and K1 to K11 from its review. Each row names the case that fails, how serious it is, what was done, and the test or run that covers it. A row whose test comes with a later part names that part, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +25,7 @@ Findings against the plan, first from the review of the architecture (R1 to R13)
    * - R3
      - With the generator's default ``guard 1`` every device has its own ring, so a check still passes with the row ring deleted, and also on an empty GDS.
      - serious
-     - Every device is drawn with ``guard 0``; the rings are drawn by their own procedures in ``layout.tcl``. ``checks/guard_ring.py`` traces each ring through contacts and metal to its label, requires the schematic's device count per type, and stops with an error on an empty layout, a missing top cell or label, and an unreadable layout or schematic.
+     - Every device is drawn with ``guard 0``; the rings are drawn by their own procedures in ``layout/generator.tcl``. ``checks/guard_ring.py`` traces each ring through contacts and metal to its label, requires the schematic's device count per type, and stops with an error on an empty layout, a missing top cell or label, and an unreadable layout or schematic.
      - ``tests/guard_ring_test.py`` in ``make test`` (the built block passes; no row ring, a gap, a device in an unwired ring outside the row, an empty GDS and the built block with a notch in its NMOS ring fail), and the no_guard_ring fault in ``signoff run``.
    * - R4
      - The kit's flicker noise makes ``.noise`` integrate several times the white trnoise in the static case, and reading S_i low in frequency inflates the prediction.
@@ -145,8 +145,8 @@ Findings against the plan, first from the review of the architecture (R1 to R13)
    * - V3
      - Mismatch at typical: 20 samples gave frequency sigma over mean of 16 % against the stretch row's 5 %, and two samples at 61.9 and 61.6 % duty, above the binding duty row, which CI ran without samples.
      - serious
-     - The project's configuration adds duty_mismatch, the duty row over the same 20 samples. The spread comes from the single bias mirror, and larger bias and starving devices are left to the sizing search. After the window repair the duty cycle runs from 47.8 to 58.0 % with the configuration's draw and from 49.9 to 54.6 % with the review's (``--seed 2412``, three samples above 60 % before), and the frequency spread is 9.0 and 13.0 %.
-     - The rows duty_mismatch and frequency_spread in ``signoff run``.
+     - The project's configuration adds duty_mismatch, the duty row over the same 20 samples, held to 44 to 56 %. The spread comes from the single bias mirror. The bias devices grew in two steps (B8, then 3.0 / 1.5 and 7.5 / 1.5 um with a 39 um resistor). The duty cycle now runs from 45.5 to 51.1 % with the configuration's draw and from 47.1 to 51.1 % with the review's (``--seed 2412``, three samples above 60 % at first), and the frequency spread is 3.46 and 2.94 % (``doc/first_cut.md``).
+     - The rows duty_mismatch and frequency_spread in ``signoff run``. The review's draw is not in CI.
    * - V4
      - The stolen share of the charging current is 0.44 to 0.66 across corners in the running ring, not a fixed share, because the limiter and the starving PMOS sit behind different mirrors at different drain voltages. The per-edge noise term moves about 2.7 times.
      - minor
@@ -155,13 +155,13 @@ Findings against the plan, first from the review of the architecture (R1 to R13)
    * - V5
      - The buffered duty cycle is 52.6 to 56.8 % over 22 corners and crossings, outside the 47 to 53 % target, and the skewed second buffer inverter is a fixed offset that tracks no corner.
      - minor
-     - Open. The cure is closer rise and fall times in the ring, left to the sizing search.
-     - The duty row at every corner in ``signoff run``.
+     - The second buffer inverter is 0.84 / 0.42 um, the ratio of the third, so the buffer adds no skew. Over the eight corners of the sign-off run the duty cycle is 47.5 (sf_cold_low) to 52.7 % (ff_hot_low), and 48.9 % at tt.
+     - The duty row at every corner in ``signoff run``; the 47 to 53 % target itself is not a row.
    * - W1
      - Supply current at ff, 125 C, 1.98 V with low passives: 112.4 uA on the extracted layout of the window repair's third try (102.8 uA on the schematic), over the 100 uA limit. The control, detector and gate inverters conduct through while their inputs pass mid-rail on the slow edges, 43 uA of it on the schematic. The first cut drew 104.7 uA there.
      - serious
-     - Partly. The larger detector of the fourth try brought it to 101.9 uA (the same extracted deck), still over. Adding the crossing as a corner and meeting the row is part of the layout and matching repair.
-     - The reviewer's deck on the extracted netlist; enaros:crossings in ``signoff/pending``.
+     - The larger detector of the fourth try brought it to 101.9 uA (the same extracted deck). The crossing is now the corner ff_hot_low, where the block draws 96.3 uA with the 39 um resistor and the bias devices of V3.
+     - supply_current at ff_hot_low in ``signoff run``.
    * - W2
      - Frequency below 20 MHz under mismatch at ss, -40 C, 1.62 V: 15.2 and 17.1 MHz in 2 of 10 samples with high passives (31.5 MHz without mismatch), 17.7 and 19.6 MHz with nominal ones. The frequency follows the bias line ``vbp``, so the bias mirror sets the spread, and the wide window lets the stolen current act on most of the edge. This extends V3.
      - serious
@@ -260,8 +260,8 @@ Findings against the plan, first from the review of the architecture (R1 to R13)
    * - G1
      - The wider main inverters and ``w_starve`` of B7 raised the supply current at ff, 125 C, 1.98 V with low passives from 101.4 to 111.9 uA, over the 100 uA limit, and at tt from 45.9 to 53.7 uA.
      - serious
-     - Partly. The bias devices of B8 brought it to 105.2 uA at 55.1 MHz there and 47.8 uA at tt, still over the limit at the crossing. Meeting it is part of the layout and matching repair.
-     - The crossing run on the extracted block (``signoff sim`` on a scratch configuration with the crossing as a corner); enaros:crossings in ``signoff/pending``.
+     - The bias devices of B8 brought it to 105.2 uA at 55.1 MHz there and 47.8 uA at tt. A lower bias current then brought it to 96.3 uA at 47.8 MHz (W1).
+     - supply_current at ff_hot_low in ``signoff run``.
    * - G2
      - With the sizes of B7 alone, 2 of 20 mismatch samples at ss, -40 C, 1.62 V with high passives ran at 19.3 and 19.9 MHz, under the 20 MHz limit, with a sigma of 20.4 % of the mean, and one sample's duty cycle was 63.6 %.
      - serious
@@ -311,7 +311,7 @@ Findings against the plan, first from the review of the architecture (R1 to R13)
      - The bias devices of B8 are 1 um long and the mirrors 0.5 um, so the mirror gains moved. The NMOS starving device and the limiter carry 0.67 times their W/L ratio and the PMOS starving device 1.36 times. The charge through stage 3's limiter per period fell from 0.267 to 0.130 of the charge through its starving PMOS at tt (0.311 to 0.124 and 0.211 to 0.120 at the cold and hot crossings), and the period jitter at tt fell from 28.3 to 19.0 ps, under the stretch goal of 20 ps. Two timed CI runs drew 19.7 and 21.1 ps, so the goal is now met or missed by the draw.
      - serious
      - Not fixed. Restoring the share cost frequency (33.5 to 38.3 MHz at tt) and matching (spreads of 5.9 to 7.0 %) in three tries (``doc/first_cut.md``), which more current would have to win back. The binding jitter row (5 ps) and model_agreement hold. The trade is left to the sizing search.
-     - The jitter bench in ``signoff run``; enaros:stretch:jitter_high in ``signoff/pending``.
+     - The jitter bench in ``signoff run``. With the resistor and bias devices of V3 the period jitter at tt rose to 26.3 ps against 26.7 ps predicted, because the falling edges slowed, so the stretch goal is met again while the steal share stays low (``doc/first_cut.md``).
    * - H2
      - The open margin of the steal window fell at the cold corners with B8: from 288.3 to 203.2 mV at ss, -40 C, 1.62 V with nominal passives, 151.5 to 219.3 mV over 10 mismatch samples there, and from 251.6 to 188.0 mV at sf_cold_low. The close margin rose, so the window covers more of each edge.
      - moderate
@@ -332,5 +332,75 @@ Findings against the plan, first from the review of the architecture (R1 to R13)
      - minor
      - Recorded under enaros:crossings. The frequency row holds at every crossing run.
      - enaros:crossings in ``signoff/pending``.
+   * - L1
+     - The return wire. With the stages placed 1 2 3 4 5 and the buffer after stage 5, ``ring5`` ran the length of the block back to stage 1 and carried 19.9 fF of wiring against 11.3 to 12.7 fF on the other ring nodes (24.1 against 11.0 to 11.8 fF in the first cut), so stage 5 drove a heavier node than the others.
+     - moderate
+     - The stages are placed 1 5 2 4 3, stages 1 and 5 mirrored, the buffer at stage 1's end and the bias devices between stages 4 and 3. The ring nodes carry 13.2 to 15.5 fF, within 10.3 % of their mean. At the same sizes the old placement ran 36.46 MHz at tt and the new one 35.86 MHz, with duty cycles of 47.06 and 48.86 %, so the return wire moved the duty cycle more than the frequency (``doc/first_cut.md``).
+     - ``make wiring`` in ``make test`` (every ring node and every ``a`` node within 15 % of its group's mean, each sum against an ngspice AC run); ``tests/wiring.test``.
+   * - L2
+     - The generator folded every device on a bias line to the width of the widest switching device. In the first cut a buffer size of 1.26 um for ``w_buf2_p`` made the third buffer inverter the widest, the 2 um PMOS bias diode was folded into two 1 um fingers, and the narrower fingers carried more current per micron than the starving PMOS's 1.6 um fingers. Every stage's charging current fell by about 27 % and the ring from 55.6 to 37.4 MHz. Merging or splitting that diode alone in the extracted netlists moved either build to the other's frequency within 0.04 MHz.
+     - serious
+     - Devices on a bias line fold into fingers of at most 2.5 um, whatever the other devices' widths. The block's GDS did not change, since its widest switching device is 2.5 um wide. The mirror and the starving devices still differ in finger width (2.5 against 2.2 um), a fixed offset that now moves only with their own sizes.
+     - Not covered by a test. Seen in runs at the first cut's commit with the fold held at 2.1 and 1.68 um (55.56 and 37.37 MHz).
+   * - L3
+     - At ff_hot_low the disabled supply current is 14.4 uA against 10.95 uA in the bias branches. The devices' off current at 125 C on fast devices adds 3.4 uA on the schematic and 0.02 uA more after extraction, so the disabled-state check, which allowed 1.1 times the bias current, failed though every node sat within 0.45 % of vdd of its rail.
+     - moderate
+     - The check adds the schematic's off current (its disabled supply current less the bias current) to the allowance, so a path that the layout adds still fails. A static path in the schematic that keeps every node at its rail would now pass, and only the level rows would see a node pulled off its rail.
+     - ``enaros/check_disabled.tcl`` in ``make test``; ``tests/disabled.test`` (off-current-just-inside, off-current-just-past, off-current-below-bias, off-current-garbled).
+   * - K1
+     - With the sizes of V3 the steal window opens with less than 100 mV of margin under mismatch at sf_cold_low: 62.4 to 179.0 mV over 20 samples (mean 130.7, sigma 32.1), four samples under the window_open row. With the sizes of B8 the same seeds gave 104.7 to 185.1 mV. The margin now spreads with the opening path's timing, not with the 6 to 12 mV spread of the thresholds that the row's 100 mV was set against.
+     - serious
+     - Not fixed. Opening earlier (``ctl_ratio`` or ``w_ctl_p``) raises the current at ff_hot_low (K2), and shorter bias devices widen the spread. The row's reason in the configuration now says what it covers, and the case stands in ``signoff/pending`` for the sizing search, which is to judge the window under mismatch.
+     - ``signoff sim ... window --corner sf_cold_low --samples 20`` on a scratch configuration; enaros:review:margins_under_mismatch in ``signoff/pending``. Not in CI.
+   * - K2
+     - The supply current at ff_hot_low is 96.3 uA without mismatch and 92.9 to 100.7 uA over 20 samples (sigma 1.81 uA), so one sample is over the limit, 1.9 sigma away.
+     - moderate
+     - Not fixed. The supply_current row runs without mismatch and is met. Aiming at 94.5 uA would cost frequency at the slow, cold crossing (K3).
+     - enaros:review:margins_under_mismatch in ``signoff/pending``.
+   * - K3
+     - At ss, -40 C, 1.62 V with high passives the ring runs 22.9 MHz, and 21.1 to 25.0 MHz over 20 samples, 3.1 sigma above the 20 MHz limit (25.5 to 29.8 MHz with the sizes of B8). The new sizes took it there, not the placement: 43.91, 43.67 and 35.86 MHz at tt before the change, with the placement alone and with the sizes.
+     - moderate
+     - Not fixed. The bias current sets both K2 and K3, and the ring's frequency ratio between the two crossings is 2.1.
+     - enaros:crossings in ``signoff/pending``.
+   * - K4
+     - The steal share fell again, to 0.090 at tt, 0.104 at ss, -40 C, 1.62 V and 0.068 at ff_hot_low (0.135 at tt with the sizes of B8). The stolen rising edges carry 17 % of the predicted variance at tt and the unstolen falling edges the rest, because the falling edge's net current fell from about 12.3 to 9.0 uA. The jitter rose (26.3 ps against 26.75 ps predicted in the sign-off run), but not from stealing.
+     - moderate
+     - Recorded. The first cut's text no longer says that the stolen edges set the jitter. The sizing search must see the share of each edge.
+     - The jitter bench's per-edge figures in ``signoff run``.
+   * - K5
+     - The duty cycle misses the 47 to 53 % target at fs, -40 C, 1.62 V (46.8 % with nominal and 47.0 % with low passives). Under mismatch it runs 42.9 to 49.4 % at ss, -40 C, 1.62 V with high passives, where one sample would fail the 44 to 56 % of duty_mismatch, and 49.7 to 54.8 % at ff_hot_low. The narrowed row runs at tt only.
+     - minor
+     - The row's reason says so. The binding 40 to 60 % duty row holds in every run.
+     - duty_mismatch and duty in ``signoff run``; enaros:crossings in ``signoff/pending``.
+   * - K6
+     - Balanced wiring does not make balanced stages. Stage 5 has the longest delay at tt (6.00 ns against a mean of 5.57 ns), because ``ring5`` also drives the buffer's copy of a main inverter, and it is 10.8 % over the mean at ff_cold_rhigh. A coupling capacitor between two ring nodes counts at face value on both, while it switches with them.
+     - minor
+     - Recorded. ``make wiring`` judges the drawn wiring, as the layout's own balance, and the docs do not call the stages balanced.
+     - The reviewer's stage delays from the window bench's transient.
+   * - K7
+     - The bias devices between stages 4 and 3 act as a spacer, so the balance depends on their size. At 4.0 / 2.0 and 10 / 2.0 um ``ring2`` reaches +13.5 %, and a little larger fails ``make wiring``. The bias at the far end gives ``ring3`` -13.8 %.
+     - minor
+     - The layout script says so. A placement that does not lean on the bias size is left to the generator work of the sizing search.
+     - ``make wiring`` in ``make test`` fails such a layout.
+   * - K8
+     - The ngspice AC figure of ``make wiring`` reads the same capacitor list, so it agrees by construction on any extraction. It checks the sum and the reading of values, not the extraction.
+     - minor
+     - Kept as the second figure of the sum, and the README and first cut say what it checks.
+     - ``tests/wiring.test``.
+   * - K9
+     - ``make wiring`` read whatever extracted netlist was left, so after a layout change it judged a stale one without a word.
+     - minor
+     - It now fails when the extracted netlist is missing or older than the block's GDS.
+     - Not covered by a test; seen by touching the GDS.
+   * - K10
+     - The no_guard_ring patch still pointed at the block's layout script after the generator moved, so the faults check stopped with an error and the sign-off failed.
+     - serious
+     - The patch now removes the NMOS ring from ``layout/generator.tcl``, in the commit after the sizes.
+     - The faults check in ``signoff run``.
+   * - K11
+     - The README, the first cut, the pending list and R3 still described the old sizes, corners and file layout when the reviewer cloned the change. The placement comment said that every ring node spans about two stages, where ``ring2`` spans about 3.3 stage pitches.
+     - moderate
+     - Updated in the same change, after the clone was taken.
+     - The README's figures section.
 
-The rows V1 to V5 come from one reviewer who had no part in the stage changes of B1 and S1, the rows W1 to W7 from one reviewer who had no part in the window repair, the rows M1 to M5 from one reviewer who had no part in the jitter model, the rows M6 to M10 from a second reviewer who had no part in the change that M1 made to the plan, and the rows G1 to G10 from one reviewer who had no part in the guard-ring check and the sizes of B7. That reviewer ran the sizes of B7 before the bias devices were lengthened. The rows H1 to H5 come from a second reviewer who had no part in B8, and who compared B8 with B7 on the extracted block at the CI corners and at six crossings. The second reviewer ran 21 corners and crossings, 44 mismatch runs, the disabled and stopped states and startup on the third try's extracted netlist, and found the window opening once and closing once on every edge, with one threshold crossing each way. The reviewer simulated the first sizes (``w_starve`` 1.68 um, bias devices 2 and 4 um, control starving device at 1.0 times ``w_starve``). The sizes were raised afterwards, when the extracted layout ran at 18 MHz, so the figures of V1, V2, V4 and V5 are of the schematic at those first sizes, and V3's of mismatch samples at those sizes.
+The rows V1 to V5 come from one reviewer who had no part in the stage changes of B1 and S1, the rows W1 to W7 from one reviewer who had no part in the window repair, the rows M1 to M5 from one reviewer who had no part in the jitter model, the rows M6 to M10 from a second reviewer who had no part in the change that M1 made to the plan, and the rows G1 to G10 from one reviewer who had no part in the guard-ring check and the sizes of B7. That reviewer ran the sizes of B7 before the bias devices were lengthened. The rows H1 to H5 come from a second reviewer who had no part in B8, and who compared B8 with B7 on the extracted block at the CI corners and at six crossings. The second reviewer ran 21 corners and crossings, 44 mismatch runs, the disabled and stopped states and startup on the third try's extracted netlist, and found the window opening once and closing once on every edge, with one threshold crossing each way. The reviewer simulated the first sizes (``w_starve`` 1.68 um, bias devices 2 and 4 um, control starving device at 1.0 times ``w_starve``). The sizes were raised afterwards, when the extracted layout ran at 18 MHz, so the figures of V1, V2, V4 and V5 are of the schematic at those first sizes, and V3's of mismatch samples at those sizes. The rows K1 to K11 come from one reviewer who had no part in the layout and matching repair. That reviewer ran the extracted block at the eight corners and eight crossings, 60 mismatch runs of the osc bench at three corners, the window bench at nine corners and under mismatch at three, and the jitter bench before and after the change, and did not run the whole sign-off or the faults. The reviewer worked on the sizes commit, before the fold of L2, the off current of L3 and the rebased no_guard_ring patch. The layout and every figure but the jitter model's are the same on the final commit.

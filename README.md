@@ -13,29 +13,30 @@ Enaros sizes the slow, jittery ring oscillator of a ring-oscillator TRNG on SKY1
 | vdd | supply | 1.8 V |
 | vss | supply | Ground, guard ring and substrate tie |
 
-The limits and corners are the specification's, in `signoff/ro_steal5_sky130.limits.toml` (locked, never edited). The project's configuration `signoff/ro_steal5_sky130.toml` adds the corners ff_cold_rhigh and sf_cold_low, two rows on the disabled state, the duty row over the mismatch samples and three rows on the steal window.
+The limits and corners are the specification's, in `signoff/ro_steal5_sky130.limits.toml` (locked, never edited). The project's configuration `signoff/ro_steal5_sky130.toml` adds the corners ff_cold_rhigh, sf_cold_low and ff_hot_low (ff, 125 C, 1.98 V, low passives), two rows on the disabled state, the duty row over the mismatch samples (held to 44 to 56 %) and three rows on the steal window.
 
 ## Figures
 
-From `signoff run signoff/ro_steal5_sky130.toml` (signoff 1.6c) on the extracted layout with RC parasitics, on 2026-12-24, with the main inverters at 1.25 / 2.5 um, `w_starve` at 4.4 um and the bias devices at L = 1 um (design review, B7 and B8). The verdict was SIGNOFF PASS. Drc, lvs, pex, lef and rebuilt passed, every binding row was met, and the faults check caught slew_flip, starving_w8 and no_guard_ring. Lock was not applicable in that scratch clone, which had no `../shared` beside it. The jitter rows are judged at tt only, so the jitter bench adds no corner figure.
+From `signoff run signoff/ro_steal5_sky130.toml` (signoff 1.6c) on the extracted layout with RC parasitics, on 2026-12-24, at commit 4192e36, in a clone with the locked files beside it. The sizes are those of the layout and matching repair (design review, V3 and L1): bias devices 3.0 / 1.5 and 7.5 / 1.5 um, a 39 um bias resistor and an unskewed second buffer inverter. The verdict was SIGNOFF PASS. Lock, drc, lvs, pex, lef and rebuilt passed, every binding row was met at all eight corners, and the faults check caught slew_flip, starving_w8 and no_guard_ring. The jitter rows are judged at tt only, so the jitter bench adds no corner figure.
 
 | Corner | freq_mhz | duty_pct | idd_ua | idd_off_ua | cycles | open_margin_mv | close_margin_mv | recrossings |
 |---|---|---|---|---|---|---|---|---|
-| tt | 43.9 | 48.2 | 47.8 | 8.68 | 1 | 414.6 | 524.4 | 0 |
-| ss_hot | 38.6 | 48.4 | 37.4 | 6.66 | 1 | 423.9 | 600.9 | 0 |
-| ff_cold | 50.5 | 48.7 | 68.0 | 11.6 | 1 | 451.8 | 412.7 | 0 |
-| sf | 43.9 | 48.0 | 48.2 | 8.90 | 1 | 316.1 | 548.7 | 0 |
-| fs | 44.2 | 48.2 | 47.9 | 8.47 | 1 | 527.1 | 500.8 | 0 |
-| ff_cold_rhigh | 37.5 | 49.0 | 54.0 | 8.74 | 1 | 425.2 | 325.5 | 0 |
-| sf_cold_low | 39.7 | 46.6 | 33.2 | 8.33 | 1 | 188.0 | 614.4 | 0 |
+| tt | 35.9 | 48.9 | 41.3 | 7.72 | 1 | 379.1 | 500.3 | 0 |
+| ss_hot | 30.8 | 49.1 | 31.7 | 5.99 | 1 | 418.9 | 552.4 | 0 |
+| ff_cold | 42.8 | 49.5 | 60.7 | 10.3 | 1 | 336.5 | 387.5 | 0 |
+| sf | 35.3 | 48.7 | 40.7 | 7.92 | 1 | 270.2 | 519.9 | 0 |
+| fs | 36.5 | 49.0 | 42.0 | 7.53 | 1 | 495.3 | 487.6 | 0 |
+| ff_cold_rhigh | 32.0 | 49.8 | 49.6 | 7.73 | 1 | 227.5 | 314.3 | 0 |
+| sf_cold_low | 32.5 | 47.5 | 27.7 | 7.43 | 1 | 164.1 | 650.2 | 0 |
+| ff_hot_low | 47.8 | 52.7 | 96.3 | 14.4 | 1 | 301.0 | 435.9 | 0 |
 
-The bounding box is 965 um2, guard rings included. Every stage node sat within 0.02 % of vdd of a rail with en low and 100 ns after a running ring was stopped (`enaros/check_disabled.tcl` compares the disabled current with the bias current probed on the schematic). Over 20 mismatch samples at typical the duty cycle ran from 46.2 to 49.8 %, and the frequency spread (sigma over mean) was 4.3 %, which meets the stretch row's 5 %. With two other draws (`signoff sim signoff/ro_steal5_sky130.toml osc --corner tt --seed 2412`, and `--seed 7331`) the duty cycle ran from 47.4 to 49.8 % and from 46.6 to 50.0 %, with spreads of 4.9 and 4.4 %.
+The bounding box is 1094 um2, guard rings included. Every stage node sat within 0.45 % of vdd of a rail with en low and 100 ns after a running ring was stopped, and within 0.02 % at every corner but ff_hot_low. There the devices' off current adds 3.4 uA to the 11.0 uA of the bias branches (`enaros/check_disabled.tcl` compares the disabled current with the bias and off current probed on the schematic). Over 20 mismatch samples at typical the duty cycle ran from 45.5 to 51.1 %, and the frequency spread (sigma over mean) was 3.5 %, which meets the stretch row's 5 %. With the review's draw (`signoff sim signoff/ro_steal5_sky130.toml osc --corner tt --seed 2412`, before the sign-off run, at the same sizes) the duty cycle ran from 47.1 to 51.1 % with a spread of 2.9 %.
 
-At tt the jitter bench gave 19.02 ps of period jitter in that run against 20.72 ps from the model, 8.9 % apart, with a numerical floor of 1.84 ps and a noise step of 190 ps. That meets the specification's jitter row (at least 5 ps) and model_agreement (within 40 %, 20 % aimed for), and misses the stretch goal of 20 ps, which the first cut met with 25 to 27 ps. trnoise does not repeat from run to run, so each jitter figure is one draw. The two timed `.ci/run`s of the same commit (CI budget below) gave 19.70 and 21.08 ps against the same prediction, 5.2 and 1.7 % apart, so the stretch goal is met in some draws and missed in others. `doc/model.md` explains the model and its worked example.
+At tt the jitter bench gave 26.30 ps of period jitter against 26.75 ps from the model, 1.7 % apart, with a numerical floor of 1.63 ps and a noise step of 205 ps. That meets the specification's jitter row (at least 5 ps), model_agreement (within 40 %, 20 % aimed for) and the stretch goal of 20 ps. trnoise does not repeat from run to run, so the figure is one draw, and this run read it back from the jitter cache of a sign-off run of the same decks an hour earlier. The falling edges, which nothing steals from, now carry 83 % of the predicted variance (`doc/first_cut.md`). `doc/model.md` explains the model and its worked example.
 
-With starving_w8 applied, the patched ring ran at 226.2 MHz at tt and 172.1 to 284.8 MHz over the seven corners, outside the window at all but sf_cold_low (the faults check of the same run). The first cut's 0.5 / 1.0 um main inverters had limited the stage current, so the same patch ran only 122.4 MHz there (`doc/first_cut.md`).
+With starving_w8 applied, the patched ring ran at 210.2 MHz at tt and 155.7 to 319.7 MHz over the eight corners, outside the window at all but ss_hot (183.4 MHz) and sf_cold_low (the faults check of the same run).
 
-Against the design targets, the typical frequency of 43.9 MHz misses 55 to 70 MHz, because the window steals over most of each rising edge and its detector loads every ring node. The typical supply current of 47.8 uA misses the 40 uA target, and the duty of 46.6 % at sf_cold_low misses 47 to 53 %. The area meets the 1000 um2 aim. The wiring and junction capacitance of the layout roughly triples each node's capacitance against the schematic, so the stage currents had to rise (`doc/first_cut.md`).
+Against the design targets, the typical frequency of 35.9 MHz misses 55 to 70 MHz, because the window steals over most of each rising edge, its detector loads every ring node, and the bias current was lowered to keep the fast, hot corner under 100 uA. The typical supply current of 41.3 uA misses the 40 uA target. The duty cycle lies within the 47 to 53 % target at every corner, at 47.5 to 52.7 %, and the area misses the 1000 um2 aim. The wiring and junction capacitance of the layout roughly triples each node's capacitance against the schematic, so the stage currents had to rise (`doc/first_cut.md`).
 
 ## Benches
 
@@ -52,7 +53,7 @@ The window bench checks where each stage's stealing switch acts on the rising ou
 
 A window that never reaches vdd/2 within its cycle, opens twice or is still open when the output falls again fails the run without figures, as does a sweep with no crossing or several. A ring that has not risen 8 times by 1.5 us writes no transient, so its run fails too.
 
-The jitter bench is a command, `bin/enaros jitter`, which signoff runs at tt on the netlist under test. It finds `ring1` to `ring5` by name in that netlist and fails naming any that is missing. It predicts the period jitter with the model of `doc/model.md`, from a noiseless transient, one fixture (`.op` and `.noise`) for every stage and edge, and eight noiseless runs that measure how far a small charge on each edge moves the ring's phase. It sizes one trnoise current source for each ring node from the stage's white noise density and places the sources inside a copy of the cell. Three runs of 10 skipped and 54 measured periods each give the simulated figure, and a fourth run with every source at the same step and no amplitude gives the numerical floor. The noise step is the largest whole picosecond within a twentieth of the shortest 10 to 90 % ring edge at that corner (138 ps on the extracted block at tt). The runs go two at a time. The sign-off bench keeps the result of each charged run and each noise run in `build/jitter/cache`, under a SHA-256 of its deck, of every file that the deck reaches through `.include` and `.lib`, of the ngspice binary with its start-up script and code models, and of `enaros/ngspice.tcl`, `enaros/wave.tcl` and `enaros/jitter.tcl`. A fault that leaves the decks alone (slew_flip) therefore reads them back instead of running the transients again. Delete that folder to draw fresh runs.
+The jitter bench is a command, `bin/enaros jitter`, which signoff runs at tt on the netlist under test. It finds `ring1` to `ring5` by name in that netlist and fails naming any that is missing. It predicts the period jitter with the model of `doc/model.md`, from a noiseless transient, one fixture (`.op` and `.noise`) for every stage and edge, and eight noiseless runs that measure how far a small charge on each edge moves the ring's phase. It sizes one trnoise current source for each ring node from the stage's white noise density and places the sources inside a copy of the cell. Three runs of 10 skipped and 54 measured periods each give the simulated figure, and a fourth run with every source at the same step and no amplitude gives the numerical floor. The noise step is the largest whole picosecond within a twentieth of the shortest 10 to 90 % ring edge at that corner (205 ps on the extracted block at tt in the sign-off run above). The runs go two at a time. The sign-off bench keeps the result of each charged run and each noise run in `build/jitter/cache`, under a SHA-256 of its deck, of every file that the deck reaches through `.include` and `.lib`, of the ngspice binary with its start-up script and code models, and of `enaros/ngspice.tcl`, `enaros/wave.tcl` and `enaros/jitter.tcl`. A fault that leaves the decks alone (slew_flip) therefore reads them back instead of running the transients again. Delete that folder to draw fresh runs.
 
 | Figure | Meaning |
 |---|---|
@@ -67,6 +68,10 @@ trnoise does not repeat from run to run in this ngspice, whatever the seed, so p
 
 `make test` also runs the static noise case, `bin/enaros noise-static`, at the noise step that the jitter bench used. One plain stage sits at its threshold with its input tied to its output and 5 fF of load. The white part of its `.noise` output through a noiseless band-pass (38.5 to 385 MHz at 130 ps, two poles each side) must agree within 10 % with the RMS of a transient of the same circuit carrying the sized trnoise source. The flicker generators are left out of the `.noise` side, because this stage's flicker corner lies near 59 MHz and leaves no room for a band a decade above it and below 1/(20 T).
 
+## Layout
+
+The layout generator (`layout/generator.tcl`, Magic Tcl) draws every device with the kit's generator at `guard 0` in one NMOS and one PMOS row, routes the channel between them in metal 2, and draws the guard rings, the rails and the pins. A block's script (`blocks/ro_steal5/layout.tcl`) gives it the netlist, the device order within each stage and the order of the stages. The stages of `ro_steal5` are placed 1 5 2 4 3, with the buffer at stage 1's end, so that no ring node runs back along the block. `make wiring` sums each node's wiring capacitors in the sign-off's extracted netlist and requires `ring1` to `ring5`, and the opening nodes `xstage1_a` to `xstage5_a`, each within 15 % of their group's mean. It also checks each sum against an ngspice AC run of that net alone, which checks the summing and the reading of the values, not the extraction. `make generator-first-cut` draws the block from the first cut's sizes with the same script and runs drc and lvs on it. Both run in `make test`. `doc/first_cut.md` gives the wiring of both placements.
+
 ## Guard rings and planted faults
 
 Extraction does not see a missing guard ring, so `checks/guard_ring.py` reads the built GDS and the schematic (`make check-guard-ring` runs it on the block). It traces every p+ and n+ tap ring through its contacts and metal, and takes the rings on the net labelled `vss`, and the n+ rings on the net labelled `vdd` inside an n-well. Every NMOS diffusion must lie in the hole of such a p+ ring and every PMOS diffusion in the hole of such an n+ ring within its own well. A device is the set of gates on one diffusion island that share a gate net, and the count of each type must equal the schematic's. The check prints each device outside a ring and exits 1. It stops with exit 2 on an empty layout, a missing top cell, a missing label, a label that names two unjoined nets, one net that carries both supply labels, and an unreadable layout or schematic. Only labels of the top cell name nets, and rings that meet only at a corner do not count as closed.
@@ -79,14 +84,14 @@ The sign-off configuration plants three faults, each a patch in `tests/faults/` 
 |---|---|---|
 | slew_flip | the jitter model multiplies the noise density by the squared net current | spec:model_agreement |
 | starving_w8 | `w_starve` eight times wider, so both starving devices of every stage widen and no bias device does | spec:frequency |
-| no_guard_ring | the layout script leaves out the p+ ring around the NMOS row | `make check-guard-ring`, which prints "outside a guard ring" |
+| no_guard_ring | the layout generator leaves out the p+ ring around the NMOS row | `make check-guard-ring`, which prints "outside a guard ring" |
 
 ## Set-up and use
 
 Two commands do everything on a fresh machine:
 
     make        # renders the netlist and the startup bench, draws the layout, runs the sign-off
-    make test   # the test command: unit tests, generated files, layout, guard-ring cases, sign-off, bench solver, static noise case, disabled state
+    make test   # the test command: unit tests, generated files, layout, guard-ring cases, the generator on the first cut's sizes, sign-off, ring wiring, bench solver, static noise case, disabled state
 
 The project needs `signoff`, the sign-off command on the machine's PATH (see `signoff help`). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which `.ci/run` prints. The other tools are Magic, Netgen, KLayout, ngspice, Tcl 8.6 with tcllib and Python 3.11 or newer with KLayout's Python module (`klayout` 0.30.12 from PyPI), with the SKY130 kit under `$PDK_ROOT`. The Makefile runs Python as `$PYTHON_EXE` where that is set, else as `python3`. `.ci/run` installs the Debian packages it needs and runs `make test` with an empty HOME.
 
@@ -96,9 +101,10 @@ The project needs `signoff`, the sign-off command on the machine's PATH (see `si
 |---|---|
 | `kits/sky130.tcl` | device names, units, grid, supply and model lines per corner |
 | `styles/stealing.tcl` | the stage template, the ring, the bias and the buffer |
-| `blocks/ro_steal5/` | sizes, `layout.tcl` (Magic), the rendered netlist and the LEF |
-| `bin/enaros` | the command: `enaros jitter` (the jitter bench) and `enaros noise-static` (the static noise case) |
-| `enaros/` | the Tcl package: netlist rendering, limits reader, ngspice runs, waveform tables and crossings, stage fixtures, jitter model, trnoise sizing, jitter bench, static noise case, disabled-state check, window measurement |
+| `layout/generator.tcl` | the layout generator (Magic): rows, channel routing, guard rings, rails and pins from a netlist and row orders |
+| `blocks/ro_steal5/` | sizes, `layout.tcl` (the row orders for the generator), the rendered netlist and the LEF |
+| `bin/enaros` | the command: `enaros jitter` (the jitter bench), `enaros noise-static` (the static noise case) and `enaros wiring` (each net's wiring capacitance in an extracted netlist) |
+| `enaros/` | the Tcl package: netlist rendering, limits reader, ngspice runs, waveform tables and crossings, stage fixtures, jitter model, trnoise sizing, jitter bench, static noise case, disabled-state check, window measurement, wiring sums |
 | `benches/` | the osc bench, the generated startup bench and the window bench |
 | `checks/` | `guard_ring.py`, the KLayout check of the guard rings |
 | `signoff/` | configuration, locked limits, pending list |

@@ -85,5 +85,6 @@ The period jitter is the standard deviation of the periods of `out` at vdd/2. Th
 | extracted, plain theta and mean density | 44.43 | 28.27 | 57.2 | 1.24 |
 | schematic, plain theta and mean density | 36.47 | 36.04 | 1.2 | 1.15 |
 | extracted, main inverters and bias of design review B7 and B8 | 20.72 | 19.02 | 8.9 | 1.84 |
+| extracted, bias devices and resistor of design review V3, interleaved stages (L1) | 26.75 | 26.30 | 1.7 | 1.63 |
 
-The first two rows are `signoff sim signoff/ro_steal5_sky130.toml jitter --corner tt`, with and without `--schematic`, on 2026-12-24, on the first cut's sizes, as are the figures of stage 3 above. The fifth row is the sign-off run of the resized block on the same day, whose noise step was 190 ps. Two timed `.ci/run`s of the same commit drew 19.70 and 21.08 ps against the same prediction (5.2 and 1.7 %). The third and fourth rows are the bench as first built, in the sign-off run and on the schematic on the same day. Each simulated figure is one trnoise draw. The same noise sources gave 25.8, 27.7 and 26.1 ps over 123 periods each with a reltol of 1e-5, with Gear integration and with T at 34 ps, and 22.6 ps over 162 periods as the bench runs them, so the transient does not depend on those settings by more than its own spread.
+The first two rows are `signoff sim signoff/ro_steal5_sky130.toml jitter --corner tt`, with and without `--schematic`, on 2026-12-24, on the first cut's sizes, as are the figures of stage 3 above. The fifth row is the sign-off run of the resized block on the same day, whose noise step was 190 ps. Two timed `.ci/run`s of the same commit drew 19.70 and 21.08 ps against the same prediction (5.2 and 1.7 %). The sixth row is the sign-off run of the layout and matching repair, with a noise step of 205 ps. There the falling edges, slowed by the longer bias NMOS, carry 83 % of the predicted variance. The third and fourth rows are the bench as first built, in the sign-off run and on the schematic on the same day. Each simulated figure is one trnoise draw. The same noise sources gave 25.8, 27.7 and 26.1 ps over 123 periods each with a reltol of 1e-5, with Gear integration and with T at 34 ps, and 22.6 ps over 162 periods as the bench runs them, so the transient does not depend on those settings by more than its own spread.
