@@ -113,20 +113,21 @@ The project needs `signoff`, the sign-off command on the machine's PATH (see `si
 
 ## CI budget
 
-`.ci/run` must end within 60 minutes on two cores. The times below are two runs of 2026-12-24 with the guard-ring cases and the three faults, on an 8-core machine with `.ci/run` pinned to two cores (`taskset -c 6,7 env -i PATH=... PDK_ROOT=... FLOW_HOME=... HOME=... CI=true bash .ci/run` on a fresh clone of main), and for single runs on one core. In the first run other simulations ran on the remaining six cores, and the second ran alone.
+`.ci/run` must end within 60 minutes on two cores. The times below are from one run of 2026-12-24 at commit 4192e36, on an 8-core machine with `.ci/run` pinned to two cores (`taskset -c 6,7 env -i PATH=... PDK_ROOT=... FLOW_HOME=... HOME=... CI=true bash .ci/run` on a fresh clone of main, with the locked files beside it), while a second `.ci/run` ran on two other cores, and for single runs on one core.
 
-| Step | Measured (beside other runs, alone) | Budget on two cores |
+| Step | Measured | Budget on two cores |
 |---|---|---|
 | Debian packages, where missing | none were missing | 3 min |
-| unit tests (tcltest), the static case at 130 ps and its amplitude fault included | 2 min 33 s, 2 min 3 s | 3 min |
+| unit tests (tcltest), the static case at 130 ps and its amplitude fault included | 2 min 22 s | 3 min |
 | generated netlist and startup bench | under 1 s | 1 min |
-| layout (Magic) | 2 s, 3 s | 1 min |
-| guard-ring cases (KLayout) | 9 s, 6 s | 1 min |
-| signoff run: spec (26 osc, 7 startup, 7 window runs and the jitter bench), drc, lvs, pex, lef, rebuilt and the faults slew_flip, starving_w8 and no_guard_ring | 46 min 45 s, 37 min 42 s | 47 min |
-| bench solver check | under 1 s | 1 min |
-| static noise case at the bench's step | 21 s, 16 s | 1 min |
-| disabled-state check | 23 s, 21 s | 1 min |
+| layout (Magic) | 3 s | 1 min |
+| guard-ring cases (KLayout) | 8 s | 1 min |
+| the generator on the first cut's sizes, with drc and lvs | 8 s | 1 min |
+| signoff run: spec (27 osc, 8 startup, 8 window runs and the jitter bench), lock, drc, lvs, pex, lef, rebuilt and the faults slew_flip, starving_w8 and no_guard_ring | 38 min 2 s | 46 min |
+| ring wiring and bench solver check | 1 s | 1 min |
+| static noise case at the bench's step | 15 s | 1 min |
+| disabled-state check | 16 s | 1 min |
 | margin for SG13G2 | | 1 min |
-| whole `.ci/run` | 50 min 13 s, 40 min 32 s | 60 min |
+| whole `.ci/run` | 41 min 15 s | 60 min |
 
-The spec check took 2551 s and 2038 s of the sign-off. The jitter bench at tt is the largest part of it: the noiseless run, two thresholds and ten fixtures, eight charged runs of about 25 periods at a 20 ps step cap, and four noise runs at the noise step (190 ps on the resized block). The three faults run side by side and took 252 s and 224 s. starving_w8 sets that time, since it rebuilds the netlist and layout and runs the spec at every corner (224 s in the second run), while slew_flip reads every charged and noise run back from the cache (50 s) and no_guard_ring redraws the layout and runs the guard-ring check (4 s). The budget keeps the slower run, so only a minute is left for the SG13G2 sign-off. It has to come from a faster jitter bench or from moving work to `make studies`. One run on the extracted cell at typical takes 9.4 s for osc, 17.9 s for startup and 45 s for window on one core, and a window run at ff_cold 33 s (copies of a CI run's folders before the resize of design review B7 and B8, `taskset -c N ngspice -b run.sp`, four side by side). Of the 26 osc runs, 20 are the mismatch samples of the frequency_spread and duty_mismatch rows.
+The spec check took 2086 s of the sign-off and the faults 196 s. The jitter bench at tt is the largest part of the spec check: the noiseless run, two thresholds and ten fixtures, eight charged runs of about 25 periods at a 20 ps step cap, and four noise runs at the noise step (205 ps). That run drew 29.36 ps of period jitter against 26.75 ps predicted (trnoise does not repeat, so it is one draw). The three faults run side by side. starving_w8 sets their time, since it rebuilds the netlist and layout and runs the spec at every corner, while slew_flip reads every charged and noise run back from the cache and no_guard_ring redraws the layout and runs the guard-ring check. Before the corner ff_hot_low was added, a run beside six other simulations took 46 min 45 s for the sign-off, so the budget leaves little room for a loaded machine, and only a minute for the SG13G2 sign-off. That minute has to come from a faster jitter bench or from moving work to `make studies`. One run on the extracted cell at typical took 9.4 s for osc, 17.9 s for startup and 45 s for window on one core, and a window run at ff_cold 33 s (copies of a CI run's folders before the resize of design review B7 and B8, `taskset -c N ngspice -b run.sp`, four side by side). Of the 27 osc runs, 20 are the mismatch samples of the frequency_spread and duty_mismatch rows.
