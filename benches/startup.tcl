@@ -133,6 +133,12 @@ delete all
 stop when time > \$&t_end
 resume
 
+* stopped again: current and levels 80 to 100 ns later
+meas tran i_stop avg i(vdd) from=\$&t_quiet to=\$&t_end
+let idd_stop_ua = -1e6 * i_stop
+[worst $probes {$&t_level}]let stop_level_pct = 100 * worst / supply
+print idd_stop_ua stop_level_pct
+
 if rises lt needed
   echo \"startup: out rose \$&rises times by 1.5 us, too few to count the cycles\"
 else
@@ -140,7 +146,28 @@ else
   meas tran t_before when v(out)=\$&half rise=24 td=20n
   let final = t_final - t_before
 
+  * A ring faster than 83 MHz gets fewer than 60 steps of 200 ps a period, and the scatter of
+  * its periods would read as an unsettled start. It runs again from enable with the step held
+  * to a 60th of its period, and the cycles are counted on that run. The step is kept in a
+  * shell variable because the new run opens a plot of its own.
+  set step = 200p
+  if final lt 60 * 200p
+    let cap = final / 60
+    let t_again = t_final + 5 * final
+    set step = \"\$&cap\"
+    alter @ven\[pwl\] = \[ 0 0 20n 0 20.1n \$&supply \]
+    delete all
+    save v(vdd) v(out)
+    tran \$step \$&t_again
+    let supply = v(vdd)\[0\]
+    let half = supply / 2
+    meas tran t_final when v(out)=\$&half rise=25 td=20n
+    meas tran t_before when v(out)=\$&half rise=24 td=20n
+    let final = t_final - t_before
+  end
+
   * cycles until every later period is within 5 % of the final one with a full swing
+  let band = 0.05 * final
   let cycles = 1
   let k = 1
   while k < 24
@@ -149,21 +176,17 @@ else
     meas tran t_two when v(out)=\$&half rise=\$&next td=20n
     meas tran low min v(out) from=\$&t_one to=\$&t_two
     meas tran high max v(out) from=\$&t_one to=\$&t_two
-    let settled = abs(t_two - t_one - final) lt 0.05 * final
+    let settled = abs(t_two - t_one - final) lt band
     let full = (high - low) gt 0.9 * supply
     if settled eq 0 or full eq 0
       let cycles = k + 1
     end
     let k = k + 1
   end
-  print cycles
+  let cycles_step_ps = 1e12 * \$step
+  let cycles_band_ps = 1e12 * band
+  print cycles cycles_step_ps cycles_band_ps
 end
-
-* stopped again: current and levels 80 to 100 ns later
-meas tran i_stop avg i(vdd) from=\$&t_quiet to=\$&t_end
-let idd_stop_ua = -1e6 * i_stop
-[worst $probes {$&t_level}]let stop_level_pct = 100 * worst / supply
-print idd_stop_ua stop_level_pct
 .endc
 .end
 "

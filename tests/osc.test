@@ -27,6 +27,16 @@ proc ring {bench cring} {
     return $figures
 }
 
+# The startup bench on the same ring
+proc startup_ring {cring} {
+    set bench [file join $::work startup_ring.spice]
+    file mkdir $::work
+    set file [open $bench w]
+    puts -nonewline $file [startup::deck [startup::probes_of [file join $::cases ring.spice] ro_steal5 {}]]
+    close $file
+    return [ring $bench $cring]
+}
+
 proc near {figures name value tolerance} {
     expr {abs([dict get $figures $name] - $value) <= $tolerance}
 }
@@ -66,15 +76,35 @@ test ring-19mhz {a ring just below the frequency window} {
     list [expr {[dict get $figures freq_mhz] > 18.0 && [dict get $figures freq_mhz] < 20.0}] [dict get $figures periods]
 } {1 1.000000e+01}
 
-test startup-19mhz {the startup bench counts the cycles of a ring below the window and stops it} {
-    set bench [file join $work startup_ring.spice]
-    set file [open $bench w]
-    puts -nonewline $file [startup::deck [startup::probes_of [file join $cases ring.spice] ro_steal5 {}]]
-    close $file
-    set figures [ring $bench 0.335p]
-    list [dict exists $figures cycles] [expr {[dict get $figures stop_level_pct] < 1}] \
-        [expr {[dict get $figures off_level_pct] < 1}]
+test startup-19mhz {the startup bench counts the cycles of a ring below the window on its first run and stops it} {
+    set figures [startup_ring 0.335p]
+    list [expr {int([dict get $figures cycles])}] [expr {[dict get $figures cycles_step_ps] == 200}] \
+        [expr {[dict get $figures stop_level_pct] < 1}] [expr {[dict get $figures off_level_pct] < 1}]
+} {1 1 1 1}
+
+# At 3 fF a node the ring runs near 1.3 GHz. With the first run's 200 ps step its periods scattered
+# by up to 11 % and the bench counted 23 cycles. At a 60th of a period periods 2 to 23 scattered
+# by 0.02 %.
+test startup-fast {a fast ring runs again at a 60th of its period and settles at once} {
+    set figures [startup_ring 3f]
+    set log [ngspice::slurp [file join $work startup_ring_3f run.log]]
+    set period [expr {20 * [dict get $figures cycles_band_ps]}]
+    list [expr {int([dict get $figures cycles])}] \
+        [expr {abs(60 * [dict get $figures cycles_step_ps] / $period - 1) < 0.05}] \
+        [regexp -all -line {^cycles = } $log]
 } {1 1 1}
+
+# 72 fF a node gives an 11.6 ns period and 78 fF 12.5 ns, either side of 60 steps of 200 ps
+test startup-just-fast {a ring just under a 12 ns period runs again at a 60th of it} {
+    set figures [startup_ring 72f]
+    set step [dict get $figures cycles_step_ps]
+    list [expr {int([dict get $figures cycles])}] [expr {$step > 190 && $step < 200}]
+} {1 1}
+
+test startup-just-slow {a ring just over a 12 ns period keeps its first run and the 200 ps step} {
+    set figures [startup_ring 78f]
+    list [expr {int([dict get $figures cycles])}] [expr {[dict get $figures cycles_step_ps] == 200}]
+} {1 1}
 
 test bench-missing {a missing bench file fails} -body {
     ngspice::bench [file join $work none.spice] {} $typical [file join $cases pulse.spice]

@@ -40,7 +40,7 @@ Against the design targets, the typical frequency of 35.9 MHz misses 55 to 70 MH
 
 ## Benches
 
-The benches run on KLU, save only the vectors that they measure and run ngspice on one thread. The osc bench enables the ring at 1 ns and simulates in 50 ns steps until `out` has risen 13 times. It skips the first two periods and reports the mean frequency, the mean of the ten periods' duty cycles, and the mean supply current over them. On the extracted cell the first period after enable ran 0.2 to 1.2 % short, and every later one lay within 0.33 % of the final period at all six corners (a copy of each corner's osc deck from the sign-off run, run for 0.8 us and listing all 30 periods, on 2026-12-24). A ring too slow for 13 rises stops at 1.5 us and is measured over the periods it has, down to about 2 MHz, so a slow ring fails the frequency row on its value. The startup bench runs until `out` has risen 25 times (at most 1.5 us), then pulls en low and measures the stopped ring 80 to 100 ns later.
+The benches run on KLU, save only the vectors that they measure and run ngspice on one thread. The osc bench enables the ring at 1 ns and simulates in 50 ns steps until `out` has risen 13 times. It skips the first two periods and reports the mean frequency, the mean of the ten periods' duty cycles, and the mean supply current over them. On the extracted cell the first period after enable ran 0.2 to 1.2 % short, and every later one lay within 0.33 % of the final period at all six corners (a copy of each corner's osc deck from the sign-off run, run for 0.8 us and listing all 30 periods, on 2026-12-24). A ring too slow for 13 rises stops at 1.5 us and is measured over the periods it has, down to about 2 MHz, so a slow ring fails the frequency row on its value. The startup bench runs until `out` has risen 25 times (at most 1.5 us), then pulls en low and measures the stopped ring 80 to 100 ns later. It counts the cycles until every later period lies within 5 % of the final one with a full swing. A ring faster than 83 MHz would get fewer than 60 steps of 200 ps a period, and the scatter of its periods would read as an unsettled start, so it runs again from enable with the step held to a 60th of its period and its cycles are counted on that run. The bench prints the step and band that it used (`cycles_step_ps`, `cycles_band_ps`).
 
 The window bench checks where each stage's stealing switch acts on the rising output, against the threshold of the stage that the output drives. It runs the ring with the time step held to 20 ps until `ring1` has risen 8 times and writes the ring nodes `ring1` to `ring5` and the switch gates `xstage1.vc` to `xstage5.vc`. Then it takes every stage's threshold from a DC sweep of the stage's input node, forced through 1 Ohm from 0 to vdd in 5 mV steps, as the input voltage where the output equals it. Every `vc` is held low through 1 Ohm during the sweeps, as a stage's own switch is while its output falls through the threshold being measured. Stages 2 to 5 are swept with en low, so the NAND holds ring1 high and no driver fights a forced node with a current that flips at the threshold. Stage 1 is swept with en high and ring5 alone forced (design review, B5). `enaros/window.tcl` reads the tables from the run folder and judges every edge after ring1's third rise.
 
