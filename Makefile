@@ -1,13 +1,15 @@
 # Enaros: ro_steal5 on SKY130
 
-PDK_ROOT ?= /opt/pdk
+ifndef PDK_ROOT
+$(error PDK_ROOT must name the folder that holds the kits)
+endif
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BLOCK := blocks/ro_steal5
 NETLIST := $(BLOCK)/netlist/schematic/ro_steal5.sky130.spice
 BUILD := build/ro_steal5
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all netlist benches layout check-guard-ring guard-ring-cases generator-first-cut signoff wiring test study-window clean
+.PHONY: all netlist benches layout check-guard-ring guard-ring-cases generator-first-cut signoff wiring test study-window study-decision clean
 
 all: signoff
 
@@ -62,6 +64,11 @@ test:
 # the window bench over 20 mismatch samples at typical; too long for CI
 study-window: benches layout
 	signoff sim signoff/study_window_mismatch.toml window --corner tt
+
+# the jitter bench's charged runs with the steal windows as built, held open and held off, on
+# the extracted block at typical; too long for CI
+study-decision: benches layout
+	signoff sim signoff/study_decision.toml decision --corner tt
 
 clean:
 	rm -rf build

@@ -573,7 +573,9 @@ proc jitter::read_periods {path} {
     return $periods
 }
 
-proc jitter::run {options} {
+# Steps 1 to 4 of the model on one netlist: the noiseless ring, the thresholds, a fixture for
+# every edge and the charged runs
+proc jitter::measure {options} {
     variable stages
     set netlist [dict get $options --netlist]
     set header [dict get $options --header]
@@ -581,7 +583,6 @@ proc jitter::run {options} {
     set schematic [dict get $options --schematic]
     set dir [file normalize [dict get $options --dir]]
     set cache [dict get $options --cache]
-    set skip [dict get $options --skip]
     file mkdir $dir
 
     # nodes, supply, noiseless ring
@@ -639,7 +640,7 @@ proc jitter::run {options} {
             }
             lappend edges [dict create stage $k edge $direction current $current theta [dict get $edge theta] \
                 own [dict get $fixture density] from [dict get $fixture from] to [dict get $fixture to] \
-                pairs [dict get $edge pairs]]
+                pairs [dict get $edge pairs] vc [dict get $edge terminals vc]]
             lappend edge_times [jitter::edge_time $times [dict get $table v([dict get $nodes ring$k])] $vdd $direction $settled]
         }
     }
@@ -650,13 +651,26 @@ proc jitter::run {options} {
     set weighted {}
     foreach edge $edges {
         set values [lmap table $found {dict get $table [dict get $edge stage],[dict get $edge edge]}]
-        set theta [jitter::effective_theta [dict get $edge theta] [dict get $edge current] $values $count]
         dict set edge raw_theta [dict get $edge theta]
-        dict set edge theta $theta
+        dict set edge theta [jitter::effective_theta [dict get $edge theta] [dict get $edge current] $values $count]
         dict set edge sensitivity $values
         lappend weighted $edge
     }
-    set edges $weighted
+    return [dict create text $text nodes $nodes vdd $vdd period $period edges $weighted edge_times $edge_times]
+}
+
+proc jitter::run {options} {
+    variable stages
+    set netlist [dict get $options --netlist]
+    set header [dict get $options --header]
+    set cell [dict get $options --cell]
+    set dir [file normalize [dict get $options --dir]]
+    set cache [dict get $options --cache]
+    set skip [dict get $options --skip]
+    set measured [jitter::measure $options]
+    foreach name {text nodes vdd period edges edge_times} {
+        set $name [dict get $measured $name]
+    }
 
     # One density a stage for the model and the source alike: the mean of its two edges,
     # each weighted by the variance that a unit density gives it, so the sum over the

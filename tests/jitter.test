@@ -504,7 +504,7 @@ test threshold-none {a sweep with no crossing fails} -body {
 test fixture-nokit {a header naming a kit that is not here fails with ngspice's message} -body {
     set header [file join $work nokit.spice]
     set file [open $header w]
-    puts $file ".lib \"/opt/pdk/nokit/libs.tech/combined/nokit.lib.spice\" tt\n.temp 27\n.param vdd=1.8"
+    puts $file ".lib \"[file join $::env(PDK_ROOT) nokit libs.tech combined nokit.lib.spice]\" tt\n.temp 27\n.param vdd=1.8"
     close $file
     failure { fixture::measure [file join $work nokit] $header $schematic ro_steal5_stage {in 0 vbp 0.69 vbn 0.76 vdd 1.8} 0.85 {vc 0} }
 } -match glob -result "error: ngspice failed in *"
