@@ -9,7 +9,7 @@ NETLIST := $(BLOCK)/netlist/schematic/ro_steal5.sky130.spice
 BUILD := build/ro_steal5
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all netlist benches layout check-guard-ring guard-ring-cases generator-first-cut signoff wiring test study-window study-decision clean
+.PHONY: all netlist benches layout check-guard-ring guard-ring-cases generator-first-cut signoff wiring test study-window study-decision studies clean
 
 all: signoff
 
@@ -69,6 +69,9 @@ study-window: benches layout
 # the extracted block at typical; too long for CI
 study-decision: benches layout
 	signoff sim signoff/study_decision.toml decision --corner tt
+
+# every study that is too long for CI
+studies: study-window study-decision
 
 clean:
 	rm -rf build

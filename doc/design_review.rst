@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings against the plan, first from the review of the architecture (R1 to R13) and of its later changes (N1 to N3), then from a second reading of the plan (S1 to S3), from building the first cut (B1 onwards), and from the reviews of the stage repair (V), the window repair (W), the jitter model as built (M), the guard-ring check with the sizes that the starving_w8 fault needed (G) and the longer bias devices (H), with the rows L1 to L3 from the layout and matching repair and K1 to K11 from its review. Each row names the case that fails, how serious it is, what was done, and the test or run that covers it. A row whose test comes with a later part names that part, and the part stands in ``signoff/pending``.
+Findings against the plan, first from the review of the architecture (R1 to R13) and of its later changes (N1 to N3), then from a second reading of the plan (S1 to S3), from building the first cut (B1 onwards), and from the reviews of the stage repair (V), the window repair (W), the jitter model as built (M) with the repairs that followed its review (D1 to D3), the guard-ring check with the sizes that the starving_w8 fault needed (G) and the longer bias devices (H), with the rows L1 to L3 from the layout and matching repair and K1 to K11 from its review. Each row names the case that fails, how serious it is, what was done, and the test or run that covers it. A row whose test comes with a later part names that part, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -210,8 +210,8 @@ Findings against the plan, first from the review of the architecture (R1 to R13)
    * - M1
      - The plan's model, with theta from the input's threshold crossing to the output's, predicted 44.4 ps on the extracted block at tt against 28.3 ps from trnoise (57 %, over the 40 % of model_agreement), while it held within 1.2 % on the schematic. A charge put on a rising output moved the ring's phase by 1/(6.1 to 7.1 uA) per coulomb against the fixture's 1/(4.1 uA). With the extracted coupling capacitors grounded the model still missed by 57 %, and with no diffusion areas by 74 %, so neither is the cause, and the cause is not known.
      - serious
-     - A change to the plan. The bench measures the phase step of a small charge on every edge in eight noiseless runs, at cells of a quarter theta from half a theta before the input's crossing to half a theta after the output's, and theta_eff = theta I_net^2 sum(h^2) / 4 takes theta's place (figures in the model document). The charged runs agree within 1 to 2 % with runs at a 10 ps step cap and at reltol 1e-5 against baselines at the same settings.
-     - model_agreement in ``signoff run``; ``tests/jitter.test`` (fractions, charges-signs, charges-same-sense, sensitivity-value, sensitivity-wrong-way, sensitivity-outside, sensitivity-lost, sensitivity-deck, effective-theta, model-hand-example).
+     - A change to the plan. The bench measures the phase step of a small charge on every edge in eight noiseless runs, at cells of a quarter theta from half a theta before the input's crossing to half a theta after the output's, and theta_eff = theta I_net^2 sum(h^2) / 4 takes theta's place (figures in the model document). The charged runs agree within 1 to 2 % with runs at a 10 ps step cap and at reltol 1e-5 against baselines at the same settings. The decision-span study refutes the working explanation that charge after the steal window's closing sets the gap. With every window held open to the end of its edge 1/h inside the span stays 1.54 times I_net on the rising edges, and with no stealing it is 1.48 times (the model document, "The decision span"). The cause is still open. The rising node's slope dips at the next stage's threshold, where the fixture reads I_net, and the output conductance is too small to matter.
+     - model_agreement in ``signoff run``; ``tests/jitter.test`` (fractions, charges-signs, charges-same-sense, sensitivity-value, sensitivity-wrong-way, sensitivity-outside, sensitivity-lost, sensitivity-deck, effective-theta, model-hand-example); ``make study-decision`` and ``tests/decision.test``.
    * - M2
      - The static case's stage, self-biased at its threshold, has its flicker corner near 59 MHz, not 4 MHz. A band a decade above it and below 1/(20 T) does not exist, and against the total ``.noise`` with flicker the transient would read about 18 % low.
      - moderate
@@ -257,6 +257,21 @@ Findings against the plan, first from the review of the architecture (R1 to R13)
      - minor
      - The check stands only inside the span. Outside it h keeps its sign and only h^2 counts.
      - ``tests/jitter.test`` (sensitivity-wrong-way, sensitivity-outside).
+   * - D1
+     - The startup bench's fixed 200 ps step is a large part of a fast ring's period, and the scatter of its periods reads as an unsettled start. A plain test ring at 3 fF a node (about 1.3 GHz) scattered by up to 11 % and gave cycles = 23. The schematic of ro_steal5 gave 22 at 243 MHz on earlier sizes. At present sizes it runs at 74 MHz and gives 1, so the block no longer shows it.
+     - moderate
+     - A ring whose final period is under 12 ns (60 steps of 200 ps) runs again from enable with the step held to a 60th of its period, and its cycles are counted on that run against a band of 5 % of its final period. The bench prints both. At a 60th the test ring's periods scatter by 0.02 % and it gives 1. Slower rings keep their first run, so no figure of the extracted block moved at any of the eight corners.
+     - ``tests/osc.test`` (startup-fast, startup-just-fast, startup-just-slow, startup-19mhz); the startup bench in ``signoff run``.
+   * - D2
+     - On the schematic at tt the jitter bench's numerical floor is 1.63 ps at an 89 ps noise step, against draws of 17.08, 17.08 and 15.67 ps, so the floor check (a tenth of the noisy figure) fails on a low draw. On the extracted block the floor is 1.63 ps against 26 ps.
+     - moderate
+     - None yet. The floor scales with the step cap of the noise runs (0.86 ps at half the cap, 0.39 ps at a quarter, on copies of the floor deck), but halving the cap doubles the cost of the noise runs, which CI cannot carry on the extracted block. The SG13G2 schematic sign-off will meet this first.
+     - The jitter bench on the schematic (``signoff sim ... jitter --schematic --corner tt``), outside CI.
+   * - D3
+     - Cutting the charged runs to the rising edges, with the plain theta on the falling ones, would save about 40 % of the charged runs' time, but at present sizes the falling edges' theta_eff is 1.27 to 1.57 times theta, from the cells outside the span and from 1/h 3 to 13 % under I_net inside it, and the falling edges carry 87 % of the variance. The model would drop from 26.75 to 23.46 ps.
+     - moderate
+     - Not done. The bench keeps eight cells on every edge, and its cost is unchanged.
+     - ``make study-decision`` (falling-edge table in the model document).
    * - G1
      - The wider main inverters and ``w_starve`` of B7 raised the supply current at ff, 125 C, 1.98 V with low passives from 101.4 to 111.9 uA, over the 100 uA limit, and at tt from 45.9 to 53.7 uA.
      - serious

@@ -9,18 +9,13 @@ namespace eval decision {
 
 proc decision::options {argv} {
     variable defaults
-    set options $defaults
-    if {[llength $argv] % 2} {
-        error "decision: options come in pairs: $argv"
-    }
+    set options [jitter::options $argv]
     foreach {name value} $argv {
         if {![dict exists $defaults $name]} {
-            error "decision: unknown option $name"
+            error "decision: $name is an option of the jitter bench, not of the study"
         }
-        dict set options $name $value
     }
-    # the jitter bench's own checks, on its defaults for what the study does not use
-    jitter::options $options
+    return $options
 }
 
 # The netlist of one case. Each switch gate is driven by an ideal source inside the cell: open
@@ -51,25 +46,7 @@ proc decision::netlist {text cell case stages} {
             }
         }
     }
-    set output {}
-    set inside 0
-    set placed 0
-    foreach line [split $text \n] {
-        set words [string trim $line]
-        if {[string equal -nocase [lindex $words 0] .subckt]} {
-            set inside [expr {[lindex $words 1] eq $cell}]
-        }
-        if {$inside && [string equal -nocase [lindex $words 0] .ends]} {
-            lappend output "* decision study: switch gates of the case '$case'" {*}$sources
-            set inside 0
-            set placed 1
-        }
-        lappend output $line
-    }
-    if {!$placed} {
-        error "decision: no .ends of $cell to place the sources before"
-    }
-    return [join $output \n]
+    return [jitter::before_ends $text $cell [list "* decision study: switch gates of the case '$case'" {*}$sources]]
 }
 
 # Mean of 1/h over the cells between the input's crossing and the output's, over I_net

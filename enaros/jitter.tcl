@@ -408,22 +408,27 @@ proc jitter::stage_caps {net_caps stage inner} {
 
 # A copy of the netlist with one trnoise current source on each ring node, inside the cell
 proc jitter::noisy_netlist {text cell amplitudes step} {
-    set lines [split $text \n]
+    set sources [list "* trnoise sources of enaros jitter, one on each stage output"]
+    set k 0
+    foreach amplitude $amplitudes {
+        incr k
+        lappend sources [format "inoise%d vss ring%d dc 0 trnoise(%.6e %.6e 0 0)" $k $k $amplitude $step]
+    }
+    return [jitter::before_ends $text $cell $sources]
+}
+
+# A copy of the netlist with lines added just before the .ends of the cell
+proc jitter::before_ends {text cell added} {
     set inside 0
     set output {}
     set placed 0
-    foreach line $lines {
+    foreach line [split $text \n] {
         set words [string trim $line]
         if {[string equal -nocase [lindex $words 0] .subckt]} {
             set inside [expr {[lindex $words 1] eq $cell}]
         }
         if {$inside && [string equal -nocase [lindex $words 0] .ends]} {
-            lappend output "* trnoise sources of enaros jitter, one on each stage output"
-            set k 0
-            foreach amplitude $amplitudes {
-                incr k
-                lappend output [format "inoise%d vss ring%d dc 0 trnoise(%.6e %.6e 0 0)" $k $k $amplitude $step]
-            }
+            lappend output {*}$added
             set inside 0
             set placed 1
         }

@@ -46,7 +46,7 @@ test hierarchical {a netlist without the flat inner names fails} -body {
 
 test no-ends {a cell without .ends fails} -body {
     failure { decision::netlist [string map {.ends {}} $flat] ro_steal5 off 5 }
-} -result "error: decision: no .ends of ro_steal5 to place the sources before"
+} -result "error: jitter: no .ends of ro_steal5 to place the sources before"
 
 test unknown-case {an unknown case fails} -body {
     failure { decision::netlist $flat ro_steal5 half 5 }
@@ -97,7 +97,18 @@ test jitter-no-rise {a ring without a rising edge fails} -body {
 
 test options-unknown {an unknown option fails} -body {
     failure { decision::options {--netlist a --fast 1} }
-} -result "error: decision: unknown option --fast"
+} -result "error: jitter: unknown option --fast"
+
+test options-bench-only {an option of the noise runs fails, since the study runs none} -body {
+    set file [file join $cases flat.spice]
+    failure { decision::options [list --netlist $file --header $file --cell ro_steal5 --schematic $file --dir $work --periods 10] }
+} -result "error: decision: --periods is an option of the jitter bench, not of the study"
+
+test options-defaults {the study takes the bench's cells and jobs} -body {
+    set file [file join $cases flat.spice]
+    set options [decision::options [list --netlist $file --header $file --cell ro_steal5 --schematic $file --dir $work --jobs 1]]
+    list [dict get $options --cells] [dict get $options --jobs]
+} -result {4 1}
 
 test options-missing {a missing netlist fails} -body {
     failure { decision::options [list --header [file join $cases flat.spice] --cell ro_steal5 --schematic [file join $cases flat.spice] --dir $work] }
@@ -105,6 +116,6 @@ test options-missing {a missing netlist fails} -body {
 
 test options-odd {an option without its value fails} -body {
     failure { decision::options {--netlist} }
-} -result "error: decision: options come in pairs: --netlist"
+} -result "error: jitter: options come in pairs: --netlist"
 
 cleanupTests

@@ -93,7 +93,9 @@ Two commands do everything on a fresh machine:
     make        # renders the netlist and the startup bench, draws the layout, runs the sign-off
     make test   # the test command: unit tests, generated files, layout, guard-ring cases, the generator on the first cut's sizes, sign-off, ring wiring, bench solver, static noise case, disabled state
 
-The project needs `signoff`, the sign-off command on the machine's PATH (see `signoff help`). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which `.ci/run` prints. The other tools are Magic, Netgen, KLayout, ngspice, Tcl 8.6 with tcllib and Python 3.11 or newer with KLayout's Python module (`klayout` 0.30.12 from PyPI), with the SKY130 kit under `$PDK_ROOT`. The Makefile runs Python as `$PYTHON_EXE` where that is set, else as `python3`. `.ci/run` installs the Debian packages it needs and runs `make test` with an empty HOME.
+`make studies` runs the studies that are too long for CI, each also a target of its own: `make study-window` (the window bench over 20 mismatch samples at tt) and `make study-decision` (the jitter bench's charged runs on the extracted block at tt with the steal windows as built, held open and held off, in about 40 minutes on two cores). `doc/first_cut.md` and `doc/model.md` keep their figures.
+
+The project needs `signoff`, the sign-off command on the machine's PATH (see `signoff help`). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which `.ci/run` prints. The other tools are Magic, Netgen, KLayout, ngspice, Tcl 8.6 with tcllib and Python 3.11 or newer with KLayout's Python module (`klayout` 0.30.12 from PyPI), with the SKY130 kit under `$PDK_ROOT`, which must be set (the Makefile stops without it). The Makefile runs Python as `$PYTHON_EXE` where that is set, else as `python3`. `.ci/run` installs the Debian packages it needs and runs `make test` with an empty HOME.
 
 ## Repository
 
@@ -103,8 +105,8 @@ The project needs `signoff`, the sign-off command on the machine's PATH (see `si
 | `styles/stealing.tcl` | the stage template, the ring, the bias and the buffer |
 | `layout/generator.tcl` | the layout generator (Magic): rows, channel routing, guard rings, rails and pins from a netlist and row orders |
 | `blocks/ro_steal5/` | sizes, `layout.tcl` (the row orders for the generator), the rendered netlist and the LEF |
-| `bin/enaros` | the command: `enaros jitter` (the jitter bench), `enaros noise-static` (the static noise case) and `enaros wiring` (each net's wiring capacitance in an extracted netlist) |
-| `enaros/` | the Tcl package: netlist rendering, limits reader, ngspice runs, waveform tables and crossings, stage fixtures, jitter model, trnoise sizing, jitter bench, static noise case, disabled-state check, window measurement, wiring sums |
+| `bin/enaros` | the command: `enaros jitter` (the jitter bench), `enaros decision` (the decision-span study), `enaros noise-static` (the static noise case) and `enaros wiring` (each net's wiring capacitance in an extracted netlist) |
+| `enaros/` | the Tcl package: netlist rendering, limits reader, ngspice runs, waveform tables and crossings, stage fixtures, jitter model, trnoise sizing, jitter bench, static noise case, disabled-state check, window measurement, wiring sums, decision-span study |
 | `benches/` | the osc bench, the generated startup bench and the window bench |
 | `checks/` | `guard_ring.py`, the KLayout check of the guard rings |
 | `signoff/` | configuration, locked limits, pending list |
@@ -113,21 +115,21 @@ The project needs `signoff`, the sign-off command on the machine's PATH (see `si
 
 ## CI budget
 
-`.ci/run` must end within 60 minutes on two cores. The times below are from one run of 2026-12-24 at commit 4192e36, on an 8-core machine with `.ci/run` pinned to two cores (`taskset -c 6,7 env -i PATH=... PDK_ROOT=... FLOW_HOME=... HOME=... CI=true bash .ci/run` on a fresh clone of main, with the locked files beside it), while a second `.ci/run` ran on two other cores, and for single runs on one core.
+`.ci/run` must end within 60 minutes on two cores. The times below are from one run of 2026-12-25 at commit dfb57fe, on an 8-core machine with `.ci/run` pinned to two cores (`taskset -c 6,7 env -i PATH=... PDK_ROOT=... FLOW_HOME=... HOME=... CI=true bash .ci/run` on a fresh clone of main, with the locked files beside it), while `make study-decision` ran on two other cores, and for single runs on one core.
 
 | Step | Measured | Budget on two cores |
 |---|---|---|
 | Debian packages, where missing | none were missing | 3 min |
-| unit tests (tcltest), the static case at 130 ps and its amplitude fault included | 2 min 22 s | 3 min |
+| unit tests (tcltest), the static case at 130 ps and its amplitude fault included | 2 min 26 s | 3 min |
 | generated netlist and startup bench | under 1 s | 1 min |
 | layout (Magic) | 3 s | 1 min |
 | guard-ring cases (KLayout) | 8 s | 1 min |
 | the generator on the first cut's sizes, with drc and lvs | 8 s | 1 min |
-| signoff run: spec (27 osc, 8 startup, 8 window runs and the jitter bench), lock, drc, lvs, pex, lef, rebuilt and the faults slew_flip, starving_w8 and no_guard_ring | 38 min 2 s | 46 min |
+| signoff run: spec (27 osc, 8 startup, 8 window runs and the jitter bench), lock, drc, lvs, pex, lef, rebuilt and the faults slew_flip, starving_w8 and no_guard_ring | 37 min 55 s | 46 min |
 | ring wiring and bench solver check | 1 s | 1 min |
-| static noise case at the bench's step | 15 s | 1 min |
-| disabled-state check | 16 s | 1 min |
+| static noise case at the bench's step | 14 s | 1 min |
+| disabled-state check | 14 s | 1 min |
 | margin for SG13G2 | | 1 min |
-| whole `.ci/run` | 41 min 15 s | 60 min |
+| whole `.ci/run` | 41 min 10 s | 60 min |
 
-The spec check took 2086 s of the sign-off and the faults 196 s. The jitter bench at tt is the largest part of the spec check: the noiseless run, two thresholds and ten fixtures, eight charged runs of about 25 periods at a 20 ps step cap, and four noise runs at the noise step (205 ps). That run drew 29.36 ps of period jitter against 26.75 ps predicted (trnoise does not repeat, so it is one draw). The three faults run side by side. starving_w8 sets their time, since it rebuilds the netlist and layout and runs the spec at every corner, while slew_flip reads every charged and noise run back from the cache and no_guard_ring redraws the layout and runs the guard-ring check. Before the corner ff_hot_low was added, a run beside six other simulations took 46 min 45 s for the sign-off, so the budget leaves little room for a loaded machine, and only a minute for the SG13G2 sign-off. That minute has to come from a faster jitter bench or from moving work to `make studies`. One run on the extracted cell at typical took 9.4 s for osc, 17.9 s for startup and 45 s for window on one core, and a window run at ff_cold 33 s (copies of a CI run's folders before the resize of design review B7 and B8, `taskset -c N ngspice -b run.sp`, four side by side). Of the 27 osc runs, 20 are the mismatch samples of the frequency_spread and duty_mismatch rows.
+The spec check took 2052 s of the sign-off and the faults 222 s. The jitter bench at tt is the largest part of the spec check: the noiseless run, two thresholds and ten fixtures, eight charged runs of about 25 periods at a 20 ps step cap, and four noise runs at the noise step (205 ps). The jitter bench ran for 26 min of the spec check, sharing the two cores with the corner benches. That run drew 27.27 ps of period jitter against 26.75 ps predicted (trnoise does not repeat, so it is one draw). The three faults run side by side. starving_w8 sets their time, since it rebuilds the netlist and layout and runs the spec at every corner, while slew_flip reads every charged and noise run back from the cache and no_guard_ring redraws the layout and runs the guard-ring check. Before the corner ff_hot_low was added, a run beside six other simulations took 46 min 45 s for the sign-off, so the budget leaves little room for a loaded machine, and only a minute for the SG13G2 sign-off. That minute has to come from a faster jitter bench or from moving work to `make studies`. Charging only the rising edges would cut the charged runs by about 40 %, but the decision-span study showed that the falling edges do not follow the plain model at present sizes (design review, D3), so the bench was left as it is. One run on the extracted cell at typical took 9.4 s for osc, 17.9 s for startup and 45 s for window on one core, and a window run at ff_cold 33 s (copies of a CI run's folders before the resize of design review B7 and B8, `taskset -c N ngspice -b run.sp`, four side by side). Of the 27 osc runs, 20 are the mismatch samples of the frequency_spread and duty_mismatch rows.

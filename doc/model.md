@@ -16,13 +16,71 @@ The thesis writes its density two-sided in equation 2.27, so our one-sided S_i i
 
 ## Effective theta
 
-The thesis takes theta as the time from the input's threshold crossing to the output's, and assumes that every bit of charge collected in that time reaches the crossing whole. On the schematic of ro_steal5 that plain model agreed with trnoise within about 1 %. On the extracted block it does not. A small charge put on a rising output moves the ring's phase only by 1/(6.5 to 7.5 uA) per coulomb through most of the edge, against the 1/(3.9 to 4.1 uA) that the fixture's I_net gives. The plain model predicted 44.4 ps there against 28.3 ps from trnoise, 57 % too high (design review, M1). We have not found where the charge goes. The extracted coupling capacitors and the diffusion capacitance are not the cause, because with either removed the model still missed by 57 and 74 %.
+The thesis takes theta as the time from the input's threshold crossing to the output's, and assumes that every bit of charge collected in that time reaches the crossing whole. On the schematic of ro_steal5 that plain model agreed with trnoise within about 1 %. On the extracted block it does not. A small charge put on a rising output moves the ring's phase only by 1/(6.5 to 7.5 uA) per coulomb through most of the edge, against the 1/(3.9 to 4.1 uA) that the fixture's I_net gives. The plain model predicted 44.4 ps there against 28.3 ps from trnoise, 57 % too high (design review, M1). The extracted coupling capacitors and the diffusion capacitance are not the cause, because with either removed the model still missed by 57 and 74 %. Nor is the steal window, as the decision-span study below shows.
 
 So the bench measures the sensitivity instead of assuming it. Eight noiseless runs of the ring each put a small charge on every stage output, in cells of a quarter theta from half a theta before the input's crossing to half a theta after the output's. The node still carries noise into the phase just outside the span between the two crossings, which is why the cells reach past it. Each charge is a triangle at most theta/16 wide, sized for a step of 3 % of theta. The ring's phase step h per unit charge is the shift of the edge's own crossing a period after the charge less its shift a period before. The edges take their charges in time order, two periods apart, so no other charge falls between the two readings. Each charge takes the sign that keeps the ring nearest where the charges were aimed, since a positive charge brings a rising edge forward and holds a falling edge back. The effective theta is
 
     theta_eff = theta I_net^2 (sum of h^2 over the eight cells) / 4
 
 which equals theta where h is 1/I_net inside the span and zero outside, and replaces theta in the formula above. Charge more than half a theta outside the span is not counted. The charged runs use the same 20 ps step cap and tolerances as the noiseless run that they are read against, and the sensitivities agree within 1 to 2 % with runs at a 10 ps cap and at a reltol of 1e-5 read against baselines at the same settings.
+
+## The decision span
+
+Our working explanation for the gap on the rising edges was that the next stage keeps integrating its input after the crossing, so charge that arrives after the steal window has closed, when the node charges at the unstolen current, still moves the phase. If that held, 1/h would fall toward the fixture's I_net once the window stays open to the end of the edge. `make study-decision` tests it on the extracted block at tt. It runs the bench's fixtures and charged runs on three copies of the extracted netlist:
+
+- **as built**, the netlist unchanged;
+- **held open**, where an ideal source drives each switch gate `vc` with the stage's opening node `a` until the stage's output passes 90 % of vdd, so the closing detector no longer ends the window;
+- **no stealing**, where each `vc` is held at 0 V.
+
+Each case has its own noiseless run, so its fixtures hold the switch gate where that case puts it at the crossing (1.73 to 1.79 V as built and held open, 0 V with no stealing). The rising edges, with I_net and 1/h in uA and the cells' middles as fractions of theta:
+
+| Stage | Case | I_net | -3/8 | -1/8 | 1/8 | 3/8 | 5/8 | 7/8 | 9/8 | 11/8 | 1/h inside over I_net | theta_eff / theta |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | as built | 10.24 | 58.8 | 24.3 | 17.0 | 15.3 | 14.5 | 17.0 | 29.5 | 104.5 | 1.55 | 0.50 |
+| 1 | held open | 10.38 | 65.9 | 25.8 | 17.5 | 15.7 | 14.7 | 17.2 | 32.2 | 129.4 | 1.57 | 0.49 |
+| 1 | no stealing | 12.87 | 62.2 | 29.2 | 20.6 | 18.6 | 17.7 | 21.2 | 32.5 | 125.5 | 1.52 | 0.54 |
+| 2 | as built | 9.96 | 60.9 | 23.8 | 16.7 | 15.3 | 14.5 | 17.2 | 27.8 | 101.1 | 1.60 | 0.48 |
+| 2 | held open | 10.11 | 72.8 | 25.4 | 17.0 | 15.5 | 14.7 | 17.2 | 30.5 | 130.0 | 1.59 | 0.47 |
+| 2 | no stealing | 12.62 | 68.1 | 29.5 | 20.2 | 18.4 | 17.7 | 21.2 | 31.9 | 120.2 | 1.54 | 0.53 |
+| 3 | as built | 9.82 | 34.5 | 19.3 | 15.7 | 14.4 | 13.8 | 16.7 | 35.1 | 111.0 | 1.54 | 0.53 |
+| 3 | held open | 9.98 | 39.1 | 20.2 | 16.0 | 14.5 | 13.8 | 16.7 | 40.1 | 146.3 | 1.53 | 0.53 |
+| 3 | no stealing | 12.58 | 38.9 | 23.5 | 19.1 | 17.3 | 16.7 | 21.0 | 43.4 | 143.9 | 1.47 | 0.59 |
+| 4 | as built | 10.41 | 48.4 | 22.2 | 16.6 | 15.1 | 14.4 | 17.8 | 44.0 | 147.1 | 1.53 | 0.51 |
+| 4 | held open | 10.54 | 56.7 | 23.6 | 17.3 | 15.5 | 14.6 | 18.2 | 51.5 | 196.5 | 1.56 | 0.49 |
+| 4 | no stealing | 13.08 | 54.8 | 27.7 | 20.5 | 18.3 | 17.6 | 22.6 | 49.4 | 166.9 | 1.51 | 0.54 |
+| 5 | as built | 10.21 | 62.0 | 23.8 | 15.7 | 14.3 | 13.7 | 16.1 | 27.4 | 89.3 | 1.47 | 0.56 |
+| 5 | held open | 10.31 | 70.2 | 25.0 | 15.9 | 14.3 | 13.7 | 16.1 | 29.0 | 93.0 | 1.46 | 0.56 |
+| 5 | no stealing | 13.04 | 66.2 | 28.5 | 18.9 | 17.1 | 16.5 | 20.0 | 32.6 | 113.4 | 1.39 | 0.63 |
+
+The falling edges, which the window does not touch:
+
+| Stage | Case | I_net | -3/8 | -1/8 | 1/8 | 3/8 | 5/8 | 7/8 | 9/8 | 11/8 | 1/h inside over I_net | theta_eff / theta |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | as built | 8.75 | 99.0 | 17.0 | 8.1 | 8.0 | 8.1 | 9.6 | 13.6 | 26.0 | 0.97 | 1.29 |
+| 1 | held open | 8.72 | 91.2 | 16.2 | 8.1 | 8.0 | 8.1 | 9.4 | 13.1 | 23.3 | 0.96 | 1.31 |
+| 1 | no stealing | 8.92 | 124.8 | 20.4 | 8.3 | 8.2 | 8.3 | 9.4 | 14.9 | 46.0 | 0.96 | 1.25 |
+| 2 | as built | 8.94 | 126.7 | 18.6 | 8.2 | 8.1 | 8.1 | 9.1 | 13.1 | 23.2 | 0.94 | 1.36 |
+| 2 | held open | 8.88 | 120.3 | 17.9 | 8.1 | 8.0 | 8.1 | 9.1 | 13.3 | 20.0 | 0.94 | 1.37 |
+| 2 | no stealing | 9.24 | 172.5 | 22.2 | 8.4 | 8.3 | 8.3 | 9.0 | 13.9 | 58.8 | 0.92 | 1.35 |
+| 3 | as built | 9.14 | 134.4 | 18.7 | 8.2 | 8.1 | 8.1 | 9.0 | 12.7 | 22.6 | 0.91 | 1.43 |
+| 3 | held open | 9.05 | 120.0 | 17.6 | 8.2 | 8.0 | 8.1 | 8.9 | 12.6 | 20.7 | 0.92 | 1.44 |
+| 3 | no stealing | 9.49 | 179.1 | 23.4 | 8.5 | 8.4 | 8.4 | 9.0 | 13.4 | 42.9 | 0.90 | 1.41 |
+| 4 | as built | 9.03 | 99.1 | 17.4 | 8.5 | 8.2 | 8.3 | 9.8 | 14.7 | 37.7 | 0.96 | 1.27 |
+| 4 | held open | 8.98 | 89.0 | 16.6 | 8.4 | 8.2 | 8.2 | 9.6 | 14.2 | 33.0 | 0.96 | 1.29 |
+| 4 | no stealing | 9.23 | 121.1 | 20.2 | 8.6 | 8.4 | 8.5 | 9.6 | 16.4 | 84.3 | 0.95 | 1.25 |
+| 5 | as built | 9.38 | 136.9 | 17.5 | 8.0 | 7.9 | 8.0 | 9.2 | 12.4 | 22.3 | 0.88 | 1.57 |
+| 5 | held open | 9.36 | 125.3 | 17.0 | 7.9 | 7.8 | 7.9 | 9.1 | 12.2 | 20.4 | 0.88 | 1.60 |
+| 5 | no stealing | 9.55 | 171.0 | 20.9 | 8.1 | 8.1 | 8.1 | 9.0 | 13.1 | 44.1 | 0.87 | 1.53 |
+
+"1/h inside over I_net" is the mean of 1/h over the four cells between the input's crossing and the output's, divided by I_net. Over the five rising edges it is 1.539 as built, 1.540 held open and 1.485 with no stealing. The figures are from `make study-decision` (`bin/enaros decision`) at commit dfb57fe on 2026-12-25, which took 35 min on two cores.
+
+The explanation does not hold. Holding the window open to the end of the edge moves I_net by 1.0 to 1.6 % and 1/h in the middle cells by at most 4.2 %, so nothing that happens after the window closes sets the gap. With no stealing I_net rises by 26 to 28 % and 1/h in the middle cells by 20 to 27 %, so the rising edges still show 1/h near 1.5 times I_net. The gap belongs to the rising edge of this stage on the extracted block, with or without a steal window. On the schematic at present sizes it is smaller, 1.15 to 1.28 on the rising edges and 0.99 to 1.06 on the falling ones (the jitter bench on the schematic at tt, 2026-12-25).
+
+Two probes narrow it down. The output conductance is too small to matter. The rising fixture of stage 3 gives 9.829 and 9.804 uA with its output forced 20 mV below and above the threshold, so g = 0.62 uA/V, and with the node's 28.9 fF (I_net over the slope at the crossing) a disturbance decays with a time constant of 47 ns, against a theta of 2.1 ns. The slope of the rising node is lowest at the crossing. In the noiseless run ring3 rises at 4.01e8 V/s at 0.5 V, 3.40e8 V/s at the next stage's threshold (0.923 V) and 4.45e8 V/s at 1.1 V, and with no stealing at 4.77e8, 4.31e8 and 5.44e8 V/s. The next stage does not decide at one voltage. Its pull-down starts to conduct once its input passes the NMOS threshold, near 0.5 V, and its pull-up keeps conducting until the input is within a PMOS threshold of vdd, near 1.3 V. The fixture's I_net is read at the one voltage where the node is slowest, and over the span in which the next stage responds, the node carries more current than that. That fits 1/h above I_net, but it is not yet shown. A next step is to put the charge on the rising node and read the next stage's output crossing directly, for a range of input slopes.
+
+**What it means for the stealing style.** With each edge's own density the model predicts 26.75 ps as built, 26.84 ps held open and 25.03 ps with no stealing. The window raises the rising edges' share of the period variance from 6.0 % to 13.5 %, mostly through the switch and limiter's noise (S_i of the rising fixtures 3.3e-24 against 2.2e-24 A2/Hz) and a theta 13 to 17 % longer. The falling edges, which carry the rest, do not change. So at the present sizes the steal window adds 7 % of period jitter (8 % of variance over the period, 25.7 against 23.7 ps2/ns) for 12 of the 16 devices of each stage. The closing detector's threshold (set by `w_detect_p` against `w_detect_n` and `l_detect_n`) moves no figure here, since a window held open to the end of the edge changes nothing, and the search does not need to see it for the jitter. It still sets the window rows' close margin. The search must measure h on every edge and not assume 1/I_net: theta_eff / theta runs from 0.47 to 0.63 on the rising edges and from 1.25 to 1.60 on the falling ones.
+
+**The falling edges and the bench's cost.** Between the crossings the falling edges follow the plain model within 3 to 13 % (1/h 0.87 to 0.97 times I_net). The cells outside the span add much more, so theta_eff is 1.27 to 1.57 times theta as built. With the plain theta on the falling edges the model would predict 23.46 ps in place of 26.75 ps (12 % lower) on the sign-off run's edges. The study does not confirm that the falling edges follow the plain model, so the bench keeps all eight cells on every edge and its cost is unchanged (design review, D3).
 
 ## One period
 
@@ -86,5 +144,9 @@ The period jitter is the standard deviation of the periods of `out` at vdd/2. Th
 | schematic, plain theta and mean density | 36.47 | 36.04 | 1.2 | 1.15 |
 | extracted, main inverters and bias of design review B7 and B8 | 20.72 | 19.02 | 8.9 | 1.84 |
 | extracted, bias devices and resistor of design review V3, interleaved stages (L1) | 26.75 | 26.30 | 1.7 | 1.63 |
+| extracted, the same sizes, before the decision-span change | 26.75 | 25.98 | 2.9 | 1.63 |
+| extracted, the same sizes, after it | 26.75 | 27.27 | 1.9 | 1.63 |
+| schematic, the same sizes, before it | 16.82 | 17.08 | 1.6 | 1.63 |
+| schematic, the same sizes, after it, two draws | 16.82 | 15.67 and 17.08 | 7.3 and 1.6 | 1.63 |
 
-The first two rows are `signoff sim signoff/ro_steal5_sky130.toml jitter --corner tt`, with and without `--schematic`, on 2026-12-24, on the first cut's sizes, as are the figures of stage 3 above. The fifth row is the sign-off run of the resized block on the same day, whose noise step was 190 ps. Two timed `.ci/run`s of the same commit drew 19.70 and 21.08 ps against the same prediction (5.2 and 1.7 %). The sixth row is the sign-off run of the layout and matching repair, with a noise step of 205 ps. There the falling edges, slowed by the longer bias NMOS, carry 83 % of the predicted variance. The third and fourth rows are the bench as first built, in the sign-off run and on the schematic on the same day. Each simulated figure is one trnoise draw. The same noise sources gave 25.8, 27.7 and 26.1 ps over 123 periods each with a reltol of 1e-5, with Gear integration and with T at 34 ps, and 22.6 ps over 162 periods as the bench runs them, so the transient does not depend on those settings by more than its own spread.
+The first two rows are `signoff sim signoff/ro_steal5_sky130.toml jitter --corner tt`, with and without `--schematic`, on 2026-12-24, on the first cut's sizes, as are the figures of stage 3 above. The fifth row is the sign-off run of the resized block on the same day, whose noise step was 190 ps. Two timed `.ci/run`s of the same commit drew 19.70 and 21.08 ps against the same prediction (5.2 and 1.7 %). The sixth row is the sign-off run of the layout and matching repair, with a noise step of 205 ps. There the falling edges, slowed by the longer bias NMOS, carry 83 % of the predicted variance. The last four rows are of 2026-12-25. The extracted rows are `signoff sim signoff/ro_steal5_sky130.toml jitter --corner tt` at commit 2c3db2a and the sign-off run of the timed `.ci/run` at dfb57fe, and the schematic rows the same bench with `--schematic` at 2c3db2a, and at dfb57fe and on the working tree just before it, which wrote the same decks. The change split the bench's model steps into a procedure of their own and changed no deck. On the schematic the floor of 1.63 ps is above a tenth of the 15.67 ps draw, so that run failed the bench's floor check (design review, D2). The third and fourth rows are the bench as first built, in the sign-off run and on the schematic on the same day. Each simulated figure is one trnoise draw. The same noise sources gave 25.8, 27.7 and 26.1 ps over 123 periods each with a reltol of 1e-5, with Gear integration and with T at 34 ps, and 22.6 ps over 162 periods as the bench runs them, so the transient does not depend on those settings by more than its own spread.
