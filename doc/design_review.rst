@@ -210,7 +210,7 @@ Findings against the plan, first from the review of the architecture (R1 to R13)
    * - M1
      - The plan's model, with theta from the input's threshold crossing to the output's, predicted 44.4 ps on the extracted block at tt against 28.3 ps from trnoise (57 %, over the 40 % of model_agreement), while it held within 1.2 % on the schematic. A charge put on a rising output moved the ring's phase by 1/(6.1 to 7.1 uA) per coulomb against the fixture's 1/(4.1 uA). With the extracted coupling capacitors grounded the model still missed by 57 %, and with no diffusion areas by 74 %, so neither is the cause, and the cause is not known.
      - serious
-     - A change to the plan. The bench measures the phase step of a small charge on every edge in eight noiseless runs, at cells of a quarter theta from half a theta before the input's crossing to half a theta after the output's, and theta_eff = theta I_net^2 sum(h^2) / 4 takes theta's place (figures in the model document). The charged runs agree within 1 to 2 % with runs at a 10 ps step cap and at reltol 1e-5 against baselines at the same settings. The decision-span study refutes the working explanation that charge after the steal window's closing sets the gap. With every window held open to the end of its edge 1/h inside the span stays 1.54 times I_net on the rising edges, and with no stealing it is 1.48 times (the model document, "The decision span"). The cause is still open. The rising node's slope dips at the next stage's threshold, where the fixture reads I_net, and the output conductance is too small to matter.
+     - A change to the plan. The bench measures the phase step of a small charge on every edge in eight noiseless runs, at cells of a quarter theta from half a theta before the input's crossing to half a theta after the output's, and theta_eff = theta I_net^2 sum(h^2) / 4 takes theta's place (figures in the model document). The charged runs agree within 1 to 2 % with runs at a 10 ps step cap and at reltol 1e-5 against baselines at the same settings. The decision-span study refutes the working explanation that charge after the steal window's closing sets the gap. As built the window closes after the last cell (1.85 theta on stage 3), with every window held open to the end of its edge 1/h inside the span stays 1.54 times I_net on the rising edges, and with no stealing it is 1.48 times (the model document, "The decision span"). The cause is still open. The rising node's slope dips at the next stage's threshold, where the fixture reads I_net, and the output conductance is too small to matter.
      - model_agreement in ``signoff run``; ``tests/jitter.test`` (fractions, charges-signs, charges-same-sense, sensitivity-value, sensitivity-wrong-way, sensitivity-outside, sensitivity-lost, sensitivity-deck, effective-theta, model-hand-example); ``make study-decision`` and ``tests/decision.test``.
    * - M2
      - The static case's stage, self-biased at its threshold, has its flicker corner near 59 MHz, not 4 MHz. A band a decade above it and below 1/(20 T) does not exist, and against the total ``.noise`` with flicker the transient would read about 18 % low.

@@ -74,13 +74,13 @@ The falling edges, which the window does not touch:
 
 "1/h inside over I_net" is the mean of 1/h over the four cells between the input's crossing and the output's, divided by I_net. Over the five rising edges it is 1.539 as built, 1.540 held open and 1.485 with no stealing. The figures are from `make study-decision` (`bin/enaros decision`) at commit dfb57fe on 2026-12-25, which took 35 min on two cores.
 
-The explanation does not hold. Holding the window open to the end of the edge moves I_net by 1.0 to 1.6 % and 1/h in the middle cells by at most 4.2 %, so nothing that happens after the window closes sets the gap. With no stealing I_net rises by 26 to 28 % and 1/h in the middle cells by 20 to 27 %, so the rising edges still show 1/h near 1.5 times I_net. The gap belongs to the rising edge of this stage on the extracted block, with or without a steal window. On the schematic at present sizes it is smaller, 1.15 to 1.28 on the rising edges and 0.99 to 1.06 on the falling ones (the jitter bench on the schematic at tt, 2026-12-25).
+The explanation does not hold. At present sizes the window as built already stays open past the last cell. In the study's noiseless run, on stage 3, `vc` rises through 0.9 V at 0.55 theta, with the output at 0.57 V, and falls through it at 1.85 theta, with the output at 1.53 V, while the last cell ends at 1.5 theta (the output near 1.24 V at 11/8). Holding it open moves its closing to 1.99 theta (1.62 V) and its opening to 0.37 theta, since `vc` then follows `a` without the transmission gate's delay. That moves I_net by 1.0 to 1.6 % and 1/h in the middle cells by at most 4.2 %, so no charge in the cells arrives after the window has closed, and the closing does not set the gap. With no stealing I_net rises by 26 to 28 % and 1/h in the middle cells by 20 to 27 %, so the rising edges still show 1/h near 1.5 times I_net. The gap belongs to the rising edge of this stage on the extracted block, with or without a steal window. On the schematic at present sizes it is smaller, 1.15 to 1.28 on the rising edges and 0.99 to 1.06 on the falling ones (the jitter bench on the schematic at tt, 2026-12-25).
 
 Two probes narrow it down. The output conductance is too small to matter. The rising fixture of stage 3 gives 9.829 and 9.804 uA with its output forced 20 mV below and above the threshold, so g = 0.62 uA/V, and with the node's 28.9 fF (I_net over the slope at the crossing) a disturbance decays with a time constant of 47 ns, against a theta of 2.1 ns. The slope of the rising node is lowest at the crossing. In the noiseless run ring3 rises at 4.01e8 V/s at 0.5 V, 3.40e8 V/s at the next stage's threshold (0.923 V) and 4.45e8 V/s at 1.1 V, and with no stealing at 4.77e8, 4.31e8 and 5.44e8 V/s. The next stage does not decide at one voltage. Its pull-down starts to conduct once its input passes the NMOS threshold, near 0.5 V, and its pull-up keeps conducting until the input is within a PMOS threshold of vdd, near 1.3 V. The fixture's I_net is read at the one voltage where the node is slowest, and over the span in which the next stage responds, the node carries more current than that. That fits 1/h above I_net, but it is not yet shown. A next step is to put the charge on the rising node and read the next stage's output crossing directly, for a range of input slopes.
 
-**What it means for the stealing style.** With each edge's own density the model predicts 26.75 ps as built, 26.84 ps held open and 25.03 ps with no stealing. The window raises the rising edges' share of the period variance from 6.0 % to 13.5 %, mostly through the switch and limiter's noise (S_i of the rising fixtures 3.3e-24 against 2.2e-24 A2/Hz) and a theta 13 to 17 % longer. The falling edges, which carry the rest, do not change. So at the present sizes the steal window adds 7 % of period jitter (8 % of variance over the period, 25.7 against 23.7 ps2/ns) for 12 of the 16 devices of each stage. The closing detector's threshold (set by `w_detect_p` against `w_detect_n` and `l_detect_n`) moves no figure here, since a window held open to the end of the edge changes nothing, and the search does not need to see it for the jitter. It still sets the window rows' close margin. The search must measure h on every edge and not assume 1/I_net: theta_eff / theta runs from 0.47 to 0.63 on the rising edges and from 1.25 to 1.60 on the falling ones.
+**What it means for the stealing style.** With each edge's own density the model predicts 26.75 ps as built, 26.84 ps held open and 25.03 ps with no stealing. The window raises the rising edges' share of the period variance from 6.0 % to 13.5 %, mostly through the switch and limiter's noise (S_i of the rising fixtures 3.3e-24 against 2.2e-24 A2/Hz) and a theta 13 to 17 % longer. The falling edges, which carry the rest, change their variance by 5 % (619 against 589 ps2). So at the present sizes the steal window adds 7 % of period jitter (8 % of variance over the period, 25.7 against 23.7 ps2/ns) for 12 of the 16 devices of each stage. The closing detector's threshold (set by `w_detect_p` against `w_detect_n` and `l_detect_n`) does not enter h at present sizes, because the window closes after every cell. A detector that closed within the next stage's span would move the edge toward the case without stealing, whose h the bench measures all the same, so the search does not need to see the threshold for the jitter as long as it measures h. It still sets the window rows' close margin. The search must measure h on every edge and not assume 1/I_net: theta_eff / theta runs from 0.47 to 0.63 on the rising edges and from 1.25 to 1.60 on the falling ones.
 
-**The falling edges and the bench's cost.** Between the crossings the falling edges follow the plain model within 3 to 13 % (1/h 0.87 to 0.97 times I_net). The cells outside the span add much more, so theta_eff is 1.27 to 1.57 times theta as built. With the plain theta on the falling edges the model would predict 23.46 ps in place of 26.75 ps (12 % lower) on the sign-off run's edges. The study does not confirm that the falling edges follow the plain model, so the bench keeps all eight cells on every edge and its cost is unchanged (design review, D3).
+**The falling edges and the bench's cost.** Between the crossings the falling edges follow the plain model within 3 to 13 % (1/h 0.87 to 0.97 times I_net). The cells outside the span add to that, so theta_eff is 1.27 to 1.57 times theta as built. With the plain theta on the falling edges the model would predict 23.46 ps in place of 26.75 ps (12 % lower) on the sign-off run's edges. The study does not confirm that the falling edges follow the plain model, so the bench keeps all eight cells on every edge and its cost is unchanged (design review, D3).
 
 ## One period
 
