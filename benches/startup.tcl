@@ -141,6 +141,7 @@ print idd_stop_ua stop_level_pct
 
 if rises lt needed
   echo \"startup: out rose \$&rises times by 1.5 us, too few to count the cycles\"
+  let final = 0
 else
   meas tran t_final when v(out)=\$&half rise=25 td=20n
   meas tran t_before when v(out)=\$&half rise=24 td=20n
@@ -161,11 +162,23 @@ else
     tran \$step \$&t_again
     let supply = v(vdd)\[0\]
     let half = supply / 2
-    meas tran t_final when v(out)=\$&half rise=25 td=20n
-    meas tran t_before when v(out)=\$&half rise=24 td=20n
-    let final = t_final - t_before
+    let needed = 25
+    let points = length(time)
+    let high = v(out) gt half
+    let rising = (high\[1, points - 1\] - high\[0, points - 2\]) gt 0
+    let rises = mean(rising) * length(rising)
+    if rises lt needed
+      echo \"startup: out rose \$&rises times in the run at a 60th of the period, too few to count the cycles\"
+      let final = 0
+    else
+      meas tran t_final when v(out)=\$&half rise=25 td=20n
+      meas tran t_before when v(out)=\$&half rise=24 td=20n
+      let final = t_final - t_before
+    end
   end
+end
 
+if final gt 0
   * cycles until every later period is within 5 % of the final one with a full swing
   let band = 0.05 * final
   let cycles = 1

@@ -1,5 +1,5 @@
 # Decision-span study: the charged runs of the jitter bench on the extracted ring as built, with
-# every steal window held open to the end of its edge, and with no stealing at all
+# every steal window held open to the end of its edge, and with every switch cut off
 
 namespace eval decision {
     variable cases {built open off}
@@ -18,12 +18,16 @@ proc decision::options {argv} {
     return $options
 }
 
-# The netlist of one case. Each switch gate is driven by an ideal source inside the cell: open
-# copies the opening node a onto vc until the stage's output passes 90 % of vdd, the end of the
-# rising edge, so the closing detector no longer ends the window early; off holds vc at 0 V.
+# The netlist of one case. In open an ideal source inside the cell drives each switch gate,
+# copying the opening node a onto vc until the stage's output passes 90 % of vdd, the end of
+# the rising edge, so the closing detector no longer ends the window early. In off each switch
+# has its gate on vss, and vc, a and the gate logic run as built.
 proc decision::netlist {text cell case stages} {
-    if {$case eq "built"} {
-        return $text
+    switch -- $case {
+        built { return $text }
+        open {}
+        off { return [decision::cut $text $cell $stages] }
+        default { error "decision: unknown case $case" }
     }
     set found [fixture::nodes $text $cell]
     set sources {}
@@ -33,20 +37,37 @@ proc decision::netlist {text cell case stages} {
                 error "decision: the netlist of $cell has no node $node; the study needs the flat extracted netlist"
             }
         }
-        switch -- $case {
-            open {
-                lappend sources [format {bopen%d xstage%d_vc vss v=v(xstage%d_a,vss)*0.5*(1-tanh((v(ring%d,vss)-0.9*v(vdd,vss))/0.01))} \
-                    $k $k $k $k]
-            }
-            off {
-                lappend sources "voff$k xstage${k}_vc vss 0"
-            }
-            default {
-                error "decision: unknown case $case"
-            }
+        lappend sources [format {bopen%d xstage%d_vc vss v=v(xstage%d_a,vss)*0.5*(1-tanh((v(ring%d,vss)-0.9*v(vdd,vss))/0.01))} \
+            $k $k $k $k]
+    }
+    return [jitter::before_ends $text $cell [list "* decision study: switch gates held open" {*}$sources]]
+}
+
+# Every transistor of the cell whose gate is a piece of a stage's vc gets its gate on vss
+proc decision::cut {text cell stages} {
+    set output {}
+    set inside 0
+    set found [dict create]
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            set inside [expr {[lindex $words 1] eq $cell}]
+        } elseif {$first eq ".ends"} {
+            set inside 0
+        } elseif {$inside && [regexp {^[xm]} $first] && [string match -nocase *fet* [lindex $words 5]]
+                  && [regexp {^xstage(\d+)_vc(__\S*)?$} [lindex $words 2] -> stage]} {
+            dict incr found $stage
+            set line [join [lreplace $words 2 2 vss]]
+        }
+        lappend output $line
+    }
+    for {set k 1} {$k <= $stages} {incr k} {
+        if {![dict exists $found $k]} {
+            error "decision: no transistor of $cell has its gate on xstage${k}_vc; the study needs the flat extracted netlist"
         }
     }
-    return [jitter::before_ends $text $cell [list "* decision study: switch gates of the case '$case'" {*}$sources]]
+    return [join $output \n]
 }
 
 # Mean of 1/h over the cells between the input's crossing and the output's, over I_net
@@ -90,7 +111,8 @@ proc decision::run {options} {
         puts $file [decision::netlist $text $cell $case $stages]
         close $file
         puts "decision: [dict get $titles $case], netlist $netlist"
-        set measured [jitter::measure [dict merge $options [list --netlist $netlist --dir $folder]]]
+        set switch [expr {$case eq "off" ? 0 : ""}]
+        set measured [jitter::measure [dict merge $options [list --netlist $netlist --dir $folder]] $switch]
         dict set results $case [dict get $measured edges]
     }
 
@@ -104,7 +126,7 @@ proc decision::run {options} {
                 if {[dict get $edge edge] ne $direction} { continue }
                 set ratio [decision::ratio $edge $count]
                 lappend ratios $ratio
-                puts [format "decision: %s, stage %d %s: I_net %.3f uA, vc %.3f V at the crossing, theta %.4g s, effective theta %.4g s, 1/h %s uA, mean 1/h inside over I_net %.3f" \
+                puts [format "decision: %s, stage %d %s: I_net %.3f uA, vc %.3f V in the fixture, theta %.4g s, effective theta %.4g s, 1/h %s uA, mean 1/h inside over I_net %.3f" \
                     [dict get $titles $case] [dict get $edge stage] $direction [expr {1e6 * abs([dict get $edge current])}] \
                     [dict get $edge vc] [dict get $edge raw_theta] [dict get $edge theta] \
                     [join [lmap h [dict get $edge sensitivity] {format %.3f [expr {1e6 / $h}]}] /] $ratio]

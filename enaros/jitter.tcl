@@ -579,8 +579,9 @@ proc jitter::read_periods {path} {
 }
 
 # Steps 1 to 4 of the model on one netlist: the noiseless ring, the thresholds, a fixture for
-# every edge and the charged runs
-proc jitter::measure {options} {
+# every edge and the charged runs. The fixtures hold the switch gate where the noiseless run has
+# it, or at switch volts where that is given.
+proc jitter::measure {options {switch ""}} {
     variable stages
     set netlist [dict get $options --netlist]
     set header [dict get $options --header]
@@ -636,7 +637,7 @@ proc jitter::measure {options} {
             set terminals [dict merge $bias [dict get $edge terminals]]
             dict unset terminals vc
             if {$k == 1} { dict set terminals en $vdd }
-            set forced [list vc [dict get $edge terminals vc]]
+            set forced [list vc [expr {$switch eq "" ? [dict get $edge terminals vc] : $switch}]]
             set fixture [fixture::measure [file join $dir fixture_${k}_$direction] $header $schematic $subckt \
                 $terminals [lindex $thresholds [expr {$next - 1}]] $forced $caps]
             set current [dict get $fixture current]
@@ -645,7 +646,7 @@ proc jitter::measure {options} {
             }
             lappend edges [dict create stage $k edge $direction current $current theta [dict get $edge theta] \
                 own [dict get $fixture density] from [dict get $fixture from] to [dict get $fixture to] \
-                pairs [dict get $edge pairs] vc [dict get $edge terminals vc]]
+                pairs [dict get $edge pairs] vc [dict get $forced vc]]
             lappend edge_times [jitter::edge_time $times [dict get $table v([dict get $nodes ring$k])] $vdd $direction $settled]
         }
     }

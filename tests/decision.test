@@ -30,14 +30,21 @@ test open-sources {the held-open case drives every switch gate from its stage's 
         [regexp {bopen5[^\n]*\n\.ends} $text]
 } -result {5 1}
 
-test off-sources {the case without stealing holds every switch gate at 0 V} -body {
-    regexp -all -line {^voff[1-5] xstage[1-5]_vc vss 0$} [decision::netlist $flat ro_steal5 off 5]
-} -result 5
+test off-cut {the case without stealing puts each switch's gate on vss and leaves the vc drivers alone} -body {
+    set text [decision::netlist $flat ro_steal5 off 5]
+    list [regexp -all -line {^X1[1-5] xstage[1-5]_st vss ring[1-5] vss stand_in_fet$} $text] \
+        [regexp -all -line {^X2[1-5] xstage([1-5])_vc xstage\1_vg xstage\1_a vss stand_in_fet$} $text] \
+        [regexp -all {vss ring} $flat]
+} -result {5 5 0}
+
+test off-no-switch {a cell without a transistor gated by a stage's vc fails} -body {
+    failure { decision::netlist [string map {xstage4_vc__a_100_4t0 xstage4_other} $flat] ro_steal5 off 5 }
+} -result "error: decision: no transistor of ro_steal5 has its gate on xstage4_vc; the study needs the flat extracted netlist"
 
 test other-cell {the sources go into the ring's cell, not into a cell before it} -body {
     set text "* two cells\n.subckt other a b\nr1 a b 1\n.ends\n[string range $flat [string first .subckt $flat] end]"
-    set out [decision::netlist $text ro_steal5 off 5]
-    list [regexp {\.subckt other a b\nr1 a b 1\n\.ends} $out] [regexp -all -line {^voff} $out]
+    set out [decision::netlist $text ro_steal5 open 5]
+    list [regexp {\.subckt other a b\nr1 a b 1\n\.ends} $out] [regexp -all -line {^bopen} $out]
 } -result {1 5}
 
 test hierarchical {a netlist without the flat inner names fails} -body {
@@ -45,16 +52,16 @@ test hierarchical {a netlist without the flat inner names fails} -body {
 } -result "error: decision: the netlist of ro_steal5 has no node xstage1_vc; the study needs the flat extracted netlist"
 
 test no-ends {a cell without .ends fails} -body {
-    failure { decision::netlist [string map {.ends {}} $flat] ro_steal5 off 5 }
+    failure { decision::netlist [string map {.ends {}} $flat] ro_steal5 open 5 }
 } -result "error: jitter: no .ends of ro_steal5 to place the sources before"
 
 test unknown-case {an unknown case fails} -body {
     failure { decision::netlist $flat ro_steal5 half 5 }
 } -result "error: decision: unknown case half"
 
-test no-cell {a netlist without the cell fails} -body {
-    failure { decision::netlist $flat nocell off 5 }
-} -match glob -result "error: fixture: no subcircuit nocell"
+test no-cell {a netlist without the cell fails in either case} -body {
+    list [failure { decision::netlist $flat nocell open 5 }] [failure { decision::netlist $flat nocell off 5 }]
+} -result {{error: fixture: no subcircuit nocell} {error: decision: no transistor of nocell has its gate on xstage1_vc; the study needs the flat extracted netlist}}
 
 # The held-open source in ngspice: a at 1.8 V passes while the output ramp is below 90 % of vdd
 # (1.62 V at 9 ns) and is cut off after it
@@ -92,6 +99,48 @@ test jitter-own {each edge's own density, and the rising share, in either order}
 test jitter-no-rise {a ring without a rising edge fails} -body {
     failure { decision::jitter [list [dict create stage 1 edge fall density 1 own 8e-24 current -2e-6 theta 2e-9]] }
 } -result "error: model: no edges to sum"
+
+# The study's run with the bench's model steps stood in for by fixed edges: 1/h of 15 uA over an
+# I_net of 10 uA on every rising edge and 1/h equal to I_net on every falling one. By hand the
+# model gives 22.639 ps, 39.0 % of the variance on the rising edges.
+proc stand_in_edges {} {
+    set edges {}
+    for {set k 1} {$k <= 5} {incr k} {
+        lappend edges [dict create stage $k edge rise current 10e-6 raw_theta 2e-9 theta 2e-9 own 4e-24 vc 1.7 \
+            sensitivity [lrepeat 8 [expr {1 / 15e-6}]]]
+        lappend edges [dict create stage $k edge fall current -8e-6 raw_theta 2e-9 theta 2e-9 own 4e-24 vc 0 \
+            sensitivity [lrepeat 8 [expr {1 / 8e-6}]]]
+    }
+    return $edges
+}
+
+test run-stand-in {the study writes the three netlists, passes 0 V for the cut switches' fixtures and prints each case} -setup {
+    rename jitter::measure measure_saved
+    proc jitter::measure {options {switch ""}} {
+        lappend ::switches [file tail [dict get $options --dir]] $switch
+        return [dict create edges [stand_in_edges]]
+    }
+    proc decision::puts {args} {
+        if {[llength $args] == 1} {
+            lappend ::printed [lindex $args 0]
+        } else {
+            ::puts {*}$args
+        }
+    }
+    set ::switches {}
+    set ::printed {}
+} -body {
+    set folder [file join $work run]
+    decision::run [list --netlist [file join $cases flat.spice] --cell ro_steal5 --dir $folder --cells 4]
+    set figures [ngspice::figures [join $::printed \n]]
+    list $::switches [lmap case {built open off} {file exists [file join $folder $case netlist.spice]}] \
+        [dict get $figures rise_ratio_off] [dict get $figures fall_ratio_built] \
+        [dict get $figures predicted_jitter_ps_open] [lsearch -inline -glob $::printed "*no stealing, 39.0 %*"]
+} -cleanup {
+    rename jitter::measure {}
+    rename measure_saved jitter::measure
+    rename decision::puts {}
+} -result {{built {} open {} off 0} {1 1 1} 1.5000 1.0000 22.639 {decision: no stealing, 39.0 % of the predicted variance on the rising edges}}
 
 # options
 

@@ -106,6 +106,14 @@ test startup-just-slow {a ring just over a 12 ns period keeps its first run and 
     list [expr {int([dict get $figures cycles])}] [expr {[dict get $figures cycles_step_ps] == 200}]
 } {1 1}
 
+# At 0.5 pF a node the ring runs near 13 MHz and rises fewer than 25 times by 1.5 us
+test startup-too-slow {a ring too slow to count says so, prints no cycles and still stops} {
+    set figures [startup_ring 0.5p]
+    set log [ngspice::slurp [file join $work startup_ring_0.5p run.log]]
+    list [dict exists $figures cycles] [regexp {too few to count the cycles} $log] \
+        [expr {[dict get $figures stop_level_pct] < 1}]
+} {0 1 1}
+
 test bench-missing {a missing bench file fails} -body {
     ngspice::bench [file join $work none.spice] {} $typical [file join $cases pulse.spice]
 } -returnCodes error -match glob -result "*no bench*"

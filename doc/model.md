@@ -145,8 +145,8 @@ The period jitter is the standard deviation of the periods of `out` at vdd/2. Th
 | extracted, main inverters and bias of design review B7 and B8 | 20.72 | 19.02 | 8.9 | 1.84 |
 | extracted, bias devices and resistor of design review V3, interleaved stages (L1) | 26.75 | 26.30 | 1.7 | 1.63 |
 | extracted, the same sizes, before the decision-span change | 26.75 | 25.98 | 2.9 | 1.63 |
-| extracted, the same sizes, after it | 26.75 | 27.27 | 1.9 | 1.63 |
+| extracted, the same sizes, after it, two draws | 26.75 | 27.27 and 26.12 | 1.9 and 2.4 | 1.63 |
 | schematic, the same sizes, before it | 16.82 | 17.08 | 1.6 | 1.63 |
 | schematic, the same sizes, after it, two draws | 16.82 | 15.67 and 17.08 | 7.3 and 1.6 | 1.63 |
 
-The first two rows are `signoff sim signoff/ro_steal5_sky130.toml jitter --corner tt`, with and without `--schematic`, on 2026-12-24, on the first cut's sizes, as are the figures of stage 3 above. The fifth row is the sign-off run of the resized block on the same day, whose noise step was 190 ps. Two timed `.ci/run`s of the same commit drew 19.70 and 21.08 ps against the same prediction (5.2 and 1.7 %). The sixth row is the sign-off run of the layout and matching repair, with a noise step of 205 ps. There the falling edges, slowed by the longer bias NMOS, carry 83 % of the predicted variance. The last four rows are of 2026-12-25. The extracted rows are `signoff sim signoff/ro_steal5_sky130.toml jitter --corner tt` at commit 2c3db2a and the sign-off run of the timed `.ci/run` at dfb57fe, and the schematic rows the same bench with `--schematic` at 2c3db2a, and at dfb57fe and on the working tree just before it, which wrote the same decks. The change split the bench's model steps into a procedure of their own and changed no deck. On the schematic the floor of 1.63 ps is above a tenth of the 15.67 ps draw, so that run failed the bench's floor check (design review, D2). The third and fourth rows are the bench as first built, in the sign-off run and on the schematic on the same day. Each simulated figure is one trnoise draw. The same noise sources gave 25.8, 27.7 and 26.1 ps over 123 periods each with a reltol of 1e-5, with Gear integration and with T at 34 ps, and 22.6 ps over 162 periods as the bench runs them, so the transient does not depend on those settings by more than its own spread.
+The first two rows are `signoff sim signoff/ro_steal5_sky130.toml jitter --corner tt`, with and without `--schematic`, on 2026-12-24, on the first cut's sizes, as are the figures of stage 3 above. The fifth row is the sign-off run of the resized block on the same day, whose noise step was 190 ps. Two timed `.ci/run`s of the same commit drew 19.70 and 21.08 ps against the same prediction (5.2 and 1.7 %). The sixth row is the sign-off run of the layout and matching repair, with a noise step of 205 ps. There the falling edges, slowed by the longer bias NMOS, carry 83 % of the predicted variance. The last four rows are of 2026-12-25. The extracted rows are `signoff sim signoff/ro_steal5_sky130.toml jitter --corner tt` at commit 2c3db2a, and the sign-off run of the timed `.ci/run` at dfb57fe and the same `signoff sim` at 724acd3, and the schematic rows the same bench with `--schematic` at 2c3db2a, and at dfb57fe and on the working tree just before it, which wrote the same decks. The change split the bench's model steps into a procedure of their own and changed no deck. On the schematic the floor of 1.63 ps is above a tenth of the 15.67 ps draw, so that run failed the bench's floor check (design review, D2). The third and fourth rows are the bench as first built, in the sign-off run and on the schematic on the same day. Each simulated figure is one trnoise draw. The same noise sources gave 25.8, 27.7 and 26.1 ps over 123 periods each with a reltol of 1e-5, with Gear integration and with T at 34 ps, and 22.6 ps over 162 periods as the bench runs them, so the transient does not depend on those settings by more than its own spread.
