@@ -65,7 +65,7 @@ test:
 study-window: benches layout
 	signoff sim signoff/study_window_mismatch.toml window --corner tt
 
-# the jitter bench's charged runs with the steal windows as built, held open and held off, on
+# the jitter bench's charged runs with the steal windows as built, held open and cut off, on
 # the extracted block at typical; too long for CI
 study-decision: benches layout
 	signoff sim signoff/study_decision.toml decision --corner tt

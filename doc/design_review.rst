@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings against the plan, first from the review of the architecture (R1 to R13) and of its later changes (N1 to N3), then from a second reading of the plan (S1 to S3), from building the first cut (B1 onwards), and from the reviews of the stage repair (V), the window repair (W), the jitter model as built (M) with the repairs that followed its review (D1 to D3), the guard-ring check with the sizes that the starving_w8 fault needed (G) and the longer bias devices (H), with the rows L1 to L3 from the layout and matching repair and K1 to K11 from its review. Each row names the case that fails, how serious it is, what was done, and the test or run that covers it. A row whose test comes with a later part names that part, and the part stands in ``signoff/pending``.
+Findings against the plan, first from the review of the architecture (R1 to R13) and of its later changes (N1 to N3), then from a second reading of the plan (S1 to S3), from building the first cut (B1 onwards), and from the reviews of the stage repair (V), the window repair (W), the jitter model as built (M) with the repairs that followed its review (D1 to D3) and their own review (E1 to E5), the guard-ring check with the sizes that the starving_w8 fault needed (G) and the longer bias devices (H), with the rows L1 to L3 from the layout and matching repair and K1 to K11 from its review. Each row names the case that fails, how serious it is, what was done, and the test or run that covers it. A row whose test comes with a later part names that part, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -210,7 +210,7 @@ Findings against the plan, first from the review of the architecture (R1 to R13)
    * - M1
      - The plan's model, with theta from the input's threshold crossing to the output's, predicted 44.4 ps on the extracted block at tt against 28.3 ps from trnoise (57 %, over the 40 % of model_agreement), while it held within 1.2 % on the schematic. A charge put on a rising output moved the ring's phase by 1/(6.1 to 7.1 uA) per coulomb against the fixture's 1/(4.1 uA). With the extracted coupling capacitors grounded the model still missed by 57 %, and with no diffusion areas by 74 %, so neither is the cause, and the cause is not known.
      - serious
-     - A change to the plan. The bench measures the phase step of a small charge on every edge in eight noiseless runs, at cells of a quarter theta from half a theta before the input's crossing to half a theta after the output's, and theta_eff = theta I_net^2 sum(h^2) / 4 takes theta's place (figures in the model document). The charged runs agree within 1 to 2 % with runs at a 10 ps step cap and at reltol 1e-5 against baselines at the same settings. The decision-span study refutes the working explanation that charge after the steal window's closing sets the gap. As built the window closes after the last cell (1.85 theta on stage 3), with every window held open to the end of its edge 1/h inside the span stays 1.54 times I_net on the rising edges, and with no stealing it is 1.48 times (the model document, "The decision span"). The cause is still open. The rising node's slope dips at the next stage's threshold, where the fixture reads I_net, and the output conductance is too small to matter.
+     - A change to the plan. The bench measures the phase step of a small charge on every edge in eight noiseless runs, at cells of a quarter theta from half a theta before the input's crossing to half a theta after the output's, and theta_eff = theta I_net^2 sum(h^2) / 4 takes theta's place (figures in the model document). The charged runs agree within 1 to 2 % with runs at a 10 ps step cap and at reltol 1e-5 against baselines at the same settings. The decision-span study refutes the working explanation that charge after the steal window's closing sets the gap. As built the window closes after the last cell (1.85 theta on stage 3), with every window held open to the end of its edge 1/h inside the span stays 1.54 times I_net on the rising edges, and with every switch cut off it is 1.56 times (the model document, "The decision span"). The cause is still open. The rising node's slope dips at the next stage's threshold, where the fixture reads I_net, and the output conductance is too small to matter.
      - model_agreement in ``signoff run``; ``tests/jitter.test`` (fractions, charges-signs, charges-same-sense, sensitivity-value, sensitivity-wrong-way, sensitivity-outside, sensitivity-lost, sensitivity-deck, effective-theta, model-hand-example); ``make study-decision`` and ``tests/decision.test``.
    * - M2
      - The static case's stage, self-biased at its threshold, has its flicker corner near 59 MHz, not 4 MHz. A band a decade above it and below 1/(20 T) does not exist, and against the total ``.noise`` with flicker the transient would read about 18 % low.
@@ -260,7 +260,7 @@ Findings against the plan, first from the review of the architecture (R1 to R13)
    * - D1
      - The startup bench's fixed 200 ps step is a large part of a fast ring's period, and the scatter of its periods reads as an unsettled start. A plain test ring at 3 fF a node (about 1.3 GHz) scattered by up to 11 % and gave cycles = 23. The schematic of ro_steal5 gave 22 at 243 MHz on earlier sizes. At present sizes it runs at 74 MHz and gives 1, so the block no longer shows it.
      - moderate
-     - A ring whose final period is under 12 ns (60 steps of 200 ps) runs again from enable with the step held to a 60th of its period, and its cycles are counted on that run against a band of 5 % of its final period. The bench prints both. At a 60th the test ring's periods scatter by 0.02 % and it gives 1. Slower rings keep their first run, so no figure of the extracted block moved at any of the eight corners.
+     - A ring whose final period is under 12 ns (60 steps of 200 ps) runs again from enable with the step held to a 60th of its period, and its cycles are counted on that run against a band of 5 % of its final period. The bench prints both. At a 60th the test ring's periods scatter by 0.02 % and it gives 1. Slower rings keep their first run, so no figure of the extracted block moved at any of the eight corners. The schematic of ro_steal5 takes the second run at ff_hot_low (175 ps) and ff_cold (193 ps) and gives 1 at both.
      - ``tests/osc.test`` (startup-fast, startup-just-fast, startup-just-slow, startup-19mhz); the startup bench in ``signoff run``.
    * - D2
      - On the schematic at tt the jitter bench's numerical floor is 1.63 ps at an 89 ps noise step, against draws of 17.08, 17.08 and 15.67 ps, so the floor check (a tenth of the noisy figure) fails on a low draw. On the extracted block the floor is 1.63 ps against 26 ps.
@@ -272,6 +272,31 @@ Findings against the plan, first from the review of the architecture (R1 to R13)
      - moderate
      - Not done. The bench keeps eight cells on every edge, and its cost is unchanged.
      - ``make study-decision`` (falling-edge table in the model document).
+   * - E1
+     - The first no-stealing case of the decision study held ``vc`` at 0 V with an ideal source, while the transmission gate stayed on below the detector's threshold and tied ``a`` to it. At ring3's crossing ``a`` sat at 0.047 V against 1.68 V with the switch cut, the supply current was 46.9 against 40.9 uA, and the input of the fixture moved from 0.635 to 0.558 V. The document's no-stealing figures carried it (I_net 26 to 28 % above as built, against 17 to 22 %, and 7 % of jitter for the window, against 4.5 %).
+     - moderate
+     - The case now puts the gate of every transistor on a piece of ``vc`` on vss, and only its fixtures hold ``vc`` at 0 V. The study was run again at 7666a1d. The verdict stands, with 1/h 1.56 times I_net on the rising edges.
+     - ``tests/decision.test`` (off-cut, off-no-switch, run-stand-in); ``make study-decision``.
+   * - E2
+     - Figure slips in the model document and the README (the held-open closing at 1.99 for 1.97 theta, a slope of the no-stealing run, two ranges, the study's time), and the rising edges' variance put down to S_i and theta while h counts as much.
+     - minor
+     - Corrected from the run logs, and the attribution names S_i, theta and the sum of h^2.
+     - The model document's study section.
+   * - E3
+     - The bench takes the thresholds from the last sample of ``vbp`` and ``vbn``, which swing from 0.664 to 0.675 V over a period, so the same bias gives thresholds 0.905 to 0.927 V in the three cases. The shift, about 1 % of theta, is of the order of the held-open effects.
+     - minor
+     - None yet. Taking the mean over the settled periods moves every figure of the sign-off's jitter bench, and is left for the next change to the bench.
+     - Not covered.
+   * - E4
+     - When the startup bench's second run on a fast ring stops short of 25 rises, no cycles figure is printed and the log holds only ngspice's failed measures.
+     - minor
+     - The second run counts its rises as the first does and says when they are too few. It cannot pass a figure either way, since the row fails on a missing value.
+     - ``tests/osc.test`` (startup-too-slow covers the first run's message). No test makes the second run stop short.
+   * - E5
+     - ``decision::run`` was tested only by running the study, so its ratios, its predictions and the fixtures' switch voltage had no test.
+     - minor
+     - A test runs it on fixed stand-in edges with the model steps stubbed, and checks the three netlists, the 0 V handed to the cut case and the printed figures against hand values.
+     - ``tests/decision.test`` (run-stand-in).
    * - G1
      - The wider main inverters and ``w_starve`` of B7 raised the supply current at ff, 125 C, 1.98 V with low passives from 101.4 to 111.9 uA, over the 100 uA limit, and at tt from 45.9 to 53.7 uA.
      - serious
@@ -418,4 +443,4 @@ Findings against the plan, first from the review of the architecture (R1 to R13)
      - Updated in the same change, after the clone was taken.
      - The README's figures section.
 
-The rows V1 to V5 come from one reviewer who had no part in the stage changes of B1 and S1, the rows W1 to W7 from one reviewer who had no part in the window repair, the rows M1 to M5 from one reviewer who had no part in the jitter model, the rows M6 to M10 from a second reviewer who had no part in the change that M1 made to the plan, and the rows G1 to G10 from one reviewer who had no part in the guard-ring check and the sizes of B7. That reviewer ran the sizes of B7 before the bias devices were lengthened. The rows H1 to H5 come from a second reviewer who had no part in B8, and who compared B8 with B7 on the extracted block at the CI corners and at six crossings. The second reviewer ran 21 corners and crossings, 44 mismatch runs, the disabled and stopped states and startup on the third try's extracted netlist, and found the window opening once and closing once on every edge, with one threshold crossing each way. The reviewer simulated the first sizes (``w_starve`` 1.68 um, bias devices 2 and 4 um, control starving device at 1.0 times ``w_starve``). The sizes were raised afterwards, when the extracted layout ran at 18 MHz, so the figures of V1, V2, V4 and V5 are of the schematic at those first sizes, and V3's of mismatch samples at those sizes. The rows K1 to K11 come from one reviewer who had no part in the layout and matching repair. That reviewer ran the extracted block at the eight corners and eight crossings, 60 mismatch runs of the osc bench at three corners, the window bench at nine corners and under mismatch at three, and the jitter bench before and after the change, and did not run the whole sign-off or the faults. The reviewer worked on the sizes commit, before the fold of L2, the off current of L3 and the rebased no_guard_ring patch. The layout and every figure but the jitter model's are the same on the final commit.
+The rows V1 to V5 come from one reviewer who had no part in the stage changes of B1 and S1, the rows W1 to W7 from one reviewer who had no part in the window repair, the rows M1 to M5 from one reviewer who had no part in the jitter model, the rows M6 to M10 from a second reviewer who had no part in the change that M1 made to the plan, and the rows G1 to G10 from one reviewer who had no part in the guard-ring check and the sizes of B7. That reviewer ran the sizes of B7 before the bias devices were lengthened. The rows H1 to H5 come from a second reviewer who had no part in B8, and who compared B8 with B7 on the extracted block at the CI corners and at six crossings. The second reviewer ran 21 corners and crossings, 44 mismatch runs, the disabled and stopped states and startup on the third try's extracted netlist, and found the window opening once and closing once on every edge, with one threshold crossing each way. The reviewer simulated the first sizes (``w_starve`` 1.68 um, bias devices 2 and 4 um, control starving device at 1.0 times ``w_starve``). The sizes were raised afterwards, when the extracted layout ran at 18 MHz, so the figures of V1, V2, V4 and V5 are of the schematic at those first sizes, and V3's of mismatch samples at those sizes. The rows K1 to K11 come from one reviewer who had no part in the layout and matching repair. That reviewer ran the extracted block at the eight corners and eight crossings, 60 mismatch runs of the osc bench at three corners, the window bench at nine corners and under mismatch at three, and the jitter bench before and after the change, and did not run the whole sign-off or the faults. The reviewer worked on the sizes commit, before the fold of L2, the off current of L3 and the rebased no_guard_ring patch. The layout and every figure but the jitter model's are the same on the final commit. The rows E1 to E5 come from one reviewer who had no part in the decision-span study and the start-up repair. That reviewer read the change and its run logs, ran the study's netlists without and with the cut switches, the whole no-stealing case with the cut, the stage 3 fixture at two output voltages, a startup deck with a short second run and the startup bench on the schematic at three corners, and did not run the sign-off.

@@ -30,27 +30,27 @@ Our working explanation for the gap on the rising edges was that the next stage 
 
 - **as built**, the netlist unchanged;
 - **held open**, where an ideal source drives each switch gate `vc` with the stage's opening node `a` until the stage's output passes 90 % of vdd, so the closing detector no longer ends the window;
-- **no stealing**, where each `vc` is held at 0 V.
+- **no stealing**, where each stage's switch has its gate on vss. `vc`, `a` and the gate logic run as built, and the fixtures hold `vc` at 0 V.
 
-Each case has its own noiseless run, so its fixtures hold the switch gate where that case puts it at the crossing (1.73 to 1.79 V as built and held open, 0 V with no stealing). The rising edges, with I_net and 1/h in uA and the cells' middles as fractions of theta:
+Each case has its own noiseless run. As built and held open, the fixtures hold the switch gate where that run has it at the crossing (1.73 to 1.79 V). The rising edges, with I_net and 1/h in uA and the cells' middles as fractions of theta:
 
 | Stage | Case | I_net | -3/8 | -1/8 | 1/8 | 3/8 | 5/8 | 7/8 | 9/8 | 11/8 | 1/h inside over I_net | theta_eff / theta |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | 1 | as built | 10.24 | 58.8 | 24.3 | 17.0 | 15.3 | 14.5 | 17.0 | 29.5 | 104.5 | 1.55 | 0.50 |
 | 1 | held open | 10.38 | 65.9 | 25.8 | 17.5 | 15.7 | 14.7 | 17.2 | 32.2 | 129.4 | 1.57 | 0.49 |
-| 1 | no stealing | 12.87 | 62.2 | 29.2 | 20.6 | 18.6 | 17.7 | 21.2 | 32.5 | 125.5 | 1.52 | 0.54 |
+| 1 | no stealing | 11.99 | 51.5 | 26.2 | 19.9 | 18.1 | 17.2 | 20.3 | 29.0 | 115.5 | 1.57 | 0.52 |
 | 2 | as built | 9.96 | 60.9 | 23.8 | 16.7 | 15.3 | 14.5 | 17.2 | 27.8 | 101.1 | 1.60 | 0.48 |
 | 2 | held open | 10.11 | 72.8 | 25.4 | 17.0 | 15.5 | 14.7 | 17.2 | 30.5 | 130.0 | 1.59 | 0.47 |
-| 2 | no stealing | 12.62 | 68.1 | 29.5 | 20.2 | 18.4 | 17.7 | 21.2 | 31.9 | 120.2 | 1.54 | 0.53 |
+| 2 | no stealing | 11.87 | 52.6 | 26.2 | 19.9 | 18.3 | 17.7 | 20.8 | 28.5 | 103.3 | 1.61 | 0.50 |
 | 3 | as built | 9.82 | 34.5 | 19.3 | 15.7 | 14.4 | 13.8 | 16.7 | 35.1 | 111.0 | 1.54 | 0.53 |
 | 3 | held open | 9.98 | 39.1 | 20.2 | 16.0 | 14.5 | 13.8 | 16.7 | 40.1 | 146.3 | 1.53 | 0.53 |
-| 3 | no stealing | 12.58 | 38.9 | 23.5 | 19.1 | 17.3 | 16.7 | 21.0 | 43.4 | 143.9 | 1.47 | 0.59 |
+| 3 | no stealing | 11.46 | 32.3 | 21.8 | 19.1 | 17.5 | 16.8 | 20.7 | 36.3 | 128.6 | 1.62 | 0.52 |
 | 4 | as built | 10.41 | 48.4 | 22.2 | 16.6 | 15.1 | 14.4 | 17.8 | 44.0 | 147.1 | 1.53 | 0.51 |
 | 4 | held open | 10.54 | 56.7 | 23.6 | 17.3 | 15.5 | 14.6 | 18.2 | 51.5 | 196.5 | 1.56 | 0.49 |
-| 4 | no stealing | 13.08 | 54.8 | 27.7 | 20.5 | 18.3 | 17.6 | 22.6 | 49.4 | 166.9 | 1.51 | 0.54 |
+| 4 | no stealing | 12.37 | 45.1 | 25.1 | 19.9 | 18.0 | 17.2 | 21.7 | 41.8 | 153.7 | 1.55 | 0.53 |
 | 5 | as built | 10.21 | 62.0 | 23.8 | 15.7 | 14.3 | 13.7 | 16.1 | 27.4 | 89.3 | 1.47 | 0.56 |
 | 5 | held open | 10.31 | 70.2 | 25.0 | 15.9 | 14.3 | 13.7 | 16.1 | 29.0 | 93.0 | 1.46 | 0.56 |
-| 5 | no stealing | 13.04 | 66.2 | 28.5 | 18.9 | 17.1 | 16.5 | 20.0 | 32.6 | 113.4 | 1.39 | 0.63 |
+| 5 | no stealing | 12.45 | 52.2 | 25.3 | 18.6 | 17.0 | 16.4 | 19.5 | 29.5 | 98.8 | 1.44 | 0.62 |
 
 The falling edges, which the window does not touch:
 
@@ -58,29 +58,29 @@ The falling edges, which the window does not touch:
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | 1 | as built | 8.75 | 99.0 | 17.0 | 8.1 | 8.0 | 8.1 | 9.6 | 13.6 | 26.0 | 0.97 | 1.29 |
 | 1 | held open | 8.72 | 91.2 | 16.2 | 8.1 | 8.0 | 8.1 | 9.4 | 13.1 | 23.3 | 0.96 | 1.31 |
-| 1 | no stealing | 8.92 | 124.8 | 20.4 | 8.3 | 8.2 | 8.3 | 9.4 | 14.9 | 46.0 | 0.96 | 1.25 |
+| 1 | no stealing | 8.84 | 138.2 | 22.0 | 8.2 | 8.1 | 8.2 | 9.5 | 14.2 | 38.1 | 0.96 | 1.25 |
 | 2 | as built | 8.94 | 126.7 | 18.6 | 8.2 | 8.1 | 8.1 | 9.1 | 13.1 | 23.2 | 0.94 | 1.36 |
 | 2 | held open | 8.88 | 120.3 | 17.9 | 8.1 | 8.0 | 8.1 | 9.1 | 13.3 | 20.0 | 0.94 | 1.37 |
-| 2 | no stealing | 9.24 | 172.5 | 22.2 | 8.4 | 8.3 | 8.3 | 9.0 | 13.9 | 58.8 | 0.92 | 1.35 |
+| 2 | no stealing | 9.07 | 198.2 | 23.6 | 8.2 | 8.1 | 8.2 | 9.1 | 13.0 | 37.7 | 0.93 | 1.34 |
 | 3 | as built | 9.14 | 134.4 | 18.7 | 8.2 | 8.1 | 8.1 | 9.0 | 12.7 | 22.6 | 0.91 | 1.43 |
 | 3 | held open | 9.05 | 120.0 | 17.6 | 8.2 | 8.0 | 8.1 | 8.9 | 12.6 | 20.7 | 0.92 | 1.44 |
-| 3 | no stealing | 9.49 | 179.1 | 23.4 | 8.5 | 8.4 | 8.4 | 9.0 | 13.4 | 42.9 | 0.90 | 1.41 |
+| 3 | no stealing | 9.36 | 219.8 | 26.3 | 8.4 | 8.3 | 8.3 | 9.0 | 12.8 | 31.5 | 0.91 | 1.41 |
 | 4 | as built | 9.03 | 99.1 | 17.4 | 8.5 | 8.2 | 8.3 | 9.8 | 14.7 | 37.7 | 0.96 | 1.27 |
 | 4 | held open | 8.98 | 89.0 | 16.6 | 8.4 | 8.2 | 8.2 | 9.6 | 14.2 | 33.0 | 0.96 | 1.29 |
-| 4 | no stealing | 9.23 | 121.1 | 20.2 | 8.6 | 8.4 | 8.5 | 9.6 | 16.4 | 84.3 | 0.95 | 1.25 |
+| 4 | no stealing | 9.17 | 135.6 | 21.3 | 8.5 | 8.3 | 8.4 | 9.7 | 15.7 | 68.4 | 0.95 | 1.25 |
 | 5 | as built | 9.38 | 136.9 | 17.5 | 8.0 | 7.9 | 8.0 | 9.2 | 12.4 | 22.3 | 0.88 | 1.57 |
 | 5 | held open | 9.36 | 125.3 | 17.0 | 7.9 | 7.8 | 7.9 | 9.1 | 12.2 | 20.4 | 0.88 | 1.60 |
-| 5 | no stealing | 9.55 | 171.0 | 20.9 | 8.1 | 8.1 | 8.1 | 9.0 | 13.1 | 44.1 | 0.87 | 1.53 |
+| 5 | no stealing | 9.44 | 198.1 | 22.3 | 8.0 | 7.9 | 8.1 | 9.1 | 12.6 | 34.1 | 0.88 | 1.51 |
 
-"1/h inside over I_net" is the mean of 1/h over the four cells between the input's crossing and the output's, divided by I_net. Over the five rising edges it is 1.539 as built, 1.540 held open and 1.485 with no stealing. The figures are from `make study-decision` (`bin/enaros decision`) at commit dfb57fe on 2026-12-25, which took 35 min on two cores.
+"1/h inside over I_net" is the mean of 1/h over the four cells between the input's crossing and the output's, divided by I_net. Over the five rising edges it is 1.539 as built, 1.540 held open and 1.558 with no stealing. The figures are from `make study-decision` (`bin/enaros decision`) at commit 7666a1d on 2026-12-25, which took 33 min on two cores. A first run at dfb57fe held `vc` at 0 V with an ideal source in the no-stealing case, and the transmission gate then tied `a` to that source on every rising edge (design review, E1). Its other two cases gave the same figures to every printed digit.
 
-The explanation does not hold. At present sizes the window as built already stays open past the last cell. In the study's noiseless run, on stage 3, `vc` rises through 0.9 V at 0.55 theta, with the output at 0.57 V, and falls through it at 1.85 theta, with the output at 1.53 V, while the last cell ends at 1.5 theta (the output near 1.24 V at 11/8). Holding it open moves its closing to 1.99 theta (1.62 V) and its opening to 0.37 theta, since `vc` then follows `a` without the transmission gate's delay. That moves I_net by 1.0 to 1.6 % and 1/h in the middle cells by at most 4.2 %, so no charge in the cells arrives after the window has closed, and the closing does not set the gap. With no stealing I_net rises by 26 to 28 % and 1/h in the middle cells by 20 to 27 %, so the rising edges still show 1/h near 1.5 times I_net. The gap belongs to the rising edge of this stage on the extracted block, with or without a steal window. On the schematic at present sizes it is smaller, 1.15 to 1.28 on the rising edges and 0.99 to 1.06 on the falling ones (the jitter bench on the schematic at tt, 2026-12-25).
+The explanation does not hold. At present sizes the window as built already stays open past the last cell. In the study's noiseless run, on stage 3, `vc` rises through 0.9 V at 0.55 theta, with the output at 0.57 V, and falls through it at 1.85 theta, with the output at 1.53 V, while the last cell ends at 1.5 theta (the output near 1.24 V at 11/8). Holding it open moves its closing to 1.97 theta (1.62 V) and its opening to 0.37 theta, since `vc` then follows `a` without the transmission gate's delay. That moves I_net by 1.1 to 1.7 % and 1/h in the middle cells by at most 4.1 %, so no charge in the cells arrives after the window has closed, and the closing does not set the gap. With no stealing I_net rises by 17 to 22 % and 1/h in the middle cells by 17 to 24 %, so the rising edges still show 1/h near 1.5 times I_net. The gap belongs to the rising edge of this stage on the extracted block, with or without a steal window. On the schematic at present sizes it is smaller, 1.15 to 1.28 on the rising edges and 0.99 to 1.06 on the falling ones (the jitter bench on the schematic at tt, 2026-12-25).
 
-Two probes narrow it down. The output conductance is too small to matter. The rising fixture of stage 3 gives 9.829 and 9.804 uA with its output forced 20 mV below and above the threshold, so g = 0.62 uA/V, and with the node's 28.9 fF (I_net over the slope at the crossing) a disturbance decays with a time constant of 47 ns, against a theta of 2.1 ns. The slope of the rising node is lowest at the crossing. In the noiseless run ring3 rises at 4.01e8 V/s at 0.5 V, 3.40e8 V/s at the next stage's threshold (0.923 V) and 4.45e8 V/s at 1.1 V, and with no stealing at 4.77e8, 4.31e8 and 5.44e8 V/s. The next stage does not decide at one voltage. Its pull-down starts to conduct once its input passes the NMOS threshold, near 0.5 V, and its pull-up keeps conducting until the input is within a PMOS threshold of vdd, near 1.3 V. The fixture's I_net is read at the one voltage where the node is slowest, and over the span in which the next stage responds, the node carries more current than that. That fits 1/h above I_net, but it is not yet shown. A next step is to put the charge on the rising node and read the next stage's output crossing directly, for a range of input slopes.
+Two probes narrow it down. The output conductance is too small to matter. The rising fixture of stage 3 gives 9.829 and 9.804 uA with its output forced 20 mV below and above the threshold, so g = 0.62 uA/V, and with the node's 28.9 fF (I_net over the slope at the crossing) a disturbance decays with a time constant of 47 ns, against a theta of 2.1 ns. The slope of the rising node is lowest at the crossing. In the noiseless run as built ring3 rises at 4.01e8 V/s at 0.5 V, 3.71e8 V/s at 0.7 V, 3.40e8 V/s at the next stage's threshold (0.923 V) and 4.45e8 V/s at 1.1 V. With no stealing it rises at 4.36e8, 4.71e8, 4.25e8 (at 0.905 V) and 5.24e8 V/s. The next stage does not decide at one voltage. Its pull-down starts to conduct once its input passes the NMOS threshold, near 0.5 V, and its pull-up keeps conducting until the input is within a PMOS threshold of vdd, near 1.3 V. The fixture's I_net is read at the one voltage where the node is slowest, and over the span in which the next stage responds, the node carries more current than that. That fits 1/h above I_net, but it is not yet shown. A next step is to put the charge on the rising node and read the next stage's output crossing directly, for a range of input slopes.
 
-**What it means for the stealing style.** With each edge's own density the model predicts 26.75 ps as built, 26.84 ps held open and 25.03 ps with no stealing. The window raises the rising edges' share of the period variance from 6.0 % to 13.5 %, mostly through the switch and limiter's noise (S_i of the rising fixtures 3.3e-24 against 2.2e-24 A2/Hz) and a theta 13 to 17 % longer. The falling edges, which carry the rest, change their variance by 5 % (619 against 589 ps2). So at the present sizes the steal window adds 7 % of period jitter (8 % of variance over the period, 25.7 against 23.7 ps2/ns) for 12 of the 16 devices of each stage. The closing detector's threshold (set by `w_detect_p` against `w_detect_n` and `l_detect_n`) does not enter h at present sizes, because the window closes after every cell. A detector that closed within the next stage's span would move the edge toward the case without stealing, whose h the bench measures all the same, so the search does not need to see the threshold for the jitter as long as it measures h. It still sets the window rows' close margin. The search must measure h on every edge and not assume 1/I_net: theta_eff / theta runs from 0.47 to 0.63 on the rising edges and from 1.25 to 1.60 on the falling ones.
+**What it means for the stealing style.** With each edge's own density the model predicts 26.75 ps as built, 26.84 ps held open and 25.60 ps with no stealing. The window raises the rising edges' share of the period variance from 6.0 % to 13.5 %, so their variance grows 2.46 times. That is the product of the switch and limiter's noise (S_i of the rising fixtures 3.3e-24 against 2.1 to 2.3e-24 A2/Hz, 1.43 to 1.58 times), a theta 19 to 20 % longer and a sum of h^2 1.33 to 1.41 times larger. The falling edges, which carry the rest, change their variance by 0.4 % (619 against 616 ps2). So at the present sizes the steal window adds 4.5 % of period jitter (3.9 % of variance over the period, 25.7 against 24.7 ps2/ns) for 12 of the 16 devices of each stage. The closing detector's threshold (set by `w_detect_p` against `w_detect_n` and `l_detect_n`) does not enter h at present sizes, because the window closes after every cell. A detector that closed within the next stage's span would move the edge toward the case without stealing, whose h the bench measures all the same, so the search does not need to see the threshold for the jitter as long as it measures h. It still sets the window rows' close margin. The search must measure h on every edge and not assume 1/I_net: theta_eff / theta runs from 0.47 to 0.62 on the rising edges and from 1.25 to 1.60 on the falling ones.
 
-**The falling edges and the bench's cost.** Between the crossings the falling edges follow the plain model within 3 to 13 % (1/h 0.87 to 0.97 times I_net). The cells outside the span add to that, so theta_eff is 1.27 to 1.57 times theta as built. With the plain theta on the falling edges the model would predict 23.46 ps in place of 26.75 ps (12 % lower) on the sign-off run's edges. The study does not confirm that the falling edges follow the plain model, so the bench keeps all eight cells on every edge and its cost is unchanged (design review, D3).
+**The falling edges and the bench's cost.** Between the crossings the falling edges follow the plain model within 3 to 13 % (1/h 0.875 to 0.966 times I_net in the three cases). The cells outside the span add to that, so theta_eff is 1.27 to 1.57 times theta as built. With the plain theta on the falling edges the model would predict 23.46 ps in place of 26.75 ps (12 % lower) on the sign-off run's edges. The study does not confirm that the falling edges follow the plain model, so the bench keeps all eight cells on every edge and its cost is unchanged (design review, D3).
 
 ## One period
 
