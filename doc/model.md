@@ -76,7 +76,7 @@ The falling edges, which the window does not touch:
 
 The explanation does not hold. At present sizes the window as built already stays open past the last cell. In the study's noiseless run, on stage 3, `vc` rises through 0.9 V at 0.55 theta, with the output at 0.57 V, and falls through it at 1.85 theta, with the output at 1.53 V, while the last cell ends at 1.5 theta (the output near 1.24 V at 11/8). Holding it open moves its closing to 1.97 theta (1.62 V) and its opening to 0.37 theta, since `vc` then follows `a` without the transmission gate's delay. That moves I_net by 1.1 to 1.7 % and 1/h in the middle cells by at most 4.1 %, so no charge in the cells arrives after the window has closed, and the closing does not set the gap. With no stealing I_net rises by 17 to 22 % and 1/h in the middle cells by 17 to 24 %, so the rising edges still show 1/h near 1.5 times I_net. The gap belongs to the rising edge of this stage on the extracted block, with or without a steal window. On the schematic at present sizes it is smaller, 1.15 to 1.28 on the rising edges and 0.99 to 1.06 on the falling ones (the jitter bench on the schematic at tt, 2026-12-25).
 
-Two probes narrow it down. The output conductance is too small to matter. The rising fixture of stage 3 gives 9.829 and 9.804 uA with its output forced 20 mV below and above the threshold, so g = 0.62 uA/V, and with the node's 28.9 fF (I_net over the slope at the crossing) a disturbance decays with a time constant of 47 ns, against a theta of 2.1 ns. The slope of the rising node is lowest at the crossing. In the noiseless run as built ring3 rises at 4.01e8 V/s at 0.5 V, 3.71e8 V/s at 0.7 V, 3.40e8 V/s at the next stage's threshold (0.923 V) and 4.45e8 V/s at 1.1 V. With no stealing it rises at 4.36e8, 4.71e8, 4.25e8 (at 0.905 V) and 5.24e8 V/s. The next stage does not decide at one voltage. Its pull-down starts to conduct once its input passes the NMOS threshold, near 0.5 V, and its pull-up keeps conducting until the input is within a PMOS threshold of vdd, near 1.3 V. The fixture's I_net is read at the one voltage where the node is slowest, and over the span in which the next stage responds, the node carries more current than that. That fits 1/h above I_net, but it is not yet shown. A next step is to put the charge on the rising node and read the next stage's output crossing directly, for a range of input slopes.
+Two probes narrow it down. The output conductance is too small to matter. A copy of the study's rising fixture of stage 3 gives 9.829 and 9.804 uA with its output forced 20 mV below and above the threshold, so g = 0.62 uA/V, and with the node's 28.9 fF (I_net over the slope at the crossing) a disturbance decays with a time constant of 47 ns, against a theta of 2.1 ns. The slope of the rising node is lowest at the crossing. In the study's noiseless run as built ring3 rises at 4.01e8 V/s at 0.5 V, 3.71e8 V/s at 0.7 V, 3.40e8 V/s at the next stage's threshold (0.923 V) and 4.45e8 V/s at 1.1 V. With no stealing it rises at 4.36e8, 4.71e8, 4.25e8 (at 0.905 V) and 5.24e8 V/s. The next stage does not decide at one voltage. Its pull-down starts to conduct once its input passes the NMOS threshold, near 0.5 V, and its pull-up keeps conducting until the input is within a PMOS threshold of vdd, near 1.3 V. The fixture's I_net is read at the one voltage where the node is slowest, and over the span in which the next stage responds, the node carries more current than that. That fits 1/h above I_net, but it is not yet shown. A next step is to put the charge on the rising node and read the next stage's output crossing directly, for a range of input slopes.
 
 **What it means for the stealing style.** With each edge's own density the model predicts 26.75 ps as built, 26.84 ps held open and 25.60 ps with no stealing. The window raises the rising edges' share of the period variance from 6.0 % to 13.5 %, so their variance grows 2.46 times. That is the product of the switch and limiter's noise (S_i of the rising fixtures 3.3e-24 against 2.1 to 2.3e-24 A2/Hz, 1.43 to 1.58 times), a theta 19 to 20 % longer and a sum of h^2 1.33 to 1.41 times larger. The falling edges, which carry the rest, change their variance by 0.4 % (619 against 616 ps2). So at the present sizes the steal window adds 4.5 % of period jitter (3.9 % of variance over the period, 25.7 against 24.7 ps2/ns) for 12 of the 16 devices of each stage. The closing detector's threshold (set by `w_detect_p` against `w_detect_n` and `l_detect_n`) does not enter h at present sizes, because the window closes after every cell. A detector that closed within the next stage's span would move the edge toward the case without stealing, whose h the bench measures all the same, so the search does not need to see the threshold for the jitter as long as it measures h. It still sets the window rows' close margin. The search must measure h on every edge and not assume 1/I_net: theta_eff / theta runs from 0.47 to 0.62 on the rising edges and from 1.25 to 1.60 on the falling ones.
 
