@@ -29,7 +29,7 @@ proc decision::netlist {text cell case stages} {
         off { return [decision::cut $text $cell $stages] }
         default { error "decision: unknown case $case" }
     }
-    set found [fixture::nodes $text $cell]
+    set found [netlist::nodes [netlist::parse $text] $cell]
     set sources {}
     for {set k 1} {$k <= $stages} {incr k} {
         foreach node [list xstage${k}_vc xstage${k}_a ring$k] {

@@ -47,9 +47,9 @@ proc jitter::options {argv} {
 
 # The probes of the ring and each stage's switch gate, as the netlist names them. A flat
 # (extracted) netlist names a stage's inner net xstage1_vc, a hierarchical one xstage1.vc.
-proc jitter::nodes {text cell} {
+proc jitter::nodes {circuit cell} {
     variable stages
-    set found [fixture::nodes $text $cell]
+    set found [netlist::nodes $circuit $cell]
     set missing {}
     set nodes [dict create]
     for {set k 1} {$k <= $stages} {incr k} {
@@ -67,12 +67,15 @@ proc jitter::nodes {text cell} {
         }
         dict set nodes $bias xdut.$bias
     }
-    set instances [jitter::instances $text $cell]
+    set instances [dict create]
+    foreach instance [netlist::instances $circuit $cell] {
+        dict set instances [string tolower [lindex $instance 0]] [lindex $instance 2]
+    }
     for {set k 1} {$k <= $stages} {incr k} {
         if {"xstage${k}_vc" in $found} {
             dict set nodes vc$k xdut.xstage${k}_vc
         } elseif {[dict exists $instances xstage$k]
-                  && "vc" in [fixture::nodes $text [dict get $instances xstage$k]]} {
+                  && "vc" in [netlist::nodes $circuit [dict get $instances xstage$k]]} {
             dict set nodes vc$k xdut.xstage$k.vc
         } else {
             error "jitter: the netlist of $cell has no switch gate for stage $k (xstage${k}_vc or xstage$k.vc)"
@@ -80,22 +83,6 @@ proc jitter::nodes {text cell} {
     }
     dict set nodes flat [expr {"xstage1_vc" in $found}]
     return $nodes
-}
-
-# Subcircuit instances of a cell: name and the subcircuit it calls
-proc jitter::instances {text cell} {
-    set instances [dict create]
-    foreach line [fixture::body $text $cell] {
-        if {[string equal -nocase [string index $line 0] x]} {
-            set words {}
-            foreach word $line {
-                if {[string first = $word] >= 0} { break }
-                lappend words $word
-            }
-            dict set instances [string tolower [lindex $words 0]] [lindex $words end]
-        }
-    }
-    return $instances
 }
 
 proc jitter::supply {header} {
@@ -593,7 +580,8 @@ proc jitter::measure {options {switch ""}} {
 
     # nodes, supply, noiseless ring
     set text [ngspice::slurp $netlist]
-    set nodes [jitter::nodes $text $cell]
+    set circuit [netlist::parse $text $netlist]
+    set nodes [jitter::nodes $circuit $cell]
     set names {}
     for {set k 1} {$k <= $stages} {incr k} { lappend names ring$k }
     puts "jitter: ring nodes [join $names {, }] found in [expr {[dict get $nodes flat] ? {the flat netlist} : {the hierarchical netlist}}]"
@@ -611,7 +599,6 @@ proc jitter::measure {options {switch ""}} {
     }
 
     # thresholds of the plain and the enable stage, each switch held off
-    set schematic_text [ngspice::slurp $schematic]
     set plain [fixture::threshold [file join $dir threshold_stage] $header $schematic ${cell}_stage $bias {vc 0}]
     set enable [fixture::threshold [file join $dir threshold_stage_en] $header $schematic ${cell}_stage_en \
         [dict merge $bias [list en $vdd]] {vc 0}]
@@ -619,18 +606,30 @@ proc jitter::measure {options {switch ""}} {
     for {set k 2} {$k <= $stages} {incr k} { lappend thresholds $plain }
     puts [format "jitter: thresholds %.4f V (enable stage) and %.4f V, period %.3f ns" $enable $plain [expr {$period * 1e9}]]
 
+    # extracted capacitance of each stage's nets, read before any fixture runs
+    set schematic_circuit [netlist::read $schematic]
+    set stage_caps {}
+    for {set k 1} {$k <= $stages} {incr k} {
+        set subckt [expr {$k == 1 ? "${cell}_stage_en" : "${cell}_stage"}]
+        set ports [netlist::ports $schematic_circuit $subckt]
+        set inner {}
+        foreach node [netlist::nodes $schematic_circuit $subckt] {
+            if {$node ni $ports} { lappend inner $node }
+        }
+        set net_caps {}
+        if {[dict get $nodes flat]} {
+            set nets [list ring$k {*}[lmap node $inner {string cat xstage${k}_ $node}]]
+            set net_caps [netlist::capacitance $circuit $cell $nets]
+        }
+        lappend stage_caps [jitter::stage_caps $net_caps $k $inner]
+    }
+
     # fixtures
-    set net_caps [expr {[dict get $nodes flat] ? [fixture::net_caps $text $cell] : {}}]
     set edges {}
     set edge_times {}
     for {set k 1} {$k <= $stages} {incr k} {
         set subckt [expr {$k == 1 ? "${cell}_stage_en" : "${cell}_stage"}]
-        set ports [fixture::ports $schematic_text $subckt]
-        set inner {}
-        foreach node [fixture::nodes $schematic_text $subckt] {
-            if {$node ni $ports} { lappend inner $node }
-        }
-        set caps [jitter::stage_caps $net_caps $k $inner]
+        set caps [lindex $stage_caps $k-1]
         set next [expr {$k == $stages ? 1 : $k + 1}]
         foreach direction {rise fall} {
             set edge [jitter::edge $table $nodes $k $direction $thresholds $settled]

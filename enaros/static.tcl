@@ -123,9 +123,9 @@ proc static::judge {error} {
 }
 
 # Node of each port of a subcircuit, by port name
-proc static::connect {text subckt nodes} {
+proc static::connect {circuit subckt nodes} {
     set words {}
-    foreach port [fixture::ports $text $subckt] {
+    foreach port [netlist::ports $circuit $subckt] {
         if {![dict exists $nodes $port]} {
             error "static: no connection for port $port of $subckt"
         }
@@ -134,8 +134,8 @@ proc static::connect {text subckt nodes} {
     return [join $words]
 }
 
-proc static::require_nodes {text subckt names} {
-    set nodes [fixture::nodes $text $subckt]
+proc static::require_nodes {circuit subckt names} {
+    set nodes [netlist::nodes $circuit $subckt]
     foreach name $names {
         if {$name ni $nodes} {
             error "static: $subckt has no node $name"
@@ -162,8 +162,8 @@ proc static::filter {band} {
 # source walks the operating point away, and both runs see the same small-signal node.
 proc static::stage {header schematic stage bias} {
     variable load
-    set text [ngspice::slurp $schematic]
-    set ports [static::connect $text $stage {in nself out nself vbp nvbp vbn nvbn vdd nvdd vss 0}]
+    set circuit [netlist::read $schematic]
+    set ports [static::connect $circuit $stage {in nself out nself vbp nvbp vbn nvbn vdd nvdd vss 0}]
     return [list ".include \"[file normalize $header]\"" ".include \"[file normalize $schematic]\"" \
         "vbp nvbp 0 dc [format %.7g [dict get $bias vbp]]" \
         "vbn nvbn 0 dc [format %.7g [dict get $bias vbn]]" \
@@ -172,13 +172,13 @@ proc static::stage {header schematic stage bias} {
 
 # Bias of the whole block with en low, and the threshold of a self-biased stage on it
 proc static::bias {folder header schematic cell} {
-    set text [ngspice::slurp $schematic]
+    set circuit [netlist::read $schematic]
     set stage ${cell}_stage
-    static::require_nodes $text $cell {vbp vbn}
-    static::require_nodes $text $stage {vc}
-    set block [static::connect $text $cell {en nen out nout vdd nvdd vss 0}]
+    static::require_nodes $circuit $cell {vbp vbn}
+    static::require_nodes $circuit $stage {vc}
+    set block [static::connect $circuit $cell {en nen out nout vdd nvdd vss 0}]
     # The stage hangs on the block's bias nodes, which feed only gates, so one run gives both.
-    set self [static::connect $text $stage {in nself out nself vbp xb.vbp vbn xb.vbn vdd nvdd vss 0}]
+    set self [static::connect $circuit $stage {in nself out nself vbp xb.vbp vbn xb.vbn vdd nvdd vss 0}]
     set lines [list "* bias of $cell with en low" ".include \"[file normalize $header]\"" \
         ".include \"[file normalize $schematic]\"" "vsupply nvdd 0 dc {vdd}" "ven nen 0 dc 0" \
         "xb $block $cell" "xs $self $stage" "vvc xs.vc 0 dc 0" \

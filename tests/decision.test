@@ -2,7 +2,7 @@ package require tcltest
 namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {ngspice wave noise fixture model jitter decision} {
+foreach part {ngspice netlist wave noise fixture model jitter decision} {
     source [file join $root enaros $part.tcl]
 }
 set cases [file join $root tests cases decision]
@@ -53,7 +53,7 @@ test hierarchical {a netlist without the flat inner names fails} -body {
 
 test no-ends {a cell without .ends fails} -body {
     failure { decision::netlist [string map {.ends {}} $flat] ro_steal5 open 5 }
-} -result "error: jitter: no .ends of ro_steal5 to place the sources before"
+} -result "error: netlist: netlist text line 8 opens a subcircuit inside stand_in_fet"
 
 test unknown-case {an unknown case fails} -body {
     failure { decision::netlist $flat ro_steal5 half 5 }
@@ -61,7 +61,7 @@ test unknown-case {an unknown case fails} -body {
 
 test no-cell {a netlist without the cell fails in either case} -body {
     list [failure { decision::netlist $flat nocell open 5 }] [failure { decision::netlist $flat nocell off 5 }]
-} -result {{error: fixture: no subcircuit nocell} {error: decision: no transistor of nocell has its gate on xstage1_vc; the study needs the flat extracted netlist}}
+} -result {{error: netlist: no subcircuit nocell in netlist text} {error: decision: no transistor of nocell has its gate on xstage1_vc; the study needs the flat extracted netlist}}
 
 # The held-open source in ngspice: a at 1.8 V passes while the output ramp is below 90 % of vdd
 # (1.62 V at 9 ns) and is cut off after it

@@ -2,7 +2,7 @@ package require tcltest
 namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {ngspice wave noise fixture model jitter} {
+foreach part {ngspice netlist wave noise fixture model jitter} {
     source [file join $root enaros $part.tcl]
 }
 set cases [file join $root tests cases jitter]
@@ -111,47 +111,41 @@ test model-slew-flip {the slew_flip patch moves the prediction more than a facto
 # ring nodes
 
 test nodes-flat {a flat netlist: pieces and stage nets found by name} -body {
-    set nodes [jitter::nodes [ngspice::slurp [file join $cases flat.spice]] ro_steal5]
+    set nodes [jitter::nodes [netlist::read [file join $cases flat.spice]] ro_steal5]
     list [dict get $nodes ring3] [dict get $nodes vc2] [dict get $nodes vbn] [dict get $nodes flat]
 } -result {xdut.ring3 xdut.xstage2_vc xdut.vbn 1}
 
 test nodes-hierarchical {the schematic: the same ring nodes, switch gates inside the stages} -body {
-    set nodes [jitter::nodes [ngspice::slurp $schematic] ro_steal5]
+    set nodes [jitter::nodes [netlist::read $schematic] ro_steal5]
     list [dict get $nodes ring3] [dict get $nodes vc2] [dict get $nodes flat]
 } -result {xdut.ring3 xdut.xstage2.vc 0}
 
 test nodes-missing {every missing ring node is named} -body {
-    failure { jitter::nodes [ngspice::slurp [file join $cases missing.spice]] ro_steal5 }
+    failure { jitter::nodes [netlist::read [file join $cases missing.spice]] ro_steal5 }
 } -result "error: jitter: the netlist of ro_steal5 has no node ring3, ring4"
 
 test nodes-no-gate {a stage without a switch gate fails} -body {
-    failure { jitter::nodes [ngspice::slurp [file join $cases no_vc.spice]] ro_steal5 }
+    failure { jitter::nodes [netlist::read [file join $cases no_vc.spice]] ro_steal5 }
 } -result "error: jitter: the netlist of ro_steal5 has no switch gate for stage 3 (xstage3_vc or xstage3.vc)"
 
 test nodes-no-cell {a netlist without the cell fails} -body {
-    failure { jitter::nodes [ngspice::slurp [file join $cases flat.spice]] nocell }
-} -result "error: fixture: no subcircuit nocell"
+    failure { jitter::nodes [netlist::read [file join $cases flat.spice]] nocell }
+} -result "error: netlist: no subcircuit nocell in [file join $cases flat.spice]"
 
 test caps-pieces {capacitance summed over a net's pieces, a coupling capacitor on both nets} -body {
-    set caps [fixture::net_caps [ngspice::slurp [file join $cases flat.spice]] ro_steal5]
-    list [format %.3e [dict get $caps ring1]] [format %.3e [dict get $caps ring2]] \
-        [format %.3e [dict get $caps xstage1_vc]] [format %.3e [dict get $caps xstage1_a]] [dict exists $caps vss]
-} -result {4.000e-15 2.000e-15 4.000e-16 1.000e-16 0}
+    set caps [netlist::capacitance [netlist::read [file join $cases flat.spice]] ro_steal5 {ring1 ring2 xstage1_vc xstage1_a}]
+    lmap {net farads} $caps {format "%s %.3e" $net $farads}
+} -result {{ring1 4.000e-15} {ring2 2.000e-15} {xstage1_vc 4.000e-16} {xstage1_a 1.000e-16}}
 
 test stage-caps {a stage's nets under the fixture's names: out for its ring node, inner nets by name} -body {
-    set caps [fixture::net_caps [ngspice::slurp [file join $cases flat.spice]] ro_steal5]
-    set found [jitter::stage_caps $caps 1 {vc a p1}]
+    set caps [netlist::capacitance [netlist::read [file join $cases flat.spice]] ro_steal5 {ring1 xstage1_vc xstage1_a}]
+    set found [jitter::stage_caps $caps 1 {vc a}]
     lmap {node farads} $found {format "%s %.1e" $node $farads}
 } -result {{out 4.0e-15} {vc 4.0e-16} {a 1.0e-16}}
 
-test caps-same-net {a capacitor between two pieces of one net is left out} -body {
-    set caps [fixture::net_caps ".subckt c a vss\nC1 a a__1 2f\nC2 a__1 vss 1f\n.ends" c]
-    format %.1e [dict get $caps a]
-} -result 1.0e-15
-
-test caps-garbled {a capacitor with a garbled value fails} -body {
-    failure { fixture::net_caps ".subckt c a vss\nC1 a vss 2x3\n.ends" c }
-} -result "error: fixture: unreadable number '2x3'"
+test stage-caps-missing {a stage net that the extracted netlist lacks fails, naming it} -body {
+    failure { netlist::capacitance [netlist::read [file join $cases flat.spice]] ro_steal5 {ring1 xstage1_vc xstage1_p1} }
+} -result "error: netlist: net xstage1_p1 has no piece in subcircuit ro_steal5 of [file join $cases flat.spice]"
 
 # waveforms
 

@@ -2,7 +2,7 @@ package require tcltest
 namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {ngspice noise fixture static} {
+foreach part {ngspice netlist noise fixture static} {
     source [file join $root enaros $part.tcl]
 }
 source [file join $root kits sky130.tcl]
@@ -265,7 +265,7 @@ test static-no-vc {a stage without the node vc fails before any run} -body {
 
 test static-no-cell {a cell the schematic lacks fails} -body {
     static::run [file join $work nocell] $header $schematic nocell 130e-12
-} -returnCodes error -result {fixture: no subcircuit nocell}
+} -returnCodes error -result "netlist: no subcircuit nocell in $schematic"
 
 test static-no-header {a missing header fails} -body {
     static::run [file join $work noheader] [file join $work none.spice] $schematic ro_steal5 130e-12
@@ -276,7 +276,7 @@ test static-bad-step {a garbled step fails} -body {
 } -returnCodes error -result {static: noise step '130ps' is not a positive time}
 
 test static-port {a port with no connection fails} -body {
-    static::connect ".subckt odd in out bias vdd vss\n.ends" odd {in a out b vdd c vss 0}
+    static::connect [netlist::parse ".subckt odd in out bias vdd vss\n.ends"] odd {in a out b vdd c vss 0}
 } -returnCodes error -result {static: no connection for port bias of odd}
 
 # Trnoise convention on an R-C
@@ -334,14 +334,14 @@ test static-fault-amplitude {with the 2 dropped from the amplitude the static ca
     set copy [file join $work fault]
     file delete -force $copy
     file mkdir [file join $copy enaros]
-    foreach part {ngspice noise fixture static} {
+    foreach part {ngspice netlist noise fixture static} {
         file copy [file join $root enaros $part.tcl] [file join $copy enaros]
     }
     exec patch -p1 -d $copy -i [file join $root tests faults amplitude_no2.patch]
     set driver [file join $copy run.tcl]
     set file [open $driver w]
     puts $file [join [list \
-        {foreach part {ngspice noise fixture static} { source [file join [file dirname [info script]] enaros $part.tcl] }} \
+        {foreach part {ngspice netlist noise fixture static} { source [file join [file dirname [info script]] enaros $part.tcl] }} \
         {if {[catch {static::main $argv} message]} { puts stderr "noise-static: $message"; exit 1 }}] \n]
     close $file
     set status [catch {exec tclsh $driver --header $header --schematic $schematic --cell ro_steal5 \

@@ -3,13 +3,15 @@ namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root enaros ngspice.tcl]
+source [file join $root enaros netlist.tcl]
 source [file join $root enaros wiring.tcl]
 set cases [file join $root tests cases wiring]
 set work [file join $root build tests wiring]
 set ring {ring1 ring2 ring3 ring4 ring5}
 
 proc loads {name nets} {
-    wiring::loads [wiring::read [file join $::cases $name]] $nets
+    set circuit [netlist::read [file join $::cases $name]]
+    netlist::capacitance $circuit [wiring::cell $circuit] $nets
 }
 
 proc femtofarads {loads} {
@@ -95,21 +97,6 @@ test suffix {values with scale suffixes and unit letters} {
     femtofarads [loads suffix.spice {ring1 ring2}]
 } {ring1 2.7000 ring2 2.8000}
 
-test values {SPICE numbers} {
-    lmap word {1.5f 1.2fF 2.5e-16 .3p 1meg 4k 10mil 100ohm -2n 300a 7F} {
-        format %.6g [wiring::value $word]
-    }
-} {1.5e-15 1.2e-15 2.5e-16 3e-13 1e+06 4000 0.000254 100 -2e-09 3e-16 7e-15}
-
-test value-garbled {numbers that do not parse} {
-    lmap word {1.0.5f f1 1e-f {} 1,5f} {catch {wiring::value $word}}
-} {1 1 1 1 1}
-
-test longer-name {a piece goes to the longer of two listed nets that both match} {
-    femtofarads [wiring::loads [dict create nodes {a 1 a__b 1 a__b__n0 1 a__n1 1} \
-        capacitors {{C0 a__b__n0 vss 1f 1e-15} {C1 a__n1 vss 2f 2e-15}}] {a a__b}]
-} {a 2.0000 a__b 1.0000}
-
 # Errors
 test missing-net {a net with no piece exits 2 and is named} {
     lassign [enaros --netlist [file join $cases balanced.spice] --nets "ring1 ring9"] code output
@@ -126,14 +113,19 @@ test garbled-value {a value that is no number exits 2} {
     list $code [string match "*line 4 has a value that is not a number: '1.0.5e-15'*" $output]
 } {2 1}
 
+test garbled-resistor {a resistor value that is no number exits 2, though the sums read only capacitors} {
+    lassign [enaros --netlist [file join $cases garbled_resistor.spice] --nets "ring1 ring2"] code output
+    list $code [string match "*garbled_resistor.spice line 3 has a value that is not a number: '1.2.3'*" $output]
+} {2 1}
+
 test missing-file {a missing netlist exits 2} {
     lassign [enaros --netlist [file join $cases nothing.spice] --nets "ring1 ring2"] code output
-    list $code [string match "*no readable netlist*nothing.spice*" $output]
+    list $code [string match "*nothing.spice*no such file*" $output]
 } {2 1}
 
 test three-fields {a C line with three fields exits 2} {
     lassign [enaros --netlist [file join $cases three_fields.spice] --nets "ring1 ring2"] code output
-    list $code [string match "*line 4 has fewer than four fields*" $output]
+    list $code [string match "*three_fields.spice line 4 has no value*" $output]
 } {2 1}
 
 test unknown-option {an unknown option exits 2 and is named} {
@@ -167,16 +159,18 @@ test extracted-sum {the sums of the extracted case, worked by hand} {
 } {ring1 4.0396 ring2 2.4596}
 
 test extracted-ac {the sums of the extracted case match 1 A AC into each net within 1 %} {
-    set circuit [wiring::read [file join $cases extracted.spice]]
+    set circuit [netlist::read [file join $cases extracted.spice]]
+    set cell [wiring::cell $circuit]
     set nets {ring1 ring2 xstage2_a}
-    set loads [wiring::loads $circuit $nets]
-    lmap row [wiring::ac_check $circuit $loads $nets [file join $work extracted]] {
+    set loads [netlist::capacitance $circuit $cell $nets]
+    lmap row [wiring::ac_check $circuit $cell $loads $nets [file join $work extracted]] {
         expr {[lindex $row 3] < $wiring::ac_limit_pct}
     }
 } {1 1 1}
 
 test extracted-deck {the AC deck keeps the net's R and C, grounds the rest and drops the devices} {
-    set deck [wiring::ac_deck [wiring::read [file join $cases extracted.spice]] ring2]
+    set circuit [netlist::read [file join $cases extracted.spice]]
+    set deck [wiring::ac_deck $circuit [wiring::cell $circuit] ring2]
     list [regexp -line {^X} $deck] [regexp -line {^Rw11 } $deck] [regexp -line {^Cw0 } $deck] \
         [regexp -line {^Cw3 ring1__a_1507_1713n9 ring2__a_6829_1713n3 } $deck] \
         [regexp -line {^Cw3 0 ring2__a_6829_1713n3 4.3236e-16$} $deck] \
