@@ -17,7 +17,7 @@ netlist: $(NETLIST)
 
 benches: benches/startup.spice
 
-benches/startup.spice: benches/startup.tcl $(NETLIST)
+benches/startup.spice: benches/startup.tcl enaros/netlist.tcl $(NETLIST)
 	tclsh benches/startup.tcl $(NETLIST) $@
 
 $(NETLIST): enaros/render.tcl kits/sky130.tcl styles/stealing.tcl $(BLOCK)/sizes.sky130.tcl
@@ -25,7 +25,7 @@ $(NETLIST): enaros/render.tcl kits/sky130.tcl styles/stealing.tcl $(BLOCK)/sizes
 
 layout: $(BUILD)/ro_steal5.gds
 
-$(BUILD)/ro_steal5.gds: $(BLOCK)/layout.tcl layout/generator.tcl $(NETLIST)
+$(BUILD)/ro_steal5.gds: $(BLOCK)/layout.tcl layout/generator.tcl enaros/netlist.tcl $(NETLIST)
 	mkdir -p $(BUILD)
 	magic -dnull -noconsole -rcfile $(MAGICRC) $(BLOCK)/layout.tcl < /dev/null
 

@@ -2,14 +2,16 @@
 # Writes the startup bench, probing every stage node of the schematic netlist.
 # usage: tclsh benches/startup.tcl NETLIST OUTPUT
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] enaros netlist.tcl]
+
 namespace eval startup {}
 
-# Nets of instance lines, each line held as its name, nets and subcircuit
-proc startup::nets_of {lines ports} {
+# Nets of instances, each held as its name, nodes, subcircuit and parameters
+proc startup::nets_of {instances ports} {
     set found {}
-    foreach line $lines {
-        foreach word [lrange $line 1 end-1] {
-            if {$word ni $ports && $word ni $found} { lappend found $word }
+    foreach instance $instances {
+        foreach node [lindex $instance 1] {
+            if {$node ni $ports && $node ni $found} { lappend found $node }
         }
     }
     return $found
@@ -17,38 +19,17 @@ proc startup::nets_of {lines ports} {
 
 # Every net of the cell and of its subcircuit instances, but ports and bias lines
 proc startup::probes_of {netlist cell bias} {
-    set file [open $netlist]
-    set text [read $file]
-    close $file
-    set body {}
-    set name ""
-    foreach line [split $text \n] {
-        if {[regexp {^\.subckt\s+(\S+)\s+(.*)$} $line -> name ports]} {
-            dict set body $name ports $ports
-            dict set body $name lines {}
-        } elseif {[regexp {^\.ends} $line]} {
-            set name ""
-        } elseif {$name ne "" && [regexp {^x} $line]} {
-            set words {}
-            foreach word $line {
-                if {![string match *=* $word]} { lappend words $word }
-            }
-            dict with body $name { lappend lines $words }
-        }
-    }
-    if {![dict exists $body $cell]} {
-        error "no subcircuit $cell in $netlist"
-    }
-
+    set circuit [netlist::read $netlist]
+    set instances [netlist::instances $circuit $cell]
     set probes {}
-    foreach net [nets_of [dict get $body $cell lines] [concat [dict get $body $cell ports] $bias]] {
+    foreach net [nets_of $instances [concat [netlist::ports $circuit $cell] $bias]] {
         lappend probes xdut.$net
     }
-    foreach line [dict get $body $cell lines] {
-        set sub [lindex $line end]
-        if {[dict exists $body $sub]} {
-            foreach net [nets_of [dict get $body $sub lines] [dict get $body $sub ports]] {
-                lappend probes xdut.[lindex $line 0].$net
+    foreach instance $instances {
+        lassign $instance name nodes sub
+        if {[string tolower $sub] in [netlist::subcircuits $circuit]} {
+            foreach net [nets_of [netlist::instances $circuit $sub] [netlist::ports $circuit $sub]] {
+                lappend probes xdut.$name.$net
             }
         }
     }

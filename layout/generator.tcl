@@ -15,47 +15,18 @@ dict for {key value} $rule { set $key $value }
 
 # Netlist reading
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] enaros netlist.tcl]
+
+# Ports and X elements of each subcircuit, every name folded to lower case
 proc read_netlist {path} {
     set file [open $path]
-    set text [read $file]
+    set text [string tolower [read $file]]
     close $file
-    set lines {}
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} continue
-        if {[string index $line 0] eq "+"} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-            continue
-        }
-        lappend lines [string tolower $line]
-    }
+    set circuit [netlist::parse $text $path]
     set subckts {}
-    set current ""
-    foreach line $lines {
-        set words [regexp -all -inline {\S+} $line]
-        switch -glob -- [lindex $words 0] {
-            .subckt {
-                set current [lindex $words 1]
-                dict set subckts $current ports [lrange $words 2 end]
-                dict set subckts $current elements {}
-            }
-            .ends { set current "" }
-            x* {
-                set params {}
-                set nodes {}
-                foreach word [lrange $words 1 end] {
-                    if {[string match *=* $word]} {
-                        lassign [split $word =] key value
-                        dict set params $key $value
-                    } else {
-                        lappend nodes $word
-                    }
-                }
-                set elements [dict get $subckts $current elements]
-                lappend elements [list [lindex $words 0] [lrange $nodes 0 end-1] [lindex $nodes end] $params]
-                dict set subckts $current elements $elements
-            }
-        }
+    foreach name [netlist::subcircuits $circuit] {
+        dict set subckts $name ports [netlist::ports $circuit $name]
+        dict set subckts $name elements [netlist::instances $circuit $name]
     }
     return $subckts
 }
