@@ -499,6 +499,30 @@ proc jitter::periods {times values vdd skip count} {
     return [lrange $periods $skip [expr {$skip + $count - 1}]]
 }
 
+# Time average of a waveform from one time to a later one, by the trapezoid rule
+proc jitter::mean {times values from to} {
+    if {!($to > $from)} {
+        error "jitter: no time span to average over, from [format %.4g $from] s to [format %.4g $to] s"
+    }
+    if {$from < [lindex $times 0] || $to > [lindex $times end]} {
+        error "jitter: the span from [format %.4g $from] s to [format %.4g $to] s lies outside the table"
+    }
+    set ends {}
+    foreach time [list $from $to] {
+        lappend ends [expr {$time == [lindex $times end] ? [lindex $values end] : [wave::at $times $values $time]}]
+    }
+    set points [list [list $from [lindex $ends 0]]]
+    for {set i [expr {[lsearch -bisect -real $times $from] + 1}]} {$i < [llength $times] && [lindex $times $i] < $to} {incr i} {
+        lappend points [list [lindex $times $i] [lindex $values $i]]
+    }
+    lappend points [list $to [lindex $ends 1]]
+    set area 0.0
+    foreach a [lrange $points 0 end-1] b [lrange $points 1 end] {
+        set area [expr {$area + ([lindex $b 0] - [lindex $a 0]) * ([lindex $a 1] + [lindex $b 1]) / 2.0}]
+    }
+    return [expr {$area / ($to - $from)}]
+}
+
 # Sample standard deviation
 proc jitter::spread {values} {
     set n [llength $values]
@@ -593,9 +617,10 @@ proc jitter::measure {options {switch ""}} {
     set rises [jitter::crossings $times [dict get $table v([dict get $nodes ring1])] [expr {$vdd / 2}] rise]
     set settled [lindex $rises 2]
     set period [expr {([lindex $rises end] - [lindex $rises 2]) / ([llength $rises] - 3)}]
+    # the bias lines swing over a period, so the thresholds take their mean over the settled periods
     set bias [dict create vdd $vdd]
     foreach name {vbp vbn} {
-        dict set bias $name [lindex [dict get $table v([dict get $nodes $name])] end]
+        dict set bias $name [jitter::mean $times [dict get $table v([dict get $nodes $name])] $settled [lindex $rises end]]
     }
 
     # thresholds of the plain and the enable stage, each switch held off
