@@ -9,6 +9,8 @@ namespace eval jitter {
         --netlist "" --header "" --cell "" --schematic "" --dir ""
         --periods 160 --runs 3 --floor-periods 50 --skip 10 --jobs 2 --cache "" --cells 4
     }
+    variable reused 0
+    variable counted 0
 }
 
 proc jitter::options {argv} {
@@ -138,16 +140,14 @@ proc jitter::ring_lines {header netlist cell} {
         "xdut en out vdd 0 $cell" "vdd vdd 0 {vdd}" "ven en 0 pwl(0 0 1n 0 1.1n {vdd})" "cload out 0 20f" ".option klu"]
 }
 
-# Noiseless transient with every probe the fixtures need, run longer until ring1 has risen
-# often enough for the settling periods and the sensitivity periods
-proc jitter::noiseless {folder header netlist cell nodes vdd needed} {
-    set probes [jitter::probes $nodes]
-    set stop 160e-9
+# Noiseless transient at a step cap, run longer until ring1 has risen often enough for the
+# settling periods and the periods that follow
+proc jitter::noiseless {folder header netlist cell nodes vdd needed step probes stop} {
     while 1 {
-        set lines [list "* jitter: noiseless ring for the fixtures"]
+        set lines [list "* jitter: noiseless ring"]
         lappend lines {*}[jitter::ring_lines $header $netlist $cell]
-        lappend lines ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
-            "save [join $probes]" "tran 20p $stop 0 20p" "wrdata tran.txt [join $probes]" ".endc" ".end"
+        lappend lines ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "save [join $probes]" \
+            [format "tran %.6e %.6e 0 %.6e" $step $stop $step] "wrdata tran.txt [join $probes]" ".endc" ".end"
         ngspice::run $folder [join $lines \n]
         set table [wave::table [file join $folder tran.txt]]
         set rises [jitter::crossings [dict get $table time] [dict get $table v([dict get $nodes ring1])] [expr {$vdd / 2}] rise]
@@ -214,140 +214,279 @@ proc jitter::edge {table nodes stage direction thresholds settled} {
 # Crossing sensitivity h (s/C): a small charge put on a stage's output moves the ring's phase
 # by h times the charge. The charges land at fractions of the way from the edge's input
 # crossing to its output crossing, from half a theta before to half a theta after, because the
-# node still carries noise into the phase outside that span. One deck a fraction. The edges
-# take their charges in time order, two periods apart, and each phase step is the shift of the
-# edge's own crossing a period after its charge less the shift a period before it. Each charge
-# is sized for a step of 3 % of theta, with the sign that keeps the ring nearest where the
-# charges were aimed.
-proc jitter::order {edges} {
-    lsort -real -index 0 [lmap edge $edges {list [lindex [dict get $edge pairs] 0 1] $edge}]
+# node still carries noise into the phase outside that span. Each charge is sized for a step of
+# 3 % of theta.
+#
+# A deck carries the charges of several fractions, about one every 1.3 periods. The ring's
+# phase is read at every crossing of a ring node against a noiseless run at the same step cap.
+# A charge's step is the phase at the last crossing before the next charge less the phase at
+# the last crossing before its own, so the ring has settled for at least a period at each
+# reading.
+namespace eval jitter {
+    variable spacing 1.25
+    variable settle 1.0
 }
 
-# Charges of one fraction: {stage time charge half-width} in time order
-proc jitter::charges {edges fraction period} {
-    set charges {}
+# The charged runs' step cap: a fiftieth of the shortest 10 to 90 % edge, in whole picoseconds
+proc jitter::charged_step {edge_times} {
+    set shortest [tcl::mathfunc::min {*}$edge_times]
+    set picoseconds [expr {int(floor($shortest / 50.0 * 1e12 + 1e-6))}]
+    if {$picoseconds < 1} {
+        error "jitter: the shortest edge, [format %.3g $shortest] s, leaves no whole picosecond of step for the charged runs"
+    }
+    return [expr {$picoseconds * 1e-12}]
+}
+
+# Fractions split into decks of neighbouring cells, at most one deck a job
+proc jitter::decks {fractions jobs} {
+    set count [expr {min($jobs, [llength $fractions])}]
+    set decks {}
+    set size [expr {int(ceil([llength $fractions] / double($count)))}]
+    for {set first 0} {$first < [llength $fractions]} {incr first $size} {
+        lappend decks [lrange $fractions $first [expr {$first + $size - 1}]]
+    }
+    return $decks
+}
+
+# The charges of one deck in time order, as dicts of stage, edge, fraction, time (the peak),
+# charge (C) and width. Within a fraction the edge whose place comes next after the spacing
+# takes the next charge. The first lands at least a spacing after the settled time.
+proc jitter::plan {edges fractions period settled} {
+    variable spacing
+    set plan {}
+    set earliest [expr {$settled + $spacing * $period}]
     set drift 0.0
-    set rank 0
-    foreach item [jitter::order $edges] {
-        set edge [lindex $item 1]
-        lassign [lindex [dict get $edge pairs] 0] t_in t_out
-        set theta [expr {$t_out - $t_in}]
-        set step [expr {0.03 * $theta}]
-        # a positive charge brings a rising edge forward and holds a falling one back
-        set sense [expr {[dict get $edge edge] eq "rise" ? -1 : 1}]
-        set sign [expr {abs($drift + $sense * $step) <= abs($drift - $sense * $step) ? 1 : -1}]
-        set time [expr {$t_in + 2 * ($rank + 1) * $period + $fraction * $theta + $drift}]
-        lappend charges [list [dict get $edge stage] $time [expr {$sign * $step * abs([dict get $edge current])}] \
-            [expr {min(10e-12, $theta / 32)}]]
-        set drift [expr {$drift + $sign * $sense * $step}]
-        incr rank
+    set owed [dict create rise 0.0 fall 0.0]
+    foreach fraction $fractions {
+        set left $edges
+        while {[llength $left]} {
+            set best ""
+            set index 0
+            foreach edge $left {
+                lassign [lindex [dict get $edge pairs] 0] t_in t_out
+                set base [expr {$t_in + $fraction * ($t_out - $t_in) + $drift}]
+                set time [expr {$base + ceil(($earliest - $base) / $period) * $period}]
+                if {$best eq "" || $time < [lindex $best 0]} {
+                    set best [list $time $index]
+                }
+                incr index
+            }
+            lassign $best time index
+            set edge [lindex $left $index]
+            set left [lreplace $left $index $index]
+            lassign [lindex [dict get $edge pairs] 0] t_in t_out
+            set step [expr {0.03 * ($t_out - $t_in)}]
+            # A positive charge brings a rising edge forward and holds a falling one back. The
+            # signs balance the drift of each direction on its own, because a rising and a
+            # falling edge move the ring by different shares of the aimed step, and a balance
+            # of the two together would let the ring wander from where the charges are aimed.
+            set direction [dict get $edge edge]
+            set sense [expr {$direction eq "rise" ? -1 : 1}]
+            set own [dict get $owed $direction]
+            set sign [expr {abs($own + $sense * $step) <= abs($own - $sense * $step) ? 1 : -1}]
+            dict set owed $direction [expr {$own + $sign * $sense * $step}]
+            lappend plan [dict create stage [dict get $edge stage] edge [dict get $edge edge] fraction $fraction \
+                time $time charge [expr {$sign * $step * abs([dict get $edge current])}] \
+                width [expr {min(10e-12, ($t_out - $t_in) / 32)}]]
+            set drift [expr {$drift + $sign * $sense * $step}]
+            set earliest [expr {$time + $spacing * $period}]
+        }
     }
-    return $charges
+    return $plan
 }
 
-proc jitter::sensitivity_deck {header netlist cell nodes edges fraction period} {
+proc jitter::charged_deck {header netlist cell nodes plan period step} {
+    variable spacing
     set pulses [dict create]
-    foreach charge [jitter::charges $edges $fraction $period] {
-        lassign $charge stage time amount width
-        dict lappend pulses $stage [list $time $amount $width]
+    foreach charge $plan {
+        dict lappend pulses [dict get $charge stage] $charge
     }
-    set stop [expr {[lindex [lindex [jitter::order $edges] end] 0] + (2 * [llength $edges] + 3.5) * $period}]
-    set lines [list [format "* jitter: charges at %.3f of every edge's theta, for the crossing sensitivity" $fraction]]
+    set stop [expr {[dict get [lindex $plan end] time] + ($spacing + 0.25) * $period}]
+    set lines [list [format "* jitter: %d charges at %s of their edges' theta, for the crossing sensitivity" \
+        [llength $plan] [join [lsort -real -unique [lmap charge $plan {format %.3f [dict get $charge fraction]}]] /]]]
     lappend lines {*}[jitter::ring_lines $header $netlist $cell]
     # triangles two widths wide at the base, so the peak current is the charge over one width
-    dict for {stage list} $pulses {
+    foreach stage [lsort -integer [dict keys $pulses]] {
         set points {0 0}
-        foreach pulse [lsort -real -index 0 $list] {
-            lassign $pulse time amount width
-            lappend points [format %.6e [expr {$time - $width}]] 0 [format %.6e $time] [format %.6e [expr {$amount / $width}]] \
-                [format %.6e [expr {$time + $width}]] 0
+        foreach charge [dict get $pulses $stage] {
+            set time [dict get $charge time]
+            set width [dict get $charge width]
+            lappend points [format %.6e [expr {$time - $width}]] 0 [format %.6e $time] \
+                [format %.6e [expr {[dict get $charge charge] / $width}]] [format %.6e [expr {$time + $width}]] 0
         }
         lappend lines "icharge$stage 0 [dict get $nodes ring$stage] pwl([join $points])"
     }
-    set probes [jitter::probes $nodes]
-    lappend lines ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
-        "save [join $probes]" [format "tran 20p %.6e 0 20p" $stop] "wrdata tran.txt [join $probes]" ".endc" ".end"
+    set probes [jitter::ring_probes $nodes]
+    lappend lines ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "save [join $probes]" \
+        [format "tran %.6e %.6e 0 %.6e" $step $stop $step] "wrdata tran.txt [join $probes]" ".endc" ".end"
     return [join $lines \n]
 }
 
-# The crossing of a list nearest a time, within a quarter of a period
-proc jitter::nearest {crossings time period what} {
-    set best ""
-    foreach t $crossings {
-        if {abs($t - $time) < 0.25 * $period && ($best eq "" || abs($t - $time) < abs($best - $time))} {
-            set best $t
-        }
+proc jitter::ring_probes {nodes} {
+    variable stages
+    set probes {}
+    for {set k 1} {$k <= $stages} {incr k} {
+        lappend probes "v([dict get $nodes ring$k])"
     }
-    if {$best eq ""} {
-        error "jitter: the charged run has no $what near [format %.4g $time] s"
-    }
-    return $best
+    return $probes
 }
 
-# h of every edge from one charged run, against the noiseless crossings moved on by whole periods
-proc jitter::sensitivities {charged nodes edges fraction thresholds period} {
+# Every crossing of a ring node through the next stage's threshold, in time order, as
+# {time phase}: how late it comes against the same crossing of the reference run, whole
+# periods on
+proc jitter::phases {table nodes thresholds reference period} {
     variable stages
-    set times [dict get $charged time]
-    set found [dict create]
-    set rank 0
-    foreach item [jitter::order $edges] charge [jitter::charges $edges $fraction $period] {
-        set edge [lindex $item 1]
-        set stage [dict get $edge stage]
-        set direction [dict get $edge edge]
-        set next [expr {$stage == $stages ? 1 : $stage + 1}]
-        set t_out [lindex [dict get $edge pairs] 0 1]
-        set outputs [jitter::crossings $times [dict get $charged v([dict get $nodes ring$stage])] [lindex $thresholds $next-1] $direction]
-        set shifts {}
-        foreach periods [list [expr {2 * $rank + 1}] [expr {2 * $rank + 3}]] {
-            set expected [expr {$t_out + $periods * $period}]
-            lappend shifts [expr {[jitter::nearest $outputs $expected $period "stage $stage's $direction edge"] - $expected}]
+    set times [dict get $table time]
+    set found {}
+    for {set k 1} {$k <= $stages} {incr k} {
+        set next [expr {$k == $stages ? 1 : $k + 1}]
+        set values [dict get $table v([dict get $nodes ring$k])]
+        foreach direction {rise fall} {
+            set origin [dict get $reference $k,$direction]
+            foreach time [jitter::crossings $times $values [lindex $thresholds $next-1] $direction] {
+                set late [expr {$time - $origin}]
+                lappend found [list $time [expr {$late - round($late / $period) * $period}]]
+            }
         }
-        set step [expr {[lindex $shifts 1] - [lindex $shifts 0]}]
-        set h [expr {($direction eq "rise" ? -$step : $step) / [lindex $charge 2]}]
+    }
+    return [lsort -real -index 0 $found]
+}
+
+# The last crossing of each ring node in the reference run
+proc jitter::reference {table nodes thresholds} {
+    variable stages
+    set times [dict get $table time]
+    set reference [dict create]
+    for {set k 1} {$k <= $stages} {incr k} {
+        set next [expr {$k == $stages ? 1 : $k + 1}]
+        foreach direction {rise fall} {
+            set found [jitter::crossings $times [dict get $table v([dict get $nodes ring$k])] [lindex $thresholds $next-1] $direction]
+            if {![llength $found]} {
+                error "jitter: ring$k of the reference run never crosses [lindex $thresholds $next-1] V ($direction)"
+            }
+            dict set reference $k,$direction [lindex $found end]
+        }
+    }
+    return $reference
+}
+
+# The phase at the last crossing before a time, read no earlier than a given time
+proc jitter::phase_before {phases time earliest what} {
+    set found ""
+    foreach phase $phases {
+        if {[lindex $phase 0] >= $time} { break }
+        set found $phase
+    }
+    if {$found eq "" || [lindex $found 0] < $earliest} {
+        error [format "jitter: the charged run has no ring crossing between %.4g s and %.4g s to read %s" $earliest $time $what]
+    }
+    return [lindex $found 1]
+}
+
+# h of every charge of a deck: {fraction,stage,edge h ...}
+proc jitter::sensitivities {phases plan period} {
+    variable spacing
+    variable settle
+    set found [dict create]
+    set first [lindex $plan 0]
+    set before [jitter::phase_before $phases [expr {[dict get $first time] - [dict get $first width]}] 0 "the phase before the first charge"]
+    set count [llength $plan]
+    for {set i 0} {$i < $count} {incr i} {
+        set charge [lindex $plan $i]
+        set stage [dict get $charge stage]
+        set direction [dict get $charge edge]
+        set fraction [dict get $charge fraction]
+        if {$i + 1 < $count} {
+            set next [lindex $plan [expr {$i + 1}]]
+            set until [expr {[dict get $next time] - [dict get $next width]}]
+        } else {
+            set until [expr {[dict get $charge time] + $spacing * $period}]
+        }
+        set what [format "the step of the charge at %.3f of stage %d's %s edge" $fraction $stage $direction]
+        set after [jitter::phase_before $phases $until [expr {[dict get $charge time] + $settle * $period}] $what]
+        set step [expr {$after - $before}]
+        set h [expr {($direction eq "rise" ? -$step : $step) / [dict get $charge charge]}]
         # outside the span from input to output crossing h may change sign, so only h^2 counts
         if {$fraction > 0 && $fraction < 1 && $h <= 0} {
             error [format "jitter: a charge at %.3f of stage %d's %s edge moved the ring %.3g s the wrong way" $fraction $stage $direction $step]
         }
-        dict set found $stage,$direction $h
-        incr rank
+        dict set found [format %.3f $fraction],$stage,$direction $h
+        set before $after
     }
     return $found
 }
 
-# The charged runs, each read back from the cache where its exact deck has run before.
-# Returns one dict of h by stage,direction a fraction.
-proc jitter::sensitivity_runs {dir cache header netlist cell nodes edges fractions thresholds period jobs} {
+# The charged runs, each read back from the cache where its exact deck has run before. The
+# charges are placed on a noiseless run at the charged runs' own step cap, whose last crossings
+# are also the reference of the phase. Returns one dict of h by stage,edge a fraction.
+proc jitter::sensitivity_runs {dir cache header netlist cell nodes edges fractions thresholds period vdd step jobs} {
+    variable reused
+    variable counted
+
+    # the reference run, and every edge's first settled crossings on it
+    set table [jitter::noiseless [file join $dir reference] $header $netlist $cell $nodes $vdd 7 $step \
+        [jitter::ring_probes $nodes] [expr {1e-9 + 7.5 * $period}]]
+    set times [dict get $table time]
+    set rises [jitter::crossings $times [dict get $table v([dict get $nodes ring1])] [expr {$vdd / 2}] rise]
+    set settled [lindex $rises 2]
+    set period [expr {([lindex $rises end] - $settled) / ([llength $rises] - 3)}]
+    set placed [lmap edge $edges {
+        dict replace $edge pairs [jitter::pairs $table $nodes [dict get $edge stage] [dict get $edge edge] $thresholds $settled]
+    }]
+    foreach edge $placed {
+        if {![llength [dict get $edge pairs]]} {
+            error "jitter: stage [dict get $edge stage] has no settled [dict get $edge edge] edge in the reference run"
+        }
+    }
+    set reference [jitter::reference $table $nodes $thresholds]
+
     set found [dict create]
-    set pending [dict create]
     set work {}
-    foreach fraction $fractions {
-        set name [format sensitivity_%.3f $fraction]
-        set deck [jitter::sensitivity_deck $header $netlist $cell $nodes $edges $fraction $period]
+    set pending {}
+    set index 0
+    foreach group [jitter::decks $fractions $jobs] {
+        incr index
+        set name charged_$index
+        set plan [jitter::plan $placed $group $period $settled]
+        set deck [jitter::charged_deck $header $netlist $cell $nodes $plan $period $step]
         set stored [file join $cache [jitter::key $deck [list $header $netlist]].sensitivity]
+        incr counted
         if {$cache ne "" && [file exists $stored]} {
             set values [string trim [ngspice::slurp $stored]]
-            if {[catch {dict size $values} size] || $size != [llength $edges]} {
-                error "jitter: $stored does not hold one sensitivity for each of the [llength $edges] edges"
+            if {[catch {dict size $values} size] || $size != [llength $plan]} {
+                error "jitter: $stored does not hold one sensitivity for each of the [llength $plan] charges"
             }
             puts "jitter: $name reused from $stored, the result of the same deck"
-            dict set found $fraction $values
+            incr reused
+            set found [dict merge $found $values]
         } else {
             lappend work [file join $dir $name] $deck
-            dict set pending $fraction $stored
+            lappend pending [list $name $plan $stored]
         }
     }
     if {[llength $work]} {
         ngspice::run_all $work $jobs
     }
-    dict for {fraction stored} $pending {
-        set charged [wave::table [file join $dir [format sensitivity_%.3f $fraction] tran.txt]]
-        set values [jitter::sensitivities $charged $nodes $edges $fraction $thresholds $period]
-        dict set found $fraction $values
+    foreach item $pending {
+        lassign $item name plan stored
+        set charged [wave::table [file join $dir $name tran.txt]]
+        set values [jitter::sensitivities [jitter::phases $charged $nodes $thresholds $reference $period] $plan $period]
+        set found [dict merge $found $values]
         if {$cache ne ""} {
             jitter::store $stored $values
         }
     }
-    return [lmap fraction $fractions {dict get $found $fraction}]
+    return [lmap fraction $fractions {
+        set values [dict create]
+        foreach edge $edges {
+            set key [format %.3f $fraction],[dict get $edge stage],[dict get $edge edge]
+            if {![dict exists $found $key]} {
+                error "jitter: no sensitivity for $key"
+            }
+            dict set values [dict get $edge stage],[dict get $edge edge] [dict get $found $key]
+        }
+        set values
+    }]
 }
 
 # A cached result, written whole or not at all, so that a run cut short leaves no half file
@@ -431,6 +570,10 @@ proc jitter::before_ends {text cell added} {
 proc jitter::noise_deck {title header netlist cell step stop} {
     set lines [list "* jitter: $title"]
     lappend lines {*}[jitter::ring_lines $header $netlist $cell]
+    # The default truncation error tolerance (trtol 7) lets the buffer's fast output edge land
+    # up to a couple of picoseconds off from one period to the next, with the breakpoints of the
+    # sources; at 1 it costs no time and keeps the floor run under a twentieth of the draw.
+    lappend lines ".option trtol=1"
     lappend lines ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "save v(out)" \
         "tran $step $stop 0 $step" "wrdata out.txt v(out)" ".endc" ".end"
     return [join $lines \n]
@@ -540,18 +683,22 @@ proc jitter::spread {values} {
 # The noise runs, each read back from the cache where its exact deck has run before.
 # runs is a list of {name deck count}; returns the periods of each.
 proc jitter::noise_runs {dir cache runs files vdd skip jobs} {
+    variable reused
+    variable counted
     set results [dict create]
     set pending {}
     foreach run $runs {
         lassign $run name deck count
         set key [jitter::key $deck $files]
         set stored [file join $cache $key.periods]
+        incr counted
         if {$cache ne "" && [file exists $stored]} {
             set periods [jitter::read_periods $stored]
             if {[llength $periods] != $count} {
                 error "jitter: $stored holds [llength $periods] periods, not $count"
             }
             puts "jitter: $name reused from $stored, the result of the same deck"
+            incr reused
             dict set results $name $periods
         } else {
             lappend pending [list $name $deck $count $stored]
@@ -612,7 +759,8 @@ proc jitter::measure {options {switch ""}} {
     set vdd [jitter::supply $header]
     set count [dict get $options --cells]
     set fractions [jitter::fractions $count]
-    set table [jitter::noiseless [file join $dir noiseless] $header $netlist $cell $nodes $vdd 7]
+    set table [jitter::noiseless [file join $dir noiseless] $header $netlist $cell $nodes $vdd 7 20e-12 \
+        [jitter::probes $nodes] 250e-9]
     set times [dict get $table time]
     set rises [jitter::crossings $times [dict get $table v([dict get $nodes ring1])] [expr {$vdd / 2}] rise]
     set settled [lindex $rises 2]
@@ -676,8 +824,10 @@ proc jitter::measure {options {switch ""}} {
     }
 
     # crossing sensitivity, and theta weighted by it
+    set step [jitter::charged_step $edge_times]
+    puts [format "jitter: charged runs at a step cap of %.0f ps" [expr {$step * 1e12}]]
     set found [jitter::sensitivity_runs $dir $cache $header $netlist $cell $nodes $edges $fractions \
-        $thresholds $period [dict get $options --jobs]]
+        $thresholds $period $vdd $step [dict get $options --jobs]]
     set weighted {}
     foreach edge $edges {
         set values [lmap table $found {dict get $table [dict get $edge stage],[dict get $edge edge]}]
@@ -691,6 +841,10 @@ proc jitter::measure {options {switch ""}} {
 
 proc jitter::run {options} {
     variable stages
+    variable reused
+    variable counted
+    set reused 0
+    set counted 0
     set netlist [dict get $options --netlist]
     set header [dict get $options --header]
     set cell [dict get $options --cell]
@@ -742,11 +896,11 @@ proc jitter::run {options} {
     set each [expr {int(ceil([dict get $options --periods] / double($runs)))}]
     set work {}
     for {set r 1} {$r <= $runs} {incr r} {
-        set stop [expr {1e-9 + ($skip + $each + 2) * $period * 1.05}]
+        set stop [expr {1e-9 + ($skip + $each + 1) * $period * 1.02}]
         lappend work [list noise$r [jitter::noise_deck "trnoise run $r of $runs" $header $noisy $cell $step $stop] $each]
     }
     set floor_count [dict get $options --floor-periods]
-    set stop [expr {1e-9 + ($skip + $floor_count + 2) * $period * 1.05}]
+    set stop [expr {1e-9 + ($skip + $floor_count + 1) * $period * 1.02}]
     lappend work [list floor [jitter::noise_deck "floor run, sources at no amplitude" $header $quiet $cell $step $stop] $floor_count]
     set results [jitter::noise_runs $dir $cache $work [list $header $noisy $quiet] $vdd $skip [dict get $options --jobs]]
 
@@ -764,6 +918,8 @@ proc jitter::run {options} {
     puts [format "predicted_jitter_ps = %.4f" [expr {$predicted * 1e12}]]
     puts [format "model_error_pct = %.3f" $error_pct]
     puts [format "noiseless_jitter_ps = %.4f" [expr {$floor * 1e12}]]
+    puts "jitter: $reused of $counted charged and noise runs read back from the cache, so not drawn afresh"
+    puts "reused_runs = $reused"
     jitter::judge_floor $floor $simulated
 }
 
