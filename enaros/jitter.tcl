@@ -424,8 +424,8 @@ proc jitter::sensitivity_runs {dir cache header netlist cell nodes edges fractio
     variable counted
 
     # the reference run, and every edge's first settled crossings on it
-    set table [jitter::noiseless [file join $dir reference] $header $netlist $cell $nodes $vdd 7 $step \
-        [jitter::ring_probes $nodes] [expr {1e-9 + 7.5 * $period}]]
+    set table [jitter::noiseless [file join $dir reference] $header $netlist $cell $nodes $vdd 5 $step \
+        [jitter::ring_probes $nodes] [expr {1e-9 + 5.5 * $period}]]
     set times [dict get $table time]
     set rises [jitter::crossings $times [dict get $table v([dict get $nodes ring1])] [expr {$vdd / 2}] rise]
     set settled [lindex $rises 2]
@@ -759,8 +759,8 @@ proc jitter::measure {options {switch ""}} {
     set vdd [jitter::supply $header]
     set count [dict get $options --cells]
     set fractions [jitter::fractions $count]
-    set table [jitter::noiseless [file join $dir noiseless] $header $netlist $cell $nodes $vdd 7 20e-12 \
-        [jitter::probes $nodes] 250e-9]
+    set table [jitter::noiseless [file join $dir noiseless] $header $netlist $cell $nodes $vdd 5 20e-12 \
+        [jitter::probes $nodes] 160e-9]
     set times [dict get $table time]
     set rises [jitter::crossings $times [dict get $table v([dict get $nodes ring1])] [expr {$vdd / 2}] rise]
     set settled [lindex $rises 2]
@@ -918,7 +918,7 @@ proc jitter::run {options} {
     puts [format "predicted_jitter_ps = %.4f" [expr {$predicted * 1e12}]]
     puts [format "model_error_pct = %.3f" $error_pct]
     puts [format "noiseless_jitter_ps = %.4f" [expr {$floor * 1e12}]]
-    puts "jitter: $reused of $counted charged and noise runs read back from the cache, so not drawn afresh"
+    puts "jitter: $reused of $counted charged and noise runs read back from the cache, which are no new draws"
     puts "reused_runs = $reused"
     jitter::judge_floor $floor $simulated
 }
