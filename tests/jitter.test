@@ -188,6 +188,32 @@ test spread-one {one period gives no spread} -body {
     failure { jitter::spread {1} }
 } -result "error: jitter: 1 periods give no spread"
 
+test mean-ramp {the mean of a ramp over the whole table, from a sample to the end and between samples} -body {
+    set times {0 1 2 3 4}
+    set values {0 1 2 3 4}
+    list [jitter::mean $times $values 0 4] [jitter::mean $times $values 1 4] [jitter::mean $times $values 0.5 1.5]
+} -result {2.0 2.5 1.0}
+
+test mean-triangle {the mean of a triangle wave over one and two whole periods and over partial spans} -body {
+    set times {0 1 2 3 4}
+    set values {0 1 0 1 0}
+    # 0.375 + 0.5 + 0.5 + 0.375 over 3 from 0.5 to 3.5
+    list [jitter::mean $times $values 0 2] [jitter::mean $times $values 0 4] [jitter::mean $times $values 0.5 1.5] \
+        [jitter::mean $times $values 0.25 1] [format %.6f [jitter::mean $times $values 0.5 3.5]]
+} -result {0.5 0.5 0.75 0.625 0.583333}
+
+test mean-no-span {a span of zero length fails, and so does a reversed one} -body {
+    list [failure { jitter::mean {0 1 2} {0 1 2} 1 1 }] [failure { jitter::mean {0 1 2} {0 1 2} 1.5 1 }]
+} -result {{error: jitter: no time span to average over, from 1 s to 1 s} {error: jitter: no time span to average over, from 1.5 s to 1 s}}
+
+test mean-outside {a span just past either end of the table fails} -body {
+    list [failure { jitter::mean {0 1 2} {0 1 2} -0.001 1 }] [failure { jitter::mean {0 1 2} {0 1 2} 1 2.001 }]
+} -result {{error: jitter: the span from -0.001 s to 1 s lies outside the table} {error: jitter: the span from 1 s to 2.001 s lies outside the table}}
+
+test mean-garbled {a value that is no number fails, and so does a time} -body {
+    list [failure { jitter::mean {0 1 2} {0 x 2} 0 2 }] [failure { jitter::mean {0 1 2} {0 1 2} 0 end }]
+} -match glob -result {{error: *} {error: *}}
+
 test table-garbled {a garbled value in a table fails} -body {
     set path [file join $work garbled.txt]
     set file [open $path w]
@@ -265,9 +291,9 @@ test pairs-theta {every settled edge pairs its input's crossing with its output'
     list [llength $pairs] [lmap pair $pairs {format %.3f [expr {[lindex $pair 1] - [lindex $pair 0]}]}]
 } -result {8 {1.000 1.000 1.000 1.000 1.000 1.000 1.000 1.000}}
 
-# stage 3 rises at 12 and stage 4 falls at 13 in the first settled period. Stage 3 takes its
-# charge two periods later (m = 3) and stage 4 two after that (m = 5); each step is read
-# between the edge's crossings a period before and a period after its charge.
+# Stage 3 rises at 12 and stage 4 falls at 13 in the first settled period. At 0.5 of theta and a
+# settled time of 10, stage 4's place at 23 is the first after 22.5, and its positive charge
+# holds the ring back 0.03, which moves stage 3's place on to 42.03.
 proc charged_edges {} {
     set base [ring_table {}]
     set thresholds {0.5 0.5 0.5 0.5 0.5}
@@ -275,50 +301,256 @@ proc charged_edges {} {
         [dict create stage 3 edge rise current 1.0 pairs [jitter::pairs $base $::ring_nodes 3 rise $thresholds 10]]
 }
 
+# Edges of the synthetic ring, each direction's current 1 in its own sense
+proc ring_edges {stages directions} {
+    set base [ring_table {}]
+    set edges {}
+    foreach stage $stages {
+        foreach direction $directions {
+            lappend edges [dict create stage $stage edge $direction current [expr {$direction eq "rise" ? 1.0 : -1.0}] \
+                pairs [jitter::pairs $base $::ring_nodes $stage $direction {0.5 0.5 0.5 0.5 0.5} 10]]
+        }
+    }
+    return $edges
+}
+
+# A hand-made edge with one pair of input and output crossings
+proc timed_edge {stage direction current t_in t_out} {
+    dict create stage $stage edge $direction current $current pairs [list [list $t_in $t_out]]
+}
+
+# Numbers rounded to four decimals, so that a sum off by a rounding error reads as its hand value
+proc rounded {values} {
+    lmap value $values {expr {round($value * 1e4) / 1e4}}
+}
+
+# Stage, edge and rounded charge of each charge of a plan
+proc charges {plan} {
+    lmap charge $plan {list [dict get $charge stage] [dict get $charge edge] [rounded [dict get $charge charge]]}
+}
+
 test fractions {cells of a quarter theta from half a theta before to half a theta after} -body {
     jitter::fractions 4
 } -result {-0.375 -0.125 0.125 0.375 0.625 0.875 1.125 1.375}
 
-test charges-signs {charges of 3 % of theta, signs chosen so that the ring does not drift} -body {
-    # stage 3's positive charge brings the ring 0.03 forward, so stage 4's falling edge takes a
-    # positive charge too, which holds it back by the same
-    lmap charge [jitter::charges [charged_edges] 0.5 10] {lmap value $charge {format %.4g $value}}
-} -result {{3 32 0.03 1e-11} {4 52.97 0.06 1e-11}}
+# charged runs: step cap and deck split
 
-test charges-same-sense {three rising edges in a row take alternate signs} -body {
-    set base [ring_table {}]
+test charged-step-shortest {a fiftieth of the shortest edge, rounded down to whole picoseconds, whichever order the edges come in} -body {
+    list [jitter::charged_step {180e-12 120e-12 260e-12}] [jitter::charged_step {260e-12 180e-12 120e-12}] \
+        [jitter::charged_step {120e-12 260e-12 180e-12}] [jitter::charged_step {149e-12}]
+} -result {2e-12 2e-12 2e-12 2e-12}
+
+test charged-step-limit {an edge of 50 ps gives 1 ps, and one just under fails for want of a whole picosecond} -body {
+    list [jitter::charged_step {50e-12 300e-12}] [failure { jitter::charged_step {300e-12 49.9e-12} }]
+} -result {1e-12 {error: jitter: the shortest edge, 4.99e-11 s, leaves no whole picosecond of step for the charged runs}}
+
+test charged-step-garbled {no edges fail, and so does an edge that is no number} -body {
+    list [failure { jitter::charged_step {} }] [failure { jitter::charged_step {120e-12 12ps} }]
+} -match glob -result {{error: *} {error: *}}
+
+test decks-two-jobs {8 fractions on 2 jobs give two decks of 4 neighbouring cells} -body {
+    jitter::decks [jitter::fractions 4] 2
+} -result {{-0.375 -0.125 0.125 0.375} {0.625 0.875 1.125 1.375}}
+
+test decks-one-job {1 job gives one deck of all 8 fractions} -body {
+    jitter::decks [jitter::fractions 4] 1
+} -result {{-0.375 -0.125 0.125 0.375 0.625 0.875 1.125 1.375}}
+
+test decks-three-jobs {3 jobs give decks of 3, 3 and 2 neighbouring cells} -body {
+    jitter::decks [jitter::fractions 4] 3
+} -result {{-0.375 -0.125 0.125} {0.375 0.625 0.875} {1.125 1.375}}
+
+test decks-seven-jobs {7 jobs give 4 decks of 2, never more decks than jobs} -body {
+    jitter::decks [jitter::fractions 4] 7
+} -result {{-0.375 -0.125} {0.125 0.375} {0.625 0.875} {1.125 1.375}}
+
+test decks-more-jobs {more jobs than fractions give one fraction a deck} -body {
+    set decks [jitter::decks {0.125 0.375 0.625 0.875} 6]
+    list [llength $decks] [lmap deck $decks {llength $deck}] [lindex $decks end]
+} -result {4 {1 1 1 1} 0.875}
+
+test decks-none {no fractions fail} -body {
+    failure { jitter::decks {} 2 }
+} -match glob -result "error: *"
+
+# charged runs: plan
+
+test plan-charged-edges {at 0.5 of theta stage 4 comes first, each charge is 3 % of theta times |I_net| and the drift moves stage 3's place} -body {
+    lmap charge [jitter::plan [charged_edges] 0.5 10 10] {
+        list [dict get $charge stage] [dict get $charge edge] [dict get $charge fraction] \
+            [rounded [dict get $charge time]] [rounded [dict get $charge charge]] [dict get $charge width]
+    }
+} -result {{4 fall 0.5 23.0 0.06 1e-11} {3 rise 0.5 42.03 0.03 1e-11}}
+
+test plan-order {the earliest next place takes the next charge, whichever order the edges come in} -body {
+    set forward [jitter::plan [charged_edges] 0.5 10 10]
+    set backward [jitter::plan [lreverse [charged_edges]] 0.5 10 10]
+    list [lmap charge $forward {dict get $charge stage}] [expr {$forward eq $backward}]
+} -result {{4 3} 1}
+
+test plan-every-edge {every edge once a fraction, in time order, 1.25 periods apart, the first 1.25 periods after the settled time} -body {
+    set plan [jitter::plan [ring_edges {1 2 3 4 5} {rise fall}] {0.125 0.875} 10 10]
+    set keys [lmap charge $plan {list [dict get $charge fraction] [dict get $charge stage] [dict get $charge edge]}]
+    set gaps [lmap a [lrange $plan 0 end-1] b [lrange $plan 1 end] {expr {[dict get $b time] - [dict get $a time]}}]
+    list [llength $plan] [llength [lsort -unique $keys]] [lsort -unique [lmap charge $plan {dict get $charge fraction}]] \
+        [expr {[tcl::mathfunc::min {*}$gaps] >= 12.5 - 1e-9}] [expr {[dict get [lindex $plan 0] time] >= 22.5}]
+} -result {20 20 {0.125 0.875} 1 1}
+
+test plan-settled-limit {a place exactly 1.25 periods after the settled time is taken, and one a hair earlier waits a period} -body {
+    set edge [timed_edge 4 fall -2.0 12.5 13.5]
+    list [rounded [dict get [lindex [jitter::plan [list $edge] 0.5 10 10.5] 0] time]] \
+        [rounded [dict get [lindex [jitter::plan [list $edge] 0.5 10 10.500001] 0] time]]
+} -result {23.0 33.0}
+
+test plan-same-sense {three rising edges in a row take alternate signs} -body {
+    charges [jitter::plan [ring_edges {1 3 5} rise] 0.5 10 10]
+} -result {{5 rise 0.03} {1 rise -0.03} {3 rise 0.03}}
+
+# A balance of both directions together would give stage 3 a positive charge, since stage 2's
+# falling edge has already brought the ring back to its aim.
+test plan-fall-between {a falling edge between two rising ones leaves the rising edges' alternation alone} -body {
+    charges [jitter::plan [list {*}[ring_edges {1 3} rise] {*}[ring_edges 2 fall]] 0.5 10 10]
+} -result {{1 rise 0.03} {2 fall 0.03} {3 rise -0.03}}
+
+# Stage 1's place at 2.82 ns comes first. Its positive charge brings the ring 19.2 ps forward,
+# so stage 2's place moves from 1.08 ns to 1.0608 ns and three periods on, past 5.32 ns.
+test plan-seconds {charges in seconds of 3 % of theta times |I_net|, each min(10 ps, theta/32) wide} -body {
+    set edges [list [timed_edge 2 fall -3e-6 1.0e-9 1.16e-9] [timed_edge 1 rise 2e-6 0.5e-9 1.14e-9]]
+    lmap charge [jitter::plan $edges 0.5 2e-9 0] {
+        list [dict get $charge stage] {*}[lmap name {time charge width} {format %.5g [dict get $charge $name]}]
+    }
+} -result {{1 2.82e-09 3.84e-17 1e-11} {2 7.0608e-09 1.44e-17 5e-12}}
+
+test plan-width-limit {the width is theta/32 up to 320 ps of theta and 10 ps past it} -body {
+    lmap theta {319e-12 321e-12} {
+        format %.6g [dict get [lindex [jitter::plan [list [timed_edge 1 rise 1e-6 0 $theta]] 0.5 2e-9 0] 0] width]
+    }
+} -result {9.96875e-12 1e-11}
+
+test plan-missing {an edge without its crossings fails, and so does one with none} -body {
+    list [failure { jitter::plan [list [dict create stage 4 edge fall current -2.0]] 0.5 10 10 }] \
+        [failure { jitter::plan [list [dict create stage 4 edge fall current -2.0 pairs {}]] 0.5 10 10 }]
+} -match glob -result {{error: *} {error: *}}
+
+# charged runs: deck
+
+test charged-deck {one triangle a charge on the stage's node, peaking at the charge over the width, and a run at the step cap to 1.5 periods past the last charge} -body {
+    set edges [list [timed_edge 2 fall -3e-6 1.0e-9 1.16e-9] [timed_edge 1 rise 2e-6 0.5e-9 1.14e-9]]
+    set lines [split [jitter::charged_deck header.spice cells.spice ro_steal5 $ring_nodes [jitter::plan $edges 0.5 2e-9 0] 2e-9 1e-12] \n]
+    list [lsearch -all -inline -glob $lines icharge*] [lsearch -inline -glob $lines tran*]
+} -result {{{icharge1 0 xdut.ring1 pwl(0 0 2.810000e-09 0 2.820000e-09 3.840000e-06 2.830000e-09 0)} {icharge2 0 xdut.ring2 pwl(0 0 7.055800e-09 0 7.060800e-09 2.880000e-06 7.065800e-09 0)}} {tran 1.000000e-12 1.006080e-08 0 1.000000e-12}}
+
+test charged-deck-fractions {a deck of two fractions names both in its title and puts a stage's charges in time order on one line} -body {
+    set lines [split [jitter::charged_deck header.spice cells.spice ro_steal5 $ring_nodes [jitter::plan [charged_edges] {0.5 -0.375} 10 10] 10 0.05] \n]
+    list [lindex $lines 0] [lsearch -inline -glob $lines icharge3*]
+} -result {{* jitter: 4 charges at -0.375/0.500 of their edges' theta, for the crossing sensitivity} {icharge3 0 xdut.ring3 pwl(0 0 4.203000e+01 0 4.203000e+01 3.000000e+09 4.203000e+01 0 6.112500e+01 0 6.112500e+01 -3.000000e+09 6.112500e+01 0)}}
+
+test ring-probes {the charged and reference runs save the five ring nodes only} -body {
+    jitter::ring_probes [dict merge $ring_nodes {vbp xdut.vbp vbn xdut.vbn vc1 xdut.xstage1_vc flat 1}]
+} -result {v(xdut.ring1) v(xdut.ring2) v(xdut.ring3) v(xdut.ring4) v(xdut.ring5)}
+
+# charged runs: reference and phases
+
+test reference-last {each node's last crossing in each direction, through the next stage's threshold} -body {
+    set reference [jitter::reference [ring_table {}] $ring_nodes {0.5 0.5 0.5 0.5 0.25}]
+    dict map {key time} $reference {rounded $time}
+} -result {1,rise 80.5 1,fall 85.5 2,rise 86.5 2,fall 81.5 3,rise 82.5 3,fall 87.5 4,rise 88.25 4,fall 83.75 5,rise 84.5 5,fall 89.5}
+
+test reference-never {a node that never crosses the next stage's threshold fails, naming it} -body {
+    failure { jitter::reference [ring_table {}] $ring_nodes {0.5 0.5 0.5 1.5 0.5} }
+} -result "error: jitter: ring3 of the reference run never crosses 1.5 V (rise)"
+
+test reference-one-way {a node that rises once and never falls fails on the falling crossing} -body {
+    set table [ring_table {}]
+    dict set table v(xdut.ring3) [lmap time [dict get $table time] {expr {min(1.0, max(0.0, $time - 2))}}]
+    failure { jitter::reference $table $ring_nodes {0.5 0.5 0.5 0.5 0.5} }
+} -result "error: jitter: ring3 of the reference run never crosses 0.5 V (fall)"
+
+test phases-shift {a shift of stage 3's rise in period 3 shows at that crossing and every later one, 0 before} -body {
     set thresholds {0.5 0.5 0.5 0.5 0.5}
-    set edges [lmap stage {1 3 5} {dict create stage $stage edge rise current 1.0 pairs [jitter::pairs $base $::ring_nodes $stage rise $thresholds 10]}]
-    lmap charge [jitter::charges $edges 0.5 10] {format %.2f [lindex $charge 2]}
-} -result {0.03 -0.03 0.03}
+    set reference [jitter::reference [ring_table {}] $ring_nodes $thresholds]
+    set phases [jitter::phases [ring_table {{3 rise 3 -0.03}}] $ring_nodes $thresholds $reference 10]
+    set before [lmap phase $phases {if {[lindex $phase 0] < 32} { rounded [lindex $phase 1] } else continue}]
+    set after [lmap phase $phases {if {[lindex $phase 0] >= 32} { rounded [lindex $phase 1] } else continue}]
+    list [llength $phases] [llength $before] [lsort -unique $before] [lsort -unique $after] [rounded [lindex $phases 32 0]]
+} -result {90 32 0.0 -0.03 32.47}
 
-test sensitivity-value {h is the ring's phase step over the charge, for either sense of edge} -body {
-    set charged [ring_table {{3 rise 3 -0.03} {4 fall 5 0.015}}]
-    set found [jitter::sensitivities $charged $ring_nodes [charged_edges] 0.5 {0.5 0.5 0.5 0.5 0.5} 10]
-    list [format %.3f [dict get $found 3,rise]] [format %.3f [dict get $found 4,fall]]
-} -result {1.000 0.250}
+test phases-missing {a charged run without a ring node fails} -body {
+    set thresholds {0.5 0.5 0.5 0.5 0.5}
+    set reference [jitter::reference [ring_table {}] $ring_nodes $thresholds]
+    set table [ring_table {}]
+    dict unset table v(xdut.ring5)
+    failure { jitter::phases $table $ring_nodes $thresholds $reference 10 }
+} -match glob -result "error: *v(xdut.ring5)*"
+
+test phase-before-last {the phase at the last crossing before a time, a crossing at the time itself not counted} -body {
+    set phases {{1.0 0.0} {2.0 0.1} {3.0 0.2}}
+    list [jitter::phase_before $phases 2.5 0 "a test step"] [jitter::phase_before $phases 3.0 0 "a test step"]
+} -result {0.1 0.1}
+
+test phase-before-earliest {a crossing at the earliest time is read, and with the earliest just past it the reading fails naming what it read} -body {
+    set phases {{1.0 0.0} {2.0 0.1} {3.0 0.2}}
+    list [jitter::phase_before $phases 2.5 2.0 "a test step"] [failure { jitter::phase_before $phases 2.5 2.001 "a test step" }]
+} -result {0.1 {error: jitter: the charged run has no ring crossing between 2.001 s and 2.5 s to read a test step}}
+
+test phase-before-none {no crossing before the time fails, and so do no phases} -body {
+    list [failure { jitter::phase_before {{1.0 0.0} {2.0 0.1}} 1.0 0 "the phase before the first charge" }] \
+        [failure { jitter::phase_before {} 1.0 0 "the phase before the first charge" }]
+} -result {{error: jitter: the charged run has no ring crossing between 0 s and 1 s to read the phase before the first charge} {error: jitter: the charged run has no ring crossing between 0 s and 1 s to read the phase before the first charge}}
+
+# charged runs: sensitivities
+
+# The phases of a charged synthetic ring against the unshifted one
+proc charged_phases {shifts} {
+    set thresholds {0.5 0.5 0.5 0.5 0.5}
+    set reference [jitter::reference [ring_table {}] $::ring_nodes $thresholds]
+    jitter::phases [ring_table $shifts] $::ring_nodes $thresholds $reference 10
+}
+
+proc sensitivity_values {found} {
+    dict map {key h} $found {rounded $h}
+}
+
+# Stage 4's charge of 0.06 at 23 holds the ring back 0.015, so h is 0.25. Stage 3's charge of
+# 0.03 at 42.03 brings it 0.03 forward, so h is 1. Each shift lands on the edge that its charge
+# sits in.
+test sensitivity-value {h is the ring's phase step over the charge, for a falling and a rising edge} -body {
+    set plan [jitter::plan [charged_edges] 0.5 10 10]
+    sensitivity_values [jitter::sensitivities [charged_phases {{4 fall 2 0.015} {3 rise 4 -0.03}}] $plan 10]
+} -result {0.500,4,fall 0.25 0.500,3,rise 1.0}
 
 test sensitivity-wrong-way {inside theta, a charge that moves a rising edge later fails} -body {
-    set charged [ring_table {{3 rise 3 0.03} {4 fall 5 0.015}}]
-    failure { jitter::sensitivities $charged $ring_nodes [charged_edges] 0.5 {0.5 0.5 0.5 0.5 0.5} 10 }
+    set plan [jitter::plan [charged_edges] 0.5 10 10]
+    failure { jitter::sensitivities [charged_phases {{4 fall 2 0.015} {3 rise 4 0.03}}] $plan 10 }
 } -result "error: jitter: a charge at 0.500 of stage 3's rise edge moved the ring 0.03 s the wrong way"
 
-test sensitivity-outside {outside theta the same step is kept, with its sign} -body {
-    set charged [ring_table {{3 rise 3 0.03} {4 fall 5 0.015}}]
-    set found [jitter::sensitivities $charged $ring_nodes [charged_edges] 1.375 {0.5 0.5 0.5 0.5 0.5} 10]
-    format %.3f [dict get $found 3,rise]
-} -result -1.000
+test sensitivity-no-step {inside theta, a charge that leaves the ring where it was fails too} -body {
+    set plan [jitter::plan [charged_edges] 0.5 10 10]
+    failure { jitter::sensitivities [charged_phases {{4 fall 2 0.015}}] $plan 10 }
+} -match glob -result "error: jitter: a charge at 0.500 of stage 3's rise edge moved the ring * s the wrong way"
 
-test sensitivity-lost {an edge that the charged run lacks near its place fails} -body {
-    set charged [ring_table {{3 rise 3 -4.0}}]
-    failure { jitter::sensitivities $charged $ring_nodes [charged_edges] 0.5 {0.5 0.5 0.5 0.5 0.5} 10 }
-} -result "error: jitter: the charged run has no stage 3's rise edge near 42.5 s"
+# At 1.375 of theta stage 3's place at 22.875 comes first and stage 4's at 43.845, each just
+# after the edge's own crossing, so the shifts land on the edges a period later.
+test sensitivity-outside {outside theta a step the wrong way is kept, with its sign} -body {
+    set plan [jitter::plan [charged_edges] 1.375 10 10]
+    sensitivity_values [jitter::sensitivities [charged_phases {{3 rise 3 0.03} {4 fall 5 0.015}}] $plan 10]
+} -result {1.375,3,rise -1.0 1.375,4,fall 0.25}
 
-test sensitivity-deck {charges in time order, two periods apart, sized by each edge's current} -body {
-    set deck [jitter::sensitivity_deck header.spice cells.spice ro_steal5 $ring_nodes [charged_edges] 0.5 10]
-    set lines [split $deck \n]
-    list [lsearch -inline -glob $lines icharge3*] [lsearch -inline -glob $lines icharge4*] [lsearch -inline -glob $lines tran*]
-} -result {{icharge3 0 xdut.ring3 pwl(0 0 3.200000e+01 0 3.200000e+01 3.000000e+09 3.200000e+01 0)} {icharge4 0 xdut.ring4 pwl(0 0 5.297000e+01 0 5.297000e+01 6.000000e+09 5.297000e+01 0)} {tran 20p 8.850000e+01 0 20p}}
+test sensitivity-keys {keys are fraction,stage,edge with the fraction to three decimals, and outside theta no step gives h of 0} -body {
+    set plan [jitter::plan [charged_edges] 1.5 10 10]
+    sensitivity_values [jitter::sensitivities [charged_phases {}] $plan 10]
+} -result {1.500,3,rise 0.0 1.500,4,fall 0.0}
+
+# Stage 3's rise in period 5, 3 late, takes every crossing out of the window from 52.03 to
+# 54.53 in which the step of stage 3's charge is read.
+test sensitivity-lost {a charged run without a crossing to read a step from fails, naming the charge} -body {
+    set plan [jitter::plan [charged_edges] 0.5 10 10]
+    failure { jitter::sensitivities [charged_phases {{4 fall 2 0.015} {3 rise 5 3.0}}] $plan 10 }
+} -result "error: jitter: the charged run has no ring crossing between 52.03 s and 54.53 s to read the step of the charge at 0.500 of stage 3's rise edge"
+
+test sensitivity-no-plan {no charges fail} -body {
+    failure { jitter::sensitivities [charged_phases {}] {} 10 }
+} -match glob -result "error: *"
 
 test effective-theta {a sensitivity of 1/I_net over theta keeps theta; 0.6 of it gives 0.36 theta} -body {
     list [format %.4g [jitter::effective_theta 2e-9 4e-6 {250000 250000} 2]] \
@@ -371,6 +603,13 @@ test noisy-netlist-no-ends {a cell without .ends fails} -body {
     failure { jitter::noisy_netlist ".subckt ro_steal5 en out vdd vss\nr1 en out 1k" ro_steal5 {1 2 3 4 5} 1e-10 }
 } -result "error: jitter: no .ends of ro_steal5 to place the sources before"
 
+test noise-deck {the noise deck sets trtol to 1 ahead of its control block and saves v(out) only} -body {
+    set lines [split [jitter::noise_deck "floor run" header.spice cells.spice ro_steal5 2e-11 1e-7] \n]
+    list [lsearch -all -inline -glob $lines .option*] \
+        [expr {[lsearch -exact $lines ".option trtol=1"] < [lsearch -exact $lines .control]}] \
+        [lsearch -all -inline -glob $lines save*] [lsearch -inline -glob $lines wrdata*]
+} -result {{{.option klu} {.option trtol=1}} 1 {{save v(out)}} {wrdata out.txt v(out)}}
+
 test key-paths {the key follows the included files' contents, not their paths} -body {
     set first [file join $work key_a.spice]
     set second [file join $work key_b.spice]
@@ -405,6 +644,15 @@ test cache-hit {a stored run is reused} -body {
     dict get [jitter::noise_runs [file join $work dir_hit] $cache $runs {} 1.8 10 1] hit
 } -output "*reused*" -match glob -result {2.31e-08 2.32e-08 2.30e-08}
 
+test cache-hit-counted {a noise run read back counts once as reused and once as counted} -setup {
+    set jitter::reused 0
+    set jitter::counted 0
+} -body {
+    lassign [stored counted {2.31e-08 2.32e-08}] cache runs
+    jitter::noise_runs [file join $work dir_counted] $cache $runs {} 1.8 10 1
+    list $jitter::reused $jitter::counted
+} -output "*counted reused*" -match glob -result {1 1}
+
 test cache-count {a stored run of the wrong length fails} -body {
     lassign [stored count {2.31e-08 2.32e-08}] cache runs
     set runs [list [lreplace [lindex $runs 0] 2 2 3]]
@@ -416,8 +664,10 @@ test cache-garbled {a garbled stored period fails} -body {
     failure { jitter::noise_runs [file join $work dir_garbled] $cache $runs {} 1.8 10 1 }
 } -match glob -result "error: jitter: unreadable period 'x' in *"
 
-# A stored set of sensitivities is read back without ngspice; one of the wrong size fails
-proc stored_sensitivity {name text} {
+# A stored set of sensitivities is read back without ngspice. The stand-in reference run is the
+# synthetic ring: ring1 rises through 0.5 at 0.5, 10.5 and on, so the charges are placed after
+# a settled time of 20.5, stage 4's at 33 and stage 3's at 52.03.
+proc sensitivity_case {name} {
     set cache [file join $::work sensitivity_$name]
     file mkdir $cache
     set header [file join $cache header.spice]
@@ -428,22 +678,101 @@ proc stored_sensitivity {name text} {
         close $file
     }
     set edges [charged_edges]
-    set deck [jitter::sensitivity_deck $header $netlist ro_steal5 $::ring_nodes $edges 0.5 10]
-    set file [open [file join $cache [jitter::key $deck [list $header $netlist]].sensitivity] w]
+    set base [ring_table {}]
+    set placed [lmap edge $edges {
+        dict replace $edge pairs [jitter::pairs $base $::ring_nodes [dict get $edge stage] [dict get $edge edge] {0.5 0.5 0.5 0.5 0.5} 20.5]
+    }]
+    set deck [jitter::charged_deck $header $netlist ro_steal5 $::ring_nodes [jitter::plan $placed 0.5 10 20.5] 10 0.05]
+    set stored [file join $cache [jitter::key $deck [list $header $netlist]].sensitivity]
+    return [list $cache $header $netlist $edges $stored]
+}
+
+proc stored_sensitivity {name text} {
+    lassign [sensitivity_case $name] cache header netlist edges stored
+    set file [open $stored w]
     puts $file $text
     close $file
     return [list $cache $header $netlist $edges]
 }
 
-test sensitivity-cache-hit {a stored charged run is reused} -body {
-    lassign [stored_sensitivity hit {3,rise 250000.0 4,fall 62500.0}] cache header netlist edges
-    jitter::sensitivity_runs [file join $work sensitivity_dir_hit] $cache $header $netlist ro_steal5 $ring_nodes $edges 0.5 {0.5 0.5 0.5 0.5 0.5} 10 1
-} -output "*reused*" -match glob -result {{3,rise 250000.0 4,fall 62500.0}}
+proc sensitivity_run {name cache header netlist edges} {
+    jitter::sensitivity_runs [file join $::work sensitivity_dir_$name] $cache $header $netlist ro_steal5 $::ring_nodes $edges \
+        0.5 {0.5 0.5 0.5 0.5 0.5} 10 1.0 0.05 1
+}
 
-test sensitivity-cache-size {a stored charged run without every edge fails} -body {
-    lassign [stored_sensitivity size {3,rise 250000.0}] cache header netlist edges
-    failure { jitter::sensitivity_runs [file join $work sensitivity_dir_size] $cache $header $netlist ro_steal5 $ring_nodes $edges 0.5 {0.5 0.5 0.5 0.5 0.5} 10 1 }
-} -match glob -result "error: jitter: * does not hold one sensitivity for each of the 2 edges"
+# The reference run is stood in for inside each test, so that no cache test runs ngspice
+set stand_in {
+    rename jitter::noiseless noiseless_saved
+    proc jitter::noiseless {args} { ::ring_table {} }
+    set jitter::reused 0
+    set jitter::counted 0
+}
+set restore {
+    rename jitter::noiseless {}
+    rename noiseless_saved jitter::noiseless
+}
+
+test sensitivity-cache-hit {a stored charged run is read back, counted and reused once} -setup $stand_in -body {
+    lassign [stored_sensitivity hit {0.500,4,fall 0.25 0.500,3,rise 1.0}] cache header netlist edges
+    list [sensitivity_run hit $cache $header $netlist $edges] $jitter::reused $jitter::counted
+} -cleanup $restore -output "*charged_1 reused*" -match glob -result {{{4,fall 0.25 3,rise 1.0}} 1 1}
+
+test sensitivity-cache-size {a stored charged run with a sensitivity short of the charges fails, and so does one with a sensitivity over} -setup $stand_in -body {
+    lassign [stored_sensitivity short {0.500,3,rise 1.0}] cache header netlist edges
+    set short [failure { sensitivity_run short $cache $header $netlist $edges }]
+    lassign [stored_sensitivity over {0.500,4,fall 0.25 0.500,3,rise 1.0 0.500,2,fall 0.5}] cache header netlist edges
+    list $short [failure { sensitivity_run over $cache $header $netlist $edges }]
+} -cleanup $restore -match glob -result {{error: jitter: * does not hold one sensitivity for each of the 2 charges} {error: jitter: * does not hold one sensitivity for each of the 2 charges}}
+
+test sensitivity-cache-garbled {a stored charged run that is no list of keys and values fails} -setup $stand_in -body {
+    lassign [stored_sensitivity garbled {0.500,4,fall 0.25 0.500,3,rise}] cache header netlist edges
+    failure { sensitivity_run garbled $cache $header $netlist $edges }
+} -cleanup $restore -match glob -result "error: jitter: * does not hold one sensitivity for each of the 2 charges"
+
+test sensitivity-cache-other {a stored charged run of the right size for other charges fails, naming the missing one} -setup $stand_in -body {
+    lassign [stored_sensitivity other {0.125,4,fall 0.25 0.125,3,rise 1.0}] cache header netlist edges
+    failure { sensitivity_run other $cache $header $netlist $edges }
+} -cleanup $restore -result "error: jitter: no sensitivity for 0.500,4,fall"
+
+# A table as wrdata writes it
+proc write_table {path table columns} {
+    set rows [list [join $columns]]
+    set count [llength [dict get $table [lindex $columns 0]]]
+    for {set index 0} {$index < $count} {incr index} {
+        lappend rows [join [lmap column $columns {lindex [dict get $table $column] $index}]]
+    }
+    set file [open $path w]
+    puts $file [join $rows \n]
+    close $file
+}
+
+# The charged run is stood in for by the synthetic ring with its edges moved where the charges
+# land, stage 4's fall in period 3 and stage 3's rise in period 5.
+set stand_in_run {
+    rename ngspice::run_all run_all_saved
+    proc ngspice::run_all {runs jobs {solver KLU}} {
+        foreach {folder deck} $runs {
+            lappend ::drawn [file tail $folder]
+            file mkdir $folder
+            ::write_table [file join $folder tran.txt] [::ring_table {{4 fall 3 0.015} {3 rise 5 -0.03}}] \
+                {time v(xdut.ring1) v(xdut.ring2) v(xdut.ring3) v(xdut.ring4) v(xdut.ring5)}
+        }
+    }
+    set ::drawn {}
+}
+set restore_run {
+    rename ngspice::run_all {}
+    rename run_all_saved ngspice::run_all
+}
+
+test sensitivity-cache-round-trip {a drawn charged run is counted and stored, and the next call reads it back} -setup "$stand_in $stand_in_run" -body {
+    lassign [sensitivity_case round_trip] cache header netlist edges
+    set first [sensitivity_run round_trip $cache $header $netlist $edges]
+    set counts [list $jitter::reused $jitter::counted]
+    set second [sensitivity_run round_trip $cache $header $netlist $edges]
+    list [lmap values $first {sensitivity_values $values}] $counts [expr {$second eq $first}] \
+        $jitter::reused $jitter::counted $::drawn
+} -cleanup "$restore $restore_run" -output "*charged_1 reused*" -match glob -result {{{4,fall 0.25 3,rise 1.0}} {0 1} 1 1 2 charged_1}
 
 test store-read-back {a stored run's periods read back as written} -body {
     set path [file join $work store case.periods]
