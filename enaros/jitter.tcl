@@ -253,6 +253,9 @@ proc jitter::decks {fractions jobs} {
 # takes the next charge. The first lands at least a spacing after the settled time.
 proc jitter::plan {edges fractions period settled} {
     variable spacing
+    if {![llength $edges] || ![llength $fractions]} {
+        error "jitter: no edges or no cells to place charges on"
+    }
     set plan {}
     set earliest [expr {$settled + $spacing * $period}]
     set drift 0.0
@@ -456,6 +459,11 @@ proc jitter::sensitivity_runs {dir cache header netlist cell nodes edges fractio
             if {[catch {dict size $values} size] || $size != [llength $plan]} {
                 error "jitter: $stored does not hold one sensitivity for each of the [llength $plan] charges"
             }
+            dict for {key h} $values {
+                if {![string is double -strict $h]} {
+                    error "jitter: $stored holds '$h' for $key, which is no sensitivity"
+                }
+            }
             puts "jitter: $name reused from $stored, the result of the same deck"
             incr reused
             set found [dict merge $found $values]
@@ -644,6 +652,9 @@ proc jitter::periods {times values vdd skip count} {
 
 # Time average of a waveform from one time to a later one, by the trapezoid rule
 proc jitter::mean {times values from to} {
+    if {[llength $times] != [llength $values]} {
+        error "jitter: [llength $times] times against [llength $values] values"
+    }
     if {!($to > $from)} {
         error "jitter: no time span to average over, from [format %.4g $from] s to [format %.4g $to] s"
     }

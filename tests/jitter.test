@@ -214,6 +214,10 @@ test mean-garbled {a value that is no number fails, and so does a time} -body {
     list [failure { jitter::mean {0 1 2} {0 x 2} 0 2 }] [failure { jitter::mean {0 1 2} {0 1 2} 0 end }]
 } -match glob -result {{error: *} {error: *}}
 
+test mean-lengths {times and values of unequal length fail} -body {
+    failure { jitter::mean {0 1 2 3 4} {0 1 2 3 4 5 6} 0 4 }
+} -result "error: jitter: 5 times against 7 values"
+
 test table-garbled {a garbled value in a table fails} -body {
     set path [file join $work garbled.txt]
     set file [open $path w]
@@ -433,6 +437,10 @@ test plan-missing {an edge without its crossings fails, and so does one with non
 } -match glob -result {{error: *} {error: *}}
 
 # charged runs: deck
+
+test plan-empty {no edges or no cells to place charges on fail} -body {
+    list [failure { jitter::plan {} 0.5 10 10 }] [failure { jitter::plan [charged_edges] {} 10 10 }]
+} -result {{error: jitter: no edges or no cells to place charges on} {error: jitter: no edges or no cells to place charges on}}
 
 test charged-deck {one triangle a charge on the stage's node, peaking at the charge over the width, and a run at the step cap to 1.5 periods past the last charge} -body {
     set edges [list [timed_edge 2 fall -3e-6 1.0e-9 1.16e-9] [timed_edge 1 rise 2e-6 0.5e-9 1.14e-9]]
@@ -764,6 +772,11 @@ set restore_run {
     rename ngspice::run_all {}
     rename run_all_saved ngspice::run_all
 }
+
+test sensitivity-cache-number {a stored sensitivity that is no number fails} -setup $stand_in -body {
+    lassign [stored_sensitivity number {0.500,4,fall x 0.500,3,rise 1.0}] cache header netlist edges
+    failure { sensitivity_run number $cache $header $netlist $edges }
+} -cleanup $restore -match glob -result "error: jitter: * holds 'x' for 0.500,4,fall, which is no sensitivity"
 
 test sensitivity-cache-round-trip {a drawn charged run is counted and stored, and the next call reads it back} -setup "$stand_in $stand_in_run" -body {
     lassign [sensitivity_case round_trip] cache header netlist edges
