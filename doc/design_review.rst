@@ -263,10 +263,10 @@ Findings against the plan, first from the review of the architecture (R1 to R13)
      - A ring whose final period is under 12 ns (60 steps of 200 ps) runs again from enable with the step held to a 60th of its period, and its cycles are counted on that run against a band of 5 % of its final period. The bench prints both. At a 60th the test ring's periods scatter by 0.02 % and it gives 1. Slower rings keep their first run, so no figure of the extracted block moved at any of the eight corners. The schematic of ro_steal5 takes the second run at ff_hot_low (175 ps) and ff_cold (193 ps) and gives 1 at both.
      - ``tests/osc.test`` (startup-fast, startup-just-fast, startup-just-slow, startup-19mhz); the startup bench in ``signoff run``.
    * - D2
-     - On the schematic at tt the jitter bench's numerical floor is 1.63 ps at an 89 ps noise step, against draws of 17.08, 17.08 and 15.67 ps, so the floor check (a tenth of the noisy figure) fails on a low draw. On the extracted block the floor is 1.63 ps against 26 ps.
+     - On the schematic at tt the jitter bench's numerical floor was 1.63 ps at an 89 ps noise step, against draws of 17.08, 17.08 and 15.67 ps, so the floor check (a tenth of the noisy figure) failed on a low draw. On the extracted block the floor was 1.63 ps against 26 ps.
      - moderate
-     - None yet. The floor scales with the step cap of the noise runs (0.86 ps at half the cap, 0.39 ps at a quarter, on copies of the floor deck), but halving the cap doubles the cost of the noise runs, which CI cannot carry on the extracted block. The SG13G2 schematic sign-off will meet this first.
-     - The jitter bench on the schematic (``signoff sim ... jitter --schematic --corner tt``), outside CI.
+     - The floor came from the output buffer. In copies of the floor run on the schematic the periods of ``out`` spread by 1.61 ps and those of ``ring1`` by 0.21 ps, and a cubic crossing fit left 1.45 ps, so neither the ring nor the crossing interpolation sets it. The default truncation error tolerance lets the buffer's fast edge land a picosecond or more off from period to period. The noise runs now use trtol 1, which took the floor to 0.35 ps on the schematic and 0.53 ps on the extracted block at no measured cost (the model document, "The trnoise sources"). The check is unchanged.
+     - Three schematic draws with the cache emptied (``signoff sim ... jitter --schematic --corner tt``): 15.28, 19.37 and 16.42 ps against a floor of 0.35 ps, under a fortieth at the lowest; the jitter bench in ``signoff run``; ``tests/jitter.test`` (noise-deck-trtol).
    * - D3
      - Cutting the charged runs to the rising edges, with the plain theta on the falling ones, would save about 40 % of the charged runs' time, but at present sizes the falling edges' theta_eff is 1.27 to 1.57 times theta, from the cells outside the span and from 1/h 3 to 13 % under I_net inside it, and the falling edges carry 87 % of the variance. The model would drop from 26.75 to 23.46 ps.
      - moderate
@@ -283,10 +283,10 @@ Findings against the plan, first from the review of the architecture (R1 to R13)
      - Corrected from the run logs, and the attribution names S_i, theta and the sum of h^2.
      - The model document's study section.
    * - E3
-     - The bench takes the thresholds from the last sample of ``vbp`` and ``vbn``, which swing from 0.664 to 0.675 V over a period, so the same bias gives thresholds 0.905 to 0.927 V in the three cases. The shift, about 1 % of theta, is of the order of the held-open effects.
+     - The bench took the thresholds from the last sample of ``vbp`` and ``vbn``, which swing from 0.664 to 0.675 V over a period, so the same bias gave thresholds 0.905 to 0.927 V in the three cases of the decision study. The shift, about 1 % of theta, is of the order of the held-open effects.
      - minor
-     - None yet. Taking the mean over the settled periods moves every figure of the sign-off's jitter bench, and is left for the next change to the bench.
-     - Not covered.
+     - The thresholds take the bias lines' time mean from the third rise of ``ring1`` to the last. On the extracted block at tt that moved both thresholds down by 0.4 mV and the prediction from 26.7459 to 26.7475 ps with the old charged runs.
+     - The old bench with the new thresholds on the same extracted netlist (``bin/enaros jitter`` at d9d011b); ``tests/jitter.test`` (mean-ramp, mean-triangle, mean-empty, mean-outside).
    * - E4
      - When the startup bench's second run on a fast ring stops short of 25 rises, no cycles figure is printed and the log holds only ngspice's failed measures.
      - minor
@@ -297,6 +297,36 @@ Findings against the plan, first from the review of the architecture (R1 to R13)
      - minor
      - A test runs it on fixed stand-in edges with the model steps stubbed, and checks the three netlists, the 0 V handed to the cut case and the printed figures against hand values.
      - ``tests/decision.test`` (run-stand-in).
+   * - J1
+     - ``enaros/wiring.tcl`` and ``enaros/fixture.tcl`` each read extracted netlists with a number parser of their own. The fixture read ``10mil`` as 0.01 where ngspice reads 2.54e-4, stopped on ``1.2.3`` with a Tcl error that named neither value nor file, and dropped ``vss``, ``gnd`` and ``0`` where the wiring sums did not. The search's wiring term is to be fitted from these sums.
+     - moderate
+     - One reader, ``enaros/netlist.tcl``, which the wiring sums, the fixtures, the jitter bench's node finder, the decision and static cases, the startup bench and the layout generator call. Numbers are read as ngspice 45 reads element values, a value or line it cannot read fails with file and line, and a listed net with no piece fails. The fixtures now ask for each stage's nets by name.
+     - ``tests/netlist.test``; the wiring table and the stage capacitances before and after, identical; the jitter bench's per-edge lines on the same extracted netlist at c309713 and at the reader's commit 5028f63, identical.
+   * - J2
+     - With forty charges in one run and one balance of the drift over both directions, the ring wandered from where the later charges were aimed, by up to 0.079 theta, because an inner rising edge moves the ring by about 0.65 of the aimed step and a falling one by about 1.1. The prediction read 27.31 ps against 26.75 ps from the old bench.
+     - moderate
+     - The signs balance each direction on its own. The worst placement error is now 0.041 theta, against up to 0.043 theta in the old bench's runs of ten charges, and the prediction is 26.87 ps.
+     - The placement errors computed from each run's plan and measured h; ``tests/jitter.test`` (plan-balance).
+   * - J3
+     - The charged runs at 82 ps give a period 1.4 ps longer than at the 20 ps cap of the noiseless run, so read against that run the phase would drift by 1.4 ps a period, about 2 % of a step.
+     - moderate
+     - The charges are placed on, and the phase read against, a noiseless reference run at the charged runs' own cap. Before the first charge the two runs agree within 0.03 ps.
+     - The same charges at a 20 ps cap: 26.853 against 26.871 ps.
+   * - J4
+     - The charges still land up to 0.04 theta from their aim, and in the four outer cells h changes steeply with the fraction, so 1/h there differs by up to 37 % between the old and the new runs (stage 5's falling edge at -3/8 theta). The outer cells carry little of the sum of h^2.
+     - minor
+     - Not fixed. A run cannot adapt its later charges to the drift it measures, and a smaller charge would lose the step to the 0.2 ps scatter of a reading.
+     - The cell-by-cell comparison in the model document.
+   * - Q4
+     - The bench keeps every charged and noise run under the hash of its deck, so a second draw of an unchanged deck returns the first. D2 listed 17.08 ps twice for that reason, the README's jitter figure was read back, and a before-and-after timing could be a read-back.
+     - serious
+     - The bench prints ``reused_runs``, the runs it read back, beside its figures. Every draw and timing of this change ran without a cache or with ``build/jitter/cache`` deleted first, and each printed ``reused_runs = 0``.
+     - ``tests/jitter.test`` (sensitivity-cache-hit, cache-hit); the runs of this change in the model document and the README.
+   * - Q5
+     - The plan's fallback for SG13G2 fired at 50 minutes of the two sign-offs, which with the other budgeted minutes ends CI at 61, and fell back to charged runs on the rising edges only, which D3 rejected.
+     - serious
+     - The README's budget is rebuilt from a timed ``.ci/run`` on two cores. If the SKY130 and SG13G2 sign-offs together pass 42 minutes, SG13G2's jitter bench takes fewer cells where h is flat and keeps every edge.
+     - The timed ``.ci/run`` in the README; the SG13G2 issue must time it again.
    * - G1
      - The wider main inverters and ``w_starve`` of B7 raised the supply current at ff, 125 C, 1.98 V with low passives from 101.4 to 111.9 uA, over the 100 uA limit, and at tt from 45.9 to 53.7 uA.
      - serious

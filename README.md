@@ -53,7 +53,9 @@ The window bench checks where each stage's stealing switch acts on the rising ou
 
 A window that never reaches vdd/2 within its cycle, opens twice or is still open when the output falls again fails the run without figures, as does a sweep with no crossing or several. A ring that has not risen 8 times by 1.5 us writes no transient, so its run fails too.
 
-The jitter bench is a command, `bin/enaros jitter`, which signoff runs at tt on the netlist under test. It finds `ring1` to `ring5` by name in that netlist and fails naming any that is missing. It predicts the period jitter with the model of `doc/model.md`, from a noiseless transient, one fixture (`.op` and `.noise`) for every stage and edge, and eight noiseless runs that measure how far a small charge on each edge moves the ring's phase. It sizes one trnoise current source for each ring node from the stage's white noise density and places the sources inside a copy of the cell. Three runs of 10 skipped and 54 measured periods each give the simulated figure, and a fourth run with every source at the same step and no amplitude gives the numerical floor. The noise step is the largest whole picosecond within a twentieth of the shortest 10 to 90 % ring edge at that corner (205 ps on the extracted block at tt in the sign-off run above). The runs go two at a time. The sign-off bench keeps the result of each charged run and each noise run in `build/jitter/cache`, under a SHA-256 of its deck, of every file that the deck reaches through `.include` and `.lib`, of the ngspice binary with its start-up script and code models, and of `enaros/ngspice.tcl`, `enaros/wave.tcl` and `enaros/jitter.tcl`. A fault that leaves the decks alone (slew_flip) therefore reads them back instead of running the transients again. Delete that folder to draw fresh runs.
+The jitter bench is a command, `bin/enaros jitter`, which signoff runs at tt on the netlist under test. It finds `ring1` to `ring5` by name in that netlist and fails naming any that is missing. It predicts the period jitter with the model of `doc/model.md`. The model takes a noiseless transient at a 20 ps step cap and one fixture (`.op` and `.noise`) for every stage and edge. It also needs two charged runs, one a job, that put a small charge on every edge in each of eight cells, one charge every 1.3 periods. They read how far each charge moves the ring's phase against a noiseless run at their own step cap, a fiftieth of the shortest 10 to 90 % ring edge (82 ps on the extracted block at tt). The thresholds come from the bias lines' mean over the settled periods. The bench sizes one trnoise current source for each ring node from the stage's white noise density and places the sources inside a copy of the cell. Three runs of 10 skipped and 54 measured periods each give the simulated figure, and a fourth run with every source at the same step and no amplitude gives the numerical floor. The noise step is the largest whole picosecond within a twentieth of the shortest 10 to 90 % ring edge at that corner (205 ps on the extracted block at tt). The noise runs use a truncation error tolerance (`trtol`) of 1, which keeps the output buffer's edge from scattering by a picosecond or more from period to period. The runs go two at a time.
+
+The sign-off bench keeps the result of each charged run and each noise run in `build/jitter/cache`, under a SHA-256 of its deck, of every file that the deck reaches through `.include` and `.lib`, of the ngspice binary with its start-up script and code models, and of `enaros/ngspice.tcl`, `enaros/wave.tcl` and `enaros/jitter.tcl`. A fault that leaves the decks alone (slew_flip) therefore reads them back instead of running the transients again. A run read back is the earlier draw, not a new one, so the bench prints how many runs it read back (`reused_runs`) beside its figures. Delete that folder to draw fresh runs, as every draw and timing in the docs did.
 
 | Figure | Meaning |
 |---|---|
@@ -63,6 +65,7 @@ The jitter bench is a command, `bin/enaros jitter`, which signoff runs at tt on 
 | noiseless_jitter_ps | the same spread in the floor run; the command fails unless it stays below a tenth of period_jitter_ps |
 | noise_step_ps | the trnoise step |
 | period_ns | mean period of the noisy runs, to hold against the osc bench's frequency |
+| reused_runs | charged and noise runs read back from the cache; 0 for a fresh draw |
 
 trnoise does not repeat from run to run in this ngspice, whatever the seed, so period_jitter_ps and model_error_pct are one draw each. Over 162 periods their statistical spread is about 6 %. The sources carry white noise only, so the figures leave the kit's flicker noise out.
 
@@ -70,7 +73,7 @@ trnoise does not repeat from run to run in this ngspice, whatever the seed, so p
 
 ## Layout
 
-The layout generator (`layout/generator.tcl`, Magic Tcl) draws every device with the kit's generator at `guard 0` in one NMOS and one PMOS row, routes the channel between them in metal 2, and draws the guard rings, the rails and the pins. A block's script (`blocks/ro_steal5/layout.tcl`) gives it the netlist, the device order within each stage and the order of the stages. The stages of `ro_steal5` are placed 1 5 2 4 3, with the buffer at stage 1's end, so that no ring node runs back along the block. `make wiring` sums each node's wiring capacitors in the sign-off's extracted netlist and requires `ring1` to `ring5`, and the opening nodes `xstage1_a` to `xstage5_a`, each within 15 % of their group's mean. It also checks each sum against an ngspice AC run of that net alone, which checks the summing and the reading of the values, not the extraction. `make generator-first-cut` draws the block from the first cut's sizes with the same script and runs drc and lvs on it. Both run in `make test`. `doc/first_cut.md` gives the wiring of both placements.
+The layout generator (`layout/generator.tcl`, Magic Tcl) draws every device with the kit's generator at `guard 0` in one NMOS and one PMOS row, routes the channel between them in metal 2, and draws the guard rings, the rails and the pins. A block's script (`blocks/ro_steal5/layout.tcl`) gives it the netlist, the device order within each stage and the order of the stages. The stages of `ro_steal5` are placed 1 5 2 4 3, with the buffer at stage 1's end, so that no ring node runs back along the block. `make wiring` sums each node's wiring capacitors in the sign-off's extracted netlist and requires `ring1` to `ring5`, and the opening nodes `xstage1_a` to `xstage5_a`, each within 15 % of their group's mean. It also checks each sum against an ngspice AC run of that net alone, which checks the summing and the reading of the values, not the extraction. The sums come from the project's one netlist reader (`enaros/netlist.tcl`), which the jitter bench's fixtures also use. A net's pieces are the nodes named after it or after it with `__` and a suffix, and a node that two listed nets could own goes to the longer name. A capacitor counts once on each listed net that it touches and not at all between two pieces of one net, a listed net with no piece fails, and values are read as ngspice reads element values (`10mil` reads 2.54e-4, `1meg` 1e6 and `1m` 1e-3). `make generator-first-cut` draws the block from the first cut's sizes with the same script and runs drc and lvs on it. Both run in `make test`. `doc/first_cut.md` gives the wiring of both placements.
 
 ## Guard rings and planted faults
 
@@ -106,7 +109,7 @@ The project needs `signoff`, the sign-off command on the machine's PATH (see `si
 | `layout/generator.tcl` | the layout generator (Magic): rows, channel routing, guard rings, rails and pins from a netlist and row orders |
 | `blocks/ro_steal5/` | sizes, `layout.tcl` (the row orders for the generator), the rendered netlist and the LEF |
 | `bin/enaros` | the command: `enaros jitter` (the jitter bench), `enaros decision` (the decision-span study), `enaros noise-static` (the static noise case) and `enaros wiring` (each net's wiring capacitance in an extracted netlist) |
-| `enaros/` | the Tcl package: netlist rendering, limits reader, ngspice runs, waveform tables and crossings, stage fixtures, jitter model, trnoise sizing, jitter bench, static noise case, disabled-state check, window measurement, wiring sums, decision-span study |
+| `enaros/` | the Tcl package: netlist rendering, the netlist reader (`netlist.tcl`, which every part that reads a SPICE netlist calls), limits reader, ngspice runs, waveform tables and crossings, stage fixtures, jitter model, trnoise sizing, jitter bench, static noise case, disabled-state check, window measurement, wiring sums, decision-span study |
 | `benches/` | the osc bench, the generated startup bench and the window bench |
 | `checks/` | `guard_ring.py`, the KLayout check of the guard rings |
 | `signoff/` | configuration, locked limits, pending list |

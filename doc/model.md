@@ -18,11 +18,17 @@ The thesis writes its density two-sided in equation 2.27, so our one-sided S_i i
 
 The thesis takes theta as the time from the input's threshold crossing to the output's, and assumes that every bit of charge collected in that time reaches the crossing whole. On the schematic of ro_steal5 that plain model agreed with trnoise within about 1 %. On the extracted block it does not. A small charge put on a rising output moves the ring's phase only by 1/(6.5 to 7.5 uA) per coulomb through most of the edge, against the 1/(3.9 to 4.1 uA) that the fixture's I_net gives. The plain model predicted 44.4 ps there against 28.3 ps from trnoise, 57 % too high (design review, M1). The extracted coupling capacitors and the diffusion capacitance are not the cause, because with either removed the model still missed by 57 and 74 %. Nor is the steal window, as the decision-span study below shows.
 
-So the bench measures the sensitivity instead of assuming it. Eight noiseless runs of the ring each put a small charge on every stage output, in cells of a quarter theta from half a theta before the input's crossing to half a theta after the output's. The node still carries noise into the phase just outside the span between the two crossings, which is why the cells reach past it. Each charge is a triangle at most theta/16 wide, sized for a step of 3 % of theta. The ring's phase step h per unit charge is the shift of the edge's own crossing a period after the charge less its shift a period before. The edges take their charges in time order, two periods apart, so no other charge falls between the two readings. Each charge takes the sign that keeps the ring nearest where the charges were aimed, since a positive charge brings a rising edge forward and holds a falling edge back. The effective theta is
+So the bench measures the sensitivity instead of assuming it. Two noiseless runs of the ring, one a job, put a small charge on every stage output in each of eight cells of a quarter theta, from half a theta before the input's crossing to half a theta after the output's. The node still carries noise into the phase just outside the span between the two crossings, which is why the cells reach past it. Each run carries four neighbouring cells, forty charges in all, one every 1.25 to 1.36 periods. Each charge is a triangle at most theta/16 wide, sized for a step of 3 % of theta.
+
+The ring's phase is read at every crossing of a ring node through the next stage's threshold, against the same crossing of a noiseless run at the same step cap, whole periods on. A charge's phase step is the phase at the last crossing before the next charge less the phase at the last crossing before its own, so the ring has settled for at least a period at each reading. h is that step over the charge. A positive charge brings a rising edge forward and holds a falling edge back, and each charge takes the sign that keeps the drift of its own direction nearest zero. The two directions are balanced apart because a rising edge inside its span moves the ring by about 0.6 of the aimed step and a falling edge by about 1.1, so a balance of both together lets the ring wander from where the later charges are aimed. The effective theta is
 
     theta_eff = theta I_net^2 (sum of h^2 over the eight cells) / 4
 
-which equals theta where h is 1/I_net inside the span and zero outside, and replaces theta in the formula above. Charge more than half a theta outside the span is not counted. The charged runs use the same 20 ps step cap and tolerances as the noiseless run that they are read against, and the sensitivities agree within 1 to 2 % with runs at a 10 ps cap and at a reltol of 1e-5 read against baselines at the same settings.
+which equals theta where h is 1/I_net inside the span and zero outside, and replaces theta in the formula above. Charge more than half a theta outside the span is not counted.
+
+The charged runs and their noiseless reference use a step cap of a fiftieth of the shortest 10 to 90 % ring edge, 82 ps on the extracted block at tt. There the ring's period comes out 1.4 ps longer than at a 20 ps cap, which is why the phase is read against a run at the same cap. Run at a 20 ps cap, the same charges gave 26.853 ps of predicted jitter against 26.871 ps at 82 ps. A settled reading scatters by about 0.2 ps at 82 ps, against steps of 7 to 70 ps.
+
+The bench first put one cell's charges in each of eight runs, two periods apart, and read each edge's own crossing a period before and a period after its charge. On the same extracted netlist at tt it predicted 26.748 ps, against 26.871 ps now (0.5 % apart). Its charges alternated between rising and falling edges under one balance, so the ring had drifted from the aim by up to 0.04 theta by the last charge of a run, about what the present runs reach over forty charges. The two schemes agree in 1/h within 1.7 % in the cells from 1/8 to 5/8 of theta and within 4.8 % at 7/8. In the four outer cells, where h changes steeply with the fraction, they differ by up to 37 % (stage 5's falling edge at -3/8 of theta), and those cells carry little of the sum.
 
 ## The decision span
 
@@ -94,10 +100,10 @@ The edges differ. Stage 1 is a NAND, ring5 carries the buffer and the longest wi
 
 `bin/enaros jitter` takes the netlist under test (schematic or extracted) and works in five steps.
 
-1. A noiseless transient of the ring, enabled at 1 ns with 20 fF on `out` as in the other benches, with a 20 ps step cap, run until ring1 has risen 7 times. It gives each stage's crossing times, theta, the voltages on the stage's terminals at its output's crossing, the period and the 10 to 90 % edge times of every ring node.
+1. A noiseless transient of the ring, enabled at 1 ns with 20 fF on `out` as in the other benches, with a 20 ps step cap, run until ring1 has risen 5 times. It gives each stage's crossing times, theta, the voltages on the stage's terminals at its output's crossing, the period and the 10 to 90 % edge times of every ring node. The bias lines `vbp` and `vbn` swing by about 11 mV over a period, so the thresholds take their time mean over the settled periods (the third rise of ring1 to the last).
 2. Each stage's threshold, from a DC sweep of the schematic stage with its stealing switch held off (`vc` at 0 V), as in the window bench. The output of stage k is judged against the threshold of stage k+1, and stage 5 against the NAND of stage 1.
 3. A fixture for every stage and edge. The schematic stage is held at the terminal voltages of step 1, its switch gate at the voltage it had, and its output forced to the threshold by a voltage source. The `.op` current through that source is I_net. A 1 Ohm current-controlled voltage source across the same current turns the output noise current into a voltage, so `.noise` reports S_i directly. On an extracted netlist the stage's nets also carry their extracted wiring capacitance to ground. That capacitance sits across the forcing source or on inner nodes, and changes neither I_net nor S_i at the low frequencies where S_i is read.
-4. The eight charged runs of the effective theta.
+4. The noiseless reference at the charged runs' step cap, and the two charged runs of the effective theta.
 5. The model, with one density per stage, since the transient can give each ring node only one source. It is the mean of the stage's two edge densities, each weighted by theta_eff / (2 I_net^2), the variance that a unit density gives the edge. The ring's sum is then what each edge's own density would give. The rising edges carry most of the variance, so the weighted mean lies near their density.
 
 The kit's devices have strong flicker noise, and in the fixtures it stays above 5 % of the total up to several hundred MHz, so no decade of the total density is flat within 5 %. ngspice lists every device's flicker generator (`1overf`) when `.noise` is given a summary count, so the fixture subtracts their sum from the total and reads S_i as the mean over the lowest decade in which the rest stays within 5 %. That white part is flat from 1 kHz up in every fixture so far. The transient carries white noise only, so the jitter that Enaros reports leaves flicker noise out.
@@ -132,7 +138,9 @@ ngspice devices make no noise in a transient, so the bench adds a trnoise curren
 
 T is the largest whole picosecond that is at most a twentieth of the shortest 10 to 90 % ring edge, 2.76 ns (ring3 falling) at tt, so 138 ps. trnoise interpolates linearly between its samples, so its density falls as sinc^4(pi f T), which costs nothing at the frequencies that an edge of 2 ns integrates. `tests/noise.test` checks the convention against the RMS voltage of an RC filter, and the static case of `make test` checks the sized source against `.noise` of a stage held at its threshold.
 
-The period jitter is the standard deviation of the periods of `out` at vdd/2. Three runs each drop their first 10 periods and measure 54, so 162 periods in all. A fourth run keeps every source at the same T with no amplitude and gives the numerical floor over 50 periods, which must stay below a tenth of the noisy figure. The sources stay in that run because their breakpoints set ngspice's time grid. trnoise does not repeat from run to run in this ngspice, whatever the seed, so each jitter figure is one draw, with a statistical spread of about 6 % over 162 periods. The mean period of the noisy runs, 23.092 ns, matches the osc bench's 43.3 MHz.
+The period jitter is the standard deviation of the periods of `out` at vdd/2. Three runs each drop their first 10 periods and measure 54, so 162 periods in all. A fourth run keeps every source at the same T with no amplitude and gives the numerical floor over 50 periods, which must stay below a tenth of the noisy figure. The sources stay in that run because their breakpoints set ngspice's time grid. trnoise does not repeat from run to run in this ngspice, whatever the seed, so each jitter figure is one draw, with a statistical spread of about 6 % over 162 periods. The mean period of the noisy runs, 27.87 ns in the runs below, matches the osc bench's 35.9 MHz.
+
+The floor is set by the output buffer, not by the ring. In copies of the floor run on the schematic at tt (T of 89 ps, 54 periods), the periods of `out` spread by 1.61 ps while those of `ring1` and `ring3` spread by 0.21 and 0.22 ps. A cubic fit through four samples around each crossing in place of the linear interpolation left the figure at 1.45 ps, so the crossing interpolation is not the cause. The buffer's fast edge falls at a different place on the time grid each period, and the default truncation error tolerance (trtol 7) lets its crossing wander by a picosecond or more. At trtol 1 the spread at `out` fell to 0.34 ps in the same time (23.5 s against 23.9 s), at a reltol of 1e-4 to 0.24 ps at 7 % more time, and at half the step cap to 0.86 ps. On the extracted block (T of 205 ps, 41 periods) the same change took the floor from 1.51 to 0.51 ps in 105.7 s against 105.9 s, so the noise runs use trtol 1. The noisy runs carry the same setting, so the numerical part of their figure shrinks with the floor.
 
 ## How well it agrees
 
