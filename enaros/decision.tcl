@@ -52,7 +52,7 @@ proc decision::cut {text cell stages} {
         set words [regexp -all -inline {\S+} $line]
         set first [string tolower [lindex $words 0]]
         if {$first eq ".subckt"} {
-            set inside [expr {[lindex $words 1] eq $cell}]
+            set inside [string equal -nocase [lindex $words 1] $cell]
         } elseif {$first eq ".ends"} {
             set inside 0
         } elseif {$inside && [regexp {^[xm]} $first] && [string match -nocase *fet* [lindex $words 5]]
@@ -102,6 +102,8 @@ proc decision::run {options} {
     set text [ngspice::slurp [dict get $options --netlist]]
     file mkdir $dir
 
+    set jitter::reused 0
+    set jitter::counted 0
     set results [dict create]
     foreach case $cases {
         set folder [file join $dir $case]
@@ -139,6 +141,8 @@ proc decision::run {options} {
         puts [format "decision: %s, %.1f %% of the predicted variance on the rising edges" [dict get $titles $case] [expr {100 * $share}]]
         puts [format "predicted_jitter_ps_$case = %.3f" [expr {1e12 * $total}]]
     }
+    puts "decision: $jitter::reused of $jitter::counted charged runs read back from the cache, which are no new runs"
+    puts "reused_runs = $jitter::reused"
 }
 
 proc decision::main {argv} {

@@ -237,13 +237,17 @@ proc jitter::charged_step {edge_times} {
     return [expr {$picoseconds * 1e-12}]
 }
 
-# Fractions split into decks of neighbouring cells, at most one deck a job
-proc jitter::decks {fractions jobs} {
-    set count [expr {min($jobs, [llength $fractions])}]
-    set decks {}
-    set size [expr {int(ceil([llength $fractions] / double($count)))}]
-    for {set first 0} {$first < [llength $fractions]} {incr first $size} {
-        lappend decks [lrange $fractions $first [expr {$first + $size - 1}]]
+# Fractions split into two decks of neighbouring cells. The split does not follow --jobs,
+# because where a charge lands depends on the charges before it in its deck, so another
+# split would give the same netlist other figures.
+proc jitter::decks {fractions} {
+    if {![llength $fractions]} {
+        error "jitter: no cells to split into decks"
+    }
+    set size [expr {int(ceil([llength $fractions] / 2.0))}]
+    set decks [list [lrange $fractions 0 $size-1]]
+    if {[llength $fractions] > $size} {
+        lappend decks [lrange $fractions $size end]
     }
     return $decks
 }
@@ -447,7 +451,7 @@ proc jitter::sensitivity_runs {dir cache header netlist cell nodes edges fractio
     set work {}
     set pending {}
     set index 0
-    foreach group [jitter::decks $fractions $jobs] {
+    foreach group [jitter::decks $fractions] {
         incr index
         set name charged_$index
         set plan [jitter::plan $placed $group $period $settled]
@@ -559,7 +563,7 @@ proc jitter::before_ends {text cell added} {
     foreach line [split $text \n] {
         set words [string trim $line]
         if {[string equal -nocase [lindex $words 0] .subckt]} {
-            set inside [expr {[lindex $words 1] eq $cell}]
+            set inside [string equal -nocase [lindex $words 1] $cell]
         }
         if {$inside && [string equal -nocase [lindex $words 0] .ends]} {
             lappend output {*}$added
@@ -580,8 +584,9 @@ proc jitter::noise_deck {title header netlist cell step stop} {
     lappend lines {*}[jitter::ring_lines $header $netlist $cell]
     # The default truncation error tolerance (trtol 7) lets the buffer's fast output edge land
     # up to a couple of picoseconds off from one period to the next, with the breakpoints of the
-    # sources; at 1 it costs no time and keeps the floor run under a twentieth of the draw.
-    lappend lines ".option trtol=1"
+    # sources. At 2 it costs no measurable time and keeps the floor under a twentieth of the draw
+    # on the schematic; 1 halves the floor again but costs 2.5 % on the extracted block.
+    lappend lines ".option trtol=2"
     lappend lines ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "save v(out)" \
         "tran $step $stop 0 $step" "wrdata out.txt v(out)" ".endc" ".end"
     return [join $lines \n]

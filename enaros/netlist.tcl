@@ -28,6 +28,9 @@ proc netlist::parse {text {file "netlist text"}} {
     set number 0
     foreach line [split $text \n] {
         incr number
+        # end-of-line comments as ngspice takes them: a semicolon, or a dollar sign between blanks
+        regsub {;.*$} $line {} line
+        regsub {\s\$(\s.*)?$} $line {} line
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "*"} { continue }
         if {[string index $line 0] eq "+"} {

@@ -114,10 +114,12 @@ proc stand_in_edges {} {
     return $edges
 }
 
-test run-stand-in {the study writes the three netlists, passes 0 V for the cut switches' fixtures and prints each case} -setup {
+test run-stand-in {the study writes the three netlists, passes 0 V for the cut switches' fixtures, prints each case and counts the runs read back afresh} -setup {
     rename jitter::measure measure_saved
     proc jitter::measure {options {switch ""}} {
         lappend ::switches [file tail [dict get $options --dir]] $switch
+        incr jitter::reused
+        incr jitter::counted 2
         return [dict create edges [stand_in_edges]]
     }
     proc decision::puts {args} {
@@ -129,18 +131,20 @@ test run-stand-in {the study writes the three netlists, passes 0 V for the cut s
     }
     set ::switches {}
     set ::printed {}
+    set jitter::reused 5
 } -body {
     set folder [file join $work run]
     decision::run [list --netlist [file join $cases flat.spice] --cell ro_steal5 --dir $folder --cells 4]
     set figures [ngspice::figures [join $::printed \n]]
     list $::switches [lmap case {built open off} {file exists [file join $folder $case netlist.spice]}] \
         [dict get $figures rise_ratio_off] [dict get $figures fall_ratio_built] \
-        [dict get $figures predicted_jitter_ps_open] [lsearch -inline -glob $::printed "*no stealing, 39.0 %*"]
+        [dict get $figures predicted_jitter_ps_open] [lsearch -inline -glob $::printed "*no stealing, 39.0 %*"] \
+        [dict get $figures reused_runs]
 } -cleanup {
     rename jitter::measure {}
     rename measure_saved jitter::measure
     rename decision::puts {}
-} -result {{built {} open {} off 0} {1 1 1} 1.5000 1.0000 22.639 {decision: no stealing, 39.0 % of the predicted variance on the rising edges}}
+} -result {{built {} open {} off 0} {1 1 1} 1.5000 1.0000 22.639 {decision: no stealing, 39.0 % of the predicted variance on the rising edges} 3}
 
 # options
 

@@ -352,30 +352,21 @@ test charged-step-garbled {no edges fail, and so does an edge that is no number}
     list [failure { jitter::charged_step {} }] [failure { jitter::charged_step {120e-12 12ps} }]
 } -match glob -result {{error: *} {error: *}}
 
-test decks-two-jobs {8 fractions on 2 jobs give two decks of 4 neighbouring cells} -body {
-    jitter::decks [jitter::fractions 4] 2
+test decks-eight {8 fractions give two decks of 4 neighbouring cells} -body {
+    jitter::decks [jitter::fractions 4]
 } -result {{-0.375 -0.125 0.125 0.375} {0.625 0.875 1.125 1.375}}
 
-test decks-one-job {1 job gives one deck of all 8 fractions} -body {
-    jitter::decks [jitter::fractions 4] 1
-} -result {{-0.375 -0.125 0.125 0.375 0.625 0.875 1.125 1.375}}
+test decks-odd {3 fractions give decks of 2 and 1} -body {
+    jitter::decks {0.25 0.5 0.75}
+} -result {{0.25 0.5} 0.75}
 
-test decks-three-jobs {3 jobs give decks of 3, 3 and 2 neighbouring cells} -body {
-    jitter::decks [jitter::fractions 4] 3
-} -result {{-0.375 -0.125 0.125} {0.375 0.625 0.875} {1.125 1.375}}
-
-test decks-seven-jobs {7 jobs give 4 decks of 2, never more decks than jobs} -body {
-    jitter::decks [jitter::fractions 4] 7
-} -result {{-0.375 -0.125} {0.125 0.375} {0.625 0.875} {1.125 1.375}}
-
-test decks-more-jobs {more jobs than fractions give one fraction a deck} -body {
-    set decks [jitter::decks {0.125 0.375 0.625 0.875} 6]
-    list [llength $decks] [lmap deck $decks {llength $deck}] [lindex $decks end]
-} -result {4 {1 1 1 1} 0.875}
+test decks-one {one fraction gives one deck} -body {
+    jitter::decks 0.5
+} -result {0.5}
 
 test decks-none {no fractions fail} -body {
-    failure { jitter::decks {} 2 }
-} -match glob -result "error: *"
+    failure { jitter::decks {} }
+} -result "error: jitter: no cells to split into decks"
 
 # charged runs: plan
 
@@ -607,16 +598,21 @@ test noisy-netlist {one source on each ring node, inside the cell only} -body {
     list [lindex $lines $at] [string match -nocase .ends* [lindex $lines [expr {$at + 3}]]]
 } -result {{inoise3 vss ring3 dc 0 trnoise(3.000000e-07 1.380000e-10 0 0)} 1}
 
+test noisy-netlist-case {a cell named in capitals takes its sources, as ngspice folds case} -body {
+    set text [jitter::noisy_netlist ".SUBCKT RO_STEAL5 en out vdd vss\nr1 en out 1k\n.ENDS" ro_steal5 {1 2 3 4 5} 1e-10]
+    regexp -all -line {^inoise[1-5] } $text
+} -result 5
+
 test noisy-netlist-no-ends {a cell without .ends fails} -body {
     failure { jitter::noisy_netlist ".subckt ro_steal5 en out vdd vss\nr1 en out 1k" ro_steal5 {1 2 3 4 5} 1e-10 }
 } -result "error: jitter: no .ends of ro_steal5 to place the sources before"
 
-test noise-deck {the noise deck sets trtol to 1 ahead of its control block and saves v(out) only} -body {
+test noise-deck {the noise deck sets trtol to 2 ahead of its control block and saves v(out) only} -body {
     set lines [split [jitter::noise_deck "floor run" header.spice cells.spice ro_steal5 2e-11 1e-7] \n]
     list [lsearch -all -inline -glob $lines .option*] \
-        [expr {[lsearch -exact $lines ".option trtol=1"] < [lsearch -exact $lines .control]}] \
+        [expr {[lsearch -exact $lines ".option trtol=2"] < [lsearch -exact $lines .control]}] \
         [lsearch -all -inline -glob $lines save*] [lsearch -inline -glob $lines wrdata*]
-} -result {{{.option klu} {.option trtol=1}} 1 {{save v(out)}} {wrdata out.txt v(out)}}
+} -result {{{.option klu} {.option trtol=2}} 1 {{save v(out)}} {wrdata out.txt v(out)}}
 
 test key-paths {the key follows the included files' contents, not their paths} -body {
     set first [file join $work key_a.spice]

@@ -157,6 +157,11 @@ test missing-net {a listed net with no piece fails, naming it} -body {
     failure { netlist::capacitance [case pieces.spice] pieces {a ring9} }
 } -match glob -result "error: netlist: net ring9 has no piece in subcircuit pieces of */pieces.spice"
 
+test inline-comments {a semicolon and a dollar sign between blanks end a line, as in ngspice} -body {
+    set circuit [case comments.spice]
+    list [netlist::instances $circuit top] [lmap element [netlist::passives $circuit top c] {lrange $element 0 3}]
+} -result {{{X1 {a mid} sub {}}} {{C1 mid b 2f} {C2 a b 1f}}}
+
 test missing-file {a missing netlist fails, naming it} -body {
     failure { case nothing.spice }
 } -match glob -result "error: netlist: couldn't open \"*nothing.spice\": no such file or directory"
