@@ -210,8 +210,8 @@ Findings against the plan, first from the review of the architecture (R1 to R13)
    * - M1
      - The plan's model, with theta from the input's threshold crossing to the output's, predicted 44.4 ps on the extracted block at tt against 28.3 ps from trnoise (57 %, over the 40 % of model_agreement), while it held within 1.2 % on the schematic. A charge put on a rising output moved the ring's phase by 1/(6.1 to 7.1 uA) per coulomb against the fixture's 1/(4.1 uA). With the extracted coupling capacitors grounded the model still missed by 57 %, and with no diffusion areas by 74 %, so neither is the cause, and the cause is not known.
      - serious
-     - A change to the plan. The bench measures the phase step of a small charge on every edge in eight noiseless runs, at cells of a quarter theta from half a theta before the input's crossing to half a theta after the output's, and theta_eff = theta I_net^2 sum(h^2) / 4 takes theta's place (figures in the model document). The charged runs agree within 1 to 2 % with runs at a 10 ps step cap and at reltol 1e-5 against baselines at the same settings. The decision-span study refutes the working explanation that charge after the steal window's closing sets the gap. As built the window closes after the last cell (1.85 theta on stage 3), with every window held open to the end of its edge 1/h inside the span stays 1.54 times I_net on the rising edges, and with every switch cut off it is 1.56 times (the model document, "The decision span"). The cause is still open. The rising node's slope dips at the next stage's threshold, where the fixture reads I_net, and the output conductance is too small to matter.
-     - model_agreement in ``signoff run``; ``tests/jitter.test`` (fractions, charges-signs, charges-same-sense, sensitivity-value, sensitivity-wrong-way, sensitivity-outside, sensitivity-lost, sensitivity-deck, effective-theta, model-hand-example); ``make study-decision`` and ``tests/decision.test``.
+     - A change to the plan. The bench measures the phase step of a small charge on every edge, at cells of a quarter theta from half a theta before the input's crossing to half a theta after the output's, and theta_eff = theta I_net^2 sum(h^2) / 4 takes theta's place (figures in the model document). The charged runs were first eight runs of one cell each at a 20 ps cap, and are now two runs of four cells each (J2 to J4). The decision-span study refutes the working explanation that charge after the steal window's closing sets the gap. As built the window closes after the last cell (1.85 theta on stage 3), with every window held open to the end of its edge 1/h inside the span stays 1.54 times I_net on the rising edges, and with every switch cut off it is 1.56 times (the model document, "The decision span"). The cause is still open. The rising node's slope dips at the next stage's threshold, where the fixture reads I_net, and the output conductance is too small to matter.
+     - model_agreement in ``signoff run``; ``tests/jitter.test`` (fractions, plan-*, charged-deck, sensitivity-value, sensitivity-wrong-way, sensitivity-outside, sensitivity-lost, effective-theta, model-hand-example); ``make study-decision`` and ``tests/decision.test``.
    * - M2
      - The static case's stage, self-biased at its threshold, has its flicker corner near 59 MHz, not 4 MHz. A band a decade above it and below 1/(20 T) does not exist, and against the total ``.noise`` with flicker the transient would read about 18 % low.
      - moderate
@@ -265,8 +265,8 @@ Findings against the plan, first from the review of the architecture (R1 to R13)
    * - D2
      - On the schematic at tt the jitter bench's numerical floor was 1.63 ps at an 89 ps noise step, against draws of 17.08, 17.08 and 15.67 ps, so the floor check (a tenth of the noisy figure) failed on a low draw. On the extracted block the floor was 1.63 ps against 26 ps.
      - moderate
-     - The floor came from the output buffer. In copies of the floor run on the schematic the periods of ``out`` spread by 1.61 ps and those of ``ring1`` by 0.21 ps, and a cubic crossing fit left 1.45 ps, so neither the ring nor the crossing interpolation sets it. The default truncation error tolerance lets the buffer's fast edge land a picosecond or more off from period to period. The noise runs now use trtol 1, which took the floor to 0.35 ps on the schematic and 0.53 ps on the extracted block at no measured cost (the model document, "The trnoise sources"). The check is unchanged.
-     - Three schematic draws with the cache emptied (``signoff sim ... jitter --schematic --corner tt``): 15.28, 19.37 and 16.42 ps against a floor of 0.35 ps, under a fortieth at the lowest; the jitter bench in ``signoff run``; ``tests/jitter.test`` (noise-deck-trtol).
+     - On the schematic the floor came from the output buffer. In copies of the floor run the periods of ``out`` spread by 1.61 ps and those of ``ring1`` by 0.21 ps, and a cubic crossing fit left 1.45 ps, so neither the ring nor the crossing interpolation set it. The default truncation error tolerance lets the buffer's fast edge land a picosecond or more off from period to period. The noise runs now use trtol 2, which takes the schematic's floor to 0.60 ps and costs no measurable time on the extracted block, where trtol 1 would cost 2.5 % (the model document, "The trnoise sources"). The check is unchanged.
+     - Three schematic draws with the cache emptied (``signoff sim ... jitter --schematic --corner tt``), in the README; the jitter bench in ``signoff run``; ``tests/jitter.test`` (noise-deck).
    * - D3
      - Cutting the charged runs to the rising edges, with the plain theta on the falling ones, would save about 40 % of the charged runs' time, but at present sizes the falling edges' theta_eff is 1.27 to 1.57 times theta, from the cells outside the span and from 1/h 3 to 13 % under I_net inside it, and the falling edges carry 87 % of the variance. The model would drop from 26.75 to 23.46 ps.
      - moderate
@@ -286,7 +286,7 @@ Findings against the plan, first from the review of the architecture (R1 to R13)
      - The bench took the thresholds from the last sample of ``vbp`` and ``vbn``, which swing from 0.664 to 0.675 V over a period, so the same bias gave thresholds 0.905 to 0.927 V in the three cases of the decision study. The shift, about 1 % of theta, is of the order of the held-open effects.
      - minor
      - The thresholds take the bias lines' time mean from the third rise of ``ring1`` to the last. On the extracted block at tt that moved both thresholds down by 0.4 mV and the prediction from 26.7459 to 26.7475 ps with the old charged runs.
-     - The old bench with the new thresholds on the same extracted netlist (``bin/enaros jitter`` at d9d011b); ``tests/jitter.test`` (mean-ramp, mean-triangle, mean-empty, mean-outside).
+     - The old bench with the new thresholds on the same extracted netlist (``bin/enaros jitter`` at d9d011b); ``tests/jitter.test`` (mean-ramp, mean-triangle, mean-no-span, mean-outside, mean-lengths).
    * - E4
      - When the startup bench's second run on a fast ring stops short of 25 rises, no cycles figure is printed and the log holds only ngspice's failed measures.
      - minor
@@ -306,22 +306,22 @@ Findings against the plan, first from the review of the architecture (R1 to R13)
      - With forty charges in one run and one balance of the drift over both directions, the ring wandered from where the later charges were aimed, by up to 0.079 theta, because an inner rising edge moves the ring by about 0.65 of the aimed step and a falling one by about 1.1. The prediction read 27.31 ps against 26.75 ps from the old bench.
      - moderate
      - The signs balance each direction on its own. The worst placement error is now 0.041 theta, against up to 0.043 theta in the old bench's runs of ten charges, and the prediction is 26.87 ps.
-     - The placement errors computed from each run's plan and measured h; ``tests/jitter.test`` (plan-balance).
+     - The placement errors computed from each run's plan and measured h; ``tests/jitter.test`` (plan-same-sense, plan-fall-between).
    * - J3
      - The charged runs at 82 ps give a period 1.4 ps longer than at the 20 ps cap of the noiseless run, so read against that run the phase would drift by 1.4 ps a period, about 2 % of a step.
      - moderate
      - The charges are placed on, and the phase read against, a noiseless reference run at the charged runs' own cap. Before the first charge the two runs agree within 0.03 ps.
      - The same charges at a 20 ps cap: 26.853 against 26.871 ps.
    * - J4
-     - The charges still land up to 0.04 theta from their aim, and in the four outer cells h changes steeply with the fraction, so 1/h there differs by up to 37 % between the old and the new runs (stage 5's falling edge at -3/8 theta). The outer cells carry little of the sum of h^2.
+     - The charges still land up to 0.04 theta from their aim. Within a run the drift that one cell leaves carries into the next, so the cells at 1/8 and 3/8 of theta land up to 0.036 theta off, against 0.011 in the old runs. In the four outer cells h changes steeply with the fraction, so 1/h there differs by up to 37 % between the old and the new runs (stage 5's falling edge at -3/8 theta). The outer cells carry little of the sum of h^2.
      - minor
-     - Not fixed. A run cannot adapt its later charges to the drift it measures, and a smaller charge would lose the step to the 0.2 ps scatter of a reading.
-     - The cell-by-cell comparison in the model document.
+     - Not fixed. The phase read just before each charge gives its real landing, and a later change can print it and place the next run's charges by it. A smaller charge would lose the step to the 0.2 ps scatter of a reading.
+     - The cell-by-cell comparison in the model document; the reviewer's landing figures (F3).
    * - Q4
      - The bench keeps every charged and noise run under the hash of its deck, so a second draw of an unchanged deck returns the first. D2 listed 17.08 ps twice for that reason, the README's jitter figure was read back, and a before-and-after timing could be a read-back.
      - serious
-     - The bench prints ``reused_runs``, the runs it read back, beside its figures. Every draw and timing of this change ran without a cache or with ``build/jitter/cache`` deleted first, and each printed ``reused_runs = 0``.
-     - ``tests/jitter.test`` (sensitivity-cache-hit, cache-hit); the runs of this change in the model document and the README.
+     - The bench prints ``reused_runs``, the runs it read back, beside its figures. Every draw and timing of this change ran without a cache or with ``build/jitter/cache`` deleted first. The runs of the new bench printed ``reused_runs = 0``. The runs at c309713, 5028f63 and d9d011b came before the counter, and their logs hold no line of a run read back. The decision study prints the same count.
+     - ``tests/jitter.test`` (sensitivity-cache-round-trip, cache-hit-counted); ``tests/decision.test`` (run-stand-in); the runs of this change in the model document and the README.
    * - Q5
      - The plan's fallback for SG13G2 fired at 50 minutes of the two sign-offs, which with the other budgeted minutes ends CI at 61, and fell back to charged runs on the rising edges only, which D3 rejected.
      - serious

@@ -53,7 +53,7 @@ The window bench checks where each stage's stealing switch acts on the rising ou
 
 A window that never reaches vdd/2 within its cycle, opens twice or is still open when the output falls again fails the run without figures, as does a sweep with no crossing or several. A ring that has not risen 8 times by 1.5 us writes no transient, so its run fails too.
 
-The jitter bench is a command, `bin/enaros jitter`, which signoff runs at tt on the netlist under test. It finds `ring1` to `ring5` by name in that netlist and fails naming any that is missing. It predicts the period jitter with the model of `doc/model.md`. The model takes a noiseless transient at a 20 ps step cap and one fixture (`.op` and `.noise`) for every stage and edge. It also needs two charged runs, one a job, that put a small charge on every edge in each of eight cells, one charge every 1.3 periods. They read how far each charge moves the ring's phase against a noiseless run at their own step cap, a fiftieth of the shortest 10 to 90 % ring edge (82 ps on the extracted block at tt). The thresholds come from the bias lines' mean over the settled periods. The bench sizes one trnoise current source for each ring node from the stage's white noise density and places the sources inside a copy of the cell. Three runs of 10 skipped and 54 measured periods each give the simulated figure, and a fourth run with every source at the same step and no amplitude gives the numerical floor. The noise step is the largest whole picosecond within a twentieth of the shortest 10 to 90 % ring edge at that corner (205 ps on the extracted block at tt). The noise runs use a truncation error tolerance (`trtol`) of 1, which keeps the output buffer's edge from scattering by a picosecond or more from period to period. The runs go two at a time.
+The jitter bench is a command, `bin/enaros jitter`, which signoff runs at tt on the netlist under test. It finds `ring1` to `ring5` by name in that netlist and fails naming any that is missing. It predicts the period jitter with the model of `doc/model.md`. The model takes a noiseless transient at a 20 ps step cap and one fixture (`.op` and `.noise`) for every stage and edge. It also needs two charged runs, one a job, that put a small charge on every edge in each of eight cells, one charge every 1.3 periods. They read how far each charge moves the ring's phase against a noiseless run at their own step cap, a fiftieth of the shortest 10 to 90 % ring edge (82 ps on the extracted block at tt). The split into two runs does not follow `--jobs`, so the figures do not either. The thresholds come from the bias lines' mean over the settled periods. The bench sizes one trnoise current source for each ring node from the stage's white noise density and places the sources inside a copy of the cell. Three runs of 10 skipped and 54 measured periods each give the simulated figure, and a fourth run with every source at the same step and no amplitude gives the numerical floor. The noise step is the largest whole picosecond within a twentieth of the shortest 10 to 90 % ring edge at that corner (205 ps on the extracted block at tt). The noise runs use a truncation error tolerance (`trtol`) of 2, which keeps the output buffer's edge from scattering by a picosecond or more from period to period. The runs go two at a time.
 
 The sign-off bench keeps the result of each charged run and each noise run in `build/jitter/cache`, under a SHA-256 of its deck, of every file that the deck reaches through `.include` and `.lib`, of the ngspice binary with its start-up script and code models, and of `enaros/ngspice.tcl`, `enaros/wave.tcl` and `enaros/jitter.tcl`. A fault that leaves the decks alone (slew_flip) therefore reads them back instead of running the transients again. A run read back is the earlier draw, not a new one, so the bench prints how many runs it read back (`reused_runs`) beside its figures. Delete that folder to draw fresh runs, as every draw and timing in the docs did.
 

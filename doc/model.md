@@ -18,7 +18,7 @@ The thesis writes its density two-sided in equation 2.27, so our one-sided S_i i
 
 The thesis takes theta as the time from the input's threshold crossing to the output's, and assumes that every bit of charge collected in that time reaches the crossing whole. On the schematic of ro_steal5 that plain model agreed with trnoise within about 1 %. On the extracted block it does not. A small charge put on a rising output moves the ring's phase only by 1/(6.5 to 7.5 uA) per coulomb through most of the edge, against the 1/(3.9 to 4.1 uA) that the fixture's I_net gives. The plain model predicted 44.4 ps there against 28.3 ps from trnoise, 57 % too high (design review, M1). The extracted coupling capacitors and the diffusion capacitance are not the cause, because with either removed the model still missed by 57 and 74 %. Nor is the steal window, as the decision-span study below shows.
 
-So the bench measures the sensitivity instead of assuming it. Two noiseless runs of the ring, one a job, put a small charge on every stage output in each of eight cells of a quarter theta, from half a theta before the input's crossing to half a theta after the output's. The node still carries noise into the phase just outside the span between the two crossings, which is why the cells reach past it. Each run carries four neighbouring cells, forty charges in all, one every 1.25 to 1.36 periods. Each charge is a triangle at most theta/16 wide, sized for a step of 3 % of theta.
+So the bench measures the sensitivity instead of assuming it. Two noiseless runs of the ring, one a job, put a small charge on every stage output in each of eight cells of a quarter theta, from half a theta before the input's crossing to half a theta after the output's. The node still carries noise into the phase just outside the span between the two crossings, which is why the cells reach past it. Each run carries four neighbouring cells, forty charges in all, one every 1.25 to 1.36 periods. The split into two runs is fixed, whatever the number of jobs, because where a charge lands depends on the charges before it in its run. Each charge is a triangle at most theta/16 wide, sized for a step of 3 % of theta.
 
 The ring's phase is read at every crossing of a ring node through the next stage's threshold, against the same crossing of a noiseless run at the same step cap, whole periods on. A charge's phase step is the phase at the last crossing before the next charge less the phase at the last crossing before its own, so the ring has settled for at least a period at each reading. h is that step over the charge. A positive charge brings a rising edge forward and holds a falling edge back, and each charge takes the sign that keeps the drift of its own direction nearest zero. The two directions are balanced apart because a rising edge inside its span moves the ring by about 0.6 of the aimed step and a falling edge by about 1.1, so a balance of both together lets the ring wander from where the later charges are aimed. The effective theta is
 
@@ -31,6 +31,8 @@ The charged runs and their noiseless reference use a step cap of a fiftieth of t
 The bench first put one cell's charges in each of eight runs, two periods apart, and read each edge's own crossing a period before and a period after its charge. On the same extracted netlist at tt it predicted 26.748 ps, against 26.871 ps now (0.5 % apart). Its charges alternated between rising and falling edges under one balance, so the ring had drifted from the aim by up to 0.04 theta by the last charge of a run, about what the present runs reach over forty charges. The two schemes agree in 1/h within 1.7 % in the cells from 1/8 to 5/8 of theta and within 4.8 % at 7/8. In the four outer cells, where h changes steeply with the fraction, they differ by up to 37 % (stage 5's falling edge at -3/8 of theta), and those cells carry little of the sum.
 
 ## The decision span
+
+The figures of this section were made with the bench's first charged runs, eight runs of one cell each at a 20 ps step cap (at 7666a1d, on 2026-12-25). The study has not been run again with the present charged runs, whose outer cells differ from those by up to 37 % (above).
 
 Our working explanation for the gap on the rising edges was that the next stage keeps integrating its input after the crossing, so charge that arrives after the steal window has closed, when the node charges at the unstolen current, still moves the phase. If that held, 1/h would fall toward the fixture's I_net once the window stays open to the end of the edge. `make study-decision` tests it on the extracted block at tt. It runs the bench's fixtures and charged runs on three copies of the extracted netlist:
 
@@ -140,7 +142,9 @@ T is the largest whole picosecond that is at most a twentieth of the shortest 10
 
 The period jitter is the standard deviation of the periods of `out` at vdd/2. Three runs each drop their first 10 periods and measure 54, so 162 periods in all. A fourth run keeps every source at the same T with no amplitude and gives the numerical floor over 50 periods, which must stay below a tenth of the noisy figure. The sources stay in that run because their breakpoints set ngspice's time grid. trnoise does not repeat from run to run in this ngspice, whatever the seed, so each jitter figure is one draw, with a statistical spread of about 6 % over 162 periods. The mean period of the noisy runs, 27.87 ns in the runs below, matches the osc bench's 35.9 MHz.
 
-The floor is set by the output buffer, not by the ring. In copies of the floor run on the schematic at tt (T of 89 ps, 54 periods), the periods of `out` spread by 1.61 ps while those of `ring1` and `ring3` spread by 0.21 and 0.22 ps. A cubic fit through four samples around each crossing in place of the linear interpolation left the figure at 1.45 ps, so the crossing interpolation is not the cause. The buffer's fast edge falls at a different place on the time grid each period, and the default truncation error tolerance (trtol 7) lets its crossing wander by a picosecond or more. At trtol 1 the spread at `out` fell to 0.34 ps in the same time (23.5 s against 23.9 s), at a reltol of 1e-4 to 0.24 ps at 7 % more time, and at half the step cap to 0.86 ps. On the extracted block (T of 205 ps, 41 periods) the same change took the floor from 1.51 to 0.51 ps in 105.7 s against 105.9 s, so the noise runs use trtol 1. The noisy runs carry the same setting, so the numerical part of their figure shrinks with the floor.
+On the schematic the floor is set by the output buffer, not by the ring. In copies of the floor run on the schematic at tt (T of 89 ps, 54 periods), the periods of `out` spread by 1.61 ps while those of `ring1` and `ring3` spread by 0.21 and 0.22 ps. A cubic fit through four samples around each crossing in place of the linear interpolation left the figure at 1.45 ps, so the crossing interpolation is not the cause. The buffer's fast edge falls at a different place on the time grid each period, and the default truncation error tolerance (trtol 7) lets its crossing wander by a picosecond or more. At trtol 1 the spread at `out` fell to 0.34 ps, at a reltol of 1e-4 to 0.24 ps at 7 % more time, and at half the step cap to 0.86 ps. On the extracted block (T of 205 ps, 41 periods) the floor at `out` was 1.51 ps, of which the ring nodes' own spread was 0.46 ps, and trtol 1 took them to 0.51 and 0.30 ps. So on the extracted block the ring's own numerical spread is a large part of what is left.
+
+The noise runs use trtol 2. On the schematic the floor run then gives 0.60 ps over its 50 periods (1.63 ps at trtol 7, 0.35 ps at trtol 1, each in 21 to 22 s). One noisy run on the extracted block took 137.0 s at trtol 7, 137.3 s at trtol 2 and 140.5 s at trtol 1, side by side on three cores, so trtol 1 would have made the noise runs cost more. The noisy runs carry the same setting, so the numerical part of their figure shrinks with the floor.
 
 ## How well it agrees
 
