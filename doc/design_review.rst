@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings against the plan, first from the review of the architecture (R1 to R13) and of its later changes (N1 to N3), then from a second reading of the plan (S1 to S3), from building the first cut (B1 onwards), and from the reviews of the stage repair (V), the window repair (W), the jitter model as built (M) with the repairs that followed its review (D1 to D3) and their own review (E1 to E5), the guard-ring check with the sizes that the starving_w8 fault needed (G) and the longer bias devices (H), with the rows L1 to L3 from the layout and matching repair and K1 to K11 from its review. Each row names the case that fails, how serious it is, what was done, and the test or run that covers it. A row whose test comes with a later part names that part, and the part stands in ``signoff/pending``.
+Findings against the plan, first from the review of the architecture (R1 to R13) and of its later changes (N1 to N3), then from a second reading of the plan (S1 to S3), from building the first cut (B1 onwards), and from the reviews of the stage repair (V), the window repair (W), the jitter model as built (M) with the repairs that followed its review (D1 to D3) and their own review (E1 to E5), the guard-ring check with the sizes that the starving_w8 fault needed (G) and the longer bias devices (H), with the rows L1 to L3 from the layout and matching repair and K1 to K11 from its review, and the netlist reader and cheaper jitter bench (J1 to J4) with the plan review's Q4 and Q5 and the change's own review (F1 to F5). Each row names the case that fails, how serious it is, what was done, and the test or run that covers it. A row whose test comes with a later part names that part, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -317,6 +317,31 @@ Findings against the plan, first from the review of the architecture (R1 to R13)
      - minor
      - Not fixed. The phase read just before each charge gives its real landing, and a later change can print it and place the next run's charges by it. A smaller charge would lose the step to the 0.2 ps scatter of a reading.
      - The cell-by-cell comparison in the model document; the reviewer's landing figures (F3).
+   * - F1
+     - The decision study passes the sign-off's cache, and ``decision::run`` neither reset nor printed the count of runs read back, so a second ``make study-decision`` would take all six charged runs from the cache with only scattered log lines saying so.
+     - moderate
+     - The study resets the count and prints ``reused_runs`` with its figures.
+     - ``tests/decision.test`` (run-stand-in, which starts the count at 5 and expects 3 after three cases of one read-back each).
+   * - F2
+     - The reader kept end-of-line comments, so ``X1 a mid sub $ wiring`` read as a call of ``wiring`` with the comment's words as nodes, where ngspice calls ``sub``. ``jitter::before_ends`` and ``decision::cut`` matched the cell name with its case, while the reader folds it, so a netlist with ``.SUBCKT RO_STEAL5`` passed the node finder and failed only after the whole model had run.
+     - moderate
+     - The reader drops a semicolon and what follows, and a dollar sign between blanks and what follows. Both rewriters compare the cell name without case. The project's netlists hold no such comments today.
+     - ``tests/netlist.test`` (inline-comments); ``tests/jitter.test`` (noisy-netlist-case).
+   * - F3
+     - Where a charge lands depends on the charges before it in its run, and the runs were split by ``--jobs``. At 1, 2 and 4 jobs the cell at 11/8 of theta landed 0.036, 0.041 and 0.027 theta off, so one netlist gave other per-edge figures on another job count.
+     - moderate
+     - The cells always split into two runs of four. The landing error itself is J4.
+     - ``tests/jitter.test`` (decks-eight, decks-odd, decks-one, decks-none).
+   * - F4
+     - A reading takes one crossing, which scatters by about 0.2 ps at 82 ps against 0.02 to 0.06 ps at 20 ps, and the phase still settles by about 0.1 to 0.2 ps between one and two periods after a charge, which now falls into the next charge's step. Against the same charges at a 20 ps cap the cells moved 7 % at -3/8 theta and up to 1.8 % inside the span, while the prediction moved 0.07 %. For a ring whose shortest edge is under 50 ps ``jitter::charged_step`` stops the bench, and the first noiseless run keeps a fixed 20 ps cap.
+     - minor
+     - Not fixed. The prediction holds within 0.5 % of the old bench here. A faster ring (the SG13G2 and inverter rings) needs the noiseless run's cap to scale with its edges and a reading averaged over the crossings of the last part of each gap, and stands in ``signoff/pending`` with those styles.
+     - The 20 ps comparison in the model document.
+   * - F5
+     - Doc claims without a run behind them: every run of the change was said to print ``reused_runs = 0``, though three came before the counter; the budget was said rebuilt before the timing was in; the agreement table had no row of the new bench; the decision-span figures were not marked as made with the first charged runs; the floor was said set by the buffer on the extracted block too, where the ring's own spread is 0.30 of 0.51 ps.
+     - minor
+     - Each reworded or added, with the run that backs it.
+     - Q4 and Q5 below, the model document's agreement table and its decision-span and trnoise sections.
    * - Q4
      - The bench keeps every charged and noise run under the hash of its deck, so a second draw of an unchanged deck returns the first. D2 listed 17.08 ps twice for that reason, the README's jitter figure was read back, and a before-and-after timing could be a read-back.
      - serious
@@ -325,8 +350,8 @@ Findings against the plan, first from the review of the architecture (R1 to R13)
    * - Q5
      - The plan's fallback for SG13G2 fired at 50 minutes of the two sign-offs, which with the other budgeted minutes ends CI at 61, and fell back to charged runs on the rising edges only, which D3 rejected.
      - serious
-     - The README's budget is rebuilt from a timed ``.ci/run`` on two cores. If the SKY130 and SG13G2 sign-offs together pass 42 minutes, SG13G2's jitter bench takes fewer cells where h is flat and keeps every edge.
-     - The timed ``.ci/run`` in the README; the SG13G2 issue must time it again.
+     - The README's budget is rebuilt from a timed ``.ci/run`` on two cores, alone on the machine, on a fresh clone at 66dd498: 27 min 1 s in all, 24 min 1 s of it the SKY130 sign-off, with the jitter bench 9 min 34 s of the spec check. If the SKY130 and SG13G2 sign-offs together pass 42 minutes, that is if SG13G2 takes more than 18, SG13G2's jitter bench takes fewer cells where h is flat and keeps every edge.
+     - The README's CI budget; the issue that adds SG13G2 times ``.ci/run`` again.
    * - G1
      - The wider main inverters and ``w_starve`` of B7 raised the supply current at ff, 125 C, 1.98 V with low passives from 101.4 to 111.9 uA, over the 100 uA limit, and at tt from 45.9 to 53.7 uA.
      - serious
@@ -473,4 +498,4 @@ Findings against the plan, first from the review of the architecture (R1 to R13)
      - Updated in the same change, after the clone was taken.
      - The README's figures section.
 
-The rows V1 to V5 come from one reviewer who had no part in the stage changes of B1 and S1, the rows W1 to W7 from one reviewer who had no part in the window repair, the rows M1 to M5 from one reviewer who had no part in the jitter model, the rows M6 to M10 from a second reviewer who had no part in the change that M1 made to the plan, and the rows G1 to G10 from one reviewer who had no part in the guard-ring check and the sizes of B7. That reviewer ran the sizes of B7 before the bias devices were lengthened. The rows H1 to H5 come from a second reviewer who had no part in B8, and who compared B8 with B7 on the extracted block at the CI corners and at six crossings. The second reviewer ran 21 corners and crossings, 44 mismatch runs, the disabled and stopped states and startup on the third try's extracted netlist, and found the window opening once and closing once on every edge, with one threshold crossing each way. The reviewer simulated the first sizes (``w_starve`` 1.68 um, bias devices 2 and 4 um, control starving device at 1.0 times ``w_starve``). The sizes were raised afterwards, when the extracted layout ran at 18 MHz, so the figures of V1, V2, V4 and V5 are of the schematic at those first sizes, and V3's of mismatch samples at those sizes. The rows K1 to K11 come from one reviewer who had no part in the layout and matching repair. That reviewer ran the extracted block at the eight corners and eight crossings, 60 mismatch runs of the osc bench at three corners, the window bench at nine corners and under mismatch at three, and the jitter bench before and after the change, and did not run the whole sign-off or the faults. The reviewer worked on the sizes commit, before the fold of L2, the off current of L3 and the rebased no_guard_ring patch. The layout and every figure but the jitter model's are the same on the final commit. The rows E1 to E5 come from one reviewer who had no part in the decision-span study and the start-up repair. That reviewer read the change and its run logs, ran the study's netlists without and with the cut switches, the whole no-stealing case with the cut, the stage 3 fixture at two output voltages, a startup deck with a short second run and the startup bench on the schematic at three corners, and did not run the sign-off.
+The rows V1 to V5 come from one reviewer who had no part in the stage changes of B1 and S1, the rows W1 to W7 from one reviewer who had no part in the window repair, the rows M1 to M5 from one reviewer who had no part in the jitter model, the rows M6 to M10 from a second reviewer who had no part in the change that M1 made to the plan, and the rows G1 to G10 from one reviewer who had no part in the guard-ring check and the sizes of B7. That reviewer ran the sizes of B7 before the bias devices were lengthened. The rows H1 to H5 come from a second reviewer who had no part in B8, and who compared B8 with B7 on the extracted block at the CI corners and at six crossings. The second reviewer ran 21 corners and crossings, 44 mismatch runs, the disabled and stopped states and startup on the third try's extracted netlist, and found the window opening once and closing once on every edge, with one threshold crossing each way. The reviewer simulated the first sizes (``w_starve`` 1.68 um, bias devices 2 and 4 um, control starving device at 1.0 times ``w_starve``). The sizes were raised afterwards, when the extracted layout ran at 18 MHz, so the figures of V1, V2, V4 and V5 are of the schematic at those first sizes, and V3's of mismatch samples at those sizes. The rows K1 to K11 come from one reviewer who had no part in the layout and matching repair. That reviewer ran the extracted block at the eight corners and eight crossings, 60 mismatch runs of the osc bench at three corners, the window bench at nine corners and under mismatch at three, and the jitter bench before and after the change, and did not run the whole sign-off or the faults. The reviewer worked on the sizes commit, before the fold of L2, the off current of L3 and the rebased no_guard_ring patch. The layout and every figure but the jitter model's are the same on the final commit. The rows E1 to E5 come from one reviewer who had no part in the decision-span study and the start-up repair. That reviewer read the change and its run logs, ran the study's netlists without and with the cut switches, the whole no-stealing case with the cut, the stage 3 fixture at two output voltages, a startup deck with a short second run and the startup bench on the schematic at three corners, and did not run the sign-off. The rows J1 to J4 come from building the netlist reader and the cheaper jitter bench, Q4 and Q5 from the review of the plan before it, and F1 to F5 from one reviewer who had no part in that change. The reviewer read the change, its run logs and the floor experiments, ran the wiring command at c309713 and at the change, small ngspice decks on number forms and inline comments, and the analysis scripts on the stored runs, and did not run a bench, the sign-off or ``make test``.

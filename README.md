@@ -17,13 +17,13 @@ The limits and corners are the specification's, in `signoff/ro_steal5_sky130.lim
 
 ## Figures
 
-From `signoff run signoff/ro_steal5_sky130.toml` (signoff 1.6c) on the extracted layout with RC parasitics, on 2026-12-24, at commit 4192e36, in a clone with the locked files beside it. The sizes are those of the layout and matching repair (design review, V3 and L1): bias devices 3.0 / 1.5 and 7.5 / 1.5 um, a 39 um bias resistor and an unskewed second buffer inverter. The verdict was SIGNOFF PASS. Lock, drc, lvs, pex, lef and rebuilt passed, every binding row was met at all eight corners, and the faults check caught slew_flip, starving_w8 and no_guard_ring. The jitter rows are judged at tt only, so the jitter bench adds no corner figure.
+From `signoff run signoff/ro_steal5_sky130.toml` (signoff 1.6c) on the extracted layout with RC parasitics, run by the timed `.ci/run` of 2026-12-25 at commit 66dd498, in a fresh clone with the locked files beside it. The sizes are those of the layout and matching repair (design review, V3 and L1): bias devices 3.0 / 1.5 and 7.5 / 1.5 um, a 39 um bias resistor and an unskewed second buffer inverter. The verdict was SIGNOFF PASS. Lock, drc, lvs, pex, lef and rebuilt passed, every binding row was met at all eight corners, and the faults check caught slew_flip, starving_w8 and no_guard_ring. The jitter rows are judged at tt only, so the jitter bench adds no corner figure.
 
 | Corner | freq_mhz | duty_pct | idd_ua | idd_off_ua | cycles | open_margin_mv | close_margin_mv | recrossings |
 |---|---|---|---|---|---|---|---|---|
 | tt | 35.9 | 48.9 | 41.3 | 7.72 | 1 | 379.1 | 500.3 | 0 |
 | ss_hot | 30.8 | 49.1 | 31.7 | 5.99 | 1 | 418.9 | 552.4 | 0 |
-| ff_cold | 42.8 | 49.5 | 60.7 | 10.3 | 1 | 336.5 | 387.5 | 0 |
+| ff_cold | 42.8 | 49.5 | 60.7 | 10.3 | 1 | 336.4 | 387.5 | 0 |
 | sf | 35.3 | 48.7 | 40.7 | 7.92 | 1 | 270.2 | 519.9 | 0 |
 | fs | 36.5 | 49.0 | 42.0 | 7.53 | 1 | 495.3 | 487.6 | 0 |
 | ff_cold_rhigh | 32.0 | 49.8 | 49.6 | 7.73 | 1 | 227.5 | 314.3 | 0 |
@@ -32,7 +32,7 @@ From `signoff run signoff/ro_steal5_sky130.toml` (signoff 1.6c) on the extracted
 
 The bounding box is 1094 um2, guard rings included. Every stage node sat within 0.45 % of vdd of a rail with en low and 100 ns after a running ring was stopped, and within 0.02 % at every corner but ff_hot_low. There the devices' off current adds 3.4 uA to the 11.0 uA of the bias branches (`enaros/check_disabled.tcl` compares the disabled current with the bias and off current probed on the schematic). Over 20 mismatch samples at typical the duty cycle ran from 45.5 to 51.1 %, and the frequency spread (sigma over mean) was 3.5 %, which meets the stretch row's 5 %. With the review's draw (`signoff sim signoff/ro_steal5_sky130.toml osc --corner tt --seed 2412`, before the sign-off run, at the same sizes) the duty cycle ran from 47.1 to 51.1 % with a spread of 2.9 %.
 
-At tt the jitter bench gave 26.30 ps of period jitter against 26.75 ps from the model, 1.7 % apart, with a numerical floor of 1.63 ps and a noise step of 205 ps. That meets the specification's jitter row (at least 5 ps), model_agreement (within 40 %, 20 % aimed for) and the stretch goal of 20 ps. trnoise does not repeat from run to run, so the figure is one draw, and this run read it back from the jitter cache of a sign-off run of the same decks an hour earlier. The falling edges, which nothing steals from, now carry 83 % of the predicted variance (`doc/first_cut.md`). `doc/model.md` explains the model and its worked example.
+At tt the jitter bench gave 27.37 ps of period jitter against 26.87 ps from the model, 1.8 % apart, with a numerical floor of 0.59 ps and a noise step of 205 ps. That meets the specification's jitter row (at least 5 ps), model_agreement (within 40 %, 20 % aimed for) and the stretch goal of 20 ps. trnoise does not repeat from run to run, so the figure is one draw, drawn afresh in that run (`reused_runs = 0`). The falling edges, which nothing steals from, now carry 83 % of the predicted variance (`doc/first_cut.md`). `doc/model.md` explains the model and its worked example.
 
 With starving_w8 applied, the patched ring ran at 210.2 MHz at tt and 155.7 to 319.7 MHz over the eight corners, outside the window at all but ss_hot (183.4 MHz) and sf_cold_low (the faults check of the same run).
 
@@ -118,21 +118,25 @@ The project needs `signoff`, the sign-off command on the machine's PATH (see `si
 
 ## CI budget
 
-`.ci/run` must end within 60 minutes on two cores. The times below are from one run of 2026-12-25 at commit dfb57fe, on an 8-core machine with `.ci/run` pinned to two cores (`taskset -c 6,7 env -i PATH=... PDK_ROOT=... FLOW_HOME=... HOME=... CI=true bash .ci/run` on a fresh clone of main, with the locked files beside it), while `make study-decision` ran on two other cores, and for single runs on one core.
+`.ci/run` must end within 60 minutes on two cores. The times below are from one run of 2026-12-25 at commit 66dd498, on an 8-core machine with nothing else running and `.ci/run` pinned to two cores (`taskset -c 6,7 env -i PATH=... PDK_ROOT=... PDK=... FLOW_HOME=... PYTHON_EXE=... HOME=... CI=true bash .ci/run` on a fresh clone of main, with the locked files beside it, so with an empty jitter cache).
 
 | Step | Measured | Budget on two cores |
 |---|---|---|
 | Debian packages, where missing | none were missing | 3 min |
-| unit tests (tcltest), the static case at 130 ps and its amplitude fault included | 2 min 26 s | 3 min |
+| unit tests (tcltest), the static case at 130 ps and its amplitude fault included | 2 min 18 s | 3 min |
 | generated netlist and startup bench | under 1 s | 1 min |
-| layout (Magic) | 3 s | 1 min |
-| guard-ring cases (KLayout) | 8 s | 1 min |
-| the generator on the first cut's sizes, with drc and lvs | 8 s | 1 min |
-| signoff run: spec (27 osc, 8 startup, 8 window runs and the jitter bench), lock, drc, lvs, pex, lef, rebuilt and the faults slew_flip, starving_w8 and no_guard_ring | 37 min 55 s | 46 min |
-| ring wiring and bench solver check | 1 s | 1 min |
-| static noise case at the bench's step | 14 s | 1 min |
-| disabled-state check | 14 s | 1 min |
-| margin for SG13G2 | | 1 min |
-| whole `.ci/run` | 41 min 10 s | 60 min |
+| layout (Magic) | 2 s | 1 min |
+| guard-ring cases (KLayout) | 6 s | 1 min |
+| the generator on the first cut's sizes, with drc and lvs | 6 s | 1 min |
+| signoff run: spec (27 osc, 8 startup, 8 window runs and the jitter bench), lock, drc, lvs, pex, lef, rebuilt and the faults slew_flip, starving_w8 and no_guard_ring | 24 min 1 s | 28 min |
+| ring wiring and bench solver check | 2 s | 1 min |
+| static noise case at the bench's step | 13 s | 1 min |
+| disabled-state check | 13 s | 1 min |
+| SG13G2 sign-off on the schematic | not built | 10 min |
+| capped search | not built | 3 min |
+| margin | | 6 min |
+| whole `.ci/run` | 27 min 1 s | 60 min |
 
-The spec check took 2052 s of the sign-off and the faults 222 s. The jitter bench at tt is the largest part of the spec check: the noiseless run, two thresholds and ten fixtures, eight charged runs of about 25 periods at a 20 ps step cap, and four noise runs at the noise step (205 ps). The jitter bench ran for 26 min of the spec check, sharing the two cores with the corner benches. That run drew 27.27 ps of period jitter against 26.75 ps predicted (trnoise does not repeat, so it is one draw). The three faults run side by side. starving_w8 sets their time, since it rebuilds the netlist and layout and runs the spec at every corner, while slew_flip reads every charged and noise run back from the cache and no_guard_ring redraws the layout and runs the guard-ring check. Before the corner ff_hot_low was added, a run beside six other simulations took 46 min 45 s for the sign-off, so the budget leaves little room for a loaded machine, and only a minute for the SG13G2 sign-off. That minute has to come from a faster jitter bench or from moving work to `make studies`. Charging only the rising edges would cut the charged runs by about 40 %, but the decision-span study showed that the falling edges do not follow the plain model at present sizes (design review, D3), so the bench was left as it is. One run on the extracted cell at typical took 9.4 s for osc, 17.9 s for startup and 45 s for window on one core, and a window run at ff_cold 33 s (copies of a CI run's folders before the resize of design review B7 and B8, `taskset -c N ngspice -b run.sp`, four side by side). Of the 27 osc runs, 20 are the mismatch samples of the frequency_spread and duty_mismatch rows.
+The spec check took 1264 s of the sign-off and the faults 176 s. The jitter bench at tt ran for 9 min 34 s of the spec check, sharing the two cores with the corner benches, against 26 min before its charged runs were cut. That run drew 27.37 ps of period jitter against 26.87 ps predicted, with a floor of 0.59 ps and `reused_runs = 0` (trnoise does not repeat, so it is one draw). The slew_flip fault read all six charged and noise runs back from the cache. Alone on two cores the jitter bench took 6 min 32 s, against 14 min 26 s for the bench as it was at c309713 on the same extracted netlist, each with an empty cache (`signoff sim signoff/ro_steal5_sky130.toml jitter --corner tt`, at 62e92d9 and c309713). Of its 392 s, the noiseless run took 27 s, the thresholds and fixtures 7 s, the reference run 9 s, the two charged runs 76 s and the four noise runs 267 s (277 s at c309713, run beside it).
+
+The run leaves 33 minutes for the SG13G2 sign-off and the capped search. The SKY130 and SG13G2 sign-offs together must stay under 42 minutes, so SG13G2 may take up to 18 minutes before its jitter bench falls back to fewer sensitivity cells where h is flat, keeping every edge (design review, Q5). On the schematic of ro_steal5 the jitter bench took 78 to 88 s on two cores. One run on the extracted cell at typical took 9.4 s for osc, 17.9 s for startup and 45 s for window on one core, and a window run at ff_cold 33 s (copies of a CI run's folders before the resize of design review B7 and B8, `taskset -c N ngspice -b run.sp`, four side by side). Of the 27 osc runs, 20 are the mismatch samples of the frequency_spread and duty_mismatch rows. Any change of the block's sizes times `.ci/run` again, because the jitter bench's cost follows the ring's period.

@@ -160,5 +160,15 @@ The noise runs use trtol 2. On the schematic the floor run then gives 0.60 ps ov
 | extracted, the same sizes, after it, two draws | 26.75 | 27.27 and 26.12 | 1.9 and 2.4 | 1.63 |
 | schematic, the same sizes, before it | 16.82 | 17.08 | 1.6 | 1.63 |
 | schematic, the same sizes, after it, two draws | 16.82 | 15.67 and 17.08 | 7.3 and 1.6 | 1.63 |
+| extracted, the first charged runs, fresh draw | 26.75 | 27.85 | 4.0 | 1.63 |
+| extracted, the same at the netlist reader's commit | 26.75 | 26.18 | 2.2 | 1.63 |
+| extracted, the same with the thresholds from the bias mean | 26.75 | 25.95 | 3.1 | 1.63 |
+| extracted, the present charged runs at trtol 1, two draws | 26.87 | 27.23 and 25.15 | 1.3 and 6.8 | 0.53 |
+| extracted, the present bench (trtol 2) | 26.87 | 28.32 | 5.1 | 0.59 |
+| schematic, the present charged runs at trtol 1, three draws | 17.15 | 15.28, 19.37 and 16.42 | 12.2, 11.5 and 4.4 | 0.35 |
+| schematic, the present bench (trtol 2), three draws | 17.19 | 18.44, 16.72 and 18.23 | 6.8, 2.8 and 5.7 | 0.60 |
 
 The first two rows are `signoff sim signoff/ro_steal5_sky130.toml jitter --corner tt`, with and without `--schematic`, on 2026-12-24, on the first cut's sizes, as are the figures of stage 3 above. The fifth row is the sign-off run of the resized block on the same day, whose noise step was 190 ps. Two timed `.ci/run`s of the same commit drew 19.70 and 21.08 ps against the same prediction (5.2 and 1.7 %). The sixth row is the sign-off run of the layout and matching repair, with a noise step of 205 ps. There the falling edges, slowed by the longer bias NMOS, carry 83 % of the predicted variance. The last four rows are of 2026-12-25. The extracted rows are `signoff sim signoff/ro_steal5_sky130.toml jitter --corner tt` at commit 2c3db2a, and the sign-off run of the timed `.ci/run` at dfb57fe and the same `signoff sim` at 724acd3, and the schematic rows the same bench with `--schematic` at 2c3db2a, and at dfb57fe and on the working tree just before it, which wrote the same decks. The change split the bench's model steps into a procedure of their own and changed no deck. On the schematic the floor of 1.63 ps is above a tenth of the 15.67 ps draw, so that run failed the bench's floor check (design review, D2). The third and fourth rows are the bench as first built, in the sign-off run and on the schematic on the same day. Each simulated figure is one trnoise draw. The same noise sources gave 25.8, 27.7 and 26.1 ps over 123 periods each with a reltol of 1e-5, with Gear integration and with T at 34 ps, and 22.6 ps over 162 periods as the bench runs them, so the transient does not depend on those settings by more than its own spread.
+
+The last seven rows are of 2026-12-25, each with no cache or with `build/jitter/cache` deleted first, and every run of the present bench printed `reused_runs = 0`. The three rows of the first charged runs are `bin/enaros jitter` or `signoff sim ... jitter --corner tt` on one extracted netlist, at c309713, at 5028f63 and at d9d011b. The first two give the same per-edge figures to every printed digit. The third moved both thresholds down by 0.4 mV and the prediction from 26.7459 to 26.7475 ps. The present bench's rows are `signoff sim signoff/ro_steal5_sky130.toml jitter --corner tt`, with and without `--schematic`, at b9e16f1 and at 62e92d9. Its prediction on the extracted block is 26.8714 ps, 0.46 % above the first charged runs with the same thresholds. On the schematic it is 17.19 ps against 16.82 ps, 2.2 % above. The floor sits at a twenty-eighth of the lowest schematic draw and at a forty-eighth of the extracted one.
+
