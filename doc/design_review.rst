@@ -333,7 +333,7 @@ Findings against the plan, first from the review of the architecture (R1 to R13)
      - The cells always split into two runs of four. The landing error itself is J4.
      - ``tests/jitter.test`` (decks-eight, decks-odd, decks-one, decks-none).
    * - F4
-     - A reading takes one crossing, which scatters by about 0.2 ps at 82 ps against 0.02 to 0.06 ps at 20 ps, and the phase still settles by about 0.1 to 0.2 ps between one and two periods after a charge, which now falls into the next charge's step. Against the same charges at a 20 ps cap the cells moved 7 % at -3/8 theta and up to 1.8 % inside the span, while the prediction moved 0.07 %. For a ring whose shortest edge is under 50 ps ``jitter::charged_step`` stops the bench, and the first noiseless run keeps a fixed 20 ps cap.
+     - A reading takes one crossing, which scatters by about 0.2 ps at 82 ps against 0.02 to 0.06 ps at 20 ps, and the phase still settles by about 0.1 to 0.2 ps between one and two periods after a charge, which now falls into the next charge's step. Against the same charges at a 20 ps cap the cells moved 7 % at -3/8 theta and up to 1.8 % inside the span, while the prediction moved 0.07 %. For a ring whose shortest edge is under 50 ps the charged runs get no whole picosecond of step cap and the bench stops, and the first noiseless run keeps a fixed 20 ps cap.
      - minor
      - Not fixed. The prediction holds within 0.5 % of the old bench here. A faster ring (the SG13G2 and inverter rings) needs the noiseless run's cap to scale with its edges and a reading averaged over the crossings of the last part of each gap, and stands in ``signoff/pending`` with those styles.
      - The 20 ps comparison in the model document.

@@ -227,15 +227,6 @@ namespace eval jitter {
     variable settle 1.0
 }
 
-# The charged runs' step cap: a fiftieth of the shortest 10 to 90 % edge, in whole picoseconds
-proc jitter::charged_step {edge_times} {
-    set shortest [tcl::mathfunc::min {*}$edge_times]
-    set picoseconds [expr {int(floor($shortest / 50.0 * 1e12 + 1e-6))}]
-    if {$picoseconds < 1} {
-        error "jitter: the shortest edge, [format %.3g $shortest] s, leaves no whole picosecond of step for the charged runs"
-    }
-    return [expr {$picoseconds * 1e-12}]
-}
 
 # Fractions split into two decks of neighbouring cells. The split does not follow --jobs,
 # because where a charge lands depends on the charges before it in its deck, so another
@@ -840,7 +831,7 @@ proc jitter::measure {options {switch ""}} {
     }
 
     # crossing sensitivity, and theta weighted by it
-    set step [jitter::charged_step $edge_times]
+    set step [noise::step $edge_times 50]
     puts [format "jitter: charged runs at a step cap of %.0f ps" [expr {$step * 1e12}]]
     set found [jitter::sensitivity_runs $dir $cache $header $netlist $cell $nodes $edges $fractions \
         $thresholds $period $vdd $step [dict get $options --jobs]]

@@ -14,10 +14,11 @@ proc noise::amplitude {density step} {
     return [expr {sqrt($density / (2.0 * $step))}]
 }
 
-# The noise step: at most a twentieth of the shortest 10 to 90 % edge, in whole picoseconds
-proc noise::step {edges} {
+# The noise step: at most a twentieth of the shortest 10 to 90 % edge, in whole picoseconds.
+# The jitter bench's charged runs take a fiftieth as their step cap.
+proc noise::step {edges {parts 20}} {
     if {[llength $edges] == 0} {
-        error "noise: no edge times to set the noise step from"
+        error "noise: no edge times to set the step from"
     }
     foreach edge $edges {
         if {![string is double -strict $edge] || $edge <= 0} {
@@ -25,9 +26,9 @@ proc noise::step {edges} {
         }
     }
     set shortest [tcl::mathfunc::min {*}$edges]
-    set picoseconds [expr {int(floor($shortest / 20.0 * 1e12 + 1e-6))}]
+    set picoseconds [expr {int(floor($shortest / double($parts) * 1e12 + 1e-6))}]
     if {$picoseconds < 1} {
-        error "noise: the shortest edge, [format %.3g $shortest] s, leaves no whole picosecond of noise step"
+        error "noise: the shortest edge, [format %.3g $shortest] s, leaves no whole picosecond in a ${parts}th of it"
     }
     return [expr {$picoseconds * 1e-12}]
 }

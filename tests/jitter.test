@@ -340,16 +340,16 @@ test fractions {cells of a quarter theta from half a theta before to half a thet
 # charged runs: step cap and deck split
 
 test charged-step-shortest {a fiftieth of the shortest edge, rounded down to whole picoseconds, whichever order the edges come in} -body {
-    list [jitter::charged_step {180e-12 120e-12 260e-12}] [jitter::charged_step {260e-12 180e-12 120e-12}] \
-        [jitter::charged_step {120e-12 260e-12 180e-12}] [jitter::charged_step {149e-12}]
+    list [noise::step {180e-12 120e-12 260e-12} 50] [noise::step {260e-12 180e-12 120e-12} 50] \
+        [noise::step {120e-12 260e-12 180e-12} 50] [noise::step {149e-12} 50]
 } -result {2e-12 2e-12 2e-12 2e-12}
 
 test charged-step-limit {an edge of 50 ps gives 1 ps, and one just under fails for want of a whole picosecond} -body {
-    list [jitter::charged_step {50e-12 300e-12}] [failure { jitter::charged_step {300e-12 49.9e-12} }]
-} -result {1e-12 {error: jitter: the shortest edge, 4.99e-11 s, leaves no whole picosecond of step for the charged runs}}
+    list [noise::step {50e-12 300e-12} 50] [failure { noise::step {300e-12 49.9e-12} 50 }]
+} -result {1e-12 {error: noise: the shortest edge, 4.99e-11 s, leaves no whole picosecond in a 50th of it}}
 
 test charged-step-garbled {no edges fail, and so does an edge that is no number} -body {
-    list [failure { jitter::charged_step {} }] [failure { jitter::charged_step {120e-12 12ps} }]
+    list [failure { noise::step {} 50 }] [failure { noise::step {120e-12 12ps} 50 }]
 } -match glob -result {{error: *} {error: *}}
 
 test decks-eight {8 fractions give two decks of 4 neighbouring cells} -body {

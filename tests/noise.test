@@ -56,7 +56,7 @@ test step-shortest {the shorter of two unequal edges sets the step, in either or
 
 test step-just-under {an edge just under 20 ps leaves no whole picosecond} -body {
     noise::step {19.9e-12 3e-9}
-} -returnCodes error -result {noise: the shortest edge, 1.99e-11 s, leaves no whole picosecond of noise step}
+} -returnCodes error -result {noise: the shortest edge, 1.99e-11 s, leaves no whole picosecond in a 20th of it}
 
 test step-boundary {an edge of exactly 20 whole picoseconds gives that step, just under it one less} {
     list [picoseconds [noise::step 20e-12]] [picoseconds [noise::step 2.62e-9]] [picoseconds [noise::step 2.6199e-9]]
@@ -68,7 +68,7 @@ test step-garbled {a garbled edge fails} -body {
 
 test step-empty {no edges fail} -body {
     noise::step {}
-} -returnCodes error -result {noise: no edge times to set the noise step from}
+} -returnCodes error -result {noise: no edge times to set the step from}
 
 # Raw files
 
