@@ -32,7 +32,7 @@ The bench first put one cell's charges in each of eight runs, two periods apart,
 
 ## The decision span
 
-The figures of this section were made with the bench's first charged runs, eight runs of one cell each at a 20 ps step cap (at 7666a1d, on 2026-12-25). The study has not been run again with the present charged runs, whose outer cells differ from those by up to 37 % (above).
+The tables of this section were made with the bench's first charged runs, eight runs of one cell each at a 20 ps step cap (at 7666a1d, on 2026-12-25). The study was run again with the present charged runs (`make study-decision` at b0a653a, with an empty cache, 6 min 41 s on two cores, `reused_runs = 0`). The mean ratio of 1/h inside the span over I_net came out 1.537, 1.536 and 1.563 on the rising edges as built, held open and with no stealing (1.539, 1.540 and 1.558 before), and 0.930, 0.932 and 0.914 on the falling edges (0.932, 0.931 and 0.925). The predictions were 26.871, 26.904 and 25.734 ps (26.75, 26.84 and 25.60 ps), with 13.4, 13.3 and 5.9 % of the variance on the rising edges. The verdict below stands.
 
 Our working explanation for the gap on the rising edges was that the next stage keeps integrating its input after the crossing, so charge that arrives after the steal window has closed, when the node charges at the unstolen current, still moves the phase. If that held, 1/h would fall toward the fixture's I_net once the window stays open to the end of the edge. `make study-decision` tests it on the extracted block at tt. It runs the bench's fixtures and charged runs on three copies of the extracted netlist:
 
