@@ -227,7 +227,6 @@ namespace eval jitter {
     variable settle 1.0
 }
 
-
 # Fractions split into two decks of neighbouring cells. The split does not follow --jobs,
 # because where a charge lands depends on the charges before it in its deck, so another
 # split would give the same netlist other figures.
