@@ -9,7 +9,8 @@ NETLIST := $(BLOCK)/netlist/schematic/ro_steal5.sky130.spice
 BUILD := build/ro_steal5
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all netlist benches layout check-guard-ring guard-ring-cases generator-first-cut signoff wiring test study-window study-decision studies clean
+.PHONY: all netlist benches layout check-guard-ring guard-ring-cases generator-first-cut signoff wiring test \
+	study-window study-decision study-inv5 study-starved5 study-blocks studies clean
 
 all: signoff
 
@@ -20,8 +21,10 @@ benches: benches/startup.spice
 benches/startup.spice: benches/startup.tcl enaros/netlist.tcl $(NETLIST)
 	tclsh benches/startup.tcl $(NETLIST) $@
 
-$(NETLIST): enaros/render.tcl kits/sky130.tcl styles/stealing.tcl $(BLOCK)/sizes.sky130.tcl
-	tclsh enaros/render.tcl sky130 stealing ro_steal5 $@
+STYLE_FILES := bin/enaros enaros/render.tcl kits/sky130.tcl styles/shared.tcl
+
+$(NETLIST): $(STYLE_FILES) styles/stealing.tcl $(BLOCK)/sizes.sky130.tcl
+	bin/enaros render --kit sky130 --style stealing --sizes $(BLOCK)/sizes.sky130.tcl --out $@
 
 layout: $(BUILD)/ro_steal5.gds
 
@@ -33,8 +36,8 @@ $(BUILD)/ro_steal5.gds: $(BLOCK)/layout.tcl layout/generator.tcl enaros/netlist.
 FIRST_CUT := build/first_cut
 generator-first-cut:
 	mkdir -p $(FIRST_CUT)
-	tclsh enaros/render.tcl sky130 stealing ro_steal5 $(FIRST_CUT)/ro_steal5.sky130.spice \
-		tests/cases/layout/first_cut.sizes.tcl
+	bin/enaros render --kit sky130 --style stealing --sizes tests/cases/layout/first_cut.sizes.tcl \
+		--out $(FIRST_CUT)/ro_steal5.sky130.spice
 	LAYOUT_NETLIST=$(FIRST_CUT)/ro_steal5.sky130.spice LAYOUT_BUILD=$(FIRST_CUT) \
 		magic -dnull -noconsole -rcfile $(MAGICRC) $(BLOCK)/layout.tcl < /dev/null
 	signoff run signoff/generator_first_cut.toml --only drc,lvs
@@ -70,8 +73,49 @@ study-window: benches layout
 study-decision: benches layout
 	signoff sim signoff/study_decision.toml decision --corner tt
 
+# The study blocks of the other two styles, rendered as the cell ro_steal5 so that the shared
+# benches and the specification's area row judge them; signed off by make studies, not in CI
+INV := blocks/ro_inv5
+INV_NETLIST := $(INV)/netlist/schematic/ro_inv5.sky130.spice
+STARVED := blocks/ro_starved5
+STARVED_NETLIST := $(STARVED)/netlist/schematic/ro_starved5.sky130.spice
+
+$(INV_NETLIST): $(STYLE_FILES) styles/inverter.tcl $(INV)/sizes.sky130.tcl
+	mkdir -p $(dir $@)
+	bin/enaros render --kit sky130 --style inverter --sizes $(INV)/sizes.sky130.tcl --out $@
+
+$(STARVED_NETLIST): $(STYLE_FILES) styles/starved.tcl $(STARVED)/sizes.sky130.tcl
+	mkdir -p $(dir $@)
+	bin/enaros render --kit sky130 --style starved --sizes $(STARVED)/sizes.sky130.tcl --out $@
+
+build/ro_inv5/ro_steal5.gds: $(INV)/layout.tcl layout/generator.tcl enaros/netlist.tcl $(INV_NETLIST)
+	mkdir -p build/ro_inv5
+	magic -dnull -noconsole -rcfile $(MAGICRC) $(INV)/layout.tcl < /dev/null
+
+build/ro_starved5/ro_steal5.gds: $(STARVED)/layout.tcl layout/generator.tcl enaros/netlist.tcl $(STARVED_NETLIST)
+	mkdir -p build/ro_starved5
+	magic -dnull -noconsole -rcfile $(MAGICRC) $(STARVED)/layout.tcl < /dev/null
+
+# each study block's startup bench probes its own stage nodes
+build/ro_inv5/startup.spice: benches/startup.tcl enaros/netlist.tcl $(INV_NETLIST)
+	mkdir -p build/ro_inv5
+	tclsh benches/startup.tcl $(INV_NETLIST) $@
+
+build/ro_starved5/startup.spice: benches/startup.tcl enaros/netlist.tcl $(STARVED_NETLIST)
+	mkdir -p build/ro_starved5
+	tclsh benches/startup.tcl $(STARVED_NETLIST) $@
+
+study-inv5: build/ro_inv5/ro_steal5.gds build/ro_inv5/startup.spice
+	signoff run signoff/ro_inv5_sky130.toml
+
+study-starved5: build/ro_starved5/ro_steal5.gds build/ro_starved5/startup.spice
+	signoff run signoff/ro_starved5_sky130.toml
+
+# the two study blocks, each a whole sign-off with its jitter bench
+study-blocks: study-inv5 study-starved5
+
 # every study that is too long for CI
-studies: study-window study-decision
+studies: study-window study-decision study-blocks
 
 clean:
 	rm -rf build

@@ -1,6 +1,28 @@
-# Current-stealing delay cell and the ring, bias and buffer around it
+# Current-stealing delay cell: ro_steal5's stage, a starved main inverter whose rising output
+# loses part of its charging current to a switch while it passes the next stage's threshold
 
-namespace eval stealing {}
+source [file join [file dirname [file normalize [info script]]] shared.tcl]
+
+namespace eval stealing {
+    # The sizes that the search varies: the starving width and length, which set the charging
+    # current against the bias, and the stolen share of it
+    variable free {w_starve l_starve steal_ratio}
+    # Every other size keeps ro_steal5's hand size (doc/first_cut.md). Both starving devices take
+    # their width from w_starve, the PMOS at p_ratio times it, and no bias device does (rule R1);
+    # the limiter and the opening path's starving device follow it at steal_ratio and ctl_ratio.
+    variable rules {
+        l_min 0.15  p_ratio 1.5  w_main_n 1.25  w_main_p 2.5  w_switch 0.42  ctl_ratio 1.5
+        w_ctl_p 1.0  w_logic_n 0.42  w_logic_p 0.42  w_detect_p 2.0  w_detect_n 0.42
+        l_detect_n 2.0  l_release 0.5  r_length 39  l_bias 1.5  w_bias_n 3.0  w_bias_p 7.5
+        w_buf2_n 0.42  w_buf2_p 0.84  w_buf3_n 0.84  w_buf3_p 1.68
+    }
+    # 6 x 3 x 4 = 72 points
+    variable grid {
+        w_starve    {1.0 1.5 2.2 3.0 4.4 6.0}
+        l_starve    {0.5 1.0 2.0}
+        steal_ratio {0.2 0.3 0.45 0.6}
+    }
+}
 
 # One stage. The enable stage swaps the main inverter for a NAND, whose
 # enable device sits at the output so that the inner node rests at vss when disabled.
@@ -37,47 +59,26 @@ set stealing::inverter {xmp out in p1 vdd $pmos w=${w_main_p} l=${l_min}
 xmn out in n1 vss $nmos w=${w_main_n} l=${l_min}
 }
 
+# The buffer's first inverter: a copy of the starved main inverter
+set stealing::first {xmos1 o1 vbp vdd vdd $pmos w=${w_starve_p} l=${l_starve}
+xmo1p buf1 ring5 o1 vdd $pmos w=${w_main_p} l=${l_min}
+xmo1n buf1 ring5 o2 vss $nmos w=${w_main_n} l=${l_min}
+xmos2 o2 vbn vss vss $nmos w=${w_starve} l=${l_starve}
+}
+
 set stealing::nand {xmp out in p1 vdd $pmos w=${w_main_p} l=${l_min}
 xmpe out en p1 vdd $pmos w=${w_main_p} l=${l_min}
 xmne out en ne vss $nmos w=${w_main_n} l=${l_min}
 xmn ne in n1 vss $nmos w=${w_main_n} l=${l_min}
 }
 
-# The ring. The bias runs while en is low, so the NAND's fixed output settles every node at a rail.
-set stealing::ring {
-.subckt ${cell} en out vdd vss
-xstage1 ring5 en ring1 vbp vbn vdd vss ${cell}_stage_en
-xstage2 ring1 ring2 vbp vbn vdd vss ${cell}_stage
-xstage3 ring2 ring3 vbp vbn vdd vss ${cell}_stage
-xstage4 ring3 ring4 vbp vbn vdd vss ${cell}_stage
-xstage5 ring4 ring5 vbp vbn vdd vss ${cell}_stage
-
-* bias: xhigh resistor into a diode NMOS, mirrored to the PMOS side. The bias devices are
-* longer than the starving devices, because their mismatch moves every stage at once.
-xrbias vdd vbn vss $resistor l=${r_length}
-xmbd vbn vbn vss vss $nmos w=${w_bias_n} l=${l_bias}
-xmbm vbp vbn vss vss $nmos w=${w_bias_n} l=${l_bias}
-xmbp vbp vbp vdd vdd $pmos w=${w_bias_p} l=${l_bias}
-
-* buffer: the first inverter copies a stage's starved main inverter, so its threshold is the ring's
-xmos1 o1 vbp vdd vdd $pmos w=${w_starve_p} l=${l_starve}
-xmo1p buf1 ring5 o1 vdd $pmos w=${w_main_p} l=${l_min}
-xmo1n buf1 ring5 o2 vss $nmos w=${w_main_n} l=${l_min}
-xmos2 o2 vbn vss vss $nmos w=${w_starve} l=${l_starve}
-xmo2p buf2 buf1 vdd vdd $pmos w=${w_buf2_p} l=${l_min}
-xmo2n buf2 buf1 vss vss $nmos w=${w_buf2_n} l=${l_min}
-xmo3p out buf2 vdd vdd $pmos w=${w_buf3_p} l=${l_min}
-xmo3n out buf2 vss vss $nmos w=${w_buf3_n} l=${l_min}
-.ends
-}
-
-# Netlist text of a whole block from a kit and a sizes dict
-proc stealing::render {kit sizes cell} {
+# Netlist text of a whole block from a kit and the sizes of a sizes file
+proc stealing::render {kit given cell} {
     dict for {key value} $kit { set $key $value }
-    dict for {key value} $sizes { set $key $value }
-    set w_starve_p [snap [expr {$p_ratio * $w_starve}] $grid]
-    set w_limit [snap [expr {$steal_ratio * $w_starve}] $grid]
-    set w_ctl_starve [snap [expr {$ctl_ratio * $w_starve}] $grid]
+    dict for {key value} [shared::sizes stealing $given] { set $key $value }
+    set w_starve_p [shared::snap [expr {$p_ratio * $w_starve}] $grid]
+    set w_limit [shared::snap [expr {$steal_ratio * $w_starve}] $grid]
+    set w_ctl_starve [shared::snap [expr {$ctl_ratio * $w_starve}] $grid]
     set main [subst -nocommands $stealing::inverter]
     set suffix ""
     set enport ""
@@ -86,11 +87,9 @@ proc stealing::render {kit sizes cell} {
     set suffix _en
     set enport "en "
     append text [subst -nocommands $stealing::stage]
-    append text [subst -nocommands $stealing::ring]
+    set bias_nets "vbp vbn "
+    set bias [subst -nocommands $shared::bias]
+    set first [subst -nocommands $stealing::first]
+    append text [subst -nocommands $shared::ring]
     return $text
-}
-
-proc stealing::snap {value grid} {
-    set steps [expr {round($value / $grid)}]
-    return [format %.3f [expr {$steps * $grid}]]
 }

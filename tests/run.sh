@@ -36,7 +36,7 @@ fresh() {
 netlist=blocks/ro_steal5/netlist/schematic/ro_steal5.sky130.spice
 
 step unit tclsh tests/all.tcl
-step netlist-fresh sh -c "tclsh enaros/render.tcl sky130 stealing ro_steal5 build/tests/ro_steal5.sky130.spice && cmp $netlist build/tests/ro_steal5.sky130.spice"
+step netlist-fresh sh -c "bin/enaros render --kit sky130 --style stealing --sizes blocks/ro_steal5/sizes.sky130.tcl --out build/tests/ro_steal5.sky130.spice && cmp $netlist build/tests/ro_steal5.sky130.spice"
 step startup-fresh sh -c "tclsh benches/startup.tcl $netlist build/tests/startup.spice && cmp benches/startup.spice build/tests/startup.spice"
 step layout make layout
 step guard-ring make guard-ring-cases
