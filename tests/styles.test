@@ -1,0 +1,101 @@
+package require tcltest
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root enaros netlist.tcl]
+source [file join $root enaros ngspice.tcl]
+source [file join $root enaros render.tcl]
+source [file join $root benches startup.tcl]
+set cases [file join $root tests cases styles]
+set work [file join $root build tests styles]
+file mkdir $work
+
+set blocks {
+    inverter blocks/ro_inv5/sizes.sky130.tcl
+    starved  blocks/ro_starved5/sizes.sky130.tcl
+    stealing blocks/ro_steal5/sizes.sky130.tcl
+}
+
+proc render_to {style sizes kit} {
+    set path [file join $::work $style.$kit.spice]
+    render::main [list --kit $kit --style $style --sizes [file join $::root $sizes] --out $path]
+    return $path
+}
+
+# Render of each style
+foreach {style sizes} $blocks {
+    test render-$style "the $style style renders on sky130 as ro_steal5 with ring1 to ring5" {
+        set circuit [netlist::read [render_to $style $sizes sky130]]
+        set nodes [netlist::nodes $circuit ro_steal5]
+        list [netlist::ports $circuit ro_steal5] \
+            [lmap k {1 2 3 4 5} {expr {"ring$k" in $nodes}}] \
+            [expr {"en" in [netlist::ports $circuit ro_steal5_stage_en]}]
+    } {{en out vdd vss} {1 1 1 1 1} 1}
+
+    test no-multiplier-$style "the $style style puts no m= on any element" {
+        regexp -nocase {\sm\s*=} [ngspice::slurp [render_to $style $sizes sky130]]
+    } 0
+
+    test nokit-$style "the $style style refuses a kit that has no kit file" -body {
+        render_to $style $sizes nokit
+    } -returnCodes error -result "render: no kit file for 'nokit'"
+
+    test grid-$style "the $style style searches two to four free sizes on a few hundred points" {
+        namespace eval ::render::probe {}
+        render::style $style
+        set names [dict keys [set ${style}::grid]]
+        list [expr {$names eq [set ${style}::free]}] [expr {[llength $names] >= 2 && [llength $names] <= 4}] \
+            [expr {[llength [shared::grid $style]] <= 300}]
+    } {1 1 1}
+}
+
+# Sizes files that must be refused
+test sizes-missing {a sizes file without a free size is refused} -body {
+    render::text sky130 inverter [file join $cases inverter_missing.sizes.tcl] ro_steal5
+} -returnCodes error -result "sizes: style inverter needs the free size w_p"
+
+test sizes-unknown {a sizes file with a size the style lacks is refused} -body {
+    render::text sky130 inverter [file join $cases inverter_unknown.sizes.tcl] ro_steal5
+} -returnCodes error -result "sizes: style inverter has no size w_starve"
+
+test sizes-garbled {a size that is not a number is refused} -body {
+    render::text sky130 starved [file join $cases starved_garbled.sizes.tcl] ro_steal5
+} -returnCodes error -match glob -result "sizes: w_starve = '1.2u' is not a positive number"
+
+test sizes-unset {a sizes file that sets no sizes is refused} -body {
+    render::text sky130 starved [file join $cases starved_unset.sizes.tcl] ro_steal5
+} -returnCodes error -match glob -result "render: *starved_unset.sizes.tcl sets no sizes*"
+
+test sizes-no-file {a missing sizes file is refused} -body {
+    render::text sky130 starved [file join $cases none.sizes.tcl] ro_steal5
+} -returnCodes error -match glob -result "render: no sizes file *none.sizes.tcl"
+
+test style-unknown {a style with no style file is refused} -body {
+    render::text sky130 crossed [file join $root blocks ro_inv5 sizes.sky130.tcl] ro_steal5
+} -returnCodes error -result "render: no style 'crossed'"
+
+test sizes-rule-override {a sizes file may set a ruled size, and the rule fills the rest} {
+    render::style starved
+    set merged [shared::sizes starved {w_starve 1 l_starve 0.5 w_main_n 0.42 r_length 50}]
+    list [dict get $merged r_length] [dict get $merged l_bias]
+} {50 1.5}
+
+# Disabled state at tt: with en low every stage node sits within 5 % of vdd of a rail
+source [file join $root kits sky130.tcl]
+foreach {style sizes} $blocks {
+    test disabled-$style "the $style style rests with every node at a rail when disabled at tt" {
+        set netlist [render_to $style $sizes sky130]
+        set probes [startup::probes_of $netlist ro_steal5 {vbn vbp}]
+        set lines [list "* disabled state of the $style style"]
+        lappend lines {*}[ngspice::header [kit_models {process tt}] {temp 27 vdd 1.8} $netlist]
+        lappend lines "xdut en out vdd 0 ro_steal5" "vdd vdd 0 {vdd}" "ven en 0 0" "cload out 0 20f" \
+            ".option klu" ".control" "op" "let supply = v(vdd)" "let half = supply / 2"
+        lappend lines {*}[split [startup::worst $probes op] \n]
+        lappend lines "let off_level_pct = 100 * worst / supply" "let probes = [llength $probes]" \
+            "print off_level_pct probes" ".endc" ".end"
+        set figures [ngspice::run [file join $::work disabled_$style] [join $lines \n]]
+        list [expr {[dict get $figures off_level_pct] < 5.0}] [expr {[dict get $figures probes] >= 8}]
+    } {1 1}
+}
+
+cleanupTests
