@@ -287,6 +287,15 @@ proc channel_reach {records} {
     return $reach
 }
 
+# Whether a row has a device with its gate or a diffusion on the row's bias line
+proc uses_line {records} {
+    foreach record $records {
+        if {[dict get $record far_gate]} { return 1 }
+        if {[lsearch -index 0 [dict get $record columns] far] >= 0} { return 1 }
+    }
+    return 0
+}
+
 # How far the far-side pads of a row reach past its diffusions
 proc far_overhang {records} {
     set overhang 0
@@ -870,9 +879,9 @@ proc row_order {groups} {
     return [list $nmos_order $pmos_order]
 }
 
-# Whole block: both rows from the flattened netlist, the bias resistor below the NMOS row,
-# the channel, rings, rails and pins. Signal pins are channel nets, in the schematic's port
-# order, ahead of vdd and vss.
+# Whole block: both rows from the flattened netlist, the bias resistor below the NMOS row
+# where the block has one (an empty name for none), the channel, rings, rails and pins. Signal
+# pins are channel nets, in the schematic's port order, ahead of vdd and vss.
 proc draw_block {block netlist_path nmos_order pmos_order resistor pins} {
     global rule devices generated
     dict for {key value} $rule { set $key $value }
@@ -890,35 +899,50 @@ proc draw_block {block netlist_path nmos_order pmos_order resistor pins} {
     shape_devices rows
 
     # Resistor
-    set res_device [dict get $devices $resistor]
-    if {[lsort [lrange [dict get $res_device nets] 0 1]] ne {vbn vdd}} {
-        error "$resistor must join vdd and vbn; the plan has its ends there"
+    if {$resistor ne ""} {
+        set res_device [dict get $devices $resistor]
+        if {[lsort [lrange [dict get $res_device nets] 0 1]] ne {vbn vdd}} {
+            error "$resistor must join vdd and vbn; the plan has its ends there"
+        }
+        set res_length [dict get $res_device params l]
+        lassign [generate $resistor [dict get $res_device model] [list l $res_length guard 0]] \
+            res_instance res_cell res_geometry
+        lassign [dict get $res_geometry xpc] rx0 ry0 rx1 ry1
+        lassign [dict get $res_geometry m1] mx0 my0 mx1 my1
+        set res_half_length $ry1
+        set res_half_width $rx1
+        set res_pad_end $my1
+        set res_pad_half_width $mx1
     }
-    set res_length [dict get $res_device params l]
-    lassign [generate $resistor [dict get $res_device model] [list l $res_length guard 0]] \
-        res_instance res_cell res_geometry
-    lassign [dict get $res_geometry xpc] rx0 ry0 rx1 ry1
-    lassign [dict get $res_geometry m1] mx0 my0 mx1 my1
-    set res_half_length $ry1
-    set res_half_width $rx1
-    set res_pad_end $my1
-    set res_pad_half_width $mx1
+
+    # Bias lines in use
+    foreach kind {n p} {
+        set line_used($kind) [uses_line [dict get $rows $kind]]
+    }
+    if {$resistor ne ""} { set line_used(n) 1 }
 
     # Horizontal plan
-    # The vdd end of the resistor rises in metal 1 through the channel to the PMOS ring;
-    # its column sits left of the rows, so the vbn line and all stubs start right of it.
     set ring_inner $ring_width
-    set res_left [expr {$ring_inner + $res_gap}]
-    set res_x [expr {$res_left + $res_half_length}]
-    set riser_x0 [expr {$res_x - $res_pad_end}]
-    set riser_x1 [expr {$riser_x0 + $m1_stub}]
-    set riser_centre [expr {($riser_x0 + $riser_x1) / 2}]
     set nmos_start [dict create diff [expr {$ring_inner + $ring_gap}] \
-        poly [expr {$ring_inner + $ring_gap}] m1 [expr {$riser_x1 + $m1_space}]]
+        poly [expr {$ring_inner + $ring_gap}] m1 [expr {$ring_inner + $ring_gap}]]
     set pmos_inner [expr {$well_margin + $ring_width}]
     set pmos_start [dict create diff [expr {$pmos_inner + $ring_gap}] \
         poly [expr {$pmos_inner + $ring_gap}] m1 [expr {$pmos_inner + $ring_gap}]]
-    set above [place_rows rows [dict create n $nmos_start p $pmos_start] [list [list $riser_centre vdd]]]
+    set blocked {}
+    set right 0
+    # The vdd end of the resistor rises in metal 1 through the channel to the PMOS ring;
+    # its column sits left of the rows, so the vbn line and all stubs start right of it.
+    if {$resistor ne ""} {
+        set res_left [expr {$ring_inner + $res_gap}]
+        set res_x [expr {$res_left + $res_half_length}]
+        set riser_x0 [expr {$res_x - $res_pad_end}]
+        set riser_x1 [expr {$riser_x0 + $m1_stub}]
+        set riser_centre [expr {($riser_x0 + $riser_x1) / 2}]
+        dict set nmos_start m1 [expr {$riser_x1 + $m1_space}]
+        lappend blocked [list $riser_centre vdd]
+        set right [expr {$res_x + $res_half_length + $res_gap}]
+    }
+    set above [place_rows rows [dict create n $nmos_start p $pmos_start] $blocked]
 
     # Channel nets and their spans
     set spans {}
@@ -940,11 +964,18 @@ proc draw_block {block netlist_path nmos_order pmos_order resistor pins} {
     lassign [assign_tracks $spans $above $track_gap] tracks track_count
 
     # Vertical plan, bottom to top
-    set res_y [expr {$ring_width + $res_gap + $res_half_width}]
-    set line_n_y0 [expr {$res_y + $res_half_width + $res_line_gap}]
-    set line_n_y1 [expr {$line_n_y0 + $line_width}]
+    set floor [expr {$ring_width + $ring_gap}]
+    if {$resistor ne ""} {
+        set res_y [expr {$ring_width + $res_gap + $res_half_width}]
+        set floor [expr {$res_y + $res_half_width + $res_line_gap}]
+    }
     set lift [far_overhang [dict get $rows n]]
-    set nmos_y [expr {$line_n_y1 - 10 + $lift}]
+    set nmos_y [expr {$floor + $lift}]
+    if {$line_used(n)} {
+        set line_n_y0 $floor
+        set line_n_y1 [expr {$line_n_y0 + $line_width}]
+        set nmos_y [expr {$line_n_y1 - 10 + $lift}]
+    }
     set nmos_top [expr {$nmos_y + [channel_reach [dict get $rows n]]}]
     set nmos_ring_y1 [expr {$nmos_top + $ring_gap + $ring_width}]
     set track_y0 [expr {$nmos_top + $via / 2 + $via_end + $m1_space}]
@@ -956,9 +987,12 @@ proc draw_block {block netlist_path nmos_order pmos_order resistor pins} {
     set pmos_ring_y0 [expr {$pmos_bottom - $ring_gap - $ring_width}]
     set pmos_y [expr {$pmos_bottom + $pmos_height}]
     set lift [far_overhang [dict get $rows p]]
-    set line_p_y0 [expr {$pmos_y + $lift - 10}]
-    set line_p_y1 [expr {$line_p_y0 + $line_width}]
-    set pmos_top $line_p_y1
+    set pmos_top [expr {$pmos_y + $lift}]
+    if {$line_used(p)} {
+        set line_p_y0 [expr {$pmos_y + $lift - 10}]
+        set line_p_y1 [expr {$line_p_y0 + $line_width}]
+        set pmos_top $line_p_y1
+    }
     foreach record [dict get $rows p] {
         set geometry [dict get $record geometry]
         set diff_y1 [lindex [dict get $geometry diff] 3]
@@ -967,7 +1001,6 @@ proc draw_block {block netlist_path nmos_order pmos_order resistor pins} {
     set pmos_ring_y1 [expr {$pmos_top + $ring_gap + $ring_width}]
 
     # Right edge
-    set right [expr {$res_x + $res_half_length + $res_gap}]
     foreach kind {n p} {
         set margin [expr {$kind eq "n" ? 0 : $well_margin}]
         foreach record [dict get $rows $kind] {
@@ -994,7 +1027,9 @@ proc draw_block {block netlist_path nmos_order pmos_order resistor pins} {
             place_cell [dict get $record cell] [dict get $record instance] [dict get $record x] $y
         }
     }
-    place_cell $res_cell $res_instance $res_x $res_y 90
+    if {$resistor ne ""} {
+        place_cell $res_cell $res_instance $res_x $res_y 90
+    }
 
     # Wiring of each device: rail vias, far line stubs, channel stubs
     set half_stub [expr {$m1_stub / 2}]
@@ -1117,18 +1152,24 @@ proc draw_block {block netlist_path nmos_order pmos_order resistor pins} {
     }
 
     # Resistor ends: vbn onto the NMOS line, vdd up to the PMOS ring
-    set connector_x1 [expr {$res_x + $res_pad_end}]
-    set connector_x0 [expr {$connector_x1 - $m1_stub}]
-    paint_box m1 $connector_x0 [expr {$res_y - $res_pad_half_width}] $connector_x1 [expr {$line_n_y0 + 10}]
-    lappend line_span(n) $connector_x0 $connector_x1
-    set ring_core_y0 [expr {$pmos_ring_y0 + ($ring_width - $ring_core) / 2}]
-    paint_box m1 $riser_x0 [expr {$res_y - $res_pad_half_width}] $riser_x1 [expr {$ring_core_y0 + $ring_core + 12}]
-    paint_box mcon [expr {$riser_centre - $mcon / 2}] $ring_core_y0 [expr {$riser_centre + $mcon / 2}] \
-        [expr {$ring_core_y0 + $ring_core}]
+    if {$resistor ne ""} {
+        set connector_x1 [expr {$res_x + $res_pad_end}]
+        set connector_x0 [expr {$connector_x1 - $m1_stub}]
+        paint_box m1 $connector_x0 [expr {$res_y - $res_pad_half_width}] $connector_x1 [expr {$line_n_y0 + 10}]
+        lappend line_span(n) $connector_x0 $connector_x1
+        set ring_core_y0 [expr {$pmos_ring_y0 + ($ring_width - $ring_core) / 2}]
+        paint_box m1 $riser_x0 [expr {$res_y - $res_pad_half_width}] $riser_x1 [expr {$ring_core_y0 + $ring_core + 12}]
+        paint_box mcon [expr {$riser_centre - $mcon / 2}] $ring_core_y0 [expr {$riser_centre + $mcon / 2}] \
+            [expr {$ring_core_y0 + $ring_core}]
+    }
 
     # Bias lines
-    paint_box m1 [tcl::mathfunc::min {*}$line_span(n)] $line_n_y0 [tcl::mathfunc::max {*}$line_span(n)] $line_n_y1
-    paint_box m1 [tcl::mathfunc::min {*}$line_span(p)] $line_p_y0 [tcl::mathfunc::max {*}$line_span(p)] $line_p_y1
+    if {$line_used(n)} {
+        paint_box m1 [tcl::mathfunc::min {*}$line_span(n)] $line_n_y0 [tcl::mathfunc::max {*}$line_span(n)] $line_n_y1
+    }
+    if {$line_used(p)} {
+        paint_box m1 [tcl::mathfunc::min {*}$line_span(p)] $line_p_y0 [tcl::mathfunc::max {*}$line_span(p)] $line_p_y1
+    }
 
     # Channel tracks
     dict for {net span} $spans {
