@@ -75,6 +75,8 @@ trnoise does not repeat from run to run in this ngspice, whatever the seed, so p
 
 The layout generator (`layout/generator.tcl`, Magic Tcl) draws every device with the kit's generator at `guard 0` in one NMOS and one PMOS row, routes the channel between them in metal 2, and draws the guard rings, the rails and the pins. A block's script (`blocks/ro_steal5/layout.tcl`) gives it the netlist, the device order within each stage and the order of the stages. The stages of `ro_steal5` are placed 1 5 2 4 3, with the buffer at stage 1's end, so that no ring node runs back along the block. `make wiring` sums each node's wiring capacitors in the sign-off's extracted netlist and requires `ring1` to `ring5`, and the opening nodes `xstage1_a` to `xstage5_a`, each within 15 % of their group's mean. It also checks each sum against an ngspice AC run of that net alone, which checks the summing and the reading of the values, not the extraction. The sums come from the project's one netlist reader (`enaros/netlist.tcl`), which the jitter bench's fixtures also use. A net's pieces are the nodes named after it or after it with `__` and a suffix, and a node that two listed nets could own goes to the longer name. A capacitor counts once on each listed net that it touches and not at all between two pieces of one net, a listed net with no piece fails, and values are read as ngspice reads element values (`10mil` reads 2.54e-4, `1meg` 1e6 and `1m` 1e-3). `make generator-first-cut` draws the block from the first cut's sizes with the same script and runs drc and lvs on it. Both run in `make test`. `doc/first_cut.md` gives the wiring of both placements.
 
+The study blocks of the other two styles have scripts of the same form, `blocks/ro_inv5/layout.tcl` and `blocks/ro_starved5/layout.tcl`, and each draws the cell `ro_steal5` into `build/ro_inv5` or `build/ro_starved5`. The inverter style has no bias, so its script gives the generator no resistor, and the generator then draws no resistor and draws a bias line only where a device reaches it. On the present sizes both study blocks passed drc, lvs and the guard-ring check. So did the inverter block at every combination of l_ring 1.0 and 8.0, w_n 0.42 and 0.84 and w_p 0.84 and 1.68, and the starved block at every combination of w_starve 0.42 and 4.4, l_starve 0.5 and 2.0 and w_main_n 0.42 and 1.25. In the starved block every ring node's wiring lies within 11 % of the mean. In the inverter block ring5 lies 46 % above it, because the buffer's first inverter puts a second pair of long gates on that node.
+
 ## Guard rings and planted faults
 
 Extraction does not see a missing guard ring, so `checks/guard_ring.py` reads the built GDS and the schematic (`make check-guard-ring` runs it on the block). It traces every p+ and n+ tap ring through its contacts and metal, and takes the rings on the net labelled `vss`, and the n+ rings on the net labelled `vdd` inside an n-well. Every NMOS diffusion must lie in the hole of such a p+ ring and every PMOS diffusion in the hole of such an n+ ring within its own well. A device is the set of gates on one diffusion island that share a gate net, and the count of each type must equal the schematic's. The check prints each device outside a ring and exits 1. It stops with exit 2 on an empty layout, a missing top cell, a missing label, a label that names two unjoined nets, one net that carries both supply labels, and an unreadable layout or schematic. Only labels of the top cell name nets, and rings that meet only at a corner do not count as closed.
@@ -108,6 +110,7 @@ The project needs `signoff`, the sign-off command on the machine's PATH (see `si
 | `styles/stealing.tcl` | the stage template, the ring, the bias and the buffer |
 | `layout/generator.tcl` | the layout generator (Magic): rows, channel routing, guard rings, rails and pins from a netlist and row orders |
 | `blocks/ro_steal5/` | sizes, `layout.tcl` (the row orders for the generator), the rendered netlist and the LEF |
+| `blocks/ro_inv5/`, `blocks/ro_starved5/` | the study blocks of the inverter and current-starved styles: sizes, `layout.tcl` and the rendered netlist |
 | `bin/enaros` | the command: `enaros jitter` (the jitter bench), `enaros decision` (the decision-span study), `enaros noise-static` (the static noise case) and `enaros wiring` (each net's wiring capacitance in an extracted netlist) |
 | `enaros/` | the Tcl package: netlist rendering, the netlist reader (`netlist.tcl`, which every part that reads a SPICE netlist calls), limits reader, ngspice runs, waveform tables and crossings, stage fixtures, jitter model, trnoise sizing, jitter bench, static noise case, disabled-state check, window measurement, wiring sums, decision-span study |
 | `benches/` | the osc bench, the generated startup bench and the window bench |
