@@ -1,6 +1,6 @@
 # ro_inv5: the plain inverter style on SKY130, sized by hand (doc/styles.md)
 set sizes {
-    l_ring 4.0
+    l_ring 1.4
     w_n    0.42
-    w_p    0.84
+    w_p    1.26
 }
