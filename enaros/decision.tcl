@@ -70,6 +70,16 @@ proc decision::cut {text cell stages} {
     return [join $output \n]
 }
 
+# The study covers the steal windows only, so every stage of the schematic needs its switch gate
+proc decision::switched {schematic cell} {
+    set circuit [netlist::read $schematic]
+    foreach subckt [list ${cell}_stage_en ${cell}_stage] {
+        if {![dict get [jitter::stage_kind $circuit $subckt] switch]} {
+            error "decision: $subckt in $schematic has no stealing switch (no node vc), and the study is of the steal windows only"
+        }
+    }
+}
+
 # Mean of 1/h over the cells between the input's crossing and the output's, over I_net
 proc decision::ratio {edge count} {
     set inside [lrange [dict get $edge sensitivity] [expr {$count / 2}] [expr {$count / 2 + $count - 1}]]
@@ -100,6 +110,7 @@ proc decision::run {options} {
     set cell [dict get $options --cell]
     set count [dict get $options --cells]
     set text [ngspice::slurp [dict get $options --netlist]]
+    decision::switched [dict get $options --schematic] $cell
     file mkdir $dir
 
     set jitter::reused 0

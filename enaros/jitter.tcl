@@ -7,7 +7,7 @@ namespace eval jitter {
     variable stages 5
     variable defaults {
         --netlist "" --header "" --cell "" --schematic "" --dir ""
-        --periods 160 --runs 3 --floor-periods 50 --skip 10 --jobs 2 --cache "" --cells 4
+        --periods 160 --runs 3 --floor-periods 50 --skip 10 --jobs 2 --cache "" --cells 4 --after 0.5
     }
     variable reused 0
     variable counted 0
@@ -44,12 +44,40 @@ proc jitter::options {argv} {
     if {[dict get $options --cells] % 2} {
         error "jitter: --cells wants an even count, not [dict get $options --cells]"
     }
+    set after [dict get $options --after]
+    set reach [expr {[string is double -strict $after] ? $after * [dict get $options --cells] : 0}]
+    if {$reach <= 0 || abs($reach - round($reach)) > 1e-9} {
+        error "jitter: --after wants a positive whole number of cells of 1/[dict get $options --cells] theta, not '$after'"
+    }
     return $options
 }
 
-# The probes of the ring and each stage's switch gate, as the netlist names them. A flat
-# (extracted) netlist names a stage's inner net xstage1_vc, a hierarchical one xstage1.vc.
-proc jitter::nodes {circuit cell} {
+# The stage subcircuit of stage k
+proc jitter::subckt {cell stage} {
+    return [expr {$stage == 1 ? "${cell}_stage_en" : "${cell}_stage"}]
+}
+
+# What a schematic stage has besides its ring ports: the bias lines among its ports, and a
+# switch gate vc among its nodes
+proc jitter::stage_kind {schematic subckt} {
+    set ports [netlist::ports $schematic $subckt]
+    set bias {}
+    foreach name {vbp vbn} {
+        if {$name in $ports} { lappend bias $name }
+    }
+    set switch [expr {"vc" in [netlist::nodes $schematic $subckt]}]
+    return [dict create ports $ports bias $bias switch $switch]
+}
+
+# A stage's terminal voltages, less those that are no port of the stage
+proc jitter::own_ports {kind terminals} {
+    dict filter $terminals script {port volts} {expr {$port in [dict get $kind ports]}}
+}
+
+# The probes of the ring, and of the bias lines and each stage's switch gate where the
+# schematic's stages have them, as the netlist under test names them. A flat (extracted)
+# netlist names a stage's inner net xstage1_vc, a hierarchical one xstage1.vc.
+proc jitter::nodes {circuit cell schematic} {
     variable stages
     set found [netlist::nodes $circuit $cell]
     set missing {}
@@ -63,17 +91,29 @@ proc jitter::nodes {circuit cell} {
     if {[llength $missing]} {
         error "jitter: the netlist of $cell has no node [join $missing {, }]"
     }
-    foreach bias {vbp vbn} {
-        if {$bias ni $found} {
-            error "jitter: the netlist of $cell has no node $bias"
+
+    # bias lines and switch gates of the schematic's stages
+    set bias {}
+    set switched {}
+    for {set k 1} {$k <= $stages} {incr k} {
+        set kind [jitter::stage_kind $schematic [jitter::subckt $cell $k]]
+        foreach name [dict get $kind bias] {
+            if {$name ni $bias} { lappend bias $name }
         }
-        dict set nodes $bias xdut.$bias
+        if {[dict get $kind switch]} { lappend switched $k }
+    }
+    foreach name {vbp vbn} {
+        if {$name ni $bias} { continue }
+        if {$name ni $found} {
+            error "jitter: the netlist of $cell has no node $name"
+        }
+        dict set nodes $name xdut.$name
     }
     set instances [dict create]
     foreach instance [netlist::instances $circuit $cell] {
         dict set instances [string tolower [lindex $instance 0]] [lindex $instance 2]
     }
-    for {set k 1} {$k <= $stages} {incr k} {
+    foreach k $switched {
         if {"xstage${k}_vc" in $found} {
             dict set nodes vc$k xdut.xstage${k}_vc
         } elseif {[dict exists $instances xstage$k]
@@ -83,7 +123,7 @@ proc jitter::nodes {circuit cell} {
             error "jitter: the netlist of $cell has no switch gate for stage $k (xstage${k}_vc or xstage$k.vc)"
         }
     }
-    dict set nodes flat [expr {"xstage1_vc" in $found}]
+    dict set nodes flat [expr {![dict exists $instances xstage1]}]
     return $nodes
 }
 
@@ -206,6 +246,7 @@ proc jitter::edge {table nodes stage direction thresholds settled} {
     set previous [expr {$stage == 1 ? $stages : $stage - 1}]
     set values [dict create]
     foreach {port name} [list in ring$previous vbp vbp vbn vbn vc vc$stage] {
+        if {![dict exists $nodes $name]} { continue }
         dict set values $port [wave::at $times [dict get $table v([dict get $nodes $name])] $t_out]
     }
     return [dict create time $t_out theta [expr {$t_out - $t_in}] terminals $values pairs $pairs]
@@ -510,14 +551,38 @@ proc jitter::effective_theta {theta current sensitivities count} {
     return [expr {$theta * $current * $current * $sum / $count}]
 }
 
-# Cell middles from half a theta before the input's crossing to half a theta after the
-# output's, count cells to one theta
-proc jitter::fractions {count} {
+# Cell middles from half a theta before the input's crossing to a given number of thetas past
+# the output's, count cells to one theta
+proc jitter::fractions {count {after 0.5}} {
     set fractions {}
-    for {set j [expr {-$count / 2}]} {$j < $count + $count / 2} {incr j} {
+    set last [expr {$count + round($after * $count)}]
+    for {set j [expr {-$count / 2}]} {$j < $last} {incr j} {
         lappend fractions [expr {($j + 0.5) / $count}]
     }
     return $fractions
+}
+
+# The cells of a node's rising and falling edge must not meet within a period, or the noise
+# that the node collects there would count on both edges
+proc jitter::apart {edges fractions count period} {
+    set spans [dict create]
+    foreach edge $edges {
+        lassign [lindex [dict get $edge pairs] 0] t_in t_out
+        set theta [expr {$t_out - $t_in}]
+        dict set spans [dict get $edge stage] [dict get $edge edge] [list \
+            [expr {$t_in + ([lindex $fractions 0] - 0.5 / $count) * $theta}] \
+            [expr {$t_in + ([lindex $fractions end] + 0.5 / $count) * $theta}]]
+    }
+    dict for {stage both} $spans {
+        lassign [dict get $both rise] rise_from rise_to
+        lassign [dict get $both fall] fall_from fall_to
+        set shift [expr {ceil(($rise_from - $fall_from) / $period) * $period}]
+        set fall_from [expr {$fall_from + $shift}]
+        set fall_to [expr {$fall_to + $shift}]
+        if {$fall_from < $rise_to || $fall_to > $rise_from + $period} {
+            error "jitter: the cells of stage $stage's rising and falling edges overlap within a period, so the noise of ring$stage would count twice; take a smaller --after"
+        }
+    }
 }
 
 # The stage's extracted capacitance on each of its nets, under the fixture's node names
@@ -743,8 +808,8 @@ proc jitter::read_periods {path} {
 }
 
 # Steps 1 to 4 of the model on one netlist: the noiseless ring, the thresholds, a fixture for
-# every edge and the charged runs. The fixtures hold the switch gate where the noiseless run has
-# it, or at switch volts where that is given.
+# every edge and the charged runs. Where the stages have a switch, the fixtures hold its gate
+# where the noiseless run has it, or at switch volts where that is given.
 proc jitter::measure {options {switch ""}} {
     variable stages
     set netlist [dict get $options --netlist]
@@ -758,13 +823,21 @@ proc jitter::measure {options {switch ""}} {
     # nodes, supply, noiseless ring
     set text [ngspice::slurp $netlist]
     set circuit [netlist::parse $text $netlist]
-    set nodes [jitter::nodes $circuit $cell]
+    set schematic_circuit [netlist::read $schematic]
+    set nodes [jitter::nodes $circuit $cell $schematic_circuit]
+    set kinds {}
+    for {set k 1} {$k <= $stages} {incr k} {
+        lappend kinds [jitter::stage_kind $schematic_circuit [jitter::subckt $cell $k]]
+    }
+    if {$switch ne "" && ![dict exists $nodes vc1]} {
+        error "jitter: a switch gate voltage was given, but the stages of $cell have no switch"
+    }
     set names {}
     for {set k 1} {$k <= $stages} {incr k} { lappend names ring$k }
     puts "jitter: ring nodes [join $names {, }] found in [expr {[dict get $nodes flat] ? {the flat netlist} : {the hierarchical netlist}}]"
     set vdd [jitter::supply $header]
     set count [dict get $options --cells]
-    set fractions [jitter::fractions $count]
+    set fractions [jitter::fractions $count [dict get $options --after]]
     set table [jitter::noiseless [file join $dir noiseless] $header $netlist $cell $nodes $vdd 5 20e-12 \
         [jitter::probes $nodes] 160e-9]
     set times [dict get $table time]
@@ -774,22 +847,27 @@ proc jitter::measure {options {switch ""}} {
     # the bias lines swing over a period, so the thresholds take their mean over the settled periods
     set bias [dict create vdd $vdd]
     foreach name {vbp vbn} {
+        if {![dict exists $nodes $name]} { continue }
         dict set bias $name [jitter::mean $times [dict get $table v([dict get $nodes $name])] $settled [lindex $rises end]]
     }
 
     # thresholds of the plain and the enable stage, each switch held off
-    set plain [fixture::threshold [file join $dir threshold_stage] $header $schematic ${cell}_stage $bias {vc 0}]
+    set plain_kind [lindex $kinds 1]
+    set enable_kind [lindex $kinds 0]
+    set plain_off [expr {[dict get $plain_kind switch] ? {vc 0} : {}}]
+    set enable_off [expr {[dict get $enable_kind switch] ? {vc 0} : {}}]
+    set plain [fixture::threshold [file join $dir threshold_stage] $header $schematic ${cell}_stage \
+        [jitter::own_ports $plain_kind $bias] $plain_off]
     set enable [fixture::threshold [file join $dir threshold_stage_en] $header $schematic ${cell}_stage_en \
-        [dict merge $bias [list en $vdd]] {vc 0}]
+        [jitter::own_ports $enable_kind [dict merge $bias [list en $vdd]]] $enable_off]
     set thresholds [list $enable]
     for {set k 2} {$k <= $stages} {incr k} { lappend thresholds $plain }
     puts [format "jitter: thresholds %.4f V (enable stage) and %.4f V, period %.3f ns" $enable $plain [expr {$period * 1e9}]]
 
     # extracted capacitance of each stage's nets, read before any fixture runs
-    set schematic_circuit [netlist::read $schematic]
     set stage_caps {}
     for {set k 1} {$k <= $stages} {incr k} {
-        set subckt [expr {$k == 1 ? "${cell}_stage_en" : "${cell}_stage"}]
+        set subckt [jitter::subckt $cell $k]
         set ports [netlist::ports $schematic_circuit $subckt]
         set inner {}
         foreach node [netlist::nodes $schematic_circuit $subckt] {
@@ -807,29 +885,39 @@ proc jitter::measure {options {switch ""}} {
     set edges {}
     set edge_times {}
     for {set k 1} {$k <= $stages} {incr k} {
-        set subckt [expr {$k == 1 ? "${cell}_stage_en" : "${cell}_stage"}]
+        set subckt [jitter::subckt $cell $k]
+        set kind [lindex $kinds $k-1]
         set caps [lindex $stage_caps $k-1]
         set next [expr {$k == $stages ? 1 : $k + 1}]
         foreach direction {rise fall} {
             set edge [jitter::edge $table $nodes $k $direction $thresholds $settled]
-            set terminals [dict merge $bias [dict get $edge terminals]]
-            dict unset terminals vc
+            set held [dict get $edge terminals]
+            set terminals [dict merge $bias $held]
             if {$k == 1} { dict set terminals en $vdd }
-            set forced [list vc [expr {$switch eq "" ? [dict get $edge terminals vc] : $switch}]]
+            set terminals [jitter::own_ports $kind $terminals]
+            set forced {}
+            if {[dict exists $held vc]} {
+                set forced [list vc [expr {$switch eq "" ? [dict get $held vc] : $switch}]]
+            }
             set fixture [fixture::measure [file join $dir fixture_${k}_$direction] $header $schematic $subckt \
                 $terminals [lindex $thresholds [expr {$next - 1}]] $forced $caps]
             set current [dict get $fixture current]
             if {($direction eq "rise") != ($current > 0)} {
                 error "jitter: stage $k $direction drives [format %.3g $current] A into its output, the wrong sense for the edge"
             }
-            lappend edges [dict create stage $k edge $direction current $current theta [dict get $edge theta] \
+            set record [dict create stage $k edge $direction current $current theta [dict get $edge theta] \
                 own [dict get $fixture density] from [dict get $fixture from] to [dict get $fixture to] \
-                pairs [dict get $edge pairs] vc [dict get $forced vc]]
+                pairs [dict get $edge pairs]]
+            if {[dict exists $forced vc]} {
+                dict set record vc [dict get $forced vc]
+            }
+            lappend edges $record
             lappend edge_times [jitter::edge_time $times [dict get $table v([dict get $nodes ring$k])] $vdd $direction $settled]
         }
     }
 
     # crossing sensitivity, and theta weighted by it
+    jitter::apart $edges $fractions $count $period
     set step [noise::step $edge_times 50]
     puts [format "jitter: charged runs at a step cap of %.0f ps" [expr {$step * 1e12}]]
     set found [jitter::sensitivity_runs $dir $cache $header $netlist $cell $nodes $edges $fractions \

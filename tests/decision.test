@@ -10,6 +10,7 @@ set work [file join $root build tests decision]
 file delete -force $work
 file mkdir $work
 set flat [ngspice::slurp [file join $cases flat.spice]]
+set schematic [file join $root blocks ro_steal5 netlist schematic ro_steal5.sky130.spice]
 
 proc failure {script} {
     if {[catch {uplevel 1 $script} message]} {
@@ -134,7 +135,7 @@ test run-stand-in {the study writes the three netlists, passes 0 V for the cut s
     set jitter::reused 5
 } -body {
     set folder [file join $work run]
-    decision::run [list --netlist [file join $cases flat.spice] --cell ro_steal5 --dir $folder --cells 4]
+    decision::run [list --netlist [file join $cases flat.spice] --schematic $schematic --cell ro_steal5 --dir $folder --cells 4]
     set figures [ngspice::figures [join $::printed \n]]
     list $::switches [lmap case {built open off} {file exists [file join $folder $case netlist.spice]}] \
         [dict get $figures rise_ratio_off] [dict get $figures fall_ratio_built] \
@@ -145,6 +146,30 @@ test run-stand-in {the study writes the three netlists, passes 0 V for the cut s
     rename measure_saved jitter::measure
     rename decision::puts {}
 } -result {{built {} open {} off 0} {1 1 1} 1.5000 1.0000 22.639 {decision: no stealing, 39.0 % of the predicted variance on the rising edges} 3}
+
+# styles without a switch
+
+test starved-refused {a current-starved schematic is refused before anything runs, naming its enable stage} -setup {
+    rename jitter::measure measure_saved
+    proc jitter::measure {args} { error "measured" }
+} -body {
+    set starved [file join $root tests cases jitter starved.spice]
+    set folder [file join $work starved]
+    list [failure { decision::run [list --netlist $starved --schematic $starved --cell ro_steal5 --dir $folder --cells 4] }] \
+        [file exists $folder]
+} -cleanup {
+    rename jitter::measure {}
+    rename measure_saved jitter::measure
+} -result [list "error: decision: ro_steal5_stage_en in [file join $root tests cases jitter starved.spice] has no stealing switch (no node vc), and the study is of the steal windows only" 0]
+
+test inverter-refused {an inverter schematic is refused too} -body {
+    set inverter [file join $root tests cases jitter inverter.spice]
+    failure { decision::switched $inverter ro_steal5 }
+} -match glob -result "error: decision: ro_steal5_stage_en in *inverter.spice has no stealing switch (no node vc), and the study is of the steal windows only"
+
+test stealing-accepted {the stealing schematic has a switch in every stage} -body {
+    decision::switched $schematic ro_steal5
+} -result {}
 
 # options
 
