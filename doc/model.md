@@ -172,3 +172,25 @@ The first two rows are `signoff sim signoff/ro_steal5_sky130.toml jitter --corne
 
 The last seven rows are of 2026-12-25, each with no cache or with `build/jitter/cache` deleted first, and every run of the present bench printed `reused_runs = 0`. The three rows of the first charged runs are `bin/enaros jitter` or `signoff sim ... jitter --corner tt` on one extracted netlist, at c309713, at 5028f63 and at d9d011b. The first two give the same per-edge figures to every printed digit. The third moved both thresholds down by 0.4 mV and the prediction from 26.7459 to 26.7475 ps. The present bench's rows are `signoff sim signoff/ro_steal5_sky130.toml jitter --corner tt`, with and without `--schematic`, at b9e16f1 and at 62e92d9. Its prediction on the extracted block is 26.8714 ps, 0.46 % above the first charged runs with the same thresholds. On the schematic it is 17.19 ps against 16.82 ps, 2.2 % above. The floor sits at a twenty-eighth of the lowest schematic draw and at a forty-eighth of the extracted one.
 
+
+## Other styles
+
+The bench also runs on the current-starved and inverter styles of `styles/`, each rendered as the cell `ro_steal5`. It reads from the schematic's two stage subcircuits which of the bias lines `vbp` and `vbn` and the switch gate `vc` a style has. It probes and holds only those, and the thresholds and fixtures get only the ports that the stage has. On ro_steal5 it writes the same decks as before. The stealing schematic at tt, run before that change (at a1ca3e5) and after it (at 258de71), gave the same thresholds, per-edge lines and prediction (17.1859 ps). Its 20 decks, the noisy and floor netlists and the tables of the noiseless, reference and charged runs were the same byte for byte, and only the trnoise draws differed.
+
+The table gives the three schematics at tt, rendered from `blocks/*/sizes.sky130.tcl` into `build/`, each with `signoff sim CONFIG jitter --corner tt --schematic` on one core with one job and an empty cache, at 258de71 on 2026-12-25. The sizes of the starved and inverter styles are first guesses.
+
+| Style | period_ns | predicted_jitter_ps | period_jitter_ps | model_error_pct | noiseless_jitter_ps | noise_step_ps | Run time |
+|---|---|---|---|---|---|---|---|
+| stealing | 13.454 | 17.186 | 17.259 | 0.4 | 0.597 | 89 | 2 min 48 s |
+| current-starved | 13.752 | 37.833 | 37.689 | 0.4 | 0.417 | 57 | 1 min 26 s |
+| inverter | 99.615 | 20.717 | 20.781 | 0.3 | 1.617 | 237 | 1 min 28 s |
+| inverter, `--after 1.5` | 99.613 | 22.394 | 21.956 | 2.0 | 1.617 | 237 | 1 min 31 s |
+| inverter, `--after 2` | 99.616 | 22.577 | 22.048 | 2.4 | 1.617 | 237 | 1 min 40 s |
+
+Each simulated figure is one draw. Every run printed `reused_runs = 0`.
+
+**The inverter style's cells.** Its 4 um devices make a slow ring, 10 MHz at these sizes, with theta from 7.0 to 16.0 ns and the 10 to 90 % edges from 4.8 to 23.6 ns. On its falling edges h does not die out within the eight cells. The last cell, at 11/8 of theta, still gives 1/h of 10.5 to 11.3 uA against an I_net of 9.2 to 10.8 uA, although by the end of that cell the node is within 0.17 V of ground. Of the plain model's 1/I_net^2, that cell carries 0.76 to 0.90 on the inverter's falling edges, 0.32 to 0.55 on its rising edges, at most 0.19 on the stealing schematic and at most 0.21 on the starved one.
+
+A copy of the bench whose cells ran from -7/8 to 23/8 of theta (a script that replaced the cells, on the working tree just before 258de71) shows how far it goes. After the output's crossing, 1/h on each falling edge stayed between 10 and 16 uA until about the time at which the next stage's output crosses its threshold, 1 plus the next stage's theta over this one's, which is 1.9 to 2.9 theta here. Past that it fell away, for stage 1 to 35 uA at 17/8 and then changed sign. Stage 4's next stage also drives the buffer, and its theta of 13.3 ns is almost twice stage 4's, so there 1/h was still 11.6 uA at 23/8. A charge on a low node keeps slowing the next stage's pull-up until that stage's output has crossed. From 13/8 of theta on, each cell of a rising edge carried at most 0.2 of 1/I_net^2. On one set of sources that copy predicted 22.76 ps with all its cells and 21.61 ps with only the eight of the bench. Five draws of the same sources gave 22.33 ps over 810 periods, whose statistical spread is about 2.5 %.
+
+`--after` lets the cells reach further. The bench's overlap rule, applied to the edges of the inverter's noiseless run, lets them reach 2 thetas past the output's crossing, and at 2.25 stage 1's rising cells (theta 16.0 ns) meet its falling ones. At `--after 2` the falling edges' effective theta rose from 7.5 to 11.9 ns to 11.7 to 22.1 ns, and the prediction by 9 %, from 20.72 to 22.58 ps. Only stage 4's falling edge still ends on a cell with much weight, 0.67 of 1/I_net^2. At `--after 1.5` the last cell of the falling edges of stages 3 to 5 still carried 0.51 to 0.78 of it. The falling edges carry less of the variance than the rising ones, because their I_net is about twice as large, which is why the prediction moves by only 9 %. The inverter's floor, 1.62 ps, is 7 to 8 % of its draws, against 3.5 % on the stealing schematic, because its slower edges turn the same time-step error into more time.
