@@ -497,5 +497,30 @@ Findings against the plan, first from the review of the architecture (R1 to R13)
      - moderate
      - Updated in the same change, after the clone was taken.
      - The README's figures section.
+   * - P1
+     - The search's ``.op`` screen took each node's capacitance from the schematic, while the layout took the first cut from 68 to 18 MHz. Its smallest points would then pass the screen, fail the 22 MHz guard at ss_hot once laid out, and spend the cap of 40 layouts. The 8 model runs could also go to candidates that a cheap mismatch run would reject.
+     - serious
+     - For the search (not built). The screen's node capacitance is to be fitted to the generator's extracted layouts, with the estimate printed beside every simulated frequency, and the mismatch and window rows run before the model. The three styles now lay out through one generator, so the fit has layouts of each style to start from (``doc/styles.md`` gives the schematic and extracted frequency of each hand-sized block).
+     - Part: sizing search (enaros:sizing_search in ``signoff/pending``), with its estimate column and a test where a cheap row rejects the first of two candidates.
+   * - P2
+     - The search judged only the limits file's five corners, while the block's known misses lie at the fast, hot crossing at 1.98 V (supply current) and at ss, -40 C, 1.62 V under mismatch (frequency). A smallest cell could pass the search's draw of 20 duty samples and fail sign-off's.
+     - serious
+     - For the search (not built). It runs the corners of ``signoff/project_sky130.toml`` and the limits file, plus the two crossings, and a mismatch row holds on the mean plus and minus three standard deviations.
+     - Part: sizing search and enaros:crossings in ``signoff/pending``.
+   * - P3
+     - On SG13G2 the search added a fixed wiring capacitance from the kit file, while sign-off judges the bare schematic, so a candidate placed near the top of the window could run near twice as fast in sign-off.
+     - serious
+     - For SG13G2 (not built). Search and sign-off judge the same bare schematic, and the slowest corner is held above the window by the schematic-to-extracted ratio that the SKY130 search measured for the same style. ``doc/styles.md`` records that ratio for each hand-sized style at tt as a first figure.
+     - Part: enaros:sg13g2 in ``signoff/pending``.
+   * - P4
+     - A configuration that includes only the locked limits holds a block to five corners and the specification's rows, while ro_steal5 is also held to three more corners, duty over mismatch and the disabled and stopped levels, the rows its first cut failed. A reference or another style judged on fewer rows could not be compared with it.
+     - serious
+     - Fixed. The project's corners and rows live in ``signoff/project_sky130.toml`` and the window bench with its three rows in ``signoff/window_sky130.toml``. ro_steal5 includes both, the study blocks ro_inv5 and ro_starved5 include the project file, and the reference and the search are to read it too.
+     - ``signoff run signoff/ro_steal5_sky130.toml`` before and after the move gave the same items and the same corner figures (closing note of the styles change); ``make studies`` signs off both study blocks on the same rows (``doc/styles.md``).
+   * - P5
+     - One candidate through the search's step 4 costs about 20 core-minutes, so a capped search that reaches it in CI would take CI to about 68 minutes. A slower winner also lengthens the jitter bench.
+     - serious
+     - For the search (not built). CI runs steps 1 to 3 on a few real candidates and steps 4 and 5 on committed figures, and every change of the block's sizes times ``.ci/run`` again. The study blocks run from ``make studies``, outside CI, for the same reason.
+     - Part: sizing search; the timed ``.ci/run`` in the README.
 
 The rows V1 to V5 come from one reviewer who had no part in the stage changes of B1 and S1, the rows W1 to W7 from one reviewer who had no part in the window repair, the rows M1 to M5 from one reviewer who had no part in the jitter model, the rows M6 to M10 from a second reviewer who had no part in the change that M1 made to the plan, and the rows G1 to G10 from one reviewer who had no part in the guard-ring check and the sizes of B7. That reviewer ran the sizes of B7 before the bias devices were lengthened. The rows H1 to H5 come from a second reviewer who had no part in B8, and who compared B8 with B7 on the extracted block at the CI corners and at six crossings. The second reviewer ran 21 corners and crossings, 44 mismatch runs, the disabled and stopped states and startup on the third try's extracted netlist, and found the window opening once and closing once on every edge, with one threshold crossing each way. The reviewer simulated the first sizes (``w_starve`` 1.68 um, bias devices 2 and 4 um, control starving device at 1.0 times ``w_starve``). The sizes were raised afterwards, when the extracted layout ran at 18 MHz, so the figures of V1, V2, V4 and V5 are of the schematic at those first sizes, and V3's of mismatch samples at those sizes. The rows K1 to K11 come from one reviewer who had no part in the layout and matching repair. That reviewer ran the extracted block at the eight corners and eight crossings, 60 mismatch runs of the osc bench at three corners, the window bench at nine corners and under mismatch at three, and the jitter bench before and after the change, and did not run the whole sign-off or the faults. The reviewer worked on the sizes commit, before the fold of L2, the off current of L3 and the rebased no_guard_ring patch. The layout and every figure but the jitter model's are the same on the final commit. The rows E1 to E5 come from one reviewer who had no part in the decision-span study and the start-up repair. That reviewer read the change and its run logs, ran the study's netlists without and with the cut switches, the whole no-stealing case with the cut, the stage 3 fixture at two output voltages, a startup deck with a short second run and the startup bench on the schematic at three corners, and did not run the sign-off. The rows J1 to J4 come from building the netlist reader and the cheaper jitter bench, Q4 and Q5 from the review of the plan before it, and F1 to F5 from one reviewer who had no part in that change. The reviewer read the change, its run logs and the floor experiments, ran the wiring command at c309713 and at the change, small ngspice decks on number forms and inline comments, and the analysis scripts on the stored runs, and did not run a bench, the sign-off or ``make test``.
