@@ -13,7 +13,7 @@ Enaros sizes the slow, jittery ring oscillator of a ring-oscillator TRNG on SKY1
 | vdd | supply | 1.8 V |
 | vss | supply | Ground, guard ring and substrate tie |
 
-The limits and corners are the specification's, in `signoff/ro_steal5_sky130.limits.toml` (locked, never edited). The project's configuration `signoff/ro_steal5_sky130.toml` adds the corners ff_cold_rhigh, sf_cold_low and ff_hot_low (ff, 125 C, 1.98 V, low passives), two rows on the disabled state, the duty row over the mismatch samples (held to 44 to 56 %) and three rows on the steal window.
+The limits and corners are the specification's, in `signoff/ro_steal5_sky130.limits.toml` (locked, never edited). `signoff/project_sky130.toml` adds the project's corners ff_cold_rhigh, sf_cold_low and ff_hot_low (ff, 125 C, 1.98 V, low passives), two rows on the disabled state and the duty row over the mismatch samples (held to 44 to 56 %), for every style. `signoff/window_sky130.toml` holds the window bench and its three rows on the steal window, which only a current-stealing block takes. The block's configuration `signoff/ro_steal5_sky130.toml` includes all three and holds the cell, the osc, startup and jitter benches, the faults and the rebuilt LEF.
 
 ## Figures
 
