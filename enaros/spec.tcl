@@ -1,7 +1,16 @@
-# The locked limits file, read through Python's tomllib so that no TOML parser is written here
+# Limits files and sign-off configurations, read through Python's tomllib so that no TOML parser is written here
 package require json
 
-namespace eval spec {}
+namespace eval spec {
+    # include paths start at the project's root, the folder signoff runs in
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+
+    # keys that hold arrays of tables, which add up over the files
+    variable arrays {bench cell corner fault goal rebuilt spec}
+
+    # keys that hold one table, whose entries add up
+    variable tables {limits spice vars}
+}
 
 proc spec::read {path} {
     if {![file exists $path]} {
@@ -21,22 +30,79 @@ proc spec::corners {limits} {
     return [dict get $limits corner]
 }
 
-# A sign-off configuration with the limits it includes, corners of both in order
+# A sign-off configuration with every file it includes, read in signoff's order
 proc spec::configuration {path} {
+    set config [lindex [spec::gather $path {}] 0]
+    if {![dict exists $config corner]} {
+        dict set config corner {}
+    }
+    return $config
+}
+
+# One file over the files it includes, depth first, with the list of files read so far. An
+# include that brings in a limits file goes before the others, since signoff binds the first
+# entry that matches. A file already read adds nothing, so a loop of includes ends.
+proc spec::gather {path sources} {
+    variable root
+    set key [file normalize $path]
+    if {$key in $sources} {
+        return [list {} $sources]
+    }
+    lappend sources $key
     set config [spec::read $path]
-    set corners {}
+    set first {}
+    set later {}
     if {[dict exists $config include]} {
-        foreach include [dict get $config include] {
-            set limits [spec::read [file join [file dirname [file dirname $path]] $include]]
-            dict for {key value} $limits {
-                if {$key ne "corner" && ![dict exists $config $key]} { dict set config $key $value }
+        foreach other [dict get $config include] {
+            set file [file join $root $other]
+            if {![file exists $file]} {
+                error "spec: $path includes $other, and there is no such file"
             }
-            lappend corners {*}[spec::corners $limits]
+            set known [llength $sources]
+            lassign [spec::gather $file $sources] part sources
+            if {[llength [lsearch -all -glob [lrange $sources $known end] *.limits.toml]]} {
+                lappend first $part
+            } else {
+                lappend later $part
+            }
+        }
+        dict unset config include
+    }
+    set whole {}
+    foreach part [list {*}$first {*}$later $config] {
+        set whole [spec::merge $whole $part]
+    }
+    return [list $whole $sources]
+}
+
+# Arrays of tables add up and corners merge by name. Elsewhere the first value set stands.
+proc spec::merge {whole part} {
+    variable arrays
+    variable tables
+    dict for {key value} $part {
+        if {![dict exists $whole $key]} {
+            dict set whole $key $value
+        } elseif {$key eq "corner"} {
+            dict set whole corner [spec::merge_corners [dict get $whole corner] $value]
+        } elseif {$key in $arrays} {
+            dict lappend whole $key {*}$value
+        } elseif {$key in $tables} {
+            dict set whole $key [dict merge $value [dict get $whole $key]]
         }
     }
-    if {[dict exists $config corner]} {
-        lappend corners {*}[dict get $config corner]
+    return $whole
+}
+
+# A corner named again may only add keys to the first one of its name
+proc spec::merge_corners {corners others} {
+    foreach other $others {
+        set names [lmap corner $corners {dict get $corner name}]
+        set index [lsearch -exact $names [dict get $other name]]
+        if {$index < 0} {
+            lappend corners $other
+        } else {
+            lset corners $index [dict merge $other [lindex $corners $index]]
+        }
     }
-    dict set config corner $corners
-    return $config
+    return $corners
 }

@@ -22,6 +22,26 @@ test spec-configuration {the configuration adds its own corners after the locked
     set names
 } {tt ss_hot ff_cold sf fs ff_cold_rhigh sf_cold_low ff_hot_low}
 
+proc corner_names {path} {
+    lmap corner [dict get [spec::configuration $path] corner] {dict get $corner name}
+}
+
+test spec-include-list {a list of includes adds up, the limits file's corners first} {
+    corner_names [file join $cases list.toml]
+} {tt hot own}
+
+test spec-include-nested {an included file's own include is read, and its limits go first} {
+    corner_names [file join $cases nested.toml]
+} {tt hot cold}
+
+test spec-include-missing {a missing included file fails, named} -body {
+    spec::configuration [file join $cases missing_include.toml]
+} -returnCodes error -match glob -result "*includes tests/cases/spec/none.toml, and there is no such file*"
+
+test spec-include-garbled {a garbled included file fails} -body {
+    spec::configuration [file join $cases garbled_include.toml]
+} -returnCodes error -match glob -result "*cannot read *garbled.limits.toml*"
+
 test spec-missing {a missing limits file fails} -body {
     spec::read [file join $cases none.limits.toml]
 } -returnCodes error -match glob -result "*no limits file*"

@@ -1,0 +1,1 @@
+include = ["tests/cases/spec/base.limits.toml", "tests/cases/spec/none.toml"]

@@ -1,0 +1,1 @@
+include = ["tests/cases/spec/cold.toml", "tests/cases/spec/shared.toml"]
