@@ -42,6 +42,14 @@ test spec-include-garbled {a garbled included file fails} -body {
     spec::configuration [file join $cases garbled_include.toml]
 } -returnCodes error -match glob -result "*cannot read *garbled.limits.toml*"
 
+test spec-study-blocks {the study blocks take the project's corners and rows but no window row} {
+    lmap style {inv5 starved5} {
+        set config [spec::configuration [file join $root signoff ro_${style}_sky130.toml]]
+        list [llength [dict get $config corner]] [lsearch -all -inline -glob [lmap row [dict get $config spec] {dict get $row name}] window_*] \
+            [lmap bench [dict get $config bench] {dict get $bench name}]
+    }
+} {{8 {} {osc startup jitter}} {8 {} {osc startup jitter}}}
+
 test spec-missing {a missing limits file fails} -body {
     spec::read [file join $cases none.limits.toml]
 } -returnCodes error -match glob -result "*no limits file*"
