@@ -1,11 +1,13 @@
 #!/usr/bin/env tclsh
-# Checks the disabled state of ro_steal5 at every corner of a sign-off configuration.
+# Checks the disabled state of the cell ro_steal5, of any style, at every corner of a
+# sign-off configuration.
 # usage: tclsh enaros/check_disabled.tcl CONFIG NETLIST RUNS WORK
 #   RUNS holds CORNER/run.log from the startup bench; WORK is a scratch folder
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here spec.tcl]
 source [file join $here ngspice.tcl]
+source [file join $here netlist.tcl]
 source [file join $here disabled.tcl]
 
 lassign $argv config netlist runs work
@@ -24,6 +26,7 @@ if {[catch {
     if {![file exists $netlist]} {
         error "no netlist $netlist"
     }
+    set devices [disabled::bias_devices $netlist ro_steal5]
     set misses {}
     set rows {}
     foreach corner [spec::corners $spec] {
@@ -40,7 +43,7 @@ if {[catch {
         lappend rows [format "%-13s %8.3f %8.3f %8.3f %8.3f %8.4f %8.4f" $name [dict get $bias ibias_ua] \
             $off_current [dict get $figures idd_off_ua] [dict get $figures idd_stop_ua] \
             [dict get $figures off_level_pct] [dict get $figures stop_level_pct]]
-        lappend misses {*}[disabled::judge $name $figures [dict get $bias ibias_ua] $off_current]
+        lappend misses {*}[disabled::judge $name $figures [dict get $bias ibias_ua] $off_current $devices]
     }
 } message]} {
     puts stderr "check_disabled: $message"

@@ -6,19 +6,52 @@ namespace eval disabled {
     variable level_pct 5.0
     # allowance on top of the bias current and the schematic's off current
     variable current_margin 1.10
+
+    # the diode and mirror devices of the bias branches
+    variable bias_devices {xmbd xmbm}
+}
+
+# The bias devices that the cell holds. A style without a bias, such as the inverter ring,
+# holds none, and its bias current is zero.
+proc disabled::bias_devices {netlist cell} {
+    variable bias_devices
+    set names {}
+    foreach element [netlist::elements [netlist::read $netlist] $cell] {
+        lappend names [string tolower [lindex $element 0]]
+    }
+    set found {}
+    foreach device $bias_devices {
+        if {$device in $names} {
+            lappend found $device
+        }
+    }
+    if {[llength $found] && [llength $found] != [llength $bias_devices]} {
+        error "disabled: $cell in $netlist holds [join $found] but not all of the bias devices $bias_devices"
+    }
+    return $found
 }
 
 # Operating point with en low on the schematic, where the bias devices can be probed
 proc disabled::bias_deck {models corner netlist cell} {
+    set devices [disabled::bias_devices $netlist $cell]
     set lines [list "* disabled operating point of $cell"]
     lappend lines {*}[ngspice::header $models $corner $netlist]
     lappend lines "xdut en out vdd 0 $cell" "vdd vdd 0 {vdd}" "ven en 0 0" "cload out 0 20f" ".option klu"
-    set device {@m.xdut.%s.msky130_fd_pr__nfet_01v8[id]}
-    lappend lines ".control" "save i(vdd) v(xdut.vbn)" "op"
-    lappend lines "let ibias_ua = 1e6 * ([format $device xmbd] + [format $device xmbm])"
-    lappend lines "let idd_ua = -1e6 * i(vdd)"
-    lappend lines "let vbn = v(xdut.vbn)"
-    lappend lines "print ibias_ua idd_ua vbn" ".endc" ".end"
+    lappend lines ".control"
+    if {[llength $devices]} {
+        set currents [lmap device $devices {format {@m.xdut.%s.msky130_fd_pr__nfet_01v8[id]} $device}]
+        lappend lines "save i(vdd) v(xdut.vbn)" "op"
+        lappend lines "let ibias_ua = 1e6 * ([join $currents { + }])"
+        lappend lines "let idd_ua = -1e6 * i(vdd)"
+        lappend lines "let vbn = v(xdut.vbn)"
+        lappend lines "print ibias_ua idd_ua vbn"
+    } else {
+        lappend lines "save i(vdd)" "op"
+        lappend lines "let ibias_ua = 0"
+        lappend lines "let idd_ua = -1e6 * i(vdd)"
+        lappend lines "print ibias_ua idd_ua"
+    }
+    lappend lines ".endc" ".end"
     return [join $lines \n]
 }
 
@@ -39,11 +72,17 @@ proc disabled::figures {log} {
 # Misses of one corner, as text lines; an empty list is a pass. The off current is the
 # schematic's disabled supply current less its bias current. At 125 C on fast devices it
 # is a third of the bias current, and the extracted layout adds almost nothing to it.
-proc disabled::judge {name figures ibias {off_current 0}} {
+# Devices are the bias devices that the netlist holds. A block without them must show a
+# bias current of zero, and its limit is the off current alone.
+proc disabled::judge {name figures ibias {off_current 0} {devices {xmbd xmbm}}} {
     variable level_pct
     variable current_margin
-    if {![string is double -strict $ibias] || $ibias <= 0} {
-        error "disabled: corner $name has no bias current"
+    if {[llength $devices]} {
+        if {![string is double -strict $ibias] || $ibias <= 0} {
+            error "disabled: corner $name has no bias current"
+        }
+    } elseif {![string is double -strict $ibias] || $ibias != 0} {
+        error "disabled: corner $name has a bias current of '$ibias' uA, but the block has no bias devices"
     }
     if {![string is double -strict $off_current]} {
         error "disabled: corner $name has no off current"

@@ -3,6 +3,7 @@ namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root enaros ngspice.tcl]
+source [file join $root enaros netlist.tcl]
 source [file join $root enaros disabled.tcl]
 source [file join $root kits sky130.tcl]
 source [file join $root blocks ro_steal5 sizes.sky130.tcl]
@@ -25,5 +26,16 @@ test bias-by-hand {the probed bias current equals the resistor current worked by
     set error [expr {abs([dict get $figures ibias_ua] - $hand) / $hand}]
     expr {$error < 0.02 ? "agree" : "differ: [dict get $figures ibias_ua] uA probed, $hand uA by hand"}
 } agree
+
+test bias-none {the inverter ring draws only its off current with en low} {
+    set inverter [file join $root build tests bias ro_inv5.sky130.spice]
+    file mkdir [file dirname $inverter]
+    exec [file join $root bin enaros] render --kit sky130 --style inverter \
+        --sizes [file join $root blocks ro_inv5 sizes.sky130.tcl] --out $inverter
+    set corner {name tt process tt vdd 1.8 temp 27}
+    set deck [disabled::bias_deck [kit_models $corner] $corner $inverter ro_steal5]
+    set figures [ngspice::run [file join $root build tests bias_none] $deck]
+    list [expr {[dict get $figures ibias_ua] == 0}] [expr {[dict get $figures idd_ua] > 0 && [dict get $figures idd_ua] < 0.01}]
+} {1 1}
 
 cleanupTests

@@ -96,7 +96,7 @@ Two commands do everything on a fresh machine:
     make        # renders the netlist and the startup bench, draws the layout, runs the sign-off
     make test   # the test command: unit tests, generated files, layout, guard-ring cases, the generator on the first cut's sizes, sign-off, ring wiring, bench solver, static noise case, disabled state
 
-`make studies` runs the studies that are too long for CI, each also a target of its own: `make study-window` (the window bench over 20 mismatch samples at tt) and `make study-decision` (the jitter bench's charged runs on the extracted block at tt with the steal windows as built, held open, and cut off at every switch, in 6 min 41 s on two cores at b0a653a). `make study-blocks` signs off the inverter and current-starved blocks, each rendered as the cell ro_steal5, with `signoff/ro_inv5_sky130.toml` and `signoff/ro_starved5_sky130.toml`. They take the locked limits and the project's corners and rows but not the window file. `doc/first_cut.md` and `doc/model.md` keep their figures.
+`make studies` runs the studies that are too long for CI, each also a target of its own: `make study-window` (the window bench over 20 mismatch samples at tt) and `make study-decision` (the jitter bench's charged runs on the extracted block at tt with the steal windows as built, held open, and cut off at every switch, in 6 min 41 s on two cores at b0a653a). `make study-blocks` signs off the inverter and current-starved blocks, each rendered as the cell ro_steal5, with `signoff/ro_inv5_sky130.toml` and `signoff/ro_starved5_sky130.toml`. They take the locked limits and the project's corners and rows but not the window file. The disabled-state check reads the netlist for the bias devices xmbd and xmbm. The inverter block has none, so its bias current is zero and its disabled current must stay within the devices' off current. `doc/first_cut.md` and `doc/model.md` keep their figures.
 
 The project needs `signoff`, the sign-off command on the machine's PATH (see `signoff help`). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which `.ci/run` prints. The other tools are Magic, Netgen, KLayout, ngspice, Tcl 8.6 with tcllib and Python 3.11 or newer with KLayout's Python module (`klayout` 0.30.12 from PyPI), with the SKY130 kit under `$PDK_ROOT`, which must be set (the Makefile stops without it). The Makefile runs Python as `$PYTHON_EXE` where that is set, else as `python3`. `.ci/run` installs the Debian packages it needs and runs `make test` with an empty HOME.
 
