@@ -1,6 +1,7 @@
 # ro_inv5: the plain inverter style on SKY130, sized by hand (doc/styles.md)
 set sizes {
-    l_ring 1.4
-    w_n    0.42
-    w_p    1.26
+    l_ring   1.3
+    w_n      0.42
+    w_p      0.42
+    w_buf2_p 1.68
 }
