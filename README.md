@@ -15,6 +15,24 @@ Enaros sizes the slow, jittery ring oscillator of a ring-oscillator TRNG on SKY1
 
 The limits and corners are the specification's, in `signoff/ro_steal5_sky130.limits.toml` (locked, never edited). `signoff/project_sky130.toml` adds the project's corners ff_cold_rhigh, sf_cold_low and ff_hot_low (ff, 125 C, 1.98 V, low passives), two rows on the disabled state and the duty row over the mismatch samples (held to 44 to 56 %), for every style. `signoff/window_sky130.toml` holds the window bench and its three rows on the steal window, which only a current-stealing block takes. The block's configuration `signoff/ro_steal5_sky130.toml` includes all three and holds the cell, the osc, startup and jitter benches, the faults and the rebuilt LEF.
 
+## Styles and study blocks
+
+Enaros sweeps three delay-cell styles, each a file in `styles/` on the ring, enable, bias and buffer of `styles/shared.tcl`. Every style keeps the nodes `ring1` to `ring5`, stage 1 as the NAND for the enable, every node at a rail with en low, and a buffer whose first inverter copies the style's main inverter.
+
+| Style | Stage | Free sizes | Grid |
+|---|---|---|---|
+| `inverter` | a plain inverter with long channels, no bias | `l_ring`, `w_n`, `w_p` | 135 points |
+| `starved` | a main inverter between a starving PMOS and NMOS mirrored from the bias | `w_starve`, `l_starve`, `w_main_n` | 96 points |
+| `stealing` | ro_steal5's stage | `w_starve`, `l_starve`, `steal_ratio` | 72 points |
+
+A style file names its free sizes, gives every other size a rule (a fixed value, or a ratio to a free size), and lists the grid that the search will walk. A sizes file must set every free size and may set a ruled one, and a name that the style does not have is refused. The netlist comes from
+
+    bin/enaros render --kit sky130 --style inverter --sizes blocks/ro_inv5/sizes.sky130.tcl --out FILE
+
+which refuses a kit with no file under `kits/`. Every style renders as the cell `ro_steal5`, so the shared benches and the specification's area row (`ro_steal5.area_um2`) judge it.
+
+CI signs off `ro_steal5` alone. The study blocks `ro_inv5` (inverter) and `ro_starved5` (current-starved) are hand-sized in `blocks/ro_inv5/` and `blocks/ro_starved5/`, laid out by the same generator, and signed off by `make study-blocks` with `signoff/ro_inv5_sky130.toml` and `signoff/ro_starved5_sky130.toml`. These take the locked limits and `signoff/project_sky130.toml`, the same osc, startup and jitter benches and no faults. A whole sign-off of each, jitter bench included, does not fit beside ro_steal5 in CI's 60 minutes. No LEF is committed for them, so nothing committed can go stale outside CI, and `make test` only renders their netlists and compares them with the committed ones. `doc/styles.md` gives the reasoning for each size and the three styles side by side, with the verdict of the latest study run.
+
 ## Figures
 
 From `signoff run signoff/ro_steal5_sky130.toml` (signoff 1.6c) on the extracted layout with RC parasitics, run by the timed `.ci/run` of 2026-12-25 at commit 66dd498, in a fresh clone with the locked files beside it. The sizes are those of the layout and matching repair (design review, V3 and L1): bias devices 3.0 / 1.5 and 7.5 / 1.5 um, a 39 um bias resistor and an unskewed second buffer inverter. The verdict was SIGNOFF PASS. Lock, drc, lvs, pex, lef and rebuilt passed, every binding row was met at all eight corners, and the faults check caught slew_flip, starving_w8 and no_guard_ring. The jitter rows are judged at tt only, so the jitter bench adds no corner figure.
@@ -107,17 +125,17 @@ The project needs `signoff`, the sign-off command on the machine's PATH (see `si
 | Path | Contents |
 |---|---|
 | `kits/sky130.tcl` | device names, units, grid, supply and model lines per corner |
-| `styles/stealing.tcl` | the stage template, the ring, the bias and the buffer |
+| `styles/` | `shared.tcl` (the ring, the enable stage's place, the bias and the buffer's last two inverters) and one file a style: `inverter.tcl`, `starved.tcl`, `stealing.tcl` |
 | `layout/generator.tcl` | the layout generator (Magic): rows, channel routing, guard rings, rails and pins from a netlist and row orders |
 | `blocks/ro_steal5/` | sizes, `layout.tcl` (the row orders for the generator), the rendered netlist and the LEF |
 | `blocks/ro_inv5/`, `blocks/ro_starved5/` | the study blocks of the inverter and current-starved styles: sizes, `layout.tcl` and the rendered netlist |
-| `bin/enaros` | the command: `enaros jitter` (the jitter bench), `enaros decision` (the decision-span study), `enaros noise-static` (the static noise case) and `enaros wiring` (each net's wiring capacitance in an extracted netlist) |
+| `bin/enaros` | the command: `enaros render` (a block's netlist from a kit, a style and a sizes file), `enaros jitter` (the jitter bench), `enaros decision` (the decision-span study), `enaros noise-static` (the static noise case) and `enaros wiring` (each net's wiring capacitance in an extracted netlist) |
 | `enaros/` | the Tcl package: netlist rendering, the netlist reader (`netlist.tcl`, which every part that reads a SPICE netlist calls), limits reader, ngspice runs, waveform tables and crossings, stage fixtures, jitter model, trnoise sizing, jitter bench, static noise case, disabled-state check, window measurement, wiring sums, decision-span study |
 | `benches/` | the osc bench, the generated startup bench and the window bench |
 | `checks/` | `guard_ring.py`, the KLayout check of the guard rings |
-| `signoff/` | configuration, locked limits, pending list |
+| `signoff/` | locked limits, the project's rows (`project_sky130.toml`), the window rows (`window_sky130.toml`), one configuration a block and a study, pending list |
 | `tests/` | tcltest files, `guard_ring_test.py`, `cases/` (our own inputs), `faults/` (planted bugs, as patches), `run.sh` (the body of `make test`) |
-| `doc/` | first cut, jitter model, design review |
+| `doc/` | first cut, jitter model, styles and study blocks, design review |
 
 ## CI budget
 
