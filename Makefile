@@ -105,11 +105,19 @@ build/ro_starved5/startup.spice: benches/startup.tcl enaros/netlist.tcl $(STARVE
 	mkdir -p build/ro_starved5
 	tclsh benches/startup.tcl $(STARVED_NETLIST) $@
 
+# each study block's sign-off, then its guard rings and its disabled state, which signoff
+# does not judge
 study-inv5: build/ro_inv5/ro_steal5.gds build/ro_inv5/startup.spice
 	signoff run signoff/ro_inv5_sky130.toml
+	$(PYTHON) checks/guard_ring.py build/ro_inv5/ro_steal5.gds $(INV_NETLIST) --top ro_steal5
+	tclsh enaros/check_disabled.tcl signoff/ro_inv5_sky130.toml $(INV_NETLIST) \
+		build/signoff/ro_inv5_sky130/spec/startup build/studies/disabled_inv5
 
 study-starved5: build/ro_starved5/ro_steal5.gds build/ro_starved5/startup.spice
 	signoff run signoff/ro_starved5_sky130.toml
+	$(PYTHON) checks/guard_ring.py build/ro_starved5/ro_steal5.gds $(STARVED_NETLIST) --top ro_steal5
+	tclsh enaros/check_disabled.tcl signoff/ro_starved5_sky130.toml $(STARVED_NETLIST) \
+		build/signoff/ro_starved5_sky130/spec/startup build/studies/disabled_starved5
 
 # the two study blocks, each a whole sign-off with its jitter bench
 study-blocks: study-inv5 study-starved5

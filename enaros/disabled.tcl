@@ -4,8 +4,10 @@
 namespace eval disabled {
     # a node this far from its rail, as a share of vdd, is off its rail
     variable level_pct 5.0
-    # allowance on top of the bias current and the schematic's off current
+    # allowance on the bias current and the schematic's off current together
     variable current_margin 1.10
+    # and a nanoampere (in uA) over both, for a cold block that draws picoamperes
+    variable current_floor 0.001
 
     # the diode and mirror devices of the bias branches
     variable bias_devices {xmbd xmbm}
@@ -15,8 +17,9 @@ namespace eval disabled {
 # holds none, and its bias current is zero.
 proc disabled::bias_devices {netlist cell} {
     variable bias_devices
+    set circuit [netlist::read $netlist]
     set names {}
-    foreach element [netlist::elements [netlist::read $netlist] $cell] {
+    foreach element [netlist::elements $circuit $cell] {
         lappend names [string tolower [lindex $element 0]]
     }
     set found {}
@@ -27,6 +30,12 @@ proc disabled::bias_devices {netlist cell} {
     }
     if {[llength $found] && [llength $found] != [llength $bias_devices]} {
         error "disabled: $cell in $netlist holds [join $found] but not all of the bias devices $bias_devices"
+    }
+
+    # bias lines with none of the named devices would be judged as a block without a bias
+    set lines [lsearch -all -inline -regexp [netlist::nodes $circuit $cell] {^vb[np]$}]
+    if {![llength $found] && [llength $lines]} {
+        error "disabled: $cell in $netlist has the bias lines [join $lines] but none of the bias devices $bias_devices"
     }
     return $found
 }
@@ -71,12 +80,15 @@ proc disabled::figures {log} {
 
 # Misses of one corner, as text lines; an empty list is a pass. The off current is the
 # schematic's disabled supply current less its bias current. At 125 C on fast devices it
-# is a third of the bias current, and the extracted layout adds almost nothing to it.
-# Devices are the bias devices that the netlist holds. A block without them must show a
-# bias current of zero, and its limit is the off current alone.
+# is a third of the bias current. The margin covers both, because a block without bias
+# devices draws its off current alone, and its extracted layout leaked about 3 % more than
+# its schematic (6.19 against 6.00 nA at ss_hot on ro_inv5). At -40 C that block draws about
+# 0.1 nA, and 100 ns after a stop still 0.13 nA, so a nanoampere is allowed on top. A path
+# that holds a node off its rail draws microamperes.
 proc disabled::judge {name figures ibias {off_current 0} {devices {xmbd xmbm}}} {
     variable level_pct
     variable current_margin
+    variable current_floor
     if {[llength $devices]} {
         if {![string is double -strict $ibias] || $ibias <= 0} {
             error "disabled: corner $name has no bias current"
@@ -96,11 +108,11 @@ proc disabled::judge {name figures ibias {off_current 0} {devices {xmbd xmbm}}} 
             lappend misses "$name: $figure = $value, a node is off its rail (limit $level_pct)"
         }
     }
-    set limit [expr {$current_margin * $ibias + $off_current}]
+    set limit [expr {$current_margin * ($ibias + $off_current) + $current_floor}]
     foreach figure {idd_off_ua idd_stop_ua} {
         set value [dict get $figures $figure]
         if {$value > $limit} {
-            lappend misses "$name: $figure = $value uA, more than the bias current $ibias uA and the off current [format %.3f $off_current] uA allow ([format %.3f $limit])"
+            lappend misses "$name: $figure = $value uA, more than the bias current $ibias uA and the off current [format %.3f $off_current] uA allow ([format %.4g $limit])"
         }
     }
     return $misses

@@ -51,12 +51,12 @@ test no-bias {a zero or missing bias current is an error} {
     list [catch {disabled::judge tt [quiet 0 0 1 1] 0}] [catch {disabled::judge tt [quiet 0 0 1 1] ""}]
 } {1 1}
 
-test off-current-just-inside {at 125 C the schematic's off current is allowed on top of the bias} {
-    disabled::judge ff_hot_low [quiet 0.0 0.0 15.44 15.44] 11.0 3.34
+test off-current-just-inside {at 125 C the schematic's off current is allowed beside the bias, with the margin on both} {
+    disabled::judge ff_hot_low [quiet 0.0 0.0 15.77 15.77] 11.0 3.34
 } {}
 
-test off-current-just-past {past the bias margin and the off current fails} {
-    llength [disabled::judge ff_hot_low [quiet 0.0 0.0 15.46 15.0] 11.0 3.34]
+test off-current-just-past {past the margin on the bias and the off current fails} {
+    llength [disabled::judge ff_hot_low [quiet 0.0 0.0 15.78 15.0] 11.0 3.34]
 } 1
 
 test off-current-below-bias {an off current under zero is taken as zero, not as a lower limit} {
@@ -72,10 +72,16 @@ test biased-bias-garbled {a block with bias devices fails a corner whose bias cu
     lmap ibias {"" abc 0 -1.0} {catch {disabled::judge sf [quiet 0 0 1 1] $ibias 0.5 {xmbd xmbm}}}
 } {1 1 1 1}
 
-test unbiased-off-current-only {without bias devices the limit is the off current alone} {
-    list [disabled::judge ff_hot_low [quiet 0.0 0.0 0.3215 0.3215] 0 0.3215 {}] \
-        [llength [disabled::judge ff_hot_low [quiet 0.0 0.0 0.3216 0.3215] 0 0.3215 {}]] \
-        [llength [disabled::judge ff_hot_low [quiet 0.0 0.0 0.3215 0.3216] 0 0.3215 {}]]
+test unbiased-off-current-only {without bias devices the limit is the margin on the off current alone} {
+    list [disabled::judge ff_hot_low [quiet 0.0 0.0 0.3546 0.3546] 0 0.3215 {}] \
+        [llength [disabled::judge ff_hot_low [quiet 0.0 0.0 0.3547 0.3215] 0 0.3215 {}]] \
+        [llength [disabled::judge ff_hot_low [quiet 0.0 0.0 0.3215 0.3547] 0 0.3215 {}]]
+} {{} 1 1}
+
+test unbiased-floor {a cold block without bias devices may draw a nanoampere over its off current} {
+    list [disabled::judge ff_cold [quiet 0.0 0.0 0.0011 0.0011] 0 0.0001 {}] \
+        [llength [disabled::judge ff_cold [quiet 0.0 0.0 0.0012 0.0001] 0 0.0001 {}]] \
+        [llength [disabled::judge ff_cold [quiet 0.0 0.0 0.0001 0.0012] 0 0.0001 {}]]
 } {{} 1 1}
 
 test unbiased-levels {without bias devices a node off its rail still fails} {
@@ -97,6 +103,10 @@ test devices-inverter {the inverter netlist holds no bias device} {
 test devices-half {a bias diode without its mirror is an error} -body {
     disabled::bias_devices [file join $cases half_bias.spice] ro_steal5
 } -returnCodes error -match glob -result "*holds xmbd but not all*"
+
+test devices-renamed {bias lines whose devices go by other names are an error, not a block without a bias} -body {
+    disabled::bias_devices [file join $cases renamed_bias.spice] ro_steal5
+} -returnCodes error -match glob -result "*has the bias lines vbn vbp but none of the bias devices*"
 
 test deck-inverter {the inverter's bias deck probes no bias device and prints a zero bias current} {
     set deck [disabled::bias_deck {} {name tt process tt vdd 1.8 temp 27} $inverter ro_steal5]
