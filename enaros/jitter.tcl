@@ -113,6 +113,23 @@ proc jitter::nodes {circuit cell schematic} {
     foreach instance [netlist::instances $circuit $cell] {
         dict set instances [string tolower [lindex $instance 0]] [lindex $instance 2]
     }
+
+    # a netlist with bias lines or switch gates that the schematic lacks is another style
+    foreach name {vbp vbn} {
+        if {$name ni $bias && $name in $found} {
+            error "jitter: the netlist of $cell has the bias line $name, which the schematic's stages lack"
+        }
+    }
+    for {set k 1} {$k <= $stages} {incr k} {
+        if {$k in $switched} { continue }
+        set flat_gate [lsearch -inline -regexp $found "^xstage${k}_vc(__.*)?\$"]
+        set inner_gate [expr {[dict exists $instances xstage$k]
+            && "vc" in [netlist::nodes $circuit [dict get $instances xstage$k]]}]
+        if {$flat_gate ne "" || $inner_gate} {
+            error "jitter: the netlist of $cell has a switch gate in stage $k, which the schematic's stage lacks"
+        }
+    }
+
     foreach k $switched {
         if {"xstage${k}_vc" in $found} {
             dict set nodes vc$k xdut.xstage${k}_vc

@@ -8,13 +8,15 @@ namespace eval inverter {
     # the drive (W/L) and the gate load (W L) together, and the two widths
     variable free {l_ring w_n w_p}
     # The NAND's two series NMOS are each nand_ratio times w_n wide, so that stage 1 falls as
-    # fast as the others. The buffer behind its first inverter keeps ro_steal5's hand sizes.
+    # fast as the others. A narrow PMOS gives the ring a slow rising edge, which keeps the
+    # output high for longer, so the buffer's second inverter has a PMOS four times its NMOS
+    # to raise its threshold. The last inverter keeps ro_steal5's hand sizes.
     variable rules {
-        l_min 0.15  nand_ratio 2.0  w_buf2_n 0.42  w_buf2_p 0.84  w_buf3_n 0.84  w_buf3_p 1.68
+        l_min 0.15  nand_ratio 2.0  w_buf2_n 0.42  w_buf2_p 1.68  w_buf3_n 0.84  w_buf3_p 1.68
     }
-    # 9 x 3 x 5 = 135 points
+    # 10 x 3 x 5 = 150 points
     variable grid {
-        l_ring {1.0 1.5 2.0 2.5 3.0 4.0 5.0 6.0 8.0}
+        l_ring {1.0 1.2 1.3 1.4 1.5 2.0 3.0 4.0 6.0 8.0}
         w_n    {0.42 0.6 0.84}
         w_p    {0.42 0.6 0.84 1.26 1.68}
     }

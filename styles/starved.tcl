@@ -16,7 +16,7 @@ namespace eval starved {
     }
     # 8 x 4 x 3 = 96 points
     variable grid {
-        w_starve {0.42 0.6 0.84 1.2 1.68 2.4 3.4 4.4}
+        w_starve {0.42 0.6 0.84 1.2 1.8 2.4 3.4 4.4}
         l_starve {0.5 1.0 2.0 4.0}
         w_main_n {0.42 0.84 1.25}
     }

@@ -80,6 +80,62 @@ test sizes-rule-override {a sizes file may set a ruled size, and the rule fills 
     list [dict get $merged r_length] [dict get $merged l_bias]
 } {50 1.5}
 
+# Device sizes against the kit
+test size-under-minimum {a channel under the kit's least length is refused} -body {
+    render::text sky130 inverter [file join $cases inverter_short.sizes.tcl] ro_steal5
+} -returnCodes error -match glob -result "render: xmp in ro_steal5_stage has l=0.05 um, under the kit's 0.15 um"
+
+test size-off-grid {a width off the kit's grid is refused} -body {
+    render::text sky130 inverter [file join $cases inverter_offgrid.sizes.tcl] ro_steal5
+} -returnCodes error -match glob -result "render: xmp in ro_steal5_stage has w=0.4213 um, off the kit's 0.005 um grid"
+
+test size-snapped-to-nothing {a ratio that snaps a derived width to zero is refused} -body {
+    render::text sky130 starved [file join $cases starved_zero.sizes.tcl] ro_steal5
+} -returnCodes error -match glob -result "render: xmps in ro_steal5_stage has w=0.0 um, under the kit's 0.42 um"
+
+test departures-listed {a ruled size set apart from its rule is named in the netlist's second line} {
+    lindex [split [render::text sky130 inverter [file join $cases inverter_buffer.sizes.tcl] ro_steal5] \n] 1
+} "* Sizes set apart from the style's rules: w_buf2_p 0.84 (rule 1.68)"
+
+test departures-none {a block on its style's rules has no such line} {
+    string match "*apart from*" [render::text sky130 stealing [file join $root blocks ro_steal5 sizes.sky130.tcl] ro_steal5]
+} 0
+
+# The buffer's first inverter copies the main inverter, and stage 1 is the NAND on en
+proc devices_of {circuit subckt} {
+    set found {}
+    foreach instance [netlist::instances $circuit $subckt] {
+        lassign $instance name nodes model parameters
+        if {![string match *fet* $model]} { continue }
+        dict set found $name [list $model [dict get $parameters w] [dict get $parameters l]]
+    }
+    return $found
+}
+
+foreach {style sizes pairs} {
+    inverter blocks/ro_inv5/sizes.sky130.tcl    {xmo1p xmp xmo1n xmn}
+    starved  blocks/ro_starved5/sizes.sky130.tcl {xmo1p xmp xmo1n xmn xmos1 xmps xmos2 xmns}
+    stealing blocks/ro_steal5/sizes.sky130.tcl  {xmo1p xmp xmo1n xmn xmos1 xmps xmos2 xmns}
+} {
+    test buffer-copy-$style "the $style style's buffer starts with a copy of its main inverter" {
+        set circuit [netlist::read [render_to $style $sizes sky130]]
+        set cell [devices_of $circuit ro_steal5]
+        set stage [devices_of $circuit ro_steal5_stage]
+        set differ {}
+        foreach {buffer main} $pairs {
+            if {[dict get $cell $buffer] ne [dict get $stage $main]} { lappend differ $buffer }
+        }
+        set differ
+    } {}
+
+    test enable-stage-$style "the $style style's stage 1 is the NAND, fed by ring5 and en" {
+        set circuit [netlist::read [render_to $style $sizes sky130]]
+        set first [lsearch -inline -index 0 [netlist::instances $circuit ro_steal5] xstage1]
+        set nand [devices_of $circuit ro_steal5_stage_en]
+        list [lrange [lindex $first 1] 0 2] [lindex $first 2] [dict exists $nand xmpe] [dict exists $nand xmne]
+    } {{ring5 en ring1} ro_steal5_stage_en 1 1}
+}
+
 # Disabled state at tt: with en low every stage node sits within 5 % of vdd of a rail
 source [file join $root kits sky130.tcl]
 foreach {style sizes} $blocks {
