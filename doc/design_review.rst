@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings against the plan, first from the review of the architecture (R1 to R13) and of its later changes (N1 to N3), then from a second reading of the plan (S1 to S3), from building the first cut (B1 onwards), and from the reviews of the stage repair (V), the window repair (W), the jitter model as built (M) with the repairs that followed its review (D1 to D3) and their own review (E1 to E5), the guard-ring check with the sizes that the starving_w8 fault needed (G) and the longer bias devices (H), with the rows L1 to L3 from the layout and matching repair and K1 to K11 from its review, and the netlist reader and cheaper jitter bench (J1 to J4) with the plan review's Q4 and Q5 and the change's own review (F1 to F5). Each row names the case that fails, how serious it is, what was done, and the test or run that covers it. A row whose test comes with a later part names that part, and the part stands in ``signoff/pending``.
+Findings against the plan, first from the review of the architecture (R1 to R13) and of its later changes (N1 to N3), then from a second reading of the plan (S1 to S3), from building the first cut (B1 onwards), and from the reviews of the stage repair (V), the window repair (W), the jitter model as built (M) with the repairs that followed its review (D1 to D3) and their own review (E1 to E5), the guard-ring check with the sizes that the starving_w8 fault needed (G) and the longer bias devices (H), with the rows L1 to L3 from the layout and matching repair and K1 to K11 from its review, the netlist reader and cheaper jitter bench (J1 to J4) with the plan review's Q4 and Q5 and the change's own review (F1 to F5), and the review of the search plan (P1 to P5) with the review of the styles change (Y1 to Y15). Each row names the case that fails, how serious it is, what was done, and the test or run that covers it. A row whose test comes with a later part names that part, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -497,6 +497,81 @@ Findings against the plan, first from the review of the architecture (R1 to R13)
      - moderate
      - Updated in the same change, after the clone was taken.
      - The README's figures section.
+   * - Y1
+     - The disabled-state check held a block without bias devices to its schematic's off current with no margin, and the extracted ro_inv5 leaks a few percent more (6.19 against 6.00 nA at ss_hot), so the check failed at six corners on a block that sign-off passed. Nothing ran the check on a study block, so it went unseen.
+     - serious
+     - The margin of 1.1 now covers the bias and the off current together, with 1 nA over both for a cold block that draws picoamperes. ``make study-inv5`` and ``make study-starved5`` run the check after the sign-off. ro_steal5's allowance at ff_hot_low grows from 15.4 to 15.8 uA, against 14.4 uA drawn.
+     - ``tests/disabled.test`` (off-current-just-inside and just-past, unbiased-off-current-only, unbiased-floor); ``make studies`` (doc/styles.md).
+   * - Y2
+     - ``doc/styles.md`` was cited by the README, the sizes files and P1, P3 and P4 before it existed, and a commit message gave ro_starved5 as about 60 MHz where its sign-off measured 68.1 MHz.
+     - moderate
+     - Written, with every figure from the study sign-offs and the schematic and extracted frequency of each block.
+     - ``doc/styles.md``.
+   * - Y3
+     - ro_inv5 set a ruled size (``w_buf2_p`` 1.68 um against the rule's 0.84) that a search over the style's free sizes could not reach, and the netlist did not show it. At the rule's width the schematic's duty over mismatch at tt reached 56.87 %, over duty_mismatch. The hand sizes also lay off their styles' grids.
+     - moderate
+     - The inverter style's rule is now 1.68 um, with its reason. A rendered netlist's second line names every size set apart from its style's rule. The grids now hold the hand sizes (``l_ring`` 1.3, ``w_starve`` 1.8).
+     - ``tests/styles.test`` (departures-listed, departures-none).
+   * - Y4
+     - The size check took any positive number, so ``l_ring`` 0.05 um, a width of 0.4213 um or a ratio that snapped a derived width to zero rendered without a word. On SG13G2, where no layout judges the schematic, nothing would catch them.
+     - moderate
+     - ``enaros render`` checks every MOS device's W and L against the kit's least width and length and its grid after the rules are applied.
+     - ``tests/styles.test`` (size-under-minimum, size-off-grid, size-snapped-to-nothing).
+   * - Y5
+     - ``make studies`` ran neither the guard-ring check nor a wiring figure on the study blocks, and the README's wiring figures were from the first guesses at the sizes.
+     - moderate
+     - The study targets run ``checks/guard_ring.py`` on each block. The README gives the wiring at the committed sizes, and says that the study blocks are not held to ``make wiring`` (ro_inv5's ring5 is 38.8 % over the mean).
+     - ``make studies``.
+   * - Y6
+     - ro_inv5 has no passive device, so ff_cold_rhigh repeats ff_cold to every digit, and no corner moves the extracted wiring and gate load that set this ring's frequency.
+     - moderate
+     - Stated in ``doc/styles.md``. A crossing with scaled extracted capacitors is left to the crossings study.
+     - Part: enaros:crossings in ``signoff/pending``.
+   * - Y7
+     - P4 cited a closing note for the before-and-after sign-off, and said the figures were the same, which a jitter draw cannot be.
+     - moderate
+     - P4 now names the two runs, what was compared and the draws that differed.
+     - P4 above.
+   * - Y8
+     - The jitter bench took the style from the schematic alone, so a stealing netlist held to a starved or inverter schematic dropped every switch gate and bias probe without a word.
+     - minor
+     - The bench fails on a netlist with bias lines or switch gates that the schematic's stages lack.
+     - ``tests/jitter.test`` (nodes-switch-unknown, nodes-bias-unknown).
+   * - Y9
+     - The configuration's reason for ``--after 1.5`` on ro_inv5 came from the 4 um first guess. At the present sizes the falling edges' h has not died out at 1.75 thetas either.
+     - minor
+     - The comment gives the present figures: the falling edges carry about 9 % of the variance, and 1.75 thetas moved the prediction from 7.014 to 7.016 ps.
+     - The jitter bench's log in ``make studies``.
+   * - Y10
+     - The design targets that the study blocks miss were stated nowhere, and the three blocks run at different frequencies.
+     - minor
+     - ``doc/styles.md`` names ro_inv5's misses (10 ps, 47 to 53 % duty) and leaves the comparison at one frequency to the ranking study.
+     - Part: enaros:ranking in ``signoff/pending``.
+   * - Y11
+     - The unit tests took 3 min 25 s on two cores against a 3-minute line in the budget, and the README still gave 2 min 18 s.
+     - minor
+     - The README's budget table gives the timed ``.ci/run`` of this change.
+     - The timed ``.ci/run`` in the README.
+   * - Y12
+     - No test checked that the buffer's first inverter copies the stage's main inverter, or that stage 1 is the NAND fed by ``en``.
+     - minor
+     - Added for each style.
+     - ``tests/styles.test`` (buffer-copy-*, enable-stage-*).
+   * - Y13
+     - The bias devices were found by the names ``xmbd`` and ``xmbm`` alone, so a style that named them otherwise would be judged as having no bias.
+     - minor
+     - A netlist with the bias lines but none of the named devices is refused.
+     - ``tests/disabled.test`` (devices-renamed).
+   * - Y14
+     - ``render::kit`` sourced a kit file into the global ``kit``, which kit files only add keys to, so a second kit in one process would keep the first one's keys.
+     - minor
+     - The dict is unset before a kit file is read.
+     - Not covered by a test, since only one kit exists.
+   * - Y15
+     - P2 and P5 left out parts of the plan's fixes (frequency over mismatch at the slow, cold crossing, the 7-minute margin and the 32-minute SKY130 line).
+     - minor
+     - Written out in full.
+     - P2 and P5 above.
    * - P1
      - The search's ``.op`` screen took each node's capacitance from the schematic, while the layout took the first cut from 68 to 18 MHz. Its smallest points would then pass the screen, fail the 22 MHz guard at ss_hot once laid out, and spend the cap of 40 layouts. The 8 model runs could also go to candidates that a cheap mismatch run would reject.
      - serious
@@ -505,7 +580,7 @@ Findings against the plan, first from the review of the architecture (R1 to R13)
    * - P2
      - The search judged only the limits file's five corners, while the block's known misses lie at the fast, hot crossing at 1.98 V (supply current) and at ss, -40 C, 1.62 V under mismatch (frequency). A smallest cell could pass the search's draw of 20 duty samples and fail sign-off's.
      - serious
-     - For the search (not built). It runs the corners of ``signoff/project_sky130.toml`` and the limits file, plus the two crossings, and a mismatch row holds on the mean plus and minus three standard deviations.
+     - For the search (not built). Its step 3 runs the corners of the limits file and of ``signoff/project_sky130.toml`` plus the two crossings, its step 4 adds frequency over 20 mismatch samples at the slow, cold crossing, and a mismatch row holds on the mean plus and minus three standard deviations of its samples.
      - Part: sizing search and enaros:crossings in ``signoff/pending``.
    * - P3
      - On SG13G2 the search added a fixed wiring capacitance from the kit file, while sign-off judges the bare schematic, so a candidate placed near the top of the window could run near twice as fast in sign-off.
@@ -516,11 +591,11 @@ Findings against the plan, first from the review of the architecture (R1 to R13)
      - A configuration that includes only the locked limits holds a block to five corners and the specification's rows, while ro_steal5 is also held to three more corners, duty over mismatch and the disabled and stopped levels, the rows its first cut failed. A reference or another style judged on fewer rows could not be compared with it.
      - serious
      - Fixed. The project's corners and rows live in ``signoff/project_sky130.toml`` and the window bench with its three rows in ``signoff/window_sky130.toml``. ro_steal5 includes both, the study blocks ro_inv5 and ro_starved5 include the project file, and the reference and the search are to read it too.
-     - ``signoff run signoff/ro_steal5_sky130.toml`` before and after the move gave the same items and the same corner figures (closing note of the styles change); ``make studies`` signs off both study blocks on the same rows (``doc/styles.md``).
+     - ``signoff run signoff/ro_steal5_sky130.toml`` at 348f618, and at a1ca3e5 with the move in the working tree (committed as a33aa51), each in a fresh clone with no jitter cache: both SIGNOFF PASS, with the same 9 checks and 26 items and the same 420 printed bench figures apart from the trnoise draws (period_jitter_ps 28.09 and 26.27 ps, predicted_jitter_ps 26.8714 ps in both). ``make studies`` signs off both study blocks on the same rows (``doc/styles.md``).
    * - P5
      - One candidate through the search's step 4 costs about 20 core-minutes, so a capped search that reaches it in CI would take CI to about 68 minutes. A slower winner also lengthens the jitter bench.
      - serious
-     - For the search (not built). CI runs steps 1 to 3 on a few real candidates and steps 4 and 5 on committed figures, and every change of the block's sizes times ``.ci/run`` again. The study blocks run from ``make studies``, outside CI, for the same reason.
+     - For the search (not built). CI runs steps 1 to 3 on a few real candidates and steps 4 and 5 on committed figures in ``tests/cases/``, the margin is 7 minutes and the SKY130 line 32, and every change of the block's sizes times ``.ci/run`` again on two cores before it lands. The study blocks run from ``make studies``, outside CI.
      - Part: sizing search; the timed ``.ci/run`` in the README.
 
-The rows V1 to V5 come from one reviewer who had no part in the stage changes of B1 and S1, the rows W1 to W7 from one reviewer who had no part in the window repair, the rows M1 to M5 from one reviewer who had no part in the jitter model, the rows M6 to M10 from a second reviewer who had no part in the change that M1 made to the plan, and the rows G1 to G10 from one reviewer who had no part in the guard-ring check and the sizes of B7. That reviewer ran the sizes of B7 before the bias devices were lengthened. The rows H1 to H5 come from a second reviewer who had no part in B8, and who compared B8 with B7 on the extracted block at the CI corners and at six crossings. The second reviewer ran 21 corners and crossings, 44 mismatch runs, the disabled and stopped states and startup on the third try's extracted netlist, and found the window opening once and closing once on every edge, with one threshold crossing each way. The reviewer simulated the first sizes (``w_starve`` 1.68 um, bias devices 2 and 4 um, control starving device at 1.0 times ``w_starve``). The sizes were raised afterwards, when the extracted layout ran at 18 MHz, so the figures of V1, V2, V4 and V5 are of the schematic at those first sizes, and V3's of mismatch samples at those sizes. The rows K1 to K11 come from one reviewer who had no part in the layout and matching repair. That reviewer ran the extracted block at the eight corners and eight crossings, 60 mismatch runs of the osc bench at three corners, the window bench at nine corners and under mismatch at three, and the jitter bench before and after the change, and did not run the whole sign-off or the faults. The reviewer worked on the sizes commit, before the fold of L2, the off current of L3 and the rebased no_guard_ring patch. The layout and every figure but the jitter model's are the same on the final commit. The rows E1 to E5 come from one reviewer who had no part in the decision-span study and the start-up repair. That reviewer read the change and its run logs, ran the study's netlists without and with the cut switches, the whole no-stealing case with the cut, the stage 3 fixture at two output voltages, a startup deck with a short second run and the startup bench on the schematic at three corners, and did not run the sign-off. The rows J1 to J4 come from building the netlist reader and the cheaper jitter bench, Q4 and Q5 from the review of the plan before it, and F1 to F5 from one reviewer who had no part in that change. The reviewer read the change, its run logs and the floor experiments, ran the wiring command at c309713 and at the change, small ngspice decks on number forms and inline comments, and the analysis scripts on the stored runs, and did not run a bench, the sign-off or ``make test``.
+The rows V1 to V5 come from one reviewer who had no part in the stage changes of B1 and S1, the rows W1 to W7 from one reviewer who had no part in the window repair, the rows M1 to M5 from one reviewer who had no part in the jitter model, the rows M6 to M10 from a second reviewer who had no part in the change that M1 made to the plan, and the rows G1 to G10 from one reviewer who had no part in the guard-ring check and the sizes of B7. That reviewer ran the sizes of B7 before the bias devices were lengthened. The rows H1 to H5 come from a second reviewer who had no part in B8, and who compared B8 with B7 on the extracted block at the CI corners and at six crossings. The second reviewer ran 21 corners and crossings, 44 mismatch runs, the disabled and stopped states and startup on the third try's extracted netlist, and found the window opening once and closing once on every edge, with one threshold crossing each way. The reviewer simulated the first sizes (``w_starve`` 1.68 um, bias devices 2 and 4 um, control starving device at 1.0 times ``w_starve``). The sizes were raised afterwards, when the extracted layout ran at 18 MHz, so the figures of V1, V2, V4 and V5 are of the schematic at those first sizes, and V3's of mismatch samples at those sizes. The rows K1 to K11 come from one reviewer who had no part in the layout and matching repair. That reviewer ran the extracted block at the eight corners and eight crossings, 60 mismatch runs of the osc bench at three corners, the window bench at nine corners and under mismatch at three, and the jitter bench before and after the change, and did not run the whole sign-off or the faults. The reviewer worked on the sizes commit, before the fold of L2, the off current of L3 and the rebased no_guard_ring patch. The layout and every figure but the jitter model's are the same on the final commit. The rows E1 to E5 come from one reviewer who had no part in the decision-span study and the start-up repair. That reviewer read the change and its run logs, ran the study's netlists without and with the cut switches, the whole no-stealing case with the cut, the stage 3 fixture at two output voltages, a startup deck with a short second run and the startup bench on the schematic at three corners, and did not run the sign-off. The rows J1 to J4 come from building the netlist reader and the cheaper jitter bench, Q4 and Q5 from the review of the plan before it, and F1 to F5 from one reviewer who had no part in that change. The reviewer read the change, its run logs and the floor experiments, ran the wiring command at c309713 and at the change, small ngspice decks on number forms and inline comments, and the analysis scripts on the stored runs, and did not run a bench, the sign-off or ``make test``. The rows P1 to P5 restate the review of the search plan, and Y1 to Y15 come from one reviewer who had no part in the styles change. That reviewer read the change at 643248d, ran both study sign-offs, the guard-ring, wiring and disabled-state checks on both study blocks, the unit tests and the schematic jitter bench of ro_steal5 before and after the change, and the osc bench on the inverter schematic at two buffer widths. The reviewer did not run ``.ci/run``, a whole sign-off of ro_steal5 or the window and decision studies.

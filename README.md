@@ -93,7 +93,7 @@ trnoise does not repeat from run to run in this ngspice, whatever the seed, so p
 
 The layout generator (`layout/generator.tcl`, Magic Tcl) draws every device with the kit's generator at `guard 0` in one NMOS and one PMOS row, routes the channel between them in metal 2, and draws the guard rings, the rails and the pins. A block's script (`blocks/ro_steal5/layout.tcl`) gives it the netlist, the device order within each stage and the order of the stages. The stages of `ro_steal5` are placed 1 5 2 4 3, with the buffer at stage 1's end, so that no ring node runs back along the block. `make wiring` sums each node's wiring capacitors in the sign-off's extracted netlist and requires `ring1` to `ring5`, and the opening nodes `xstage1_a` to `xstage5_a`, each within 15 % of their group's mean. It also checks each sum against an ngspice AC run of that net alone, which checks the summing and the reading of the values, not the extraction. The sums come from the project's one netlist reader (`enaros/netlist.tcl`), which the jitter bench's fixtures also use. A net's pieces are the nodes named after it or after it with `__` and a suffix, and a node that two listed nets could own goes to the longer name. A capacitor counts once on each listed net that it touches and not at all between two pieces of one net, a listed net with no piece fails, and values are read as ngspice reads element values (`10mil` reads 2.54e-4, `1meg` 1e6 and `1m` 1e-3). `make generator-first-cut` draws the block from the first cut's sizes with the same script and runs drc and lvs on it. Both run in `make test`. `doc/first_cut.md` gives the wiring of both placements.
 
-The study blocks of the other two styles have scripts of the same form, `blocks/ro_inv5/layout.tcl` and `blocks/ro_starved5/layout.tcl`, and each draws the cell `ro_steal5` into `build/ro_inv5` or `build/ro_starved5`. The inverter style has no bias, so its script gives the generator no resistor, and the generator then draws no resistor and draws a bias line only where a device reaches it. On the present sizes both study blocks passed drc, lvs and the guard-ring check. So did the inverter block at every combination of l_ring 1.0 and 8.0, w_n 0.42 and 0.84 and w_p 0.84 and 1.68, and the starved block at every combination of w_starve 0.42 and 4.4, l_starve 0.5 and 2.0 and w_main_n 0.42 and 1.25. In the starved block every ring node's wiring lies within 11 % of the mean. In the inverter block ring5 lies 46 % above it, because the buffer's first inverter puts a second pair of long gates on that node.
+The study blocks of the other two styles have scripts of the same form, `blocks/ro_inv5/layout.tcl` and `blocks/ro_starved5/layout.tcl`, and each draws the cell `ro_steal5` into `build/ro_inv5` or `build/ro_starved5`. The inverter style has no bias, so its script gives the generator no resistor, and the generator then draws no resistor and draws a bias line only where a device reaches it. At the committed sizes both study blocks passed drc and lvs in their sign-off, and `make studies` runs the guard-ring check and the disabled-state check on each after it. The generator also drew the inverter block at every combination of l_ring 1.0 and 8.0, w_n 0.42 and 0.84 and w_p 0.84 and 1.68, and the starved block at every combination of w_starve 0.42 and 4.4, l_starve 0.5 and 2.0 and w_main_n 0.42 and 1.25, and each of the 16 passed drc, lvs (`signoff run CONFIG --only drc,lvs` on scratch configurations at f2f89c5) and the guard-ring check. At the committed sizes (`bin/enaros wiring` on each study block's extracted netlist) the starved block's ring nodes lie within 13 % of their mean wiring (ring5 +12.9 %). In the inverter block ring5 lies 38.8 % above the mean and ring2 and ring3 16.4 and 15.8 % below it. Ring5 also reaches the buffer at stage 1's end. The study blocks are not held to `make wiring`.
 
 ## Guard rings and planted faults
 

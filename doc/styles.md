@@ -40,7 +40,7 @@ The jitter is this style's difficulty. An edge's variance is theta S_i / (2 I_ne
 | 1.4 | 0.42 | 0.42 | 0.84 | 51.4 | 55.1 | 7.29 / 7.69 |
 | 1.3 | 0.42 | 0.42 | 1.68 | 58.4 | 53.8 | 7.16 / 7.01 |
 
-The first row is a `signoff run` of the study configuration at the first hand size, with the charged cells reaching 2 thetas past the crossing, and the others are `signoff sim` runs with 1.5 thetas. With both devices at the narrowest width the gate load on each node halves, and the rising edges run on about a third of the falling edges' current, so they carry most of the variance. The price is duty. At a ring node the duty cycle is (3 t_fall + 2 t_rise) / 5 (t_rise + t_fall), so a slow rising edge keeps the buffered output high for longer, and at 55.1 % the ring sat 0.9 points from the 56 % limit of duty_mismatch. Widening the PMOS of the buffer's second inverter to 1.68 um raises its threshold and takes about 0.9 points back (54.2 % against 55.1 % at 1.4 um). A shorter channel, 1.3 um, then brings the ring back to the target frequency. We kept that last row. It meets the 5 ps row with some room, but not the 10 ps target, and its duty of about 54 % misses the 47 to 53 % target.
+The first row is a `signoff run` of the study configuration at the first hand size, with the charged cells reaching 2 thetas past the crossing, and the others are `signoff sim` runs with 1.5 thetas. With both devices at the narrowest width the gate load on each node halves, and the rising edges run on about a third of the falling edges' current, so they carry most of the variance. The price is duty. At a ring node the duty cycle is (3 t_fall + 2 t_rise) / 5 (t_rise + t_fall), so a slow rising edge keeps the buffered output high for longer, and at 55.1 % the ring sat 0.9 points from the 56 % limit of duty_mismatch. Widening the PMOS of the buffer's second inverter to 1.68 um raises its threshold and takes about 0.9 points back (54.2 % against 55.1 % at 1.4 um), and the inverter style now has that width as its rule. A shorter channel, 1.3 um, then brings the ring back to the target frequency. We kept that last row. It meets the 5 ps row with some room, but not the 10 ps target, and its duty of 52.3 to 55.7 % over the corners misses the 47 to 53 % target at every corner. Over 20 mismatch samples at tt the duty ran 53.1 to 54.6 %, 1.4 points inside duty_mismatch's 56 %.
 
 The inverter's falling edges stay sensitive after the output has crossed. A charge on a low node keeps slowing the next stage's pull-up until that stage has crossed, so its configuration passes `--after 1.5` to the jitter bench, and the charged cells reach one and a half thetas past the output's crossing (`doc/model.md`, section Other styles). At 2 thetas the rising and falling cells of ring1 overlap and the bench stops.
 
@@ -80,7 +80,11 @@ Frequency (MHz), supply current (uA) and duty cycle (%) at every corner:
 | ff_hot_low | 73.2 | 22.3 | 52.3 | 90.8 | 41.0 | 55.1 | 47.8 | 96.3 | 52.7 |
 ro_inv5 {'jitter@tt': '6.6641', 'area@the bounding box of ro_steal5': '136.6746', 'model_agreement@tt': '5.246', 'jitter_high@tt': '6.6641', 'startup@tt': '1.0', 'startup@ss_hot': '1.0', 'startup@ff_cold': '1.0', 'startup@sf': '1.0', 'startup@fs': '1.0', 'startup@ff_cold_rhigh': '1.0', 'startup@sf_cold_low': '1.0', 'startup@ff_hot_low': '1.0', 'frequency_spread@tt, sigma/mean of 20 samples': '0.004969517489625359', 'disabled_level@tt': '2.7754386135e-05', 'disabled_level@ss_hot': '0.00074761256073', 'disabled_level@ff_cold': '4.6136330558e-06', 'disabled_level@sf': '6.1901103256e-06', 'disabled_level@fs': '0.00013634405713', 'disabled_level@ff_cold_rhigh': '4.6136330558e-06', 'disabled_level@sf_cold_low': '6.0133770665e-06', 'disabled_level@ff_hot_low': '0.021641594992', 'stopped_level@tt': '0.0017777777778', 'stopped_level@ss_hot': '0.0074872283951', 'stopped_level@ff_cold': '0.004651270202', 'stopped_level@sf': '0.00038888888889', 'stopped_level@fs': '0.0013333333333', 'stopped_level@ff_cold_rhigh': '0.004651270202', 'stopped_level@sf_cold_low': '0.003024691358', 'stopped_level@ff_hot_low': '0.021684888889', 'duty_mismatch@tt sample 1': '54.649395594', 'duty_mismatch@tt sample 2': '54.510498849', 'duty_mismatch@tt sample 3': '54.24500992', 'duty_mismatch@tt sample 4': '54.143875698', 'duty_mismatch@tt sample 5': '53.421230446', 'duty_mismatch@tt sample 6': '53.735247635', 'duty_mismatch@tt sample 7': '53.876837902', 'duty_mismatch@tt sample 8': '54.059608291', 'duty_mismatch@tt sample 9': '53.989801571', 'duty_mismatch@tt sample 10': '53.854264789', 'duty_mismatch@tt sample 11': '54.313259483', 'duty_mismatch@tt sample 12': '54.128367628', 'duty_mismatch@tt sample 13': '54.55380443', 'duty_mismatch@tt sample 14': '53.735659392', 'duty_mismatch@tt sample 15': '53.091001944', 'duty_mismatch@tt sample 16': '54.574504353', 'duty_mismatch@tt sample 17': '54.088845908', 'duty_mismatch@tt sample 18': '53.269748533', 'duty_mismatch@tt sample 19': '54.096835693', 'duty_mismatch@tt sample 20': '53.782790372'}
 
-The inverter ring spans 39.7 to 90.4 MHz over the corners, a ratio of 2.5, because nothing holds its current against the process, supply and temperature. The two biased rings span 1.6 (starved) and 1.5 (stealing), and both follow the xhigh resistor, which is why ff_cold_rhigh runs slower than ff_cold. The inverter draws the least current, since it has no bias branch and its small gates take little charge a period. ro_steal5 draws the most, because its control path switches every node's detector and its starving devices are sized to make up for the stolen current.
+The inverter ring spans 36.6 to 90.4 MHz over the corners, a ratio of 2.5, because nothing holds its current against the process, supply and temperature. The two biased rings span 1.6 (starved) and 1.5 (stealing), and both follow the xhigh resistor, which is why ff_cold_rhigh runs slower than ff_cold. The inverter draws the least current, since it has no bias branch and its small gates take little charge a period. ro_steal5 draws the most, because its control path switches every node's detector and its starving devices are sized to make up for the stolen current.
+
+The inverter block has no passive device, so the passive corners leave it alone: ff_cold_rhigh gives the same figures as ff_cold to every digit. The kit's corners do not scale the extracted wiring either, and the wiring and gate load set this ring's frequency, so no corner moves its capacitance. A crossing with the extracted capacitors scaled would cover that, and it is left to the crossings study (enaros:crossings in `signoff/pending`).
+
+The three blocks run at different frequencies (58.4, 68.1 and 35.9 MHz at tt), so their jitter is not compared at one frequency here. That comparison, jitter per area at the same rows, is the ranking study's (enaros:ranking in `signoff/pending`). Against the design targets, ro_inv5 misses the 10 ps of jitter and the 47 to 53 % duty, and ro_starved5 meets all of them (68.1 MHz, 20.4 uA and 51.7 % at tt, 30.8 ps).
 
 ## Sign-off of the study blocks
 
