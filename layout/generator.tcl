@@ -1221,3 +1221,14 @@ proc write_block {block build_dir} {
     gds write $block.gds
     lef write $block.lef
 }
+
+# A block's whole layout from its groups. Another sizes file's netlist and build folder may be
+# given in the environment (LAYOUT_NETLIST, LAYOUT_BUILD).
+proc lay_out {groups netlist build_dir resistor} {
+    global env
+    if {[info exists env(LAYOUT_NETLIST)]} { set netlist $env(LAYOUT_NETLIST) }
+    if {[info exists env(LAYOUT_BUILD)]} { set build_dir $env(LAYOUT_BUILD) }
+    lassign [row_order $groups] nmos_order pmos_order
+    draw_block ro_steal5 $netlist $nmos_order $pmos_order $resistor {en out}
+    write_block ro_steal5 $build_dir
+}

@@ -31,6 +31,52 @@ xmbm vbp vbn vss vss $nmos w=${w_bias_n} l=${l_bias}
 xmbp vbp vbp vdd vdd $pmos w=${w_bias_p} l=${l_bias}
 }
 
+# The starved main path that the starved and stealing styles share: the main inverter, the
+# NAND in its place in stage 1, and the buffer's copy of it
+set shared::inverter {xmp out in p1 vdd $pmos w=${w_main_p} l=${l_min}
+xmn out in n1 vss $nmos w=${w_main_n} l=${l_min}
+}
+
+set shared::nand {xmp out in p1 vdd $pmos w=${w_main_p} l=${l_min}
+xmpe out en p1 vdd $pmos w=${w_main_p} l=${l_min}
+xmne out en ne vss $nmos w=${w_main_n} l=${l_min}
+xmn ne in n1 vss $nmos w=${w_main_n} l=${l_min}
+}
+
+set shared::first {xmos1 o1 vbp vdd vdd $pmos w=${w_starve_p} l=${l_starve}
+xmo1p buf1 ring5 o1 vdd $pmos w=${w_main_p} l=${l_min}
+xmo1n buf1 ring5 o2 vss $nmos w=${w_main_n} l=${l_min}
+xmos2 o2 vbn vss vss $nmos w=${w_starve} l=${l_starve}
+}
+
+# A biased block from a stage template with the main path at ${main}, and the values of
+# every size and kit name that the templates use
+proc shared::starved_block {stage values} {
+    dict for {key value} $values { set $key $value }
+    set main [subst -nocommands $shared::inverter]
+    set suffix ""
+    set enport ""
+    set text [subst -nocommands $stage]
+    set main [subst -nocommands $shared::nand]
+    set suffix _en
+    set enport "en "
+    append text [subst -nocommands $stage]
+    set bias_nets "vbp vbn "
+    set bias [subst -nocommands $shared::bias]
+    set first [subst -nocommands $shared::first]
+    append text [subst -nocommands $shared::ring]
+    return $text
+}
+
+# The caller's variables as a dict, for a template's values
+proc shared::values {} {
+    set values {}
+    foreach name [uplevel 1 {info locals}] {
+        dict set values $name [uplevel 1 [list set $name]]
+    }
+    return $values
+}
+
 # Sizes of a block: the style's rules, with the sizes file's values over them. Every free
 # size must be given; a name that is neither free nor ruled is refused.
 proc shared::sizes {style given} {

@@ -31,40 +31,11 @@ ${main}xmns n1 vbn vss vss $nmos w=${w_starve} l=${l_starve}
 .ends
 }
 
-set starved::inverter {xmp out in p1 vdd $pmos w=${w_main_p} l=${l_min}
-xmn out in n1 vss $nmos w=${w_main_n} l=${l_min}
-}
-
-set starved::nand {xmp out in p1 vdd $pmos w=${w_main_p} l=${l_min}
-xmpe out en p1 vdd $pmos w=${w_main_p} l=${l_min}
-xmne out en ne vss $nmos w=${w_main_n} l=${l_min}
-xmn ne in n1 vss $nmos w=${w_main_n} l=${l_min}
-}
-
-# The buffer's first inverter: a copy of the starved main inverter
-set starved::first {xmos1 o1 vbp vdd vdd $pmos w=${w_starve_p} l=${l_starve}
-xmo1p buf1 ring5 o1 vdd $pmos w=${w_main_p} l=${l_min}
-xmo1n buf1 ring5 o2 vss $nmos w=${w_main_n} l=${l_min}
-xmos2 o2 vbn vss vss $nmos w=${w_starve} l=${l_starve}
-}
-
 # Netlist text of a whole block from a kit and the sizes of a sizes file
 proc starved::render {kit given cell} {
     dict for {key value} $kit { set $key $value }
     dict for {key value} [shared::sizes starved $given] { set $key $value }
     set w_starve_p [shared::snap [expr {$p_ratio * $w_starve}] $grid]
     set w_main_p [shared::snap [expr {$main_ratio * $w_main_n}] $grid]
-    set main [subst -nocommands $starved::inverter]
-    set suffix ""
-    set enport ""
-    set text [subst -nocommands $starved::stage]
-    set main [subst -nocommands $starved::nand]
-    set suffix _en
-    set enport "en "
-    append text [subst -nocommands $starved::stage]
-    set bias_nets "vbp vbn "
-    set bias [subst -nocommands $shared::bias]
-    set first [subst -nocommands $starved::first]
-    append text [subst -nocommands $shared::ring]
-    return $text
+    return [shared::starved_block $starved::stage [shared::values]]
 }

@@ -55,23 +55,6 @@ xmpd vc vg vss vss $nmos w=${w_logic_n} l=${l_release}
 .ends
 }
 
-set stealing::inverter {xmp out in p1 vdd $pmos w=${w_main_p} l=${l_min}
-xmn out in n1 vss $nmos w=${w_main_n} l=${l_min}
-}
-
-# The buffer's first inverter: a copy of the starved main inverter
-set stealing::first {xmos1 o1 vbp vdd vdd $pmos w=${w_starve_p} l=${l_starve}
-xmo1p buf1 ring5 o1 vdd $pmos w=${w_main_p} l=${l_min}
-xmo1n buf1 ring5 o2 vss $nmos w=${w_main_n} l=${l_min}
-xmos2 o2 vbn vss vss $nmos w=${w_starve} l=${l_starve}
-}
-
-set stealing::nand {xmp out in p1 vdd $pmos w=${w_main_p} l=${l_min}
-xmpe out en p1 vdd $pmos w=${w_main_p} l=${l_min}
-xmne out en ne vss $nmos w=${w_main_n} l=${l_min}
-xmn ne in n1 vss $nmos w=${w_main_n} l=${l_min}
-}
-
 # Netlist text of a whole block from a kit and the sizes of a sizes file
 proc stealing::render {kit given cell} {
     dict for {key value} $kit { set $key $value }
@@ -79,17 +62,5 @@ proc stealing::render {kit given cell} {
     set w_starve_p [shared::snap [expr {$p_ratio * $w_starve}] $grid]
     set w_limit [shared::snap [expr {$steal_ratio * $w_starve}] $grid]
     set w_ctl_starve [shared::snap [expr {$ctl_ratio * $w_starve}] $grid]
-    set main [subst -nocommands $stealing::inverter]
-    set suffix ""
-    set enport ""
-    set text [subst -nocommands $stealing::stage]
-    set main [subst -nocommands $stealing::nand]
-    set suffix _en
-    set enport "en "
-    append text [subst -nocommands $stealing::stage]
-    set bias_nets "vbp vbn "
-    set bias [subst -nocommands $shared::bias]
-    set first [subst -nocommands $stealing::first]
-    append text [subst -nocommands $shared::ring]
-    return $text
+    return [shared::starved_block $stealing::stage [shared::values]]
 }

@@ -29,14 +29,5 @@ set groups [list \
     [list xstage4 $stage_nmos $stage_pmos] \
     [list "" $bias_nmos $bias_pmos] \
     [list xstage3 $stage_nmos $stage_pmos 1]]
-lassign [row_order $groups] nmos_order pmos_order
-
-# Another sizes file's netlist and build folder may be given in the environment
-set netlist blocks/ro_starved5/netlist/schematic/ro_starved5.sky130.spice
-set build_dir build/ro_starved5
-if {[info exists env(LAYOUT_NETLIST)]} { set netlist $env(LAYOUT_NETLIST) }
-if {[info exists env(LAYOUT_BUILD)]} { set build_dir $env(LAYOUT_BUILD) }
-
-draw_block ro_steal5 $netlist $nmos_order $pmos_order xrbias {en out}
-write_block ro_steal5 $build_dir
+lay_out $groups blocks/ro_starved5/netlist/schematic/ro_starved5.sky130.spice build/ro_starved5 xrbias
 quit -noprompt
