@@ -48,7 +48,7 @@ In the inverter block `ring5` carries about 39 % more wiring than the mean of th
 
 ## Side by side
 
-The study blocks' figures come from `make studies` at 643248d on 2026-12-25 (signoff 1.6c, two cores, `build/jitter/cache` absent in the fresh clone), and ro_steal5's from `signoff run signoff/ro_steal5_sky130.toml` at 8f55f21 on the same day, the run after the project's rows moved into their include file. All are on the extracted layout with RC parasitics. The schematic frequency at tt comes from `signoff sim CONFIG osc --corner tt --schematic` at 643248d. trnoise does not repeat from run to run, so each period_jitter_ps and model_error_pct is one draw.
+The study blocks' figures come from `make study-blocks` at 6d69db5 on 2026-12-25 (signoff 1.6c, two cores, a fresh clone, so no jitter cache), and ro_steal5's from the sign-off in the `.ci/run` of 33d3b5f on the same day. The commits after them change no netlist and no layout (the rendered netlists and the LEFs are the same byte for byte). All are on the extracted layout with RC parasitics. The schematic frequency at tt comes from `signoff sim CONFIG osc --corner tt --schematic` at 643248d. trnoise does not repeat from run to run, so each period_jitter_ps and model_error_pct is one draw.
 
 | | ro_inv5 | ro_starved5 | ro_steal5 |
 |---|---|---|---|
@@ -58,9 +58,9 @@ The study blocks' figures come from `make studies` at 643248d on 2026-12-25 (sig
 | Area, guard rings included (um2) | 136.7 | 497.1 | 1093.6 |
 | Schematic frequency at tt (MHz) | 87.2 | 280.4 | 74.1 |
 | Extracted over schematic frequency at tt | 0.67 | 0.24 | 0.48 |
-| period_jitter_ps at tt | 6.66 | 30.82 | 26.27 |
+| period_jitter_ps at tt | 6.44 | 30.70 | 25.91 |
 | predicted_jitter_ps at tt | 7.01 | 29.26 | 26.87 |
-| model_error_pct at tt | 5.2 | 5.1 | 2.3 |
+| model_error_pct at tt | 9.0 | 4.7 | 3.7 |
 | noiseless_jitter_ps at tt | 0.13 | 0.37 | 0.59 |
 | noise_step_ps at tt | 42 | 81 | 205 |
 | Frequency spread, 20 samples at tt | 0.50 % | 3.8 % | 3.5 % |
@@ -71,6 +71,7 @@ Frequency (MHz), supply current (uA) and duty cycle (%) at every corner:
 
 | Corner | ro_inv5 MHz | ro_inv5 uA | ro_inv5 % | ro_starved5 MHz | ro_starved5 uA | ro_starved5 % | ro_steal5 MHz | ro_steal5 uA | ro_steal5 % |
 |---|---|---|---|---|---|---|---|---|---|
+| tt | 58.4 | 13.3 | 53.8 | 68.1 | 20.4 | 51.7 | 35.9 | 41.3 | 48.9 |
 | ss_hot | 36.6 | 7.6 | 53.3 | 58.2 | 15.4 | 52.0 | 30.8 | 31.7 | 49.1 |
 | ff_cold | 90.4 | 23.0 | 53.8 | 81.9 | 29.0 | 52.2 | 42.8 | 60.7 | 49.5 |
 | sf | 54.5 | 12.4 | 54.5 | 64.3 | 20.0 | 51.4 | 35.3 | 40.7 | 48.7 |
@@ -78,21 +79,20 @@ Frequency (MHz), supply current (uA) and duty cycle (%) at every corner:
 | ff_cold_rhigh | 90.4 | 23.0 | 53.8 | 61.4 | 23.3 | 53.5 | 32.0 | 49.6 | 49.8 |
 | sf_cold_low | 39.7 | 7.6 | 55.7 | 57.2 | 15.2 | 50.8 | 32.5 | 27.7 | 47.5 |
 | ff_hot_low | 73.2 | 22.3 | 52.3 | 90.8 | 41.0 | 55.1 | 47.8 | 96.3 | 52.7 |
-ro_inv5 {'jitter@tt': '6.6641', 'area@the bounding box of ro_steal5': '136.6746', 'model_agreement@tt': '5.246', 'jitter_high@tt': '6.6641', 'startup@tt': '1.0', 'startup@ss_hot': '1.0', 'startup@ff_cold': '1.0', 'startup@sf': '1.0', 'startup@fs': '1.0', 'startup@ff_cold_rhigh': '1.0', 'startup@sf_cold_low': '1.0', 'startup@ff_hot_low': '1.0', 'frequency_spread@tt, sigma/mean of 20 samples': '0.004969517489625359', 'disabled_level@tt': '2.7754386135e-05', 'disabled_level@ss_hot': '0.00074761256073', 'disabled_level@ff_cold': '4.6136330558e-06', 'disabled_level@sf': '6.1901103256e-06', 'disabled_level@fs': '0.00013634405713', 'disabled_level@ff_cold_rhigh': '4.6136330558e-06', 'disabled_level@sf_cold_low': '6.0133770665e-06', 'disabled_level@ff_hot_low': '0.021641594992', 'stopped_level@tt': '0.0017777777778', 'stopped_level@ss_hot': '0.0074872283951', 'stopped_level@ff_cold': '0.004651270202', 'stopped_level@sf': '0.00038888888889', 'stopped_level@fs': '0.0013333333333', 'stopped_level@ff_cold_rhigh': '0.004651270202', 'stopped_level@sf_cold_low': '0.003024691358', 'stopped_level@ff_hot_low': '0.021684888889', 'duty_mismatch@tt sample 1': '54.649395594', 'duty_mismatch@tt sample 2': '54.510498849', 'duty_mismatch@tt sample 3': '54.24500992', 'duty_mismatch@tt sample 4': '54.143875698', 'duty_mismatch@tt sample 5': '53.421230446', 'duty_mismatch@tt sample 6': '53.735247635', 'duty_mismatch@tt sample 7': '53.876837902', 'duty_mismatch@tt sample 8': '54.059608291', 'duty_mismatch@tt sample 9': '53.989801571', 'duty_mismatch@tt sample 10': '53.854264789', 'duty_mismatch@tt sample 11': '54.313259483', 'duty_mismatch@tt sample 12': '54.128367628', 'duty_mismatch@tt sample 13': '54.55380443', 'duty_mismatch@tt sample 14': '53.735659392', 'duty_mismatch@tt sample 15': '53.091001944', 'duty_mismatch@tt sample 16': '54.574504353', 'duty_mismatch@tt sample 17': '54.088845908', 'duty_mismatch@tt sample 18': '53.269748533', 'duty_mismatch@tt sample 19': '54.096835693', 'duty_mismatch@tt sample 20': '53.782790372'}
 
-The inverter ring spans 36.6 to 90.4 MHz over the corners, a ratio of 2.5, because nothing holds its current against the process, supply and temperature. The two biased rings span 1.6 (starved) and 1.5 (stealing), and both follow the xhigh resistor, which is why ff_cold_rhigh runs slower than ff_cold. The inverter draws the least current, since it has no bias branch and its small gates take little charge a period. ro_steal5 draws the most, because its control path switches every node's detector and its starving devices are sized to make up for the stolen current.
+The inverter ring spans 36.6 to 90.4 MHz over the corners, a ratio of 2.5, because nothing holds its current against the process, supply and temperature. The two biased rings span about 1.6 each, and both follow the xhigh resistor, which is why ff_cold_rhigh runs slower than ff_cold. The inverter draws the least current, since it has no bias branch and its small gates take little charge a period. ro_steal5 draws the most. Its control path switches on every edge, and its starving devices are wider (4.4 against 1.8 um) to make up for the stolen current.
 
 The inverter block has no passive device, so the passive corners leave it alone: ff_cold_rhigh gives the same figures as ff_cold to every digit. The kit's corners do not scale the extracted wiring either, and the wiring and gate load set this ring's frequency, so no corner moves its capacitance. A crossing with the extracted capacitors scaled would cover that, and it is left to the crossings study (enaros:crossings in `signoff/pending`).
 
-The three blocks run at different frequencies (58.4, 68.1 and 35.9 MHz at tt), so their jitter is not compared at one frequency here. That comparison, jitter per area at the same rows, is the ranking study's (enaros:ranking in `signoff/pending`). Against the design targets, ro_inv5 misses the 10 ps of jitter and the 47 to 53 % duty, and ro_starved5 meets all of them (68.1 MHz, 20.4 uA and 51.7 % at tt, 30.8 ps).
+The three blocks run at different frequencies (58.4, 68.1 and 35.9 MHz at tt), so their jitter is not compared at one frequency here. That comparison, jitter per area at the same rows, is the ranking study's (enaros:ranking in `signoff/pending`). Against the design targets, ro_inv5 misses the 10 ps of jitter and the 47 to 53 % duty, and ro_starved5 meets all of them (68.1 MHz, 20.4 uA and 51.7 % at tt, 30.7 ps).
 
 ## Sign-off of the study blocks
 
-Both study blocks were signed off by `make studies` at 643248d on 2026-12-25 with signoff 1.6c, in 30 min 30 s on two cores for the whole target (the window and decision studies included). The two sign-offs took about 2 and 3 minutes of it.
+The latest run of both study blocks is `make study-blocks` at 6d69db5 on 2026-12-25 with signoff 1.6c, in 5 min 32 s on two cores.
 
-| Block | Verdict | Checks |
-|---|---|---|
-| ro_inv5 | SIGNOFF PASS | lock, drc, lvs, pex and spec (10 of 10 items) passed; lef, rebuilt, goals and faults not applicable |
-| ro_starved5 | SIGNOFF PASS | lock, drc, lvs, pex and spec (10 of 10 items) passed; lef, rebuilt, goals and faults not applicable |
+| Block | Verdict | Checks | Guard rings | Disabled state |
+|---|---|---|---|---|
+| ro_inv5 | SIGNOFF PASS | lock, drc, lvs, pex and spec (10 of 10 items) passed; lef, rebuilt, goals and faults not applicable | 9 NMOS and 9 PMOS in their rings | holds at 8 corners |
+| ro_starved5 | SIGNOFF PASS | lock, drc, lvs, pex and spec (10 of 10 items) passed; lef, rebuilt, goals and faults not applicable | 17 NMOS and 16 PMOS in their rings | holds at 8 corners |
 
-Every binding row of the specification and every project row held at all eight corners. The stretch rows held too, jitter_high (20 ps) excepted for ro_inv5, where it is printed and gates nothing. The study blocks have no faults and no LEF, so the faults, lef and rebuilt checks had nothing to judge.
+Every binding row of the specification and every project row held at all eight corners. The stretch rows held too, but jitter_high (20 ps) on ro_inv5, where it is printed and gates nothing. The study blocks have no faults and no LEF, so the faults, lef and rebuilt checks had nothing to judge. An earlier `make studies` at 643248d (30 min 30 s with the window and decision studies) gave both blocks SIGNOFF PASS with the same corner figures and other draws of the jitter: 6.66 ps against 7.01 ps predicted on ro_inv5 and 30.82 ps against 29.26 ps on ro_starved5.
