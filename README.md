@@ -162,4 +162,4 @@ The spec check took 1376 s of the sign-off and the faults 248 s. That run drew 2
 
 At 66dd498 the spec check took 1264 s of the sign-off and the faults 176 s. The jitter bench at tt ran for 9 min 34 s of the spec check, sharing the two cores with the corner benches, against 26 min before its charged runs were cut. That run drew 27.37 ps of period jitter against 26.87 ps predicted, with a floor of 0.59 ps and `reused_runs = 0` (trnoise does not repeat, so it is one draw). The slew_flip fault read all six charged and noise runs back from the cache. Alone on two cores the jitter bench took 6 min 32 s, against 14 min 26 s for the bench as it was at c309713 on the same extracted netlist, each with an empty cache (`signoff sim signoff/ro_steal5_sky130.toml jitter --corner tt`, at 62e92d9 and c309713). Of its 392 s, the noiseless run took 27 s, the thresholds and fixtures 7 s, the reference run 9 s, the two charged runs 76 s and the four noise runs 267 s (277 s at c309713, run beside it).
 
-Runs of the same kind took 27 min 1 s at 66dd498 and 30 min 51 s at 27297be (27 min 48 s of it the sign-off, drawing 28.21 ps). The run at 96e32b3 leaves 29 minutes for the SG13G2 sign-off and the capped search. The SKY130 and SG13G2 sign-offs together must stay under 42 minutes, so SG13G2 may take up to 18 minutes before its jitter bench falls back to fewer sensitivity cells where h is flat, keeping every edge (design review, Q5). On the schematic of ro_steal5 the jitter bench took 78 to 88 s on two cores. One run on the extracted cell at typical took 9.4 s for osc, 17.9 s for startup and 45 s for window on one core, and a window run at ff_cold 33 s (copies of a CI run's folders before the resize of design review B7 and B8, `taskset -c N ngspice -b run.sp`, four side by side). Of the 27 osc runs, 20 are the mismatch samples of the frequency_spread and duty_mismatch rows. Any change of the block's sizes times `.ci/run` again, because the jitter bench's cost follows the ring's period.
+Runs of the same kind took 27 min 1 s at 66dd498 and 30 min 51 s at 27297be (27 min 48 s of it the sign-off, drawing 28.21 ps). The run at 96e32b3 leaves 29 minutes for the SG13G2 sign-off and the capped search. The SKY130 and SG13G2 sign-offs together must stay under 42 minutes, so SG13G2 may take up to about 15 minutes (42 less the 27 min 5 s of the run at 96e32b3) before its jitter bench falls back to fewer sensitivity cells where h is flat, keeping every edge (design review, Q5). On the schematic of ro_steal5 the jitter bench took 78 to 88 s on two cores. One run on the extracted cell at typical took 9.4 s for osc, 17.9 s for startup and 45 s for window on one core, and a window run at ff_cold 33 s (copies of a CI run's folders before the resize of design review B7 and B8, `taskset -c N ngspice -b run.sp`, four side by side). Of the 27 osc runs, 20 are the mismatch samples of the frequency_spread and duty_mismatch rows. Any change of the block's sizes times `.ci/run` again, because the jitter bench's cost follows the ring's period.
