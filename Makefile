@@ -21,7 +21,7 @@ benches: benches/startup.spice
 benches/startup.spice: benches/startup.tcl enaros/netlist.tcl $(NETLIST)
 	tclsh benches/startup.tcl $(NETLIST) $@
 
-STYLE_FILES := bin/enaros enaros/render.tcl kits/sky130.tcl styles/shared.tcl
+STYLE_FILES := bin/enaros enaros/render.tcl enaros/netlist.tcl kits/sky130.tcl styles/shared.tcl
 
 $(NETLIST): $(STYLE_FILES) styles/stealing.tcl $(BLOCK)/sizes.sky130.tcl
 	bin/enaros render --kit sky130 --style stealing --sizes $(BLOCK)/sizes.sky130.tcl --out $@

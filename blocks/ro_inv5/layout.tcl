@@ -15,9 +15,9 @@ set buffer_pmos {xmo1p xmo1n  xmo2p xmo2n  xmo3p xmo3n}
 # As in ro_steal5, the stages interleave as 1 5 2 4 3 with the buffer on ring5 at stage 1's
 # end. The style has no bias, so the block has no resistor and no bias lines. A stage of one
 # device per row turns the same way mirrored or not, so only stage 1 and the buffer are mirrored.
-# At l_ring 4, ring5 carries about 45 % more wiring capacitance than the mean of the ring
-# nodes, because the buffer's first inverter adds a second pair of long gates to it. No order
-# that we tried brings it within 15 %.
+# At the committed sizes ring5 carries 38.8 % more wiring capacitance than the mean of the
+# ring nodes, and ring2 and ring3 about 16 % less. Ring5 also reaches the buffer. No order that
+# we tried at l_ring 4 brought ring5 within 15 %.
 set groups [list \
     [list "" $buffer_nmos $buffer_pmos 1] \
     [list xstage1 $stage_en_nmos $stage_en_pmos 1] \

@@ -18,9 +18,9 @@ set bias_pmos {xmbp xmbm}
 # Stage order
 # As in ro_steal5, the stages interleave as 1 5 2 4 3 with the buffer on ring5 at stage 1's
 # end, and the bias devices sit between stages 4 and 3 as a spacer. Of the ways to mirror the
-# five stages, mirroring 5 and 3 alone brought the ring nodes' wiring closest together, with
-# ring4 the farthest from the mean at about 11 %. Stage 1 then turns its enable devices
-# towards stage 5.
+# five stages, mirroring 5 and 3 alone brought the ring nodes' wiring closest together at the
+# sizes first tried. At the committed sizes ring5 lies farthest from the mean, 12.9 % over it.
+# Stage 1 then turns its enable devices towards stage 5.
 set groups [list \
     [list "" $buffer_nmos $buffer_pmos 1] \
     [list xstage1 $stage_en_nmos $stage_en_pmos] \
