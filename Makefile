@@ -10,7 +10,7 @@ BUILD := build/ro_steal5
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 .PHONY: all netlist benches layout check-guard-ring guard-ring-cases generator-first-cut signoff wiring test \
-	study-window study-decision study-inv5 study-starved5 study-blocks studies clean
+	study-window study-decision study-inv5 study-starved5 study-blocks study-reference studies clean
 
 all: signoff
 
@@ -122,8 +122,33 @@ study-starved5: build/ro_starved5/ro_steal5.gds build/ro_starved5/startup.spice
 # the two study blocks, each a whole sign-off with its jitter bench
 study-blocks: study-inv5 study-starved5
 
+# The hand-sized reference (doc/reference.md): the thesis's Design 2 cell on ro_steal5's
+# template, laid out by ro_steal5's own layout script and signed off beside it
+REFERENCE_SIZES := $(BLOCK)/sizes.reference.sky130.tcl
+REFERENCE_NETLIST := $(BLOCK)/netlist/schematic/ro_steal5_reference.sky130.spice
+REFERENCE_BUILD := build/ro_steal5_reference
+
+$(REFERENCE_NETLIST): $(STYLE_FILES) styles/stealing.tcl $(REFERENCE_SIZES)
+	bin/enaros render --kit sky130 --style stealing --sizes $(REFERENCE_SIZES) --out $@
+
+$(REFERENCE_BUILD)/ro_steal5.gds: $(BLOCK)/layout.tcl layout/generator.tcl enaros/netlist.tcl $(REFERENCE_NETLIST)
+	mkdir -p $(REFERENCE_BUILD)
+	LAYOUT_NETLIST=$(REFERENCE_NETLIST) LAYOUT_BUILD=$(REFERENCE_BUILD) \
+		magic -dnull -noconsole -rcfile $(MAGICRC) $(BLOCK)/layout.tcl < /dev/null
+
+$(REFERENCE_BUILD)/startup.spice: benches/startup.tcl enaros/netlist.tcl $(REFERENCE_NETLIST)
+	mkdir -p $(REFERENCE_BUILD)
+	tclsh benches/startup.tcl $(REFERENCE_NETLIST) $@
+
+# its sign-off, then its guard rings and its disabled state, which signoff does not judge
+study-reference: $(REFERENCE_BUILD)/ro_steal5.gds $(REFERENCE_BUILD)/startup.spice
+	signoff run signoff/ro_steal5_reference_sky130.toml
+	$(PYTHON) checks/guard_ring.py $(REFERENCE_BUILD)/ro_steal5.gds $(REFERENCE_NETLIST) --top ro_steal5
+	tclsh enaros/check_disabled.tcl signoff/ro_steal5_reference_sky130.toml $(REFERENCE_NETLIST) \
+		build/signoff/ro_steal5_reference_sky130/spec/startup build/studies/disabled_reference
+
 # every study that is too long for CI
-studies: study-window study-decision study-blocks
+studies: study-window study-decision study-blocks study-reference
 
 clean:
 	rm -rf build

@@ -52,15 +52,15 @@ foreach {style sizes} $blocks {
 # Sizes files that must be refused
 test sizes-missing {a sizes file without a free size is refused} -body {
     render::text sky130 inverter [file join $cases inverter_missing.sizes.tcl] ro_steal5
-} -returnCodes error -result "sizes: style inverter needs the free size w_p"
+} -returnCodes error -match glob -result "render: *inverter_missing.sizes.tcl: sizes: style inverter needs the free size w_p"
 
 test sizes-unknown {a sizes file with a size the style lacks is refused} -body {
     render::text sky130 inverter [file join $cases inverter_unknown.sizes.tcl] ro_steal5
-} -returnCodes error -result "sizes: style inverter has no size w_starve"
+} -returnCodes error -match glob -result "render: *inverter_unknown.sizes.tcl: sizes: style inverter has no size w_starve"
 
 test sizes-garbled {a size that is not a number is refused} -body {
     render::text sky130 starved [file join $cases starved_garbled.sizes.tcl] ro_steal5
-} -returnCodes error -match glob -result "sizes: w_starve = '1.2u' is not a positive number"
+} -returnCodes error -match glob -result "render: *starved_garbled.sizes.tcl: sizes: w_starve = '1.2u' is not a positive number"
 
 test sizes-unset {a sizes file that sets no sizes is refused} -body {
     render::text sky130 starved [file join $cases starved_unset.sizes.tcl] ro_steal5
@@ -83,15 +83,15 @@ test sizes-rule-override {a sizes file may set a ruled size, and the rule fills 
 # Device sizes against the kit
 test size-under-minimum {a channel under the kit's least length is refused} -body {
     render::text sky130 inverter [file join $cases inverter_short.sizes.tcl] ro_steal5
-} -returnCodes error -match glob -result "render: xmp in ro_steal5_stage has l=0.05 um, under the kit's 0.15 um"
+} -returnCodes error -match glob -result "render: *inverter_short.sizes.tcl: l_ring = 0.05 um is under the kit's least length 0.15 um"
 
 test size-off-grid {a width off the kit's grid is refused} -body {
     render::text sky130 inverter [file join $cases inverter_offgrid.sizes.tcl] ro_steal5
-} -returnCodes error -match glob -result "render: xmp in ro_steal5_stage has w=0.4213 um, off the kit's 0.005 um grid"
+} -returnCodes error -match glob -result "render: *inverter_offgrid.sizes.tcl: xmp in ro_steal5_stage has w=0.4213 um, off the kit's 0.005 um grid"
 
 test size-snapped-to-nothing {a ratio that snaps a derived width to zero is refused} -body {
     render::text sky130 starved [file join $cases starved_zero.sizes.tcl] ro_steal5
-} -returnCodes error -match glob -result "render: xmps in ro_steal5_stage has w=0.0 um, under the kit's 0.42 um"
+} -returnCodes error -match glob -result "render: *starved_zero.sizes.tcl: xmps in ro_steal5_stage has w=0.0 um, under the kit's 0.42 um"
 
 test departures-listed {a ruled size set apart from its rule is named in the netlist's second line} {
     lindex [split [render::text sky130 inverter [file join $cases inverter_buffer.sizes.tcl] ro_steal5] \n] 1
