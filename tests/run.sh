@@ -37,11 +37,13 @@ netlist=blocks/ro_steal5/netlist/schematic/ro_steal5.sky130.spice
 
 step unit tclsh tests/all.tcl
 step netlist-fresh sh -c "bin/enaros render --kit sky130 --style stealing --sizes blocks/ro_steal5/sizes.sky130.tcl --out build/tests/ro_steal5.sky130.spice && cmp $netlist build/tests/ro_steal5.sky130.spice"
-# the study blocks' netlists, which make studies signs off
+# the study blocks' and the reference's netlists, which make studies signs off
 step study-netlists-fresh sh -c "bin/enaros render --kit sky130 --style inverter --sizes blocks/ro_inv5/sizes.sky130.tcl --out build/tests/ro_inv5.sky130.spice && \
     cmp blocks/ro_inv5/netlist/schematic/ro_inv5.sky130.spice build/tests/ro_inv5.sky130.spice && \
     bin/enaros render --kit sky130 --style starved --sizes blocks/ro_starved5/sizes.sky130.tcl --out build/tests/ro_starved5.sky130.spice && \
-    cmp blocks/ro_starved5/netlist/schematic/ro_starved5.sky130.spice build/tests/ro_starved5.sky130.spice"
+    cmp blocks/ro_starved5/netlist/schematic/ro_starved5.sky130.spice build/tests/ro_starved5.sky130.spice && \
+    bin/enaros render --kit sky130 --style stealing --sizes blocks/ro_steal5/sizes.reference.sky130.tcl --out build/tests/ro_steal5_reference.sky130.spice && \
+    cmp blocks/ro_steal5/netlist/schematic/ro_steal5_reference.sky130.spice build/tests/ro_steal5_reference.sky130.spice"
 step startup-fresh sh -c "tclsh benches/startup.tcl $netlist build/tests/startup.spice && cmp benches/startup.spice build/tests/startup.spice"
 step layout make layout
 step guard-ring make guard-ring-cases

@@ -1,0 +1,3 @@
+# A document without the comparison's markers
+
+Text only.
