@@ -8,6 +8,7 @@ namespace eval jitter {
     variable defaults {
         --netlist "" --header "" --cell "" --schematic "" --dir ""
         --periods 160 --runs 3 --floor-periods 50 --skip 10 --jobs 2 --cache "" --cells 4 --after 0.5
+        --parts 20
     }
     variable reused 0
     variable counted 0
@@ -35,7 +36,7 @@ proc jitter::options {argv} {
             error "jitter: no file [dict get $options $name] for $name"
         }
     }
-    foreach name {--periods --runs --floor-periods --skip --jobs --cells} {
+    foreach name {--periods --runs --floor-periods --skip --jobs --cells --parts} {
         set value [dict get $options $name]
         if {![string is integer -strict $value] || $value < 1} {
             error "jitter: $name wants a positive count, not '$value'"
@@ -971,7 +972,7 @@ proc jitter::run {options} {
     # each weighted by the variance that a unit density gives it, so the sum over the
     # ring is what each edge's own density would give
     set amplitudes {}
-    set step [noise::step $edge_times]
+    set step [noise::step $edge_times [dict get $options --parts]]
     set modelled {}
     for {set k 1} {$k <= $stages} {incr k} {
         set pair [lrange $edges [expr {2 * $k - 2}] [expr {2 * $k - 1}]]
