@@ -10,7 +10,10 @@ namespace eval compare {
     variable begin "<!-- compare: begin -->"
     variable end "<!-- compare: end -->"
     # figures of the jitter bench's log that the tables use
-    variable jitter_keys {period_ns period_jitter_ps predicted_jitter_ps model_error_pct}
+    variable jitter_keys {
+        noise_step_ps period_ns period_jitter_ps predicted_jitter_ps model_error_pct
+        noiseless_jitter_ps reused_runs
+    }
 }
 
 proc compare::slurp {path} {
@@ -99,7 +102,7 @@ proc compare::number {value} {
     return [format %.5g $value]
 }
 
-# The smaller of two areas, named; an equal area (to the report's 0.001 um2) makes neither
+# The smaller of two areas, named; areas within 0.0005 um2 of each other make neither
 proc compare::smaller {cell_name cell_area reference_name reference_area} {
     if {abs($cell_area - $reference_area) < 0.0005} {
         return "neither: both are [compare::number $cell_area] um2"
@@ -141,6 +144,9 @@ proc compare::tables {cell reference} {
         "Period jitter at tt, trnoise" ps {jitter period_jitter_ps}
         "Predicted period jitter at tt" ps {jitter predicted_jitter_ps}
         "Model error" % {jitter model_error_pct}
+        "Noise step of the jitter bench" ps {jitter noise_step_ps}
+        "Period jitter of the floor run, no noise" ps {jitter noiseless_jitter_ps}
+        "Noise runs read back from the cache" "" {jitter reused_runs}
         "Jitter per area, sigma^2 / (T A)" "ps2 / (ns um2)" {per_area}
     } {
         set pair {}
@@ -246,6 +252,11 @@ proc compare::tables {cell reference} {
     set reference_area [compare::figure $reference ro_steal5.area_um2]
     lappend out "Smaller cell: [compare::smaller $a $cell_area $b $reference_area]." \
         "Area of $b over $a: [format %.3f [expr {$reference_area / $cell_area}]]."
+    set open {}
+    foreach run [list $cell $reference] {
+        if {[dict get $run verdict] ne "PASS"} { lappend open "[dict get $run name] is [dict get $run verdict]" }
+    }
+    lappend out [expr {[llength $open] ? "Signed off: not both, [join $open { and }]." : "Signed off: both."}]
     return $out
 }
 

@@ -99,6 +99,7 @@ proc render::text {kitname style sizes_file cell} {
     render::style $style
     set sizes [render::read_sizes $sizes_file]
     if {[catch {
+        shared::sizes $style $sizes
         render::check_sizes $kit $sizes
         set body [${style}::render $kit $sizes $cell]
         render::check_devices $kit $body

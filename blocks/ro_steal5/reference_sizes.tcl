@@ -27,8 +27,8 @@ namespace eval reference {
         M9  {third control inverter NMOS}           1.44  0.12
         M10 {PMOS transmission gate}                4     0.12
         M11 {NMOS transmission gate}                1     0.12
-        M12 {gate inverter PMOS}                    1.28  0.48
-        M13 {gate inverter NMOS}                    0.48  0.48
+        M12 {gate inverter PMOS}                    1.28  0.12
+        M13 {gate inverter NMOS}                    0.48  0.12
     }
 
     # ro_steal5's hand sizes at commit 60c2aad (blocks/ro_steal5/sizes.sky130.tcl), for the
@@ -44,8 +44,9 @@ namespace eval reference {
 
     # Where each template size comes from: the thesis devices that it serves (their W/L kept
     # at the template's length), or hand. A width that serves several thesis devices takes the
-    # widest of them, so that no device is weaker than the thesis drew it. M6 to M9, the
-    # second and third control inverters, have no place in the template.
+    # widest of them, so that no device is weaker than the thesis drew it; the window's
+    # pull-down xmpd shares w_logic_n and so takes M5's width. M6 to M9, the second and third
+    # control inverters, have no place in the template.
     variable widths {
         w_main_p   {M1}         l_min
         w_main_n   {M2}         l_min

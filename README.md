@@ -33,6 +33,8 @@ which refuses a kit with no file under `kits/`. Every style renders as the cell 
 
 CI signs off `ro_steal5` alone. The study blocks `ro_inv5` (inverter) and `ro_starved5` (current-starved) are hand-sized in `blocks/ro_inv5/` and `blocks/ro_starved5/`, laid out by the same generator, and signed off by `make study-blocks` with `signoff/ro_inv5_sky130.toml` and `signoff/ro_starved5_sky130.toml`. These take the locked limits and `signoff/project_sky130.toml`, the same osc, startup and jitter benches and no faults. A whole sign-off of each, jitter bench included, does not fit beside ro_steal5 in CI's 60 minutes. No LEF is committed for them, so nothing committed can go stale outside CI, and `make test` only renders their netlists and compares them with the committed ones. `doc/styles.md` gives the reasoning for each size and the three styles side by side, with the verdict of the latest study run.
 
+The hand-sized reference is the Design 2 delay cell of A Ring Oscillator Based Truly Random Number Generator (Table 3.3) on ro_steal5's template, sized by a fixed rule in `blocks/ro_steal5/reference_sizes.tcl`, which writes `blocks/ro_steal5/sizes.reference.sky130.tcl`. ro_steal5's own layout script draws it into `build/ro_steal5_reference`, and `make study-reference` signs it off with `signoff/ro_steal5_reference_sky130.toml` (the locked limits, the project rows and the window rows, no faults, no LEF) after ro_steal5's own sign-off. `bin/enaros compare` then writes the two runs side by side into `doc/reference.md`, which also gives the mapping, the factors tried and the verdict. CI renders the reference's netlist and runs the comparison's tests on small committed reports.
+
 ## Figures
 
 From `signoff run signoff/ro_steal5_sky130.toml` (signoff 1.6c) on the extracted layout with RC parasitics, run by the timed `.ci/run` of 2026-12-25 at commit 66dd498, in a fresh clone with the locked files beside it. The sizes are those of the layout and matching repair (design review, V3 and L1): bias devices 3.0 / 1.5 and 7.5 / 1.5 um, a 39 um bias resistor and an unskewed second buffer inverter. The verdict was SIGNOFF PASS. Lock, drc, lvs, pex, lef and rebuilt passed, every binding row was met at all eight corners, and the faults check caught slew_flip, starving_w8 and no_guard_ring. The jitter rows are judged at tt only, so the jitter bench adds no corner figure.
@@ -116,7 +118,7 @@ Two commands do everything on a fresh machine:
     make        # renders the netlist and the startup bench, draws the layout, runs the sign-off
     make test   # the test command: unit tests, generated files, layout, guard-ring cases, the generator on the first cut's sizes, sign-off, ring wiring, bench solver, static noise case, disabled state
 
-`make studies` runs the studies that are too long for CI, each also a target of its own: `make study-window` (the window bench over 20 mismatch samples at tt), `make study-decision` (the jitter bench's charged runs on the extracted block at tt with the steal windows as built, held open, and cut off at every switch, in 6 min 41 s on two cores at b0a653a) and `make study-blocks` (the whole sign-off of the study blocks ro_inv5 and ro_starved5, `doc/styles.md`). The whole target took 30 min 30 s on two cores at 643248d, about 2 and 3 minutes of it the two study sign-offs. `doc/first_cut.md`, `doc/model.md` and `doc/styles.md` keep their figures. The decision study is of the steal windows, so it stops with an error on a schematic whose stages have no `vc`.
+`make studies` runs the studies that are too long for CI, each also a target of its own: `make study-window` (the window bench over 20 mismatch samples at tt), `make study-decision` (the jitter bench's charged runs on the extracted block at tt with the steal windows as built, held open, and cut off at every switch, in 6 min 41 s on two cores at b0a653a) `make study-blocks` (the whole sign-off of the study blocks ro_inv5 and ro_starved5, `doc/styles.md`) and `make study-reference` (ro_steal5's sign-off, then the reference's, and the comparison in `doc/reference.md`). The whole target took 30 min 30 s on two cores at 643248d, about 2 and 3 minutes of it the two study sign-offs. `doc/first_cut.md`, `doc/model.md` and `doc/styles.md` keep their figures. The decision study is of the steal windows, so it stops with an error on a schematic whose stages have no `vc`.
 
 The project needs `signoff`, the sign-off command on the machine's PATH (see `signoff help`). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which `.ci/run` prints. The other tools are Magic, Netgen, KLayout, ngspice, Tcl 8.6 with tcllib and Python 3.11 or newer with KLayout's Python module (`klayout` 0.30.12 from PyPI), with the SKY130 kit under `$PDK_ROOT`, which must be set (the Makefile stops without it). The Makefile runs Python as `$PYTHON_EXE` where that is set, else as `python3`. `.ci/run` installs the Debian packages it needs and runs `make test` with an empty HOME.
 
@@ -127,15 +129,15 @@ The project needs `signoff`, the sign-off command on the machine's PATH (see `si
 | `kits/sky130.tcl` | device names, units, grid, supply and model lines per corner |
 | `styles/` | `shared.tcl` (the ring, the enable stage's place, the bias and the buffer's last two inverters) and one file a style: `inverter.tcl`, `starved.tcl`, `stealing.tcl` |
 | `layout/generator.tcl` | the layout generator (Magic): rows, channel routing, guard rings, rails and pins from a netlist and row orders |
-| `blocks/ro_steal5/` | sizes, `layout.tcl` (the row orders for the generator), the rendered netlist and the LEF |
+| `blocks/ro_steal5/` | sizes, `layout.tcl` (the row orders for the generator), the rendered netlist and the LEF, and the reference's sizes, their generator `reference_sizes.tcl` and its rendered netlist |
 | `blocks/ro_inv5/`, `blocks/ro_starved5/` | the study blocks of the inverter and current-starved styles: sizes, `layout.tcl` and the rendered netlist |
-| `bin/enaros` | the command: `enaros render` (a block's netlist from a kit, a style and a sizes file), `enaros jitter` (the jitter bench), `enaros decision` (the decision-span study), `enaros noise-static` (the static noise case) and `enaros wiring` (each net's wiring capacitance in an extracted netlist) |
+| `bin/enaros` | the command: `enaros render` (a block's netlist from a kit, a style and a sizes file), `enaros jitter` (the jitter bench), `enaros decision` (the decision-span study), `enaros noise-static` (the static noise case), `enaros wiring` (each net's wiring capacitance in an extracted netlist) and `enaros compare` (two sign-off runs side by side) |
 | `enaros/` | the Tcl package: netlist rendering, the netlist reader (`netlist.tcl`, which every part that reads a SPICE netlist calls), limits reader, ngspice runs, waveform tables and crossings, stage fixtures, jitter model, trnoise sizing, jitter bench, static noise case, disabled-state check, window measurement, wiring sums, decision-span study |
 | `benches/` | the osc bench, the generated startup bench and the window bench |
 | `checks/` | `guard_ring.py`, the KLayout check of the guard rings |
 | `signoff/` | locked limits, the project's rows (`project_sky130.toml`), the window rows (`window_sky130.toml`), one configuration a block and a study, pending list |
 | `tests/` | tcltest files, `guard_ring_test.py`, `cases/` (our own inputs), `faults/` (planted bugs, as patches), `run.sh` (the body of `make test`) |
-| `doc/` | first cut, jitter model, styles and study blocks, design review |
+| `doc/` | first cut, jitter model, styles and study blocks, the hand-sized reference, design review |
 
 ## CI budget
 
