@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings against the plan, first from the review of the architecture (R1 to R13) and of its later changes (N1 to N3), then from a second reading of the plan (S1 to S3), from building the first cut (B1 onwards), and from the reviews of the stage repair (V), the window repair (W), the jitter model as built (M) with the repairs that followed its review (D1 to D3) and their own review (E1 to E5), the guard-ring check with the sizes that the starving_w8 fault needed (G) and the longer bias devices (H), with the rows L1 to L3 from the layout and matching repair and K1 to K11 from its review, the netlist reader and cheaper jitter bench (J1 to J4) with the plan review's Q4 and Q5 and the change's own review (F1 to F5), and the review of the search plan (P1 to P5) with the review of the styles change (Y1 to Y15). Each row names the case that fails, how serious it is, what was done, and the test or run that covers it. A row whose test comes with a later part names that part, and the part stands in ``signoff/pending``.
+Findings against the plan, first from the review of the architecture (R1 to R13) and of its later changes (N1 to N3), then from a second reading of the plan (S1 to S3), from building the first cut (B1 onwards), and from the reviews of the stage repair (V), the window repair (W), the jitter model as built (M) with the repairs that followed its review (D1 to D3) and their own review (E1 to E5), the guard-ring check with the sizes that the starving_w8 fault needed (G) and the longer bias devices (H), with the rows L1 to L3 from the layout and matching repair and K1 to K11 from its review, the netlist reader and cheaper jitter bench (J1 to J4) with the plan review's Q4 and Q5 and the change's own review (F1 to F5), the review of the search plan (P1 to P5) with the review of the styles change (Y1 to Y15), and the plan review's Q3 with the rows from building the hand-sized reference (T1 to T4) and its review (C1 to C9). Each row names the case that fails, how serious it is, what was done, and the test or run that covers it. A row whose test comes with a later part names that part, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -211,7 +211,7 @@ Findings against the plan, first from the review of the architecture (R1 to R13)
      - The plan's model, with theta from the input's threshold crossing to the output's, predicted 44.4 ps on the extracted block at tt against 28.3 ps from trnoise (57 %, over the 40 % of model_agreement), while it held within 1.2 % on the schematic. A charge put on a rising output moved the ring's phase by 1/(6.1 to 7.1 uA) per coulomb against the fixture's 1/(4.1 uA). With the extracted coupling capacitors grounded the model still missed by 57 %, and with no diffusion areas by 74 %, so neither is the cause, and the cause is not known.
      - serious
      - A change to the plan. The bench measures the phase step of a small charge on every edge, at cells of a quarter theta from half a theta before the input's crossing to half a theta after the output's, and theta_eff = theta I_net^2 sum(h^2) / 4 takes theta's place (figures in the model document). The charged runs were first eight runs of one cell each at a 20 ps cap, and are now two runs of four cells each (J2 to J4). The decision-span study refutes the working explanation that charge after the steal window's closing sets the gap. As built the window closes after the last cell (1.85 theta on stage 3), with every window held open to the end of its edge 1/h inside the span stays 1.54 times I_net on the rising edges, and with every switch cut off it is 1.56 times (the model document, "The decision span"). The cause is still open. The rising node's slope dips at the next stage's threshold, where the fixture reads I_net, and the output conductance is too small to matter.
-     - model_agreement in ``signoff run``; ``tests/jitter.test`` (fractions, plan-*, charged-deck, sensitivity-value, sensitivity-wrong-way, sensitivity-outside, sensitivity-lost, effective-theta, model-hand-example); ``make study-decision`` and ``tests/decision.test``.
+     - model_agreement in ``signoff run``; ``tests/jitter.test`` (fractions, plan-\*, charged-deck, sensitivity-value, sensitivity-wrong-way, sensitivity-outside, sensitivity-lost, effective-theta, model-hand-example); ``make study-decision`` and ``tests/decision.test``.
    * - M2
      - The static case's stage, self-biased at its threshold, has its flicker corner near 59 MHz, not 4 MHz. A band a decade above it and below 1/(20 T) does not exist, and against the total ``.noise`` with flicker the transient would read about 18 % low.
      - moderate
@@ -590,12 +590,82 @@ Findings against the plan, first from the review of the architecture (R1 to R13)
    * - P4
      - A configuration that includes only the locked limits holds a block to five corners and the specification's rows, while ro_steal5 is also held to three more corners, duty over mismatch and the disabled and stopped levels, the rows its first cut failed. A reference or another style judged on fewer rows could not be compared with it.
      - serious
-     - Fixed. The project's corners and rows live in ``signoff/project_sky130.toml`` and the window bench with its three rows in ``signoff/window_sky130.toml``. ro_steal5 includes both, the study blocks ro_inv5 and ro_starved5 include the project file, and the reference and the search are to read it too.
-     - ``signoff run signoff/ro_steal5_sky130.toml`` at 348f618, and at a1ca3e5 with the move in the working tree (committed as a33aa51), each in a fresh clone with no jitter cache: both SIGNOFF PASS, with the same 9 checks and 26 items and the same 420 printed bench figures apart from the trnoise draws (period_jitter_ps 28.09 and 26.27 ps, predicted_jitter_ps 26.8714 ps in both). ``make studies`` signs off both study blocks on the same rows (``doc/styles.md``).
+     - Fixed. The project's corners and rows live in ``signoff/project_sky130.toml`` and the window bench with its three rows in ``signoff/window_sky130.toml``. ro_steal5 includes both, the study blocks ro_inv5 and ro_starved5 include the project file, the reference includes all three (``signoff/ro_steal5_reference_sky130.toml``), and the search is to read them too.
+     - ``signoff run signoff/ro_steal5_sky130.toml`` at 348f618, and at a1ca3e5 with the move in the working tree (committed as a33aa51), each in a fresh clone with no jitter cache: both SIGNOFF PASS, with the same 9 checks and 26 items and the same 420 printed bench figures apart from the trnoise draws (period_jitter_ps 28.09 and 26.27 ps, predicted_jitter_ps 26.8714 ps in both). ``make studies`` signs off both study blocks on the same rows (``doc/styles.md``). ``make study-reference`` at ccd2dff (2026-12-25, signoff 1.6c, SIGNOFF PASS for both cells, ``doc/reference.md``) held the reference to the same 15 rows at the same 8 corners as ro_steal5 (``doc/reference.md``).
    * - P5
      - One candidate through the search's step 4 costs about 20 core-minutes, so a capped search that reaches it in CI would take CI to about 68 minutes. A slower winner also lengthens the jitter bench.
      - serious
      - For the search (not built). CI runs steps 1 to 3 on a few real candidates and steps 4 and 5 on committed figures in ``tests/cases/``, the margin is 7 minutes and the SKY130 line 32, and every change of the block's sizes times ``.ci/run`` again on two cores before it lands. The study blocks run from ``make studies``, outside CI.
      - Part: sizing search; the timed ``.ci/run`` in the README.
+   * - Q3
+     - The reference's absolute widths and lengths were free, and it was to be sized after the search had printed the tool's area. At a fixed W/L the area grows as L squared, so control devices at 0.5 um instead of 0.15 um take about 11 times the area, and the claim could not fail.
+     - serious
+     - Fixed. ``blocks/ro_steal5/reference_sizes.tcl`` holds the rule (thesis W/L kept at the template's length, devices the thesis lacks at ro_steal5's hand sizes of 60c2aad, one factor s on a grid of quarters, the bias free) and writes the sizes file, committed in 6a2bc2f before any search result. The template's lengths still put M4A at 0.5 um, about 11 times its scaled area, and M1 to M3 at 0.15 um, a 25th of theirs. ``doc/reference.md`` names both and the variant of C1.
+     - ``doc/reference.md`` (the mapping, and the table of factors tried: s = 0.25 at six biases, 0.5 at two, 0.75 and 1.0); ``make study-reference`` at ccd2dff (2026-12-25, signoff 1.6c, SIGNOFF PASS for both cells, ``doc/reference.md``); ``tests/reference.test`` (the rule's cases and committed-fresh).
+   * - T1
+     - The jitter bench refused the reference at its default noise step of a 20th of the shortest edge (225 ps). Its floor run spread by 2.61 ps against 23.2 ps with noise, over the bench's tenth, so the jitter and model_agreement rows had no value and the whole sign-off at 6a2bc2f failed on them alone.
+     - serious
+     - ``enaros jitter --parts N`` sets the step to an Nth of the shortest edge, 20 unless given. The reference's configuration passes 40 (112 ps), where its floor was 0.39 ps against a 19.93 ps draw. ro_steal5's configuration passes none, so its decks and sign-off are unchanged.
+     - ``tests/jitter.test`` (options-parts); ``make study-reference`` at ccd2dff (2026-12-25, signoff 1.6c, SIGNOFF PASS for both cells, ``doc/reference.md``).
+   * - T2
+     - ``.gitignore`` hides ``*.log``, so the comparison's fixtures lost their jitter logs on commit. The unit tests passed in the work tree and failed 11 cases in the ``.ci/run`` of a fresh clone at 309e2a6.
+     - moderate
+     - An exception in ``.gitignore`` for ``tests/cases/reference/*/spec/jitter/tt/command.log``.
+     - The ``.ci/run`` in the README.
+   * - T3
+     - The study's claim fails today. At s = 0.25 the reference is 972.75 um2 and meets every row, while the hand-sized ro_steal5 is 1093.6 um2.
+     - serious
+     - None here. It is a finding about the hand sizes, which the search replaces, and the search must find a cell under the reference's area that meets every row. ``enaros:reference`` stays in ``signoff/pending`` with both areas.
+     - ``make study-reference`` at ccd2dff (2026-12-25, signoff 1.6c, SIGNOFF PASS for both cells, ``doc/reference.md``); the search (``enaros:sizing_search``).
+   * - T4
+     - The reference meets two rows by little. Its duty over the sign-off's 20 mismatch samples reached 55.75 % against the 56 % limit, and its current at ff_hot_low 99.0 uA against 100 uA.
+     - minor
+     - None. The rule leaves s and the bias free, s = 0.5 breaks the area row, and the PMOS mirror was set to centre the duty. A second draw (``--seed 2412``) gave 47.8 to 52.9 %.
+     - ``doc/reference.md``; ``make study-reference`` at ccd2dff (2026-12-25, signoff 1.6c, SIGNOFF PASS for both cells, ``doc/reference.md``).
+   * - C1
+     - M4A keeps its W/L on xmcs at the 0.5 um starving length, so the opening inverter's starving device is 6.3 times as wide as the main path's starving PMOS on the same vbp line, where ro_steal5 has 1.5. The document claimed that the reference kept the thesis's equal current, which it does not. A variant with ``ctl_ratio`` 1.5 laid out at 856.6 um2 against 959.6 um2 (the layout script's boxes) and met the osc and window rows at every corner on the schematic.
+     - serious
+     - The reasoning is corrected and the variant's area is given. The mapping is kept, because the rule keeps a thesis device's W/L and M4A is in the thesis, and nothing was changed after seeing either area.
+     - ``doc/reference.md``; ``tests/reference.test`` (rule-control-starve).
+   * - C2
+     - The two cells' jitter benches ran at different steps (the reference at a 40th, ro_steal5 at a 20th of the shortest edge), and the table did not say so.
+     - moderate
+     - ``enaros compare`` prints each run's noise step, floor and runs read back. ro_steal5's extracted netlist from its sign-off of 2026-12-25 13:09 UTC at 60c2aad was also drawn at ``--parts 40`` (``bin/enaros jitter ... --parts 40``, empty cache): 27.58 ps against 26.87 ps predicted, floor 0.35 ps at a 102 ps step, against 27.4 to 30.3 ps in its five sign-off draws at a 20th on the same day.
+     - ``tests/reference.test`` (compare-whole); ``doc/reference.md``.
+   * - C3
+     - Swapping the two runs in the corner table, in the figure rows, in the jitter rows or in the mismatch ranges passed every test, because the fixtures shared most figures.
+     - moderate
+     - The fixtures now differ in every figure, and one test compares the whole output with an expected file checked line by line. Areas 0.0004 and 0.0006 um2 apart are tested in both orders.
+     - ``tests/reference.test`` (compare-whole, compare-tolerance).
+   * - C4
+     - ``doc/reference.md`` said every factor was run through the osc bench on the extracted layout, left out the trial at s = 0.5 with the hand bias, the failed whole sign-off and the run at ``--parts 40``, and mixed layout boxes with signoff's areas.
+     - moderate
+     - The table of factors names what was run for each trial, with signoff's area throughout.
+     - ``doc/reference.md``.
+   * - C5
+     - The pass at s = 0.25 rests on one draw of 20 mismatch samples, 0.25 points inside the limit, after the PMOS mirror was tuned on that draw.
+     - moderate
+     - The margin is stated, and the osc bench was run with the review's seed 2412 (47.8 to 52.9 %).
+     - ``doc/reference.md``; T4.
+   * - C6
+     - M12 and M13 were transcribed at 0.48 um length; the thesis gives 0.12 um.
+     - minor
+     - Corrected. The sizes file is unchanged, because M10 and M5 are the widest of their widths.
+     - ``tests/reference.test`` (rule-gate-inverter, committed-fresh).
+   * - C7
+     - The widest-of rule makes xmpd, which the thesis lacks, take M5's width, and xmgp take M10's, about three times M12's.
+     - minor
+     - Both are named in ``doc/reference.md``.
+     - ``doc/reference.md``.
+   * - C8
+     - ``render`` refused an unknown size that was also narrow as too narrow, and a width that a ratio makes too small names the device and not the ratio (``steal_ratio`` 0.2 at ``w_starve`` 1.1 gives "xmlim ... w=0.22 um").
+     - minor
+     - The unknown size is now refused first. The second part is left: the message names the file and the device, and the style file gives each device's ratio.
+     - ``tests/reference.test`` (render-unknown-narrow).
+   * - C9
+     - ``enaros compare`` named the smaller cell whatever either verdict was.
+     - minor
+     - A last line says whether both runs are SIGNOFF PASS and names any that is not. The date is the time the report was written, read from the file.
+     - ``tests/reference.test`` (compare-signed-off).
 
-The rows V1 to V5 come from one reviewer who had no part in the stage changes of B1 and S1, the rows W1 to W7 from one reviewer who had no part in the window repair, the rows M1 to M5 from one reviewer who had no part in the jitter model, the rows M6 to M10 from a second reviewer who had no part in the change that M1 made to the plan, and the rows G1 to G10 from one reviewer who had no part in the guard-ring check and the sizes of B7. That reviewer ran the sizes of B7 before the bias devices were lengthened. The rows H1 to H5 come from a second reviewer who had no part in B8, and who compared B8 with B7 on the extracted block at the CI corners and at six crossings. The second reviewer ran 21 corners and crossings, 44 mismatch runs, the disabled and stopped states and startup on the third try's extracted netlist, and found the window opening once and closing once on every edge, with one threshold crossing each way. The reviewer simulated the first sizes (``w_starve`` 1.68 um, bias devices 2 and 4 um, control starving device at 1.0 times ``w_starve``). The sizes were raised afterwards, when the extracted layout ran at 18 MHz, so the figures of V1, V2, V4 and V5 are of the schematic at those first sizes, and V3's of mismatch samples at those sizes. The rows K1 to K11 come from one reviewer who had no part in the layout and matching repair. That reviewer ran the extracted block at the eight corners and eight crossings, 60 mismatch runs of the osc bench at three corners, the window bench at nine corners and under mismatch at three, and the jitter bench before and after the change, and did not run the whole sign-off or the faults. The reviewer worked on the sizes commit, before the fold of L2, the off current of L3 and the rebased no_guard_ring patch. The layout and every figure but the jitter model's are the same on the final commit. The rows E1 to E5 come from one reviewer who had no part in the decision-span study and the start-up repair. That reviewer read the change and its run logs, ran the study's netlists without and with the cut switches, the whole no-stealing case with the cut, the stage 3 fixture at two output voltages, a startup deck with a short second run and the startup bench on the schematic at three corners, and did not run the sign-off. The rows J1 to J4 come from building the netlist reader and the cheaper jitter bench, Q4 and Q5 from the review of the plan before it, and F1 to F5 from one reviewer who had no part in that change. The reviewer read the change, its run logs and the floor experiments, ran the wiring command at c309713 and at the change, small ngspice decks on number forms and inline comments, and the analysis scripts on the stored runs, and did not run a bench, the sign-off or ``make test``. The rows P1 to P5 restate the review of the search plan, and Y1 to Y15 come from one reviewer who had no part in the styles change. That reviewer read the change at 643248d, ran both study sign-offs, the guard-ring, wiring and disabled-state checks on both study blocks, the unit tests and the schematic jitter bench of ro_steal5 before and after the change, and the osc bench on the inverter schematic at two buffer widths. The reviewer did not run ``.ci/run``, a whole sign-off of ro_steal5 or the window and decision studies.
+The rows V1 to V5 come from one reviewer who had no part in the stage changes of B1 and S1, the rows W1 to W7 from one reviewer who had no part in the window repair, the rows M1 to M5 from one reviewer who had no part in the jitter model, the rows M6 to M10 from a second reviewer who had no part in the change that M1 made to the plan, and the rows G1 to G10 from one reviewer who had no part in the guard-ring check and the sizes of B7. That reviewer ran the sizes of B7 before the bias devices were lengthened. The rows H1 to H5 come from a second reviewer who had no part in B8, and who compared B8 with B7 on the extracted block at the CI corners and at six crossings. The second reviewer ran 21 corners and crossings, 44 mismatch runs, the disabled and stopped states and startup on the third try's extracted netlist, and found the window opening once and closing once on every edge, with one threshold crossing each way. The reviewer simulated the first sizes (``w_starve`` 1.68 um, bias devices 2 and 4 um, control starving device at 1.0 times ``w_starve``). The sizes were raised afterwards, when the extracted layout ran at 18 MHz, so the figures of V1, V2, V4 and V5 are of the schematic at those first sizes, and V3's of mismatch samples at those sizes. The rows K1 to K11 come from one reviewer who had no part in the layout and matching repair. That reviewer ran the extracted block at the eight corners and eight crossings, 60 mismatch runs of the osc bench at three corners, the window bench at nine corners and under mismatch at three, and the jitter bench before and after the change, and did not run the whole sign-off or the faults. The reviewer worked on the sizes commit, before the fold of L2, the off current of L3 and the rebased no_guard_ring patch. The layout and every figure but the jitter model's are the same on the final commit. The rows E1 to E5 come from one reviewer who had no part in the decision-span study and the start-up repair. That reviewer read the change and its run logs, ran the study's netlists without and with the cut switches, the whole no-stealing case with the cut, the stage 3 fixture at two output voltages, a startup deck with a short second run and the startup bench on the schematic at three corners, and did not run the sign-off. The rows J1 to J4 come from building the netlist reader and the cheaper jitter bench, Q4 and Q5 from the review of the plan before it, and F1 to F5 from one reviewer who had no part in that change. The reviewer read the change, its run logs and the floor experiments, ran the wiring command at c309713 and at the change, small ngspice decks on number forms and inline comments, and the analysis scripts on the stored runs, and did not run a bench, the sign-off or ``make test``. The rows P1 to P5 restate the review of the search plan, and Y1 to Y15 come from one reviewer who had no part in the styles change. That reviewer read the change at 643248d, ran both study sign-offs, the guard-ring, wiring and disabled-state checks on both study blocks, the unit tests and the schematic jitter bench of ro_steal5 before and after the change, and the osc bench on the inverter schematic at two buffer widths. The reviewer did not run ``.ci/run``, a whole sign-off of ro_steal5 or the window and decision studies. The row Q3 restates the plan review's, T1 to T4 come from building the hand-sized reference, and C1 to C9 from one reviewer who had no part in it. That reviewer read the change at ccd2dff, Table 3.3 and Section 3.3 of the thesis and the run records, ran the unit tests (433 passed), the comparison's tests against four deliberate swaps in a copy of ``enaros/compare.tcl`` (none caught then, C3), ``enaros compare`` on two pairs of real runs, the reference's layout at the committed sizes and with ``ctl_ratio`` 1.5, and the osc and window benches on both schematics at every corner without mismatch. The reviewer did not run a whole sign-off, an extracted-layout simulation, the jitter bench or ``make study-reference``.

@@ -33,7 +33,7 @@ which refuses a kit with no file under `kits/`. Every style renders as the cell 
 
 CI signs off `ro_steal5` alone. The study blocks `ro_inv5` (inverter) and `ro_starved5` (current-starved) are hand-sized in `blocks/ro_inv5/` and `blocks/ro_starved5/`, laid out by the same generator, and signed off by `make study-blocks` with `signoff/ro_inv5_sky130.toml` and `signoff/ro_starved5_sky130.toml`. These take the locked limits and `signoff/project_sky130.toml`, the same osc, startup and jitter benches and no faults. A whole sign-off of each, jitter bench included, does not fit beside ro_steal5 in CI's 60 minutes. No LEF is committed for them, so nothing committed can go stale outside CI, and `make test` only renders their netlists and compares them with the committed ones. `doc/styles.md` gives the reasoning for each size and the three styles side by side, with the verdict of the latest study run.
 
-The hand-sized reference is the Design 2 delay cell of A Ring Oscillator Based Truly Random Number Generator (Table 3.3) on ro_steal5's template, sized by a fixed rule in `blocks/ro_steal5/reference_sizes.tcl`, which writes `blocks/ro_steal5/sizes.reference.sky130.tcl`. ro_steal5's own layout script draws it into `build/ro_steal5_reference`, and `make study-reference` signs it off with `signoff/ro_steal5_reference_sky130.toml` (the locked limits, the project rows and the window rows, no faults, no LEF) after ro_steal5's own sign-off. `bin/enaros compare` then writes the two runs side by side into `doc/reference.md`, which also gives the mapping, the factors tried and the verdict. CI renders the reference's netlist and runs the comparison's tests on small committed reports.
+The hand-sized reference is the Design 2 delay cell of A Ring Oscillator Based Truly Random Number Generator (Table 3.3) on ro_steal5's template, sized by a fixed rule in `blocks/ro_steal5/reference_sizes.tcl`, which writes `blocks/ro_steal5/sizes.reference.sky130.tcl`. ro_steal5's own layout script draws it into `build/ro_steal5_reference`, and `make study-reference` signs it off with `signoff/ro_steal5_reference_sky130.toml` (the locked limits, the project rows and the window rows, no faults, no LEF) after ro_steal5's own sign-off. `bin/enaros compare` then writes the two runs side by side into `doc/reference.md`, which also gives the mapping, the factors tried and the verdict. CI renders the reference's netlist and runs the comparison's tests on small committed reports. At s = 0.25 the reference met every row and gave SIGNOFF PASS at 972.75 um2, under the hand-sized ro_steal5's 1093.6 um2 (`make study-reference` at ccd2dff), so the study stands in `signoff/pending` until the search's cell is the smaller.
 
 ## Figures
 
@@ -73,7 +73,7 @@ The window bench checks where each stage's stealing switch acts on the rising ou
 
 A window that never reaches vdd/2 within its cycle, opens twice or is still open when the output falls again fails the run without figures, as does a sweep with no crossing or several. A ring that has not risen 8 times by 1.5 us writes no transient, so its run fails too.
 
-The jitter bench is a command, `bin/enaros jitter`, which signoff runs at tt on the netlist under test. It finds `ring1` to `ring5` by name in that netlist and fails naming any that is missing. The stage subcircuits of the schematic given with `--schematic` tell it whether the style has the bias lines `vbp` and `vbn` and a switch gate `vc` in each stage. It probes and holds only those that the schematic has, and fails naming any of them that the netlist under test lacks, so the one bench runs on the stealing, current-starved and inverter styles of `styles/`. It predicts the period jitter with the model of `doc/model.md`. The model takes a noiseless transient at a 20 ps step cap and one fixture (`.op` and `.noise`) for every stage and edge. It also needs two charged runs, one a job, that put a small charge on every edge in each of eight cells, one charge every 1.3 periods. They read how far each charge moves the ring's phase against a noiseless run at their own step cap, a fiftieth of the shortest 10 to 90 % ring edge (82 ps on the extracted block at tt). The cells reach half a theta past the output's crossing. `--after 1.5` takes them one and a half thetas past it, in whole cells of a quarter theta. The command fails if a node's rising and falling cells would then overlap within a period, since that node's noise would count twice. The split into two runs does not follow `--jobs`, so the figures do not either. The thresholds come from the bias lines' mean over the settled periods, where the style has bias lines. The bench sizes one trnoise current source for each ring node from the stage's white noise density and places the sources inside a copy of the cell. Three runs of 10 skipped and 54 measured periods each give the simulated figure, and a fourth run with every source at the same step and no amplitude gives the numerical floor. The noise step is the largest whole picosecond within a twentieth of the shortest 10 to 90 % ring edge at that corner (205 ps on the extracted block at tt). The noise runs use a truncation error tolerance (`trtol`) of 2, which keeps the output buffer's edge from scattering by a picosecond or more from period to period. The runs go two at a time.
+The jitter bench is a command, `bin/enaros jitter`, which signoff runs at tt on the netlist under test. It finds `ring1` to `ring5` by name in that netlist and fails naming any that is missing. The stage subcircuits of the schematic given with `--schematic` tell it whether the style has the bias lines `vbp` and `vbn` and a switch gate `vc` in each stage. It probes and holds only those that the schematic has, and fails naming any of them that the netlist under test lacks, so the one bench runs on the stealing, current-starved and inverter styles of `styles/`. It predicts the period jitter with the model of `doc/model.md`. The model takes a noiseless transient at a 20 ps step cap and one fixture (`.op` and `.noise`) for every stage and edge. It also needs two charged runs, one a job, that put a small charge on every edge in each of eight cells, one charge every 1.3 periods. They read how far each charge moves the ring's phase against a noiseless run at their own step cap, a fiftieth of the shortest 10 to 90 % ring edge (82 ps on the extracted block at tt). The cells reach half a theta past the output's crossing. `--after 1.5` takes them one and a half thetas past it, in whole cells of a quarter theta. The command fails if a node's rising and falling cells would then overlap within a period, since that node's noise would count twice. The split into two runs does not follow `--jobs`, so the figures do not either. The thresholds come from the bias lines' mean over the settled periods, where the style has bias lines. The bench sizes one trnoise current source for each ring node from the stage's white noise density and places the sources inside a copy of the cell. Three runs of 10 skipped and 54 measured periods each give the simulated figure, and a fourth run with every source at the same step and no amplitude gives the numerical floor. The noise step is the largest whole picosecond within a twentieth of the shortest 10 to 90 % ring edge at that corner (205 ps on the extracted block at tt), or within an Nth with `--parts N`. The hand-sized reference uses `--parts 40`, because at a twentieth its floor run spread by more than a tenth of its draw (`doc/reference.md`). The noise runs use a truncation error tolerance (`trtol`) of 2, which keeps the output buffer's edge from scattering by a picosecond or more from period to period. The runs go two at a time.
 
 The sign-off bench keeps the result of each charged run and each noise run in `build/jitter/cache`, under a SHA-256 of its deck, of every file that the deck reaches through `.include` and `.lib`, of the ngspice binary with its start-up script and code models, and of `enaros/ngspice.tcl`, `enaros/wave.tcl` and `enaros/jitter.tcl`. A fault that leaves the decks alone (slew_flip) therefore reads them back instead of running the transients again. A run read back is the earlier draw, not a new one, so the bench prints how many runs it read back (`reused_runs`) beside its figures. Delete that folder to draw fresh runs, as every draw and timing in the docs did.
 
@@ -118,7 +118,7 @@ Two commands do everything on a fresh machine:
     make        # renders the netlist and the startup bench, draws the layout, runs the sign-off
     make test   # the test command: unit tests, generated files, layout, guard-ring cases, the generator on the first cut's sizes, sign-off, ring wiring, bench solver, static noise case, disabled state
 
-`make studies` runs the studies that are too long for CI, each also a target of its own: `make study-window` (the window bench over 20 mismatch samples at tt), `make study-decision` (the jitter bench's charged runs on the extracted block at tt with the steal windows as built, held open, and cut off at every switch, in 6 min 41 s on two cores at b0a653a) `make study-blocks` (the whole sign-off of the study blocks ro_inv5 and ro_starved5, `doc/styles.md`) and `make study-reference` (ro_steal5's sign-off, then the reference's, and the comparison in `doc/reference.md`). The whole target took 30 min 30 s on two cores at 643248d, about 2 and 3 minutes of it the two study sign-offs. `doc/first_cut.md`, `doc/model.md` and `doc/styles.md` keep their figures. The decision study is of the steal windows, so it stops with an error on a schematic whose stages have no `vc`.
+`make studies` runs the studies that are too long for CI, each also a target of its own: `make study-window` (the window bench over 20 mismatch samples at tt), `make study-decision` (the jitter bench's charged runs on the extracted block at tt with the steal windows as built, held open, and cut off at every switch, in 6 min 41 s on two cores at b0a653a) `make study-blocks` (the whole sign-off of the study blocks ro_inv5 and ro_starved5, `doc/styles.md`) and `make study-reference` (ro_steal5's sign-off, then the reference's, and the comparison in `doc/reference.md`). The whole target took 30 min 30 s on two cores at 643248d, about 2 and 3 minutes of it the two study sign-offs, before the reference was added. `make study-reference` alone took 43 min 12 s on two cores at ccd2dff, of which ro_steal5's sign-off with its faults was about 26 minutes. The whole target has not been timed since. `doc/first_cut.md`, `doc/model.md` and `doc/styles.md` keep their figures. The decision study is of the steal windows, so it stops with an error on a schematic whose stages have no `vc`.
 
 The project needs `signoff`, the sign-off command on the machine's PATH (see `signoff help`). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which `.ci/run` prints. The other tools are Magic, Netgen, KLayout, ngspice, Tcl 8.6 with tcllib and Python 3.11 or newer with KLayout's Python module (`klayout` 0.30.12 from PyPI), with the SKY130 kit under `$PDK_ROOT`, which must be set (the Makefile stops without it). The Makefile runs Python as `$PYTHON_EXE` where that is set, else as `python3`. `.ci/run` installs the Debian packages it needs and runs `make test` with an empty HOME.
 

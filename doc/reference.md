@@ -63,9 +63,82 @@ Each trial is a scratch copy of the tree at 60c2aad with the generator as commit
 | 0.75 | 2.25 / 5.625 | 2297.2 | area | lvs only |
 | 1.0 | 3.0 / 7.5 | 3284.5 | area | lvs only |
 
-At s = 0.25 the duty cycle over mismatch decides. The starving NMOS is 1.1 / 0.5 um, and the main NMOS, the limiter, the detector's NMOS and the buffer's last two inverters are at the kit's narrowest 0.42 um. One sample's PMOS and NMOS currents can then differ by enough to move the buffered duty by 6 points. The bias cannot shrink that spread at a given frequency, because the starving devices' overdrive follows their current density and not the mirror. It can centre the spread. A narrower PMOS mirror diode raises the starving PMOS's share of the current, so the rising edges get faster and the buffered output spends less time high, and at 1.2 um it brought the 20 samples inside 44 to 56 %. That pass is narrow: the worst sample sits 0.25 points inside the limit, against 4.9 points for ro_steal5, and it is one draw of 20 samples with the sign-off's fixed seeds. The bias was tuned on that draw, which the rule allows. At s = 0.5 every width doubles and the block grows past the area row whatever the bias, mostly in xmcs (20.8 um wide in each stage) and the main PMOS, so s = 0.25 is the only factor on the grid that can meet every row.
+At s = 0.25 the duty cycle over mismatch decides. The starving NMOS is 1.1 / 0.5 um, and the main NMOS, the limiter, the detector's NMOS and the buffer's last two inverters are at the kit's narrowest 0.42 um. One sample's PMOS and NMOS currents can then differ by enough to move the buffered duty by 6 points. The bias cannot shrink that spread at a given frequency, because the starving devices' overdrive follows their current density and not the mirror. It can centre the spread. A narrower PMOS mirror diode raises the starving PMOS's share of the current, so the rising edges get faster and the buffered output spends less time high, and at 1.2 um it brought the 20 samples inside 44 to 56 %. That pass is narrow: the worst sample sits 0.25 points inside the limit, against 4.9 points for ro_steal5, and it is one draw of 20 samples with the sign-off's fixed seeds. The bias was tuned on that draw, which the rule allows. A second draw with the seed that the README uses for ro_steal5 (`signoff sim signoff/ro_steal5_reference_sky130.toml osc --corner tt --seed 2412`, on the trial's layout) ran from 47.8 to 52.9 %. At s = 0.5 every width doubles and the block grows past the area row whatever the bias, mostly in xmcs (20.8 um wide in each stage) and the main PMOS, so s = 0.25 is the only factor on the grid that can meet every row.
 
 ## Verdict
 
+`make study-reference` ran at ccd2dff in a fresh clone on two cores on 2026-12-25 (signoff 1.6c, empty jitter cache) and took 43 min 12 s for both sign-offs. ro_steal5 and the reference both gave SIGNOFF PASS. The reference passed drc and lvs, the guard-ring check (52 NMOS and 41 PMOS in rings) and the disabled-state check at all eight corners. The tables below were written by the command that ends `make study-reference`, at 73a72bf, from that run's two report folders. The run itself wrote them with the command as of ccd2dff, which did not yet print the jitter bench's step, floor and read-back runs.
+
+The reference is the smaller cell, 972.75 um2 against 1093.6 um2 for the hand-sized ro_steal5, so the study's claim fails against today's hand sizes and `enaros:reference` stays in `signoff/pending` (design review, T3). The search must find a cell under 972.75 um2 that meets every row. The reference pays for its area in jitter: 20.7 ps against 30.3 ps, and about half of ro_steal5's jitter per area. Its margins are thin on two rows, 0.25 points on duty over mismatch and 0.98 uA on the current at ff_hot_low (T4).
+
+The two jitter benches ran at different noise steps (205 ps for ro_steal5, 112 ps for the reference, T1). ro_steal5's extracted netlist from its sign-off at 60c2aad (2026-12-25 13:09 UTC), drawn again with `--parts 40`, gave 27.58 ps against the same 26.87 ps prediction with a floor of 0.35 ps, below the 27.4 to 30.3 ps of its five sign-off draws at the default step on 2026-12-25 (the README's three, 29.69 ps at 60c2aad and 30.27 ps above), and about as far from the prediction. trnoise does not repeat from run to run, so every period jitter figure here is one draw.
+
 <!-- compare: begin -->
+<!-- written by bin/enaros compare --cell build/signoff/ro_steal5_sky130 --reference build/signoff/ro_steal5_reference_sky130 --doc doc/reference.md; do not edit between the markers -->
+
+| | ro_steal5_sky130 | ro_steal5_reference_sky130 |
+|---|---|---|
+| signoff version | 1.6c | 1.6c |
+| Date of report.json | 2026-12-25 14:00 UTC | 2026-12-25 14:17 UTC |
+| Verdict | PASS | PASS |
+
+| Figure | Unit | ro_steal5_sky130 | ro_steal5_reference_sky130 |
+|---|---|---|---|
+| Area, bounding box with guard rings | um2 | 1093.6 | 972.75 |
+| Frequency at tt | MHz | 35.861 | 36.029 |
+| Supply current at tt | uA | 41.326 | 39.041 |
+| Buffered duty cycle at tt | % | 48.863 | 50.286 |
+| Period at tt, jitter bench | ns | 27.867 | 27.735 |
+| Period jitter at tt, trnoise | ps | 30.266 | 20.706 |
+| Predicted period jitter at tt | ps | 26.871 | 20.534 |
+| Model error | % | 11.215 | 0.833 |
+| Noise step of the jitter bench | ps | 205 | 112 |
+| Period jitter of the floor run, no noise | ps | 0.593 | 0.3882 |
+| Noise runs read back from the cache |  | 0 | 0 |
+| Jitter per area, sigma^2 / (T A) | ps2 / (ns um2) | 0.030057 | 0.015892 |
+
+Each cell holds ro_steal5_sky130 / ro_steal5_reference_sky130.
+
+| Corner | frequency (MHz) | supply_current (uA) | duty (%) | startup (cycles) | disabled_level (%) | stopped_level (%) | window_open (mV) | window_close (mV) | recrossings |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 35.861 / 36.029 | 41.326 / 39.041 | 48.863 / 50.286 | 1 / 1 | 0.0046559 / 0.003759 | 0.0046534 / 0.0037543 | 379.08 / 528.49 | 500.28 / 377.52 | 0 / 0 |
+| ss_hot | 30.774 / 28.951 | 31.7 / 27.916 | 49.146 / 50.715 | 1 / 1 | 0.018979 / 0.012582 | 0.019208 / 0.012365 | 418.94 / 524.12 | 552.42 / 388.73 | 0 / 0 |
+| ff_cold | 42.768 / 45.562 | 60.668 / 62.194 | 49.488 / 50.522 | 1 / 1 | 0.0052608 / 0.0046455 | 0.0087879 / 0.004798 | 336.45 / 537.07 | 387.52 / 331.26 | 0 / 0 |
+| sf | 35.278 / 35.799 | 40.747 / 40.308 | 48.678 / 50.01 | 1 / 1 | 0.0044605 / 0.0038753 | 0.0045323 / 0.0038404 | 270.22 / 464 | 519.85 / 390.32 | 0 / 0 |
+| fs | 36.549 / 36.133 | 41.954 / 38.205 | 48.988 / 50.394 | 1 / 1 | 0.006325 / 0.0046465 | 0.0063697 / 0.0046667 | 495.27 / 599.27 | 487.58 / 356.58 | 0 / 0 |
+| ff_cold_rhigh | 32.049 / 34.187 | 49.645 / 50.728 | 49.822 / 50.745 | 1 / 1 | 0.0039566 / 0.00354 | 0.0052525 / 0.0036866 | 227.46 / 549.06 | 314.26 / 258.53 | 0 / 0 |
+| sf_cold_low | 32.516 / 32.165 | 27.731 / 27.328 | 47.46 / 49.059 | 1 / 1 | 0.0046416 / 0.0039562 | 0.0046527 / 0.0039409 | 164.05 / 355.44 | 650.23 / 465.44 | 0 / 0 |
+| ff_hot_low | 47.766 / 45.555 | 96.302 / 99.022 | 52.732 / 53.316 | 1 / 1 | 0.44665 / 0.35305 | 0.44663 / 0.35296 | 300.98 / 594.1 | 435.89 / 352.79 | 0 / 0 |
+
+| Row | Where | Unit | ro_steal5_sky130 | ro_steal5_reference_sky130 |
+|---|---|---|---|---|
+| jitter | tt | ps | 30.266 | 20.706 |
+| area | the bounding box of ro_steal5 | um2 | 1093.6 | 972.75 |
+| model_agreement | tt | % | 11.215 | 0.833 |
+| jitter_high | tt | ps | 30.266 | 20.706 |
+| frequency_spread | tt, sigma/mean of 20 samples |  | 0.034564 | 0.035842 |
+| duty_mismatch | 20 mismatch samples | % | 45.507 to 51.147 | 45.013 to 55.752 |
+
+| Row | ro_steal5_sky130 | ro_steal5_reference_sky130 |
+|---|---|---|
+| frequency | met | met |
+| jitter | met | met |
+| supply_current | met | met |
+| area | met | met |
+| duty | met | met |
+| model_agreement | met | met |
+| jitter_high | met (stretch) | met (stretch) |
+| startup | met (stretch) | met (stretch) |
+| frequency_spread | met (stretch) | met (stretch) |
+| disabled_level | met | met |
+| stopped_level | met | met |
+| duty_mismatch | met | met |
+| window_open | met | met |
+| window_close | met | met |
+| recrossings | met | met |
+
+Smaller cell: ro_steal5_reference_sky130, 972.75 um2 against 1093.6 um2.
+Area of ro_steal5_reference_sky130 over ro_steal5_sky130: 0.889.
+Signed off: both.
+
 <!-- compare: end -->
