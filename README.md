@@ -118,7 +118,7 @@ Two commands do everything on a fresh machine:
     make        # renders the netlist and the startup bench, draws the layout, runs the sign-off
     make test   # the test command: unit tests, generated files, layout, guard-ring cases, the generator on the first cut's sizes, sign-off, ring wiring, bench solver, static noise case, disabled state
 
-`make studies` runs the studies that are too long for CI, each also a target of its own: `make study-window` (the window bench over 20 mismatch samples at tt), `make study-decision` (the jitter bench's charged runs on the extracted block at tt with the steal windows as built, held open, and cut off at every switch, in 6 min 41 s on two cores at b0a653a) `make study-blocks` (the whole sign-off of the study blocks ro_inv5 and ro_starved5, `doc/styles.md`) and `make study-reference` (ro_steal5's sign-off, then the reference's, and the comparison in `doc/reference.md`). The whole target took 30 min 30 s on two cores at 643248d, about 2 and 3 minutes of it the two study sign-offs, before the reference was added. `make study-reference` alone took 43 min 12 s on two cores at ccd2dff, of which ro_steal5's sign-off with its faults was about 26 minutes. The whole target has not been timed since. `doc/first_cut.md`, `doc/model.md` and `doc/styles.md` keep their figures. The decision study is of the steal windows, so it stops with an error on a schematic whose stages have no `vc`.
+`make studies` runs the studies that are too long for CI, each also a target of its own: `make study-window` (the window bench over 20 mismatch samples at tt), `make study-decision` (the jitter bench's charged runs on the extracted block at tt with the steal windows as built, held open, and cut off at every switch, in 6 min 41 s on two cores at b0a653a), `make study-blocks` (the whole sign-off of the study blocks ro_inv5 and ro_starved5, `doc/styles.md`) and `make study-reference` (ro_steal5's sign-off, then the reference's, and the comparison in `doc/reference.md`). The whole target took 30 min 30 s on two cores at 643248d, about 2 and 3 minutes of it the two study sign-offs, before the reference was added. `make study-reference` alone took 43 min 12 s on two cores at ccd2dff, of which ro_steal5's sign-off with its faults was about 26 minutes. The whole target has not been timed since. `doc/first_cut.md`, `doc/model.md` and `doc/styles.md` keep their figures. The decision study is of the steal windows, so it stops with an error on a schematic whose stages have no `vc`.
 
 The project needs `signoff`, the sign-off command on the machine's PATH (see `signoff help`). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which `.ci/run` prints. The other tools are Magic, Netgen, KLayout, ngspice, Tcl 8.6 with tcllib and Python 3.11 or newer with KLayout's Python module (`klayout` 0.30.12 from PyPI), with the SKY130 kit under `$PDK_ROOT`, which must be set (the Makefile stops without it). The Makefile runs Python as `$PYTHON_EXE` where that is set, else as `python3`. `.ci/run` installs the Debian packages it needs and runs `make test` with an empty HOME.
 
@@ -141,27 +141,27 @@ The project needs `signoff`, the sign-off command on the machine's PATH (see `si
 
 ## CI budget
 
-`.ci/run` must end within 60 minutes on two cores. The times below are from one run of 2026-12-25 at commit 96e32b3, on an 8-core machine with nothing else running and `.ci/run` pinned to two cores (`taskset -c 6,7 env -i PATH=... PDK_ROOT=... PDK=... FLOW_HOME=... PYTHON_EXE=... HOME=... CI=true bash .ci/run` on a fresh clone of main, with the locked files beside it, so with an empty jitter cache).
+`.ci/run` must end within 60 minutes on two cores. The times below are from one run of 2026-12-25 at commit 73a72bf, on an 8-core machine with `.ci/run` pinned to two cores while `make study-reference` and two jitter and osc trials ran on the other six (`taskset -c 6,7 env -i PATH=... PDK_ROOT=... PDK=... FLOW_HOME=... PYTHON_EXE=... HOME=... CI=true bash .ci/run` on a fresh clone of main, with the locked files beside it, so with an empty jitter cache).
 
 | Step | Measured | Budget on two cores |
 |---|---|---|
 | Debian packages, where missing | none were missing | 3 min |
-| unit tests (tcltest), the static case at 130 ps and its amplitude fault included, and the render and disabled state of each style | 3 min 3 s | 3 min |
-| generated netlists (ro_steal5 and the two study blocks) and startup bench | under 1 s | 1 min |
+| unit tests (tcltest), the static case at 130 ps and its amplitude fault included, the render and disabled state of each style, and the reference's rule, render and comparison | 2 min 41 s | 3 min |
+| generated netlists (ro_steal5, the two study blocks and the reference) and startup bench | under 1 s | 1 min |
 | layout (Magic) | 2 s | 1 min |
-| guard-ring cases (KLayout) | 7 s | 1 min |
-| the generator on the first cut's sizes, with drc and lvs | 7 s | 1 min |
-| signoff run: spec (27 osc, 8 startup, 8 window runs and the jitter bench), lock, drc, lvs, pex, lef, rebuilt and the faults slew_flip, starving_w8 and no_guard_ring | 27 min 5 s | 28 min |
-| ring wiring and bench solver check | 2 s | 1 min |
-| static noise case at the bench's step | 16 s | 1 min |
-| disabled-state check | 20 s | 1 min |
+| guard-ring cases (KLayout) | 5 s | 1 min |
+| the generator on the first cut's sizes, with drc and lvs | 6 s | 1 min |
+| signoff run: spec (27 osc, 8 startup, 8 window runs and the jitter bench), lock, drc, lvs, pex, lef, rebuilt and the faults slew_flip, starving_w8 and no_guard_ring | 24 min 36 s | 28 min |
+| ring wiring and bench solver check | 1 s | 1 min |
+| static noise case at the bench's step | 14 s | 1 min |
+| disabled-state check | 14 s | 1 min |
 | SG13G2 sign-off on the schematic | not built | 10 min |
 | capped search | not built | 3 min |
 | margin | | 6 min |
-| whole `.ci/run` | 31 min 3 s | 60 min |
+| whole `.ci/run` | 27 min 59 s | 60 min |
 
-The spec check took 1376 s of the sign-off and the faults 248 s. That run drew 28.00 ps of period jitter against 26.87 ps predicted, with `reused_runs = 0`. The unit tests ran 3 s over their line, and the styles' tests added about 26 s to them (design review, Y11). The study blocks are not in CI. Their sign-offs took about 2 and 3 minutes each in `make study-blocks`, which ran 5 min 32 s in all on two cores at 6d69db5. An earlier run at 33d3b5f, on cores 0 and 1 while the studies and a review ran on other cores, took 33 min 58 s.
+The spec check took 1295 s of the sign-off and the faults 180 s. That run drew 27.78 ps of period jitter against 26.87 ps predicted, with a floor of 0.59 ps and `reused_runs = 0`. The reference's tests add little to the unit tests, which ran 161 s. The run before it, at 96e32b3 with nothing else on the machine, took 31 min 3 s: 3 min 3 s of unit tests and 27 min 5 s of sign-off (spec 1376 s, faults 248 s, 28.00 ps drawn). The unit tests then ran 3 s over their line, and the styles' tests added about 26 s to them (design review, Y11). The study blocks are not in CI. Their sign-offs took about 2 and 3 minutes each in `make study-blocks`, which ran 5 min 32 s in all on two cores at 6d69db5. An earlier run at 33d3b5f, on cores 0 and 1 while the studies and a review ran on other cores, took 33 min 58 s.
 
 At 66dd498 the spec check took 1264 s of the sign-off and the faults 176 s. The jitter bench at tt ran for 9 min 34 s of the spec check, sharing the two cores with the corner benches, against 26 min before its charged runs were cut. That run drew 27.37 ps of period jitter against 26.87 ps predicted, with a floor of 0.59 ps and `reused_runs = 0` (trnoise does not repeat, so it is one draw). The slew_flip fault read all six charged and noise runs back from the cache. Alone on two cores the jitter bench took 6 min 32 s, against 14 min 26 s for the bench as it was at c309713 on the same extracted netlist, each with an empty cache (`signoff sim signoff/ro_steal5_sky130.toml jitter --corner tt`, at 62e92d9 and c309713). Of its 392 s, the noiseless run took 27 s, the thresholds and fixtures 7 s, the reference run 9 s, the two charged runs 76 s and the four noise runs 267 s (277 s at c309713, run beside it).
 
-Runs of the same kind took 27 min 1 s at 66dd498 and 30 min 51 s at 27297be (27 min 48 s of it the sign-off, drawing 28.21 ps). The run at 96e32b3 leaves 29 minutes for the SG13G2 sign-off and the capped search. The SKY130 and SG13G2 sign-offs together must stay under 42 minutes, so SG13G2 may take up to about 15 minutes (42 less the 27 min 5 s of the run at 96e32b3) before its jitter bench falls back to fewer sensitivity cells where h is flat, keeping every edge (design review, Q5). On the schematic of ro_steal5 the jitter bench took 78 to 88 s on two cores. One run on the extracted cell at typical took 9.4 s for osc, 17.9 s for startup and 45 s for window on one core, and a window run at ff_cold 33 s (copies of a CI run's folders before the resize of design review B7 and B8, `taskset -c N ngspice -b run.sp`, four side by side). Of the 27 osc runs, 20 are the mismatch samples of the frequency_spread and duty_mismatch rows. Any change of the block's sizes times `.ci/run` again, because the jitter bench's cost follows the ring's period.
+Runs of the same kind took 27 min 1 s at 66dd498 and 30 min 51 s at 27297be (27 min 48 s of it the sign-off, drawing 28.21 ps). The run at 96e32b3 leaves 29 minutes for the SG13G2 sign-off and the capped search, and the one at 73a72bf 32 minutes. The SKY130 and SG13G2 sign-offs together must stay under 42 minutes, so SG13G2 may take up to about 15 minutes (42 less the 27 min 5 s of the run at 96e32b3) before its jitter bench falls back to fewer sensitivity cells where h is flat, keeping every edge (design review, Q5). On the schematic of ro_steal5 the jitter bench took 78 to 88 s on two cores. One run on the extracted cell at typical took 9.4 s for osc, 17.9 s for startup and 45 s for window on one core, and a window run at ff_cold 33 s (copies of a CI run's folders before the resize of design review B7 and B8, `taskset -c N ngspice -b run.sp`, four side by side). Of the 27 osc runs, 20 are the mismatch samples of the frequency_spread and duty_mismatch rows. Any change of the block's sizes times `.ci/run` again, because the jitter bench's cost follows the ring's period.
