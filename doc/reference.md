@@ -1,7 +1,7 @@
-<!-- The tables between the markers "compare: begin" and "compare: end" are written by make study-reference (bin/enaros compare); the rest is written by hand. -->
+<!-- The tables between the markers "compare: begin" and "compare: end" are written by make study-reference (bin/enaros compare); the rest is not generated. -->
 # The hand-sized reference
 
-The reference is the cell that a designer would draw by hand from the literature: the Design 2 current-stealing delay cell of A Ring Oscillator Based Truly Random Number Generator (Section 3.3.2, Table 3.3), put on ro_steal5's stealing template with the same ring, bias and buffer, and held to exactly the same rows. Enaros claims that its cell is the smallest that meets the table, and the reference turns that claim into a measurement. It is signed off by `make study-reference` in `signoff/ro_steal5_reference_sky130.toml`, which includes the locked limits, `signoff/project_sky130.toml` and the window rows, uses the same benches and is laid out by ro_steal5's own layout script. It has no faults and no LEF, and CI only renders its netlist.
+The reference is the cell that a designer would draw by hand from the literature: the Design 2 current-stealing delay cell of A Ring Oscillator Based Truly Random Number Generator (Section 3.3.2, Table 3.3), put on ro_steal5's stealing template with the same ring, bias and buffer, and held to exactly the same rows. Enaros claims that its cell is the smallest that meets the table, and the reference turns that claim into a measurement. It is signed off by `make study-reference` in `signoff/ro_steal5_reference_sky130.toml`, which includes the locked limits, `signoff/project_sky130.toml` and the window rows, uses the same benches and is laid out by ro_steal5's own layout script. It has no faults and no LEF. CI renders its netlist and tests the rule and the comparison, but does not lay it out.
 
 ## The rule
 
