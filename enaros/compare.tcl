@@ -1,6 +1,6 @@
 # Two sign-off runs side by side, for the hand-sized reference against the tool's cell
 # (enaros compare). Reads each run's report.json, spec/values.csv and the jitter bench's log,
-# and writes the tables of doc/reference.md.
+# and writes the tables of doc/reference.md. Needs enaros/ngspice.tcl.
 
 package require json
 package require csv
@@ -16,12 +16,10 @@ namespace eval compare {
     }
 }
 
+# ngspice::slurp with a plain message for a missing file
 proc compare::slurp {path} {
     if {![file isfile $path]} { error "no file $path" }
-    set file [open $path]
-    set text [read $file]
-    close $file
-    return $text
+    return [ngspice::slurp $path]
 }
 
 # One run: its name, version, verdict, date, row figures and statuses, values by row and
@@ -72,12 +70,12 @@ proc compare::run {dir} {
     dict set run units $units
 
     set log_path [file join $dir spec jitter tt command.log]
-    set text [compare::slurp $log_path]
+    if {[catch {ngspice::figures [compare::slurp $log_path]} figures]} {
+        error "$log_path: $figures"
+    }
     foreach key $jitter_keys {
-        if {![regexp -line "^$key = (\\S+)\$" $text -> value] || ![string is double -strict $value]} {
-            error "$log_path has no $key"
-        }
-        dict set run jitter $key $value
+        if {![dict exists $figures $key]} { error "$log_path has no $key" }
+        dict set run jitter $key [dict get $figures $key]
     }
     return $run
 }
