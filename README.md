@@ -160,7 +160,7 @@ The project needs `signoff`, the sign-off command on the machine's PATH (see `si
 | margin | | 6 min |
 | whole `.ci/run` | 27 min 59 s | 60 min |
 
-The spec check took 1295 s of the sign-off and the faults 180 s. That run drew 27.78 ps of period jitter against 26.87 ps predicted, with a floor of 0.59 ps and `reused_runs = 0`. The reference's tests add little to the unit tests, which ran 161 s. A second run at a2724a2, with nothing else on the machine, was green in 27 min 43 s (unit tests 164 s, sign-off 1449 s, 28.59 ps drawn). The run before it, at 96e32b3 with nothing else on the machine, took 31 min 3 s: 3 min 3 s of unit tests and 27 min 5 s of sign-off (spec 1376 s, faults 248 s, 28.00 ps drawn). The unit tests then ran 3 s over their line, and the styles' tests added about 26 s to them (design review, Y11). The study blocks are not in CI. Their sign-offs took about 2 and 3 minutes each in `make study-blocks`, which ran 5 min 32 s in all on two cores at 6d69db5. An earlier run at 33d3b5f, on cores 0 and 1 while the studies and a review ran on other cores, took 33 min 58 s.
+The spec check took 1295 s of the sign-off and the faults 180 s. That run drew 27.78 ps of period jitter against 26.87 ps predicted, with a floor of 0.59 ps and `reused_runs = 0`. The reference's tests add little to the unit tests, which ran 161 s. A second run at a2724a2, with nothing else on the machine, was green in 27 min 43 s (unit tests 164 s, sign-off 1449 s, 28.59 ps drawn). A third at 99d324d, with the same code but for the comparison's file reading, was green in 29 min 11 s (sign-off 1553 s, 25.29 ps drawn). The run before it, at 96e32b3 with nothing else on the machine, took 31 min 3 s: 3 min 3 s of unit tests and 27 min 5 s of sign-off (spec 1376 s, faults 248 s, 28.00 ps drawn). The unit tests then ran 3 s over their line, and the styles' tests added about 26 s to them (design review, Y11). The study blocks are not in CI. Their sign-offs took about 2 and 3 minutes each in `make study-blocks`, which ran 5 min 32 s in all on two cores at 6d69db5. An earlier run at 33d3b5f, on cores 0 and 1 while the studies and a review ran on other cores, took 33 min 58 s.
 
 At 66dd498 the spec check took 1264 s of the sign-off and the faults 176 s. The jitter bench at tt ran for 9 min 34 s of the spec check, sharing the two cores with the corner benches, against 26 min before its charged runs were cut. That run drew 27.37 ps of period jitter against 26.87 ps predicted, with a floor of 0.59 ps and `reused_runs = 0` (trnoise does not repeat, so it is one draw). The slew_flip fault read all six charged and noise runs back from the cache. Alone on two cores the jitter bench took 6 min 32 s, against 14 min 26 s for the bench as it was at c309713 on the same extracted netlist, each with an empty cache (`signoff sim signoff/ro_steal5_sky130.toml jitter --corner tt`, at 62e92d9 and c309713). Of its 392 s, the noiseless run took 27 s, the thresholds and fixtures 7 s, the reference run 9 s, the two charged runs 76 s and the four noise runs 267 s (277 s at c309713, run beside it).
 
