@@ -9,7 +9,7 @@ NETLIST := $(BLOCK)/netlist/schematic/ro_steal5.sky130.spice
 BUILD := build/ro_steal5
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all netlist benches layout check-guard-ring guard-ring-cases generator-first-cut signoff wiring test \
+.PHONY: all netlist benches layout check-guard-ring check-lef-pins guard-ring-cases generator-first-cut signoff wiring test \
 	study-window study-decision study-inv5 study-starved5 study-blocks study-reference studies clean
 
 all: signoff
@@ -44,6 +44,11 @@ generator-first-cut:
 
 check-guard-ring: layout
 	$(PYTHON) checks/guard_ring.py $(BUILD)/ro_steal5.gds $(NETLIST) --top ro_steal5
+
+# the built LEF's pin directions and supply uses, as the README's port table gives them
+check-lef-pins: layout
+	bin/enaros lef-pins --lef $(BUILD)/ro_steal5.lef \
+		--pin en:input --pin out:output --pin vdd:inout:power --pin vss:inout:ground
 
 # the check on small drawn layouts and on the built block
 guard-ring-cases: layout

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# make test: unit tests, freshness of generated files, layout, guard-ring cases, the generator on the first cut's sizes, sign-off, ring wiring, the bench solver, the static noise case and the disabled state
+# make test: unit tests, freshness of generated files, layout, the LEF's pins, guard-ring cases, the generator on the first cut's sizes, sign-off, ring wiring, the bench solver, the static noise case and the disabled state
 set -uo pipefail
 cd "$(dirname "$0")/.."
 mkdir -p build/tests
@@ -46,6 +46,7 @@ step study-netlists-fresh sh -c "bin/enaros render --kit sky130 --style inverter
     cmp blocks/ro_steal5/netlist/schematic/ro_steal5_reference.sky130.spice build/tests/ro_steal5_reference.sky130.spice"
 step startup-fresh sh -c "tclsh benches/startup.tcl $netlist build/tests/startup.spice && cmp benches/startup.spice build/tests/startup.spice"
 step layout make layout
+step lef-pins make -s check-lef-pins
 step guard-ring make guard-ring-cases
 step generator make -s generator-first-cut
 step signoff signoff run signoff/ro_steal5_sky130.toml
