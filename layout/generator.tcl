@@ -13,6 +13,15 @@ set rule {
 }
 dict for {key value} $rule { set $key $value }
 
+# The block's ports in the schematic's order, each with Magic's port class and use, as the
+# README's port table gives them. lef write turns them into each pin's DIRECTION and USE.
+set ports {
+    en  {input signal}
+    out {output signal}
+    vdd {inout power}
+    vss {inout ground}
+}
+
 # Netlist reading
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] enaros netlist.tcl]
@@ -845,10 +854,12 @@ proc draw_via_pad {x y0} {
     paint_box via1 [expr {$x - $half}] $y0 [expr {$x + $half}] [expr {$y0 + $via}]
 }
 
-proc draw_label {name x y layer index} {
+proc draw_label {name x y layer index class use} {
     box values [expr {$x - 10}] [expr {$y - 10}] [expr {$x + 10}] [expr {$y + 10}]
     label $name c $layer
     port make $index
+    port class $class
+    port use $use
 }
 
 
@@ -881,9 +892,10 @@ proc row_order {groups} {
 
 # Whole block: both rows from the flattened netlist, the bias resistor below the NMOS row
 # where the block has one (an empty name for none), the channel, rings, rails and pins. Signal
-# pins are channel nets, in the schematic's port order, ahead of vdd and vss.
-proc draw_block {block netlist_path nmos_order pmos_order resistor pins} {
-    global rule devices generated
+# pins sit on their channel tracks, the power pin on the vdd rail and the ground pin on the
+# vss rail.
+proc draw_block {block netlist_path nmos_order pmos_order resistor} {
+    global rule devices generated ports
     dict for {key value} $rule { set $key $value }
     set ::block $block
     set devices [flatten [read_netlist $netlist_path] $block]
@@ -1194,13 +1206,24 @@ proc draw_block {block netlist_path nmos_order pmos_order resistor pins} {
 
     # Pins, in the schematic's port order
     set port_index 0
-    foreach net $pins {
-        lassign [dict get $spans $net] x0 x1
-        set track_y [expr {$track_y0 + [dict get $tracks $net] * $track_pitch}]
-        draw_label $net $x0 $track_y m2 [incr port_index]
+    dict for {net kind} $ports {
+        lassign $kind class use
+        switch -- $use {
+            power {
+                set x [expr {$width / 2}]
+                set y [expr {$vdd_y0 + $half_via}]
+            }
+            ground {
+                set x [expr {$width / 2}]
+                set y [expr {$vss_y0 + $half_via}]
+            }
+            default {
+                set x [lindex [dict get $spans $net] 0]
+                set y [expr {$track_y0 + [dict get $tracks $net] * $track_pitch}]
+            }
+        }
+        draw_label $net $x $y m2 [incr port_index] $class $use
     }
-    draw_label vdd [expr {$width / 2}] [expr {$vdd_y0 + $half_via}] m2 [incr port_index]
-    draw_label vss [expr {$width / 2}] [expr {$vss_y0 + $half_via}] m2 [incr port_index]
 
     set height [expr {$pmos_ring_y1 + $well_margin}]
     puts [format "$block: %.3f x %.3f um, %.1f um2, %d tracks" [expr {$width * 0.005}] \
@@ -1229,6 +1252,6 @@ proc lay_out {groups netlist build_dir resistor} {
     if {[info exists env(LAYOUT_NETLIST)]} { set netlist $env(LAYOUT_NETLIST) }
     if {[info exists env(LAYOUT_BUILD)]} { set build_dir $env(LAYOUT_BUILD) }
     lassign [row_order $groups] nmos_order pmos_order
-    draw_block ro_steal5 $netlist $nmos_order $pmos_order $resistor {en out}
+    draw_block ro_steal5 $netlist $nmos_order $pmos_order $resistor
     write_block ro_steal5 $build_dir
 }

@@ -93,7 +93,7 @@ trnoise does not repeat from run to run in this ngspice, whatever the seed, so p
 
 ## Layout
 
-The layout generator (`layout/generator.tcl`, Magic Tcl) draws every device with the kit's generator at `guard 0` in one NMOS and one PMOS row, routes the channel between them in metal 2, and draws the guard rings, the rails and the pins. A block's script (`blocks/ro_steal5/layout.tcl`) gives it the netlist, the device order within each stage and the order of the stages. The stages of `ro_steal5` are placed 1 5 2 4 3, with the buffer at stage 1's end, so that no ring node runs back along the block. `make wiring` sums each node's wiring capacitors in the sign-off's extracted netlist and requires `ring1` to `ring5`, and the opening nodes `xstage1_a` to `xstage5_a`, each within 15 % of their group's mean. It also checks each sum against an ngspice AC run of that net alone, which checks the summing and the reading of the values, not the extraction. The sums come from the project's one netlist reader (`enaros/netlist.tcl`), which the jitter bench's fixtures also use. A net's pieces are the nodes named after it or after it with `__` and a suffix, and a node that two listed nets could own goes to the longer name. A capacitor counts once on each listed net that it touches and not at all between two pieces of one net, a listed net with no piece fails, and values are read as ngspice reads element values (`10mil` reads 2.54e-4, `1meg` 1e6 and `1m` 1e-3). `make generator-first-cut` draws the block from the first cut's sizes with the same script and runs drc and lvs on it. Both run in `make test`. `doc/first_cut.md` gives the wiring of both placements.
+The layout generator (`layout/generator.tcl`, Magic Tcl) draws every device with the kit's generator at `guard 0` in one NMOS and one PMOS row, routes the channel between them in metal 2, and draws the guard rings, the rails and the pins. Each pin takes its port class and use from the generator's port table, which follows the port table above, so the LEF gives en DIRECTION INPUT, out DIRECTION OUTPUT, and vdd and vss DIRECTION INOUT with USE POWER and USE GROUND. `make check-lef-pins` (`bin/enaros lef-pins`) reads the built LEF in `make test` and fails on a pin whose direction or use is missing or differs, on a missing or extra pin, and on a line that it cannot read. A block's script (`blocks/ro_steal5/layout.tcl`) gives it the netlist, the device order within each stage and the order of the stages. The stages of `ro_steal5` are placed 1 5 2 4 3, with the buffer at stage 1's end, so that no ring node runs back along the block. `make wiring` sums each node's wiring capacitors in the sign-off's extracted netlist and requires `ring1` to `ring5`, and the opening nodes `xstage1_a` to `xstage5_a`, each within 15 % of their group's mean. It also checks each sum against an ngspice AC run of that net alone, which checks the summing and the reading of the values, not the extraction. The sums come from the project's one netlist reader (`enaros/netlist.tcl`), which the jitter bench's fixtures also use. A net's pieces are the nodes named after it or after it with `__` and a suffix, and a node that two listed nets could own goes to the longer name. A capacitor counts once on each listed net that it touches and not at all between two pieces of one net, a listed net with no piece fails, and values are read as ngspice reads element values (`10mil` reads 2.54e-4, `1meg` 1e6 and `1m` 1e-3). `make generator-first-cut` draws the block from the first cut's sizes with the same script and runs drc and lvs on it. Both run in `make test`. `doc/first_cut.md` gives the wiring of both placements.
 
 The study blocks of the other two styles have scripts of the same form, `blocks/ro_inv5/layout.tcl` and `blocks/ro_starved5/layout.tcl`, and each draws the cell `ro_steal5` into `build/ro_inv5` or `build/ro_starved5`. The inverter style has no bias, so its script gives the generator no resistor, and the generator then draws no resistor and draws a bias line only where a device reaches it. At the committed sizes both study blocks passed drc and lvs in their sign-off, and `make studies` runs the guard-ring check and the disabled-state check on each after it. The generator also drew the inverter block at every combination of l_ring 1.0 and 8.0, w_n 0.42 and 0.84 and w_p 0.84 and 1.68, and the starved block at every combination of w_starve 0.42 and 4.4, l_starve 0.5 and 2.0 and w_main_n 0.42 and 1.25, and each of the 16 passed drc, lvs (`signoff run CONFIG --only drc,lvs` on scratch configurations at f2f89c5) and the guard-ring check. At the committed sizes (`bin/enaros wiring` on each study block's extracted netlist) the starved block's ring nodes lie within 13 % of their mean wiring (ring5 +12.9 %). In the inverter block ring5 lies 38.8 % above the mean and ring2 and ring3 16.4 and 15.8 % below it. Ring5 also reaches the buffer at stage 1's end. The study blocks are not held to `make wiring`.
 
@@ -116,7 +116,7 @@ The sign-off configuration plants three faults, each a patch in `tests/faults/` 
 Two commands do everything on a fresh machine:
 
     make        # renders the netlist and the startup bench, draws the layout, runs the sign-off
-    make test   # the test command: unit tests, generated files, layout, guard-ring cases, the generator on the first cut's sizes, sign-off, ring wiring, bench solver, static noise case, disabled state
+    make test   # the test command: unit tests, generated files, layout, the LEF's pins, guard-ring cases, the generator on the first cut's sizes, sign-off, ring wiring, bench solver, static noise case, disabled state
 
 `make studies` runs the studies that are too long for CI, each also a target of its own: `make study-window` (the window bench over 20 mismatch samples at tt), `make study-decision` (the jitter bench's charged runs on the extracted block at tt with the steal windows as built, held open, and cut off at every switch, in 6 min 41 s on two cores at b0a653a), `make study-blocks` (the whole sign-off of the study blocks ro_inv5 and ro_starved5, `doc/styles.md`) and `make study-reference` (ro_steal5's sign-off, then the reference's, and the comparison in `doc/reference.md`). The whole target took 30 min 30 s on two cores at 643248d, about 2 and 3 minutes of it the two study sign-offs, before the reference was added. `make study-reference` alone took 43 min 12 s on two cores at ccd2dff, of which ro_steal5's sign-off with its faults was about 26 minutes. The whole target has not been timed since. `doc/first_cut.md`, `doc/model.md` and `doc/styles.md` keep their figures. The decision study is of the steal windows, so it stops with an error on a schematic whose stages have no `vc`.
 
@@ -131,8 +131,8 @@ The project needs `signoff`, the sign-off command on the machine's PATH (see `si
 | `layout/generator.tcl` | the layout generator (Magic): rows, channel routing, guard rings, rails and pins from a netlist and row orders |
 | `blocks/ro_steal5/` | sizes, `layout.tcl` (the row orders for the generator), the rendered netlist and the LEF, and the reference's sizes, their generator `reference_sizes.tcl` and its rendered netlist |
 | `blocks/ro_inv5/`, `blocks/ro_starved5/` | the study blocks of the inverter and current-starved styles: sizes, `layout.tcl` and the rendered netlist |
-| `bin/enaros` | the command: `enaros render` (a block's netlist from a kit, a style and a sizes file), `enaros jitter` (the jitter bench), `enaros decision` (the decision-span study), `enaros noise-static` (the static noise case), `enaros wiring` (each net's wiring capacitance in an extracted netlist) and `enaros compare` (two sign-off runs side by side) |
-| `enaros/` | the Tcl package: netlist rendering, the netlist reader (`netlist.tcl`, which every part that reads a SPICE netlist calls), limits reader, ngspice runs, waveform tables and crossings, stage fixtures, jitter model, trnoise sizing, jitter bench, static noise case, disabled-state check, window measurement, wiring sums, decision-span study |
+| `bin/enaros` | the command: `enaros render` (a block's netlist from a kit, a style and a sizes file), `enaros jitter` (the jitter bench), `enaros decision` (the decision-span study), `enaros noise-static` (the static noise case), `enaros wiring` (each net's wiring capacitance in an extracted netlist), `enaros compare` (two sign-off runs side by side) and `enaros lef-pins` (a LEF's pin directions and uses against the ports) |
+| `enaros/` | the Tcl package: netlist rendering, the netlist reader (`netlist.tcl`, which every part that reads a SPICE netlist calls), limits reader, ngspice runs, waveform tables and crossings, stage fixtures, jitter model, trnoise sizing, jitter bench, static noise case, disabled-state check, window measurement, wiring sums, decision-span study, LEF pin reader |
 | `benches/` | the osc bench, the generated startup bench and the window bench |
 | `checks/` | `guard_ring.py`, the KLayout check of the guard rings |
 | `signoff/` | locked limits, the project's rows (`project_sky130.toml`), the window rows (`window_sky130.toml`), one configuration a block and a study, pending list |
