@@ -141,27 +141,27 @@ The project needs `signoff`, the sign-off command on the machine's PATH (see `si
 
 ## CI budget
 
-`.ci/run` must end within 60 minutes on two cores. The times below are from one run of 2026-12-25 at commit 73a72bf, on an 8-core machine with `.ci/run` pinned to two cores while `make study-reference` and two jitter and osc trials ran on the other six (`taskset -c 6,7 env -i PATH=... PDK_ROOT=... PDK=... FLOW_HOME=... PYTHON_EXE=... HOME=... CI=true bash .ci/run` on a fresh clone of main, with the locked files beside it, so with an empty jitter cache).
+`.ci/run` must end within 60 minutes on two cores. The times below are from one run of 2026-12-26 at commit 0ccdc7c, on an 8-core machine with `.ci/run` pinned to two cores and nothing else running (`taskset -c 6,7 env -i PATH=... PDK_ROOT=... PDK=... FLOW_HOME=... PYTHON_EXE=... HOME=... CI=true bash .ci/run` on a fresh clone of main, with the locked files beside it, so with an empty jitter cache).
 
 | Step | Measured | Budget on two cores |
 |---|---|---|
 | Debian packages, where missing | none were missing | 3 min |
-| unit tests (tcltest), the static case at 130 ps and its amplitude fault included, the render and disabled state of each style, and the reference's rule, render and comparison | 2 min 41 s | 3 min |
-| generated netlists (ro_steal5, the two study blocks and the reference) and startup bench | under 1 s | 1 min |
-| layout (Magic) | 2 s | 1 min |
-| guard-ring cases (KLayout) | 5 s | 1 min |
-| the generator on the first cut's sizes, with drc and lvs | 6 s | 1 min |
-| signoff run: spec (27 osc, 8 startup, 8 window runs and the jitter bench), lock, drc, lvs, pex, lef, rebuilt and the faults slew_flip, starving_w8 and no_guard_ring | 24 min 36 s | 28 min |
+| unit tests (tcltest), the static case at 130 ps and its amplitude fault included, the render and disabled state of each style, the reference's rule, render and comparison, and the LEF reader | 3 min 38 s | 3 min |
+| generated netlists (ro_steal5, the two study blocks and the reference) and startup bench | 1 s | 1 min |
+| layout (Magic) and the LEF's pins | 3 s | 1 min |
+| guard-ring cases (KLayout) | 8 s | 1 min |
+| the generator on the first cut's sizes, with drc and lvs | 9 s | 1 min |
+| signoff run: spec (27 osc, 8 startup, 8 window runs and the jitter bench), lock, drc, lvs, pex, lef, rebuilt and the faults slew_flip, starving_w8 and no_guard_ring | 30 min 40 s | 28 min |
 | ring wiring and bench solver check | 1 s | 1 min |
-| static noise case at the bench's step | 14 s | 1 min |
-| disabled-state check | 14 s | 1 min |
+| static noise case at the bench's step | 16 s | 1 min |
+| disabled-state check | 17 s | 1 min |
 | SG13G2 sign-off on the schematic | not built | 10 min |
 | capped search | not built | 3 min |
 | margin | | 6 min |
-| whole `.ci/run` | 27 min 59 s | 60 min |
+| whole `.ci/run` | 35 min 13 s | 60 min |
 
-The spec check took 1295 s of the sign-off and the faults 180 s. That run drew 27.78 ps of period jitter against 26.87 ps predicted, with a floor of 0.59 ps and `reused_runs = 0`. The reference's tests add little to the unit tests, which ran 161 s. A second run at a2724a2, with nothing else on the machine, was green in 27 min 43 s (unit tests 164 s, sign-off 1449 s, 28.59 ps drawn). A third at 99d324d, with the same code but for the comparison's file reading, was green in 29 min 11 s (sign-off 1553 s, 25.29 ps drawn). The run before it, at 96e32b3 with nothing else on the machine, took 31 min 3 s: 3 min 3 s of unit tests and 27 min 5 s of sign-off (spec 1376 s, faults 248 s, 28.00 ps drawn). The unit tests then ran 3 s over their line, and the styles' tests added about 26 s to them (design review, Y11). The study blocks are not in CI. Their sign-offs took about 2 and 3 minutes each in `make study-blocks`, which ran 5 min 32 s in all on two cores at 6d69db5. An earlier run at 33d3b5f, on cores 0 and 1 while the studies and a review ran on other cores, took 33 min 58 s.
+The spec check took 1532 s of the sign-off and the faults 307 s. That run drew 26.79 ps of period jitter against 26.87 ps predicted, with `reused_runs = 0`. The unit tests ran 38 s and the sign-off 2 min 40 s over their lines, and the margin took both. The same steps ran faster in the runs of 2026-12-25, with no change of the benches or the block since then: the run at 73a72bf, beside `make study-reference` and two trials, was green in 27 min 59 s (unit tests 161 s, sign-off 24 min 36 s with spec 1295 s and faults 180 s, 27.78 ps drawn). A run at a2724a2, with nothing else on the machine, was green in 27 min 43 s (unit tests 164 s, sign-off 1449 s, 28.59 ps drawn). A third at 99d324d, with the same code but for the comparison's file reading, was green in 29 min 11 s (sign-off 1553 s, 25.29 ps drawn). The run at 96e32b3, before the reference, with nothing else on the machine, took 31 min 3 s: 3 min 3 s of unit tests and 27 min 5 s of sign-off (spec 1376 s, faults 248 s, 28.00 ps drawn). The unit tests then ran 3 s over their line, and the styles' tests added about 26 s to them (design review, Y11). The study blocks are not in CI. Their sign-offs took about 2 and 3 minutes each in `make study-blocks`, which ran 5 min 32 s in all on two cores at 6d69db5. An earlier run at 33d3b5f, on cores 0 and 1 while the studies and a review ran on other cores, took 33 min 58 s.
 
 At 66dd498 the spec check took 1264 s of the sign-off and the faults 176 s. The jitter bench at tt ran for 9 min 34 s of the spec check, sharing the two cores with the corner benches, against 26 min before its charged runs were cut. That run drew 27.37 ps of period jitter against 26.87 ps predicted, with a floor of 0.59 ps and `reused_runs = 0` (trnoise does not repeat, so it is one draw). The slew_flip fault read all six charged and noise runs back from the cache. Alone on two cores the jitter bench took 6 min 32 s, against 14 min 26 s for the bench as it was at c309713 on the same extracted netlist, each with an empty cache (`signoff sim signoff/ro_steal5_sky130.toml jitter --corner tt`, at 62e92d9 and c309713). Of its 392 s, the noiseless run took 27 s, the thresholds and fixtures 7 s, the reference run 9 s, the two charged runs 76 s and the four noise runs 267 s (277 s at c309713, run beside it).
 
-Runs of the same kind took 27 min 1 s at 66dd498 and 30 min 51 s at 27297be (27 min 48 s of it the sign-off, drawing 28.21 ps). The run at 96e32b3 leaves 29 minutes for the SG13G2 sign-off and the capped search, and the one at 73a72bf 32 minutes. The SKY130 and SG13G2 sign-offs together must stay under 42 minutes, so SG13G2 may take up to about 15 minutes (42 less the 27 min 5 s of the run at 96e32b3) before its jitter bench falls back to fewer sensitivity cells where h is flat, keeping every edge (design review, Q5). On the schematic of ro_steal5 the jitter bench took 78 to 88 s on two cores. One run on the extracted cell at typical took 9.4 s for osc, 17.9 s for startup and 45 s for window on one core, and a window run at ff_cold 33 s (copies of a CI run's folders before the resize of design review B7 and B8, `taskset -c N ngspice -b run.sp`, four side by side). Of the 27 osc runs, 20 are the mismatch samples of the frequency_spread and duty_mismatch rows. Any change of the block's sizes times `.ci/run` again, because the jitter bench's cost follows the ring's period.
+Runs of the same kind took 27 min 1 s at 66dd498 and 30 min 51 s at 27297be (27 min 48 s of it the sign-off, drawing 28.21 ps). The run at 0ccdc7c leaves 24 minutes for the SG13G2 sign-off and the capped search, and the one at 73a72bf 32 minutes. The SKY130 and SG13G2 sign-offs together must stay under 42 minutes, so SG13G2 may take up to about 11 minutes (42 less the 30 min 40 s of the run at 0ccdc7c) before its jitter bench falls back to fewer sensitivity cells where h is flat, keeping every edge (design review, Q5). On the schematic of ro_steal5 the jitter bench took 78 to 88 s on two cores. One run on the extracted cell at typical took 9.4 s for osc, 17.9 s for startup and 45 s for window on one core, and a window run at ff_cold 33 s (copies of a CI run's folders before the resize of design review B7 and B8, `taskset -c N ngspice -b run.sp`, four side by side). Of the 27 osc runs, 20 are the mismatch samples of the frequency_spread and duty_mismatch rows. Any change of the block's sizes times `.ci/run` again, because the jitter bench's cost follows the ring's period.
