@@ -44,11 +44,10 @@ proc lef::options {argv} {
 
 # The pins of the file's one macro: name -> direction and use as written, "" where a pin has none
 proc lef::pins {path} {
-    if {[catch {open $path} file]} {
+    if {[catch {ngspice::slurp $path} text]} {
         error "lef: can't read $path"
     }
-    set lines [split [read $file] \n]
-    close $file
+    set lines [split $text \n]
 
     set macro ""
     set macros 0

@@ -2,6 +2,7 @@ package require tcltest
 namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root enaros ngspice.tcl]
 source [file join $root enaros lef.tcl]
 set cases [file join $root tests cases lef]
 set work [file join $root build tests lef]
@@ -9,21 +10,25 @@ file mkdir $work
 set ports {en {input signal} out {output signal} vdd {inout power} vss {inout ground}}
 set pin_options {--pin en:input --pin out:output --pin vdd:inout:power --pin vss:inout:ground}
 
-# good.lef with each pair of the map replaced once, written to the work folder
-proc variant {name map} {
-    set file [open [file join $::cases good.lef]]
-    set text [read $file]
-    close $file
-    foreach {from to} $map {
-        set at [string first $from $text]
-        if {$at < 0} { error "variant $name: '$from' is not in good.lef" }
-        set text [string replace $text $at [expr {$at + [string length $from] - 1}] $to]
-    }
+set good [ngspice::slurp [file join $cases good.lef]]
+
+proc write {name text} {
     set path [file join $::work $name.lef]
     set file [open $path w]
     puts -nonewline $file $text
     close $file
     return $path
+}
+
+# good.lef with each pair of the map replaced once
+proc variant {name map} {
+    set text $::good
+    foreach {from to} $map {
+        set at [string first $from $text]
+        if {$at < 0} { error "variant $name: '$from' is not in good.lef" }
+        set text [string replace $text $at [expr {$at + [string length $from] - 1}] $to]
+    }
+    write $name $text
 }
 
 proc misses {path} {
@@ -98,16 +103,9 @@ test supply-as-input {vdd with DIRECTION INPUT fails} {
 } {{vdd: DIRECTION INPUT, want INOUT}}
 
 test pin-missing {a LEF without the vss pin fails naming it} {
-    set file [open [file join $cases good.lef]]
-    set text [read $file]
-    close $file
-    set start [string first "  PIN vss" $text]
-    set end [string first "  END vss\n" $text]
-    set path [file join $work no_vss.lef]
-    set file [open $path w]
-    puts -nonewline $file [string replace $text $start [expr {$end + 9}] ""]
-    close $file
-    misses $path
+    set start [string first "  PIN vss" $good]
+    set end [string first "  END vss\n" $good]
+    misses [write no_vss [string replace $good $start [expr {$end + 9}] ""]]
 } {{vss: no such pin}}
 
 test pin-extra {a pin that the block has no port for fails} {
@@ -124,9 +122,7 @@ test missing-file {a missing LEF is an error} -body {
 } -returnCodes error -match glob -result {lef: can't read *nothing.lef}
 
 test empty-file {a LEF without a macro is an error} -body {
-    set path [file join $work empty.lef]
-    close [open $path w]
-    lef::pins $path
+    lef::pins [write empty ""]
 } -returnCodes error -match glob -result {lef: *empty.lef holds 0 macros, not one}
 
 test two-macros {a LEF of two macros is an error} -body {
@@ -150,14 +146,7 @@ test port-garbled {a port statement that LEF has not is an error} -body {
 } -returnCodes error -match glob -result {lef: *line 15 is not a port statement: *}
 
 test pin-not-closed {a LEF that ends inside a pin is an error} -body {
-    set file [open [file join $cases good.lef]]
-    set text [read $file]
-    close $file
-    set path [file join $work unclosed.lef]
-    set file [open $path w]
-    puts -nonewline $file [string range $text 0 [expr {[string first "  END vss" $text] - 1}]]
-    close $file
-    lef::pins $path
+    lef::pins [write unclosed [string range $good 0 [expr {[string first "  END vss" $good] - 1}]]]
 } -returnCodes error -match glob -result {lef: *unclosed.lef ends inside the pin vss}
 
 test pin-closed-wrong {a pin closed under another name is an error} -body {
