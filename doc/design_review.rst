@@ -672,5 +672,10 @@ Findings against the plan, first from the review of the architecture (R1 to R13)
      - moderate
      - ``draw_label`` sets each port's class and use from the generator's port table.
      - ``make check-lef-pins`` in ``make test``; ``tests/lef.test``.
+   * - U2
+     - The README and model gave the jitter figures as the block's, though model and bench leave out the bias network's noise.
+     - moderate
+     - Both say so where they give the figures.
+     - None: no bench carries that noise.
 
 The rows V1 to V5 come from one reviewer who had no part in the stage changes of B1 and S1, the rows W1 to W7 from one reviewer who had no part in the window repair, the rows M1 to M5 from one reviewer who had no part in the jitter model, the rows M6 to M10 from a second reviewer who had no part in the change that M1 made to the plan, and the rows G1 to G10 from one reviewer who had no part in the guard-ring check and the sizes of B7. That reviewer ran the sizes of B7 before the bias devices were lengthened. The rows H1 to H5 come from a second reviewer who had no part in B8, and who compared B8 with B7 on the extracted block at the CI corners and at six crossings. The second reviewer ran 21 corners and crossings, 44 mismatch runs, the disabled and stopped states and startup on the third try's extracted netlist, and found the window opening once and closing once on every edge, with one threshold crossing each way. The reviewer simulated the first sizes (``w_starve`` 1.68 um, bias devices 2 and 4 um, control starving device at 1.0 times ``w_starve``). The sizes were raised afterwards, when the extracted layout ran at 18 MHz, so the figures of V1, V2, V4 and V5 are of the schematic at those first sizes, and V3's of mismatch samples at those sizes. The rows K1 to K11 come from one reviewer who had no part in the layout and matching repair. That reviewer ran the extracted block at the eight corners and eight crossings, 60 mismatch runs of the osc bench at three corners, the window bench at nine corners and under mismatch at three, and the jitter bench before and after the change, and did not run the whole sign-off or the faults. The reviewer worked on the sizes commit, before the fold of L2, the off current of L3 and the rebased no_guard_ring patch. The layout and every figure but the jitter model's are the same on the final commit. The rows E1 to E5 come from one reviewer who had no part in the decision-span study and the start-up repair. That reviewer read the change and its run logs, ran the study's netlists without and with the cut switches, the whole no-stealing case with the cut, the stage 3 fixture at two output voltages, a startup deck with a short second run and the startup bench on the schematic at three corners, and did not run the sign-off. The rows J1 to J4 come from building the netlist reader and the cheaper jitter bench, Q4 and Q5 from the review of the plan before it, and F1 to F5 from one reviewer who had no part in that change. The reviewer read the change, its run logs and the floor experiments, ran the wiring command at c309713 and at the change, small ngspice decks on number forms and inline comments, and the analysis scripts on the stored runs, and did not run a bench, the sign-off or ``make test``. The rows P1 to P5 restate the review of the search plan, and Y1 to Y15 come from one reviewer who had no part in the styles change. That reviewer read the change at 643248d, ran both study sign-offs, the guard-ring, wiring and disabled-state checks on both study blocks, the unit tests and the schematic jitter bench of ro_steal5 before and after the change, and the osc bench on the inverter schematic at two buffer widths. The reviewer did not run ``.ci/run``, a whole sign-off of ro_steal5 or the window and decision studies. The row Q3 restates the plan review's, T1 to T4 come from building the hand-sized reference, and C1 to C9 from one reviewer who had no part in it. That reviewer read the change at ccd2dff, Table 3.3 and Section 3.3 of the thesis and the run records, ran the unit tests (433 passed), the comparison's tests against four deliberate swaps in a copy of ``enaros/compare.tcl`` (none caught then, C3), ``enaros compare`` on two pairs of real runs, the reference's layout at the committed sizes and with ``ctl_ratio`` 1.5, and the osc and window benches on both schematics at every corner without mismatch. The reviewer did not run a whole sign-off, an extracted-layout simulation, the jitter bench or ``make study-reference``.

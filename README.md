@@ -52,7 +52,7 @@ From `signoff run signoff/ro_steal5_sky130.toml` (signoff 1.6c) on the extracted
 
 The bounding box is 1094 um2, guard rings included. Every stage node sat within 0.45 % of vdd of a rail with en low and 100 ns after a running ring was stopped, and within 0.02 % at every corner but ff_hot_low. There the devices' off current adds 3.4 uA to the 11.0 uA of the bias branches (`enaros/check_disabled.tcl` compares the disabled current with the bias and off current probed on the schematic). Over 20 mismatch samples at typical the duty cycle ran from 45.5 to 51.1 %, and the frequency spread (sigma over mean) was 3.5 %, which meets the stretch row's 5 %. With the review's draw (`signoff sim signoff/ro_steal5_sky130.toml osc --corner tt --seed 2412`, before the sign-off run, at the same sizes) the duty cycle ran from 47.1 to 51.1 % with a spread of 2.9 %.
 
-At tt the jitter bench gave 27.37 ps of period jitter against 26.87 ps from the model, 1.8 % apart, with a numerical floor of 0.59 ps and a noise step of 205 ps. That meets the specification's jitter row (at least 5 ps), model_agreement (within 40 %, 20 % aimed for) and the stretch goal of 20 ps. trnoise does not repeat from run to run, so the figure is one draw, drawn afresh in that run (`reused_runs = 0`). The falling edges, which nothing steals from, now carry 83 % of the predicted variance (`doc/first_cut.md`). `doc/model.md` explains the model and its worked example.
+At tt the jitter bench gave 27.37 ps of period jitter against 26.87 ps from the model, 1.8 % apart, with a numerical floor of 0.59 ps and a noise step of 205 ps. The model and the bench carry the noise of each stage's own devices only. The shared bias network's noise (the xhigh resistor `xrbias` and the mirror devices `xmbd`, `xmbm` and `xmbp`), which moves every stage's current together, is left out, as is flicker noise, so the block's period jitter is larger than these figures. The two figures meet the specification's jitter row (at least 5 ps), model_agreement (within 40 %, 20 % aimed for) and the stretch goal of 20 ps. trnoise does not repeat from run to run, so the figure is one draw, drawn afresh in that run (`reused_runs = 0`). The falling edges, which nothing steals from, now carry 83 % of the predicted variance (`doc/first_cut.md`). `doc/model.md` explains the model and its worked example.
 
 With starving_w8 applied, the patched ring ran at 210.2 MHz at tt and 155.7 to 319.7 MHz over the eight corners, outside the window at all but ss_hot (183.4 MHz) and sf_cold_low (the faults check of the same run).
 

@@ -1,6 +1,6 @@
 # The jitter model
 
-Enaros predicts the period jitter of a ring from each stage's thermal noise, the current with which the stage drives its output through the next stage's threshold, and the time over which the output collects noise on its way there. The jitter bench then checks the prediction against a transient of the same netlist with trnoise sources on the ring nodes.
+Enaros predicts the period jitter of a ring from each stage's thermal noise, the current with which the stage drives its output through the next stage's threshold, and the time over which the output collects noise on its way there. The jitter bench then checks the prediction against a transient of the same netlist with trnoise sources on the ring nodes. The model and the bench carry the noise of each stage's own devices only, since each stage's fixture holds the bias lines `vbp` and `vbn` with noiseless sources. The shared bias network's noise (its resistor and mirror devices), which moves every stage's current together, is left out, as is flicker noise, so a block's period jitter is larger than the model and the bench give.
 
 ## One edge
 
