@@ -87,7 +87,7 @@ The sign-off bench keeps the result of each charged run and each noise run in `b
 | period_ns | mean period of the noisy runs, to hold against the osc bench's frequency |
 | reused_runs | charged and noise runs read back from the cache; 0 for a fresh draw |
 
-trnoise does not repeat from run to run in this ngspice, whatever the seed, so period_jitter_ps and model_error_pct are one draw each. Over 162 periods their statistical spread is about 6 %. The sources carry white noise only, so the figures leave the kit's flicker noise out.
+trnoise does not repeat from run to run in this ngspice, whatever the seed, so period_jitter_ps and model_error_pct are one draw each. Over 162 periods their statistical spread is about 6 %.
 
 `make test` also runs the static noise case, `bin/enaros noise-static`, at the noise step that the jitter bench used. One plain stage sits at its threshold with its input tied to its output and 5 fF of load. The white part of its `.noise` output through a noiseless band-pass (38.5 to 385 MHz at 130 ps, two poles each side) must agree within 10 % with the RMS of a transient of the same circuit carrying the sized trnoise source. The flicker generators are left out of the `.noise` side, because this stage's flicker corner lies near 59 MHz and leaves no room for a band a decade above it and below 1/(20 T).
 

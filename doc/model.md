@@ -108,7 +108,7 @@ The edges differ. Stage 1 is a NAND, ring5 carries the buffer and the longest wi
 4. The noiseless reference at the charged runs' step cap, and the two charged runs of the effective theta.
 5. The model, with one density per stage, since the transient can give each ring node only one source. It is the mean of the stage's two edge densities, each weighted by theta_eff / (2 I_net^2), the variance that a unit density gives the edge. The ring's sum is then what each edge's own density would give. The rising edges carry most of the variance, so the weighted mean lies near their density.
 
-The kit's devices have strong flicker noise, and in the fixtures it stays above 5 % of the total up to several hundred MHz, so no decade of the total density is flat within 5 %. ngspice lists every device's flicker generator (`1overf`) when `.noise` is given a summary count, so the fixture subtracts their sum from the total and reads S_i as the mean over the lowest decade in which the rest stays within 5 %. That white part is flat from 1 kHz up in every fixture so far. The transient carries white noise only, so the jitter that Enaros reports leaves flicker noise out.
+The kit's devices have strong flicker noise, and in the fixtures it stays above 5 % of the total up to several hundred MHz, so no decade of the total density is flat within 5 %. ngspice lists every device's flicker generator (`1overf`) when `.noise` is given a summary count, so the fixture subtracts their sum from the total and reads S_i as the mean over the lowest decade in which the rest stays within 5 %. That white part is flat from 1 kHz up in every fixture so far.
 
 ## Worked example
 
